@@ -1,0 +1,57 @@
+* ==============================================================================
+* fixture.inc               testbench around busq: sources, trims, load
+* ==============================================================================
+* Decks set code_a, code_f, iref_scale, and drive isig (amps into in).
+
+.include cells/busq.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and PTAT references
+* ------------------------------------------------------------------------------
+* The load runs on its own supply and reference, so its current never shows
+* in the IP's supply.
+Vdd    vdd  0 {vdd}
+Vddl   vddl 0 {vdd}
+Biref  iref 0 I = {20u*iref_scale}*(temper + 273.15)/300.15
+Rpiref iref 0 100meg
+Bilref lref 0 I = 20u*(temper + 273.15)/300.15
+Rplref lref 0 100meg
+
+* ------------------------------------------------------------------------------
+* Trim pins through 1 kOhm
+* ------------------------------------------------------------------------------
+.param bit_a3 = {floor(code_a/8) - 2*floor(code_a/16)}
+.param bit_a2 = {floor(code_a/4) - 2*floor(code_a/8)}
+.param bit_a1 = {floor(code_a/2) - 2*floor(code_a/4)}
+.param bit_a0 = {code_a - 2*floor(code_a/2)}
+.param bit_f3 = {floor(code_f/8) - 2*floor(code_f/16)}
+.param bit_f2 = {floor(code_f/4) - 2*floor(code_f/8)}
+.param bit_f1 = {floor(code_f/2) - 2*floor(code_f/4)}
+.param bit_f0 = {code_f - 2*floor(code_f/2)}
+Bta3 pa3 0 V = {bit_a3}*v(vdd)
+Bta2 pa2 0 V = {bit_a2}*v(vdd)
+Bta1 pa1 0 V = {bit_a1}*v(vdd)
+Bta0 pa0 0 V = {bit_a0}*v(vdd)
+Btf3 pf3 0 V = {bit_f3}*v(vdd)
+Btf2 pf2 0 V = {bit_f2}*v(vdd)
+Btf1 pf1 0 V = {bit_f1}*v(vdd)
+Btf0 pf0 0 V = {bit_f0}*v(vdd)
+Rta3 pa3 trim_a3 1k
+Rta2 pa2 trim_a2 1k
+Rta1 pa1 trim_a1 1k
+Rta0 pa0 trim_a0 1k
+Rtf3 pf3 trim_f3 1k
+Rtf2 pf2 trim_f2 1k
+Rtf1 pf1 trim_f1 1k
+Rtf0 pf0 trim_f0 1k
+
+* ------------------------------------------------------------------------------
+* Norton source, IP and load
+* ------------------------------------------------------------------------------
+Rs   in 0 20k
+Cs   in 0 0.5p
+Isig 0  in dc 0 ac 1 pwl(0 0 1n 0) 
+Xdut vdd 0 iref in out trim_a3 trim_a2 trim_a1 trim_a0 trim_f3 trim_f2 trim_f1 trim_f0 busq
+Vout out lin 0
+Xlb  vddl 0 lref lvbp lvbn 0 0 0 0 busq_bias
+Xld  vddl 0 lref lin busq_input

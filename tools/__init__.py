@@ -1,0 +1,1 @@
+"""Project tools (importable as tools.<name>)."""
