@@ -1,27 +1,27 @@
 * ==============================================================================
 * busq_intg_a.spice         integrator A: input copy, CA, taps
 * ==============================================================================
-* Node A's diode is Mnq1 in busq_qset, so the pair shares one array. Every
-* device here with its gate on node A has the unit's 2 um length, so its
-* current follows Mnq1 at every corner.
+* Node A's diode is Mnq1 in busq_qset. Every device with its gate on node A is
+* built of the qset unit finger (0.3/2 um), so its current is an exact multiple
+* of Mnq1's at every corner.
 
 .subckt busq_intg_a vdd vss in na nb out vbp vbq
 
 * ------------------------------------------------------------------------------
 * Input copy
 * ------------------------------------------------------------------------------
-Xmnc  na  in  vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u         $ 1:2 of the input diode halves its noise at out
-Xmpc  na  vbq vdd vdd sg13_lv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u       $ 24 units return the copy's DC from the same line
+Xmnc  na  in  vss vss sg13_lv_nmos w=10u l=1u ng=2  as=3.4p ad=1.9p ps=21.36u pd=10.76u     $ 1:2 of the input diode
+Xmpc  na  vbq vdd vdd sg13_lv_pmos w=13u l=2u ng=26 as=2.62p ad=2.47p ps=24.48u pd=22.88u   $ copy's DC at typ, from the same line
 
 * ------------------------------------------------------------------------------
 * Integrating capacitor
 * ------------------------------------------------------------------------------
-XCA   na  vss cap_cmim w=31u l=31u                                                         $ 1.44 pF, with 0.4 pF of devices and wire
+XCA   na  vss cap_cmim w=11.5u l=11.5u
 
 * ------------------------------------------------------------------------------
 * Taps
 * ------------------------------------------------------------------------------
-Xmna2 nb  na  vss vss sg13_lv_nmos w=19.2u l=2u as=6.528p ad=6.528p ps=39.08u pd=39.08u   $ gmA into node B, equal to Mnq1
-Xmnt  out na  vss vss sg13_lv_nmos w=57.6u l=2u as=19.58p ad=19.58p ps=115.9u pd=115.9u   $ 3 x Mnq1 so HD2 stays low at 10 uA peak
-Xmpt  out vbp vdd vdd sg13_lv_pmos w=67.5u l=2u as=22.95p ad=22.95p ps=135.7u pd=135.7u   $ 135 units balance the tap's DC
+Xmna2 nb  na  vss vss sg13_lv_nmos w=19.2u l=2u ng=64  as=3.738p ad=3.648p ps=44.72u pd=43.52u $ gmA into node B, equal to Mnq1
+Xmnt  out na  vss vss sg13_lv_nmos w=57.6u l=2u ng=192 as=11.03p ad=10.94p ps=131.8u pd=130.6u $ 3 x Mnq1 for THD at 10 uA peak
+Xmpt  out vbp vdd vdd sg13_lv_pmos w=96u   l=2u ng=192 as=18.39p ad=18.24p ps=170.6u pd=169u   $ one vbp finger per tap unit
 .ends busq_intg_a

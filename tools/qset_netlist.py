@@ -13,20 +13,31 @@ from pathlib import Path
 MNQ1_UNITS = 64
 N0 = 48
 UNIT_W, UNIT_L = 0.3, 2.0
-RETURN_W, RETURN_L = 0.3516, 2.0
-DIFFUSION = 0.34
+RETURN_W, RETURN_L = 0.5, 2.0
+END_DIFFUSION, SHARED_DIFFUSION = 0.34, 0.38
 
 
-def junctions(width):
-    area = width * DIFFUSION
-    perimeter = 2 * (width + DIFFUSION)
-    return f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u"
+def junctions(width, fingers):
+    """Source and drain areas as the kit's own layout estimate gives them."""
+    finger = width / fingers
+    z1, z2 = END_DIFFUSION, SHARED_DIFFUSION
+    if fingers % 2:
+        area = finger * (z1 + (fingers - 1) / 2 * z2)
+        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + z1 + (fingers - 1) / 2 * z2)
+        source = drain = (area, perimeter)
+    else:
+        inner = max(0, (fingers - 2) / 2)
+        source = (finger * (2 * z1 + inner * z2),
+                  2 * (finger * (2 + inner) + 2 * z1 + inner * z2))
+        drain = (finger * z2 / 2 * fingers, (finger + z2) * fingers)
+    return (f"as={source[0]:.4g}p ad={drain[0]:.4g}p "
+            f"ps={source[1]:.4g}u pd={drain[1]:.4g}u")
 
 
-def mos(name, drain, gate, source, bulk, kind, width, length):
+def mos(name, drain, gate, source, bulk, kind, width, length, fingers=1):
     model = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}[kind]
     return (f"X{name:<8} {drain:<4} {gate:<9} {source:<4} {bulk:<4} {model} "
-            f"w={width:.4g}u l={length:.4g}u {junctions(width)}")
+            f"w={width:.4g}u l={length:.4g}u ng={fingers} {junctions(width, fingers)}")
 
 
 def rule(title):
@@ -43,7 +54,8 @@ def netlist(n0):
         bar,
         f"* A = ({n0} + trim_a)/{MNQ1_UNITS}. Mnq1 is node A's diode. A unit of Mnq2 that",
         "* is switched out is steered to vdd, so node A sees the same gates and",
-        "* drains at every code. Each Mnq2 unit's DC is returned into np from vbp.",
+        "* drains at every code. Each Mnq2 unit's DC is returned into np by one vbp",
+        "* finger, which carries one Mnq1 unit's current.",
         "",
         ".subckt busq_qset vdd vss na np vbp trim_a3 trim_a2 trim_a1 trim_a0",
     ]
@@ -55,7 +67,7 @@ def netlist(n0):
     lines += rule(f"Mnq2 fixed part, {n0} units")
     lines += [mos(f"mq2_{i}", "np", "na", "vss", "vss", "n", UNIT_W, UNIT_L)
               for i in range(n0)]
-    lines.append(mos("mqr", "np", "vbp", "vdd", "vdd", "p", n0 * RETURN_W, RETURN_L))
+    lines.append(mos("mqr", "np", "vbp", "vdd", "vdd", "p", n0 * RETURN_W, RETURN_L, n0))
 
     for bit in range(3, -1, -1):
         units = 2 ** bit
@@ -65,7 +77,7 @@ def netlist(n0):
                   for i in range(units)]
         lines.append(mos(f"msw{bit}", drain, f"trim_a{bit}", "np", "vss", "n", 1.0, 0.13))
         lines.append(mos(f"mst{bit}", drain, inverted, "vdd", "vss", "n", 1.0, 0.13))
-        lines.append(mos(f"mqr{bit}", back, "vbp", "vdd", "vdd", "p", units * RETURN_W, RETURN_L))
+        lines.append(mos(f"mqr{bit}", back, "vbp", "vdd", "vdd", "p", units * RETURN_W, RETURN_L, units))
         lines.append(mos(f"msr{bit}", back, inverted, "np", "vdd", "p", 1.0, 0.13))
         lines.append(mos(f"mip{bit}", inverted, f"trim_a{bit}", "vdd", "vdd", "p", 0.6, 0.13))
         lines.append(mos(f"min{bit}", inverted, f"trim_a{bit}", "vss", "vss", "n", 0.3, 0.13))
