@@ -1,7 +1,7 @@
 * ==============================================================================
 * fixture.inc               testbench around busq: sources, trims, load
 * ==============================================================================
-* Decks set code_a, code_f, iref_scale, and drive isig (amps into in).
+* Decks set code_a, code_f and iref_scale. The startup deck ramps rampn.
 
 .include cells/busq.spice
 
@@ -10,9 +10,11 @@
 * ------------------------------------------------------------------------------
 * The load runs on its own supply and reference, so its current never shows
 * in the IP's supply.
-Vdd    vdd  0 {vdd}
-Vddl   vddl 0 {vdd}
-Biref  iref 0 I = {20u*iref_scale}*(temper + 273.15)/300.15
+Vramp  rampn 0 dc 1 pwl(0 1 1 1)
+Bsup   sup   0 V = {vdd}*v(rampn)
+Vdd    sup   vdd 0
+Vddl   vddl  0 {vdd}
+Biref  iref  0 I = {20u*iref_scale}*(temper + 273.15)/300.15*v(rampn)
 Rpiref iref 0 100meg
 Bilref lref 0 I = 20u*(temper + 273.15)/300.15
 Rplref lref 0 100meg
@@ -50,7 +52,7 @@ Rtf0 pf0 trim_f0 1k
 * ------------------------------------------------------------------------------
 Rs   in 0 20k
 Cs   in 0 0.5p
-Isig 0  in dc 0 ac 1 pwl(0 0 1n 0) 
+Isig 0  in dc 0 ac 1 pwl(0 0 1n 0)
 Xdut vdd 0 iref in out trim_a3 trim_a2 trim_a1 trim_a0 trim_f3 trim_f2 trim_f1 trim_f0 busq
 Vout out lin 0
 Xlb  vddl 0 lref lvbp lvbn 0 0 0 0 busq_bias

@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -19,15 +18,21 @@ MAX_GRID_POINTS   = 20_000_000
 DECAY_START       = 300e-9        # s after the impulse
 RING_START        = 400e-9        # s after the impulse
 ENVELOPE_END      = 0.02          # of the first peak, ends the Q fit
-NOISE_FLOOR       = 1e-3          # of the peak, below it a sample counts as zero
+NOISE_FLOOR       = 1e-3          # of the largest excursion, below it a sample counts as zero
 FLAT_ENVELOPE     = 1e-4          # fitted fall across the peaks, below it q is inf
-
-NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 
 # -----------------------------------------------------------------------------
 # wrdata files
 # -----------------------------------------------------------------------------
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
 
 def read_wrdata(path, columns):
     """Read a wrdata file written with wr_singlescale and wr_vecnames set.
@@ -50,7 +55,9 @@ def read_wrdata(path, columns):
 
     # header
     names = lines[0].split()
-    if NUMBER.fullmatch(names[0]):
+    if not names:
+        raise ValueError(f"{path}: line 1 is blank, not vector names")
+    if _is_number(names[0]):
         raise ValueError(f"{path}: line 1 holds numbers, not vector names (set wr_vecnames)")
 
     fields = {}
@@ -60,7 +67,7 @@ def read_wrdata(path, columns):
         width = 1
         while column + width < len(names) and names[column + width] == name:
             width += 1
-        if column == 0 and width > 1 or width > 2:
+        if (column == 0 and width > 1) or width > 2:
             raise ValueError(f"{path}: {name} is written {width} times side by side")
         if name.lower() in fields:
             if name.lower() == names[0].lower():
@@ -77,15 +84,16 @@ def read_wrdata(path, columns):
             raise ValueError(f"{path}:{number}: blank line inside the data (more than one sweep)")
         if len(cells) != len(names):
             raise ValueError(f"{path}:{number}: {len(cells)} cells, the header names {len(names)}")
-        for cell in cells:
-            if not NUMBER.fullmatch(cell):
-                raise ValueError(f"{path}:{number}: {cell!r} is not a finite number")
-        rows.append([float(cell) for cell in cells])
+        try:
+            row = [float(cell) for cell in cells]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: a cell is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path}:{number}: a value is not finite")
+        rows.append(row)
     if not rows:
         raise ValueError(f"{path}: header but no data")
     table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: a value overflows a double")
 
     # requested vectors
     missing = [name for name in columns if name.lower() not in fields]
@@ -189,9 +197,13 @@ def _largest_in_window(t, x, t_from, t_to):
 # -----------------------------------------------------------------------------
 
 def peak_frequency(freq, magnitude):
-    """Peak of a band-pass response, by a parabola on log frequency and dB.
+    """Peak of a band-pass response from the largest swept point and its neighbours.
 
-    magnitude is the linear magnitude or the complex response.
+    magnitude is the linear magnitude or the complex response. For a second
+    order band-pass, f**2 / |H|**2 is a quadratic in f**2 whose constant over
+    its square term is f0**4, whatever the gain. The three points fix that
+    quadratic, so f0 is exact for such a response on any grid, where a
+    parabola in dB is off by 1% at 20 points a decade and Q = 8.
     """
     freq = np.asarray(freq)
     magnitude = np.asarray(magnitude)
@@ -213,16 +225,16 @@ def peak_frequency(freq, magnitude):
     if np.any(magnitude <= 0):
         raise ValueError("magnitude must be positive")
 
-    log_freq = np.log10(freq)
-    level = 20 * np.log10(magnitude)
-    top = int(np.argmax(level))
-    if top == 0 or top == len(level) - 1:
+    top = int(np.argmax(magnitude))
+    if top == 0 or top == len(magnitude) - 1:
         raise ValueError(f"maximum at {freq[top]:.6g} Hz, the edge of the sweep, so the peak is not inside")
 
-    vertex = _parabola_vertex(log_freq[top - 1:top + 2], level[top - 1:top + 2])
-    if vertex is None:
-        raise ValueError("flat top, no single peak")
-    return float(10 ** vertex[0])
+    # resonance through three points
+    square = (freq[top - 1:top + 2] / freq[top]) ** 2
+    quartic, _, constant = np.polyfit(square, square / magnitude[top - 1:top + 2] ** 2, 2)
+    if quartic <= 0 or constant <= 0:
+        raise ValueError(f"the points around {freq[top]:.6g} Hz do not form a resonance")
+    return float(freq[top] * (constant / quartic) ** 0.25)
 
 
 # -----------------------------------------------------------------------------
@@ -262,8 +274,8 @@ def _tone_amplitudes(t, y, frequencies, base, t_start):
 
     # window
     periods = math.floor((t[-1] - t_start) * base + 1e-9)
-    if periods < 2:
-        raise ValueError(f"{periods} whole periods of {base} Hz after t_start, at least 2 are needed")
+    if periods < 1:
+        raise ValueError(f"no whole period of {base} Hz after t_start")
     points = POINTS_PER_PERIOD * round(max(multiples)) * periods
     if points > MAX_GRID_POINTS:
         raise ValueError(f"{points} grid points, the tones are too far apart for the record")
@@ -294,7 +306,7 @@ def rejection_db(t, y, f_pass, f_stops, t_start):
 
     Every tone must be a whole number of hertz. The window is whole periods of
     their greatest common divisor (20 MHz for 20, 40 and 80 MHz), so the
-    record must hold at least two periods of it after t_start.
+    record must hold at least one period of it after t_start.
     """
     f_stops = list(f_stops)
     if not f_stops:
@@ -366,12 +378,13 @@ def _lobes(t, x, start, floor):
 
 
 def impulse_response(t, y, t_impulse):
-    """Ringing frequency, Q, peak, late ringing and decay of an impulse response.
+    """Ringing frequency, Q, first peak, late ringing and decay of an impulse response.
 
     The DC level is the mean of y before t_impulse. Q comes from a least
     squares fit of log(crest) against time over the lobes from the first until
     the crest falls below 2% of the first or the record ends. An envelope that
     does not fall gives q = inf, so an oscillating filter can be reported.
+    ring_pct and decay are both taken over the crest of the first lobe.
     """
     t, y = _trace(t, y, minimum=3)
     t_impulse = _finite(t_impulse, "t_impulse")
@@ -385,16 +398,16 @@ def impulse_response(t, y, t_impulse):
     x = y - _time_mean(t[before], y[before])
     start = int(np.flatnonzero(~before)[0])
 
-    # largest excursion
-    peak = _largest_in_window(t, x, t_impulse, t[-1])
-    if peak == 0:
+    # lobes
+    largest = _largest_in_window(t, x, t_impulse, t[-1])
+    if largest == 0:
         raise ValueError("no response after the impulse")
-
-    # lobes above 2% of the first
-    lobes = _lobes(t, x, start, NOISE_FLOOR * peak)
+    lobes = _lobes(t, x, start, NOISE_FLOOR * largest)
     if not lobes:
         raise ValueError("no complete lobe after the impulse")
     first_peak = lobes[0][1]
+
+    # lobes above 2% of the first
     used = []
     for lobe in lobes:
         if lobe[1] < ENVELOPE_END * first_peak:
@@ -427,8 +440,8 @@ def impulse_response(t, y, t_impulse):
     return {
         "f_ring_hz": float(f_ring),
         "q":         float(q),
-        "peak":      float(peak),
-        "ring_pct":  float(100 * ring / peak),
+        "peak":      float(first_peak),
+        "ring_pct":  float(100 * ring / first_peak),
         "decay":     float(late / first_peak),
     }
 

@@ -1,0 +1,24 @@
+* startup: supply and reference ramp from 0 in 100 ns
+* ==============================================================================
+* startup.sp                start-up against a separate operating point
+* ==============================================================================
+
+.param code_a=8 code_f=8 iref_scale=1
+.include benches/fixture.inc
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* final values, solved apart from the ramp
+op
+wrdata startup_op.txt i(vout) v(xdut.xcore.na) v(xdut.xcore.nb) v(xdut.xcore.xb.nc)
+destroy all
+
+* ramp
+alter @vramp[pwl] = [ 0 0 100n 1 ]
+save i(vout) v(xdut.xcore.na) v(xdut.xcore.nb) v(xdut.xcore.xb.nc)
+tran 0.5n 3000n 0 0.5n
+wrdata startup_tran.txt i(vout) v(xdut.xcore.na) v(xdut.xcore.nb) v(xdut.xcore.xb.nc)
+.endc
+.end
