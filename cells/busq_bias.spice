@@ -2,7 +2,7 @@
 * busq_bias.spice           reference mirror and f0 trim
 * ==============================================================================
 * Every mirror finger on a line has the same width, because sg13_lv current per
-* micron depends on the finger width. vbq fingers carry 1 uA at 27 C. The
+* micron depends on the finger width. vbq fingers carry 1.18 uA at 27 C. The
 * trimmed line carries (24 + code) of them, so a step is at most 1/24 of it.
 
 .subckt busq_bias vdd vss vbq vbp vbn trim_f3 trim_f2 trim_f1 trim_f0
@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * Reference diode
 * ------------------------------------------------------------------------------
-Xmpref vbq vbq vdd vdd sg13_lv_pmos w=10u l=2u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u    $ 20 fingers for the 20 uA pin current
+Xmpref vbq vbq vdd vdd sg13_lv_pmos w=8.5u l=2u ng=17 as=1.65p ad=1.65p ps=15.7u pd=15.7u    $ 1.18 uA a finger from the 20 uA pin
 
 * ------------------------------------------------------------------------------
 * f0 trim DAC
@@ -41,7 +41,7 @@ Xmni3  trim_fb3 trim_f3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 * ------------------------------------------------------------------------------
 * Trimmed lines
 * ------------------------------------------------------------------------------
-Xmnbn  vbn vbn vss vss sg13_lv_nmos w=16u l=2u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u  $ 1 uA a finger at mid-scale
-Xmnbp  vbp vbn vss vss sg13_lv_nmos w=16u l=2u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
-Xmpbp  vbp vbp vdd vdd sg13_lv_pmos w=23u l=2u ng=46 as=4.52p ad=4.37p ps=42.08u pd=40.48u  $ 0.70 uA a finger, one Mnq1 unit's current
+Xmnbn  vbn vbn vss vss sg13_lv_nmos w=16u l=4u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u  $ long, so vbp follows vbn at any supply
+Xmnbp  vbp vbn vss vss sg13_lv_nmos w=16u l=4u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
+Xmpbp  vbp vbp vdd vdd sg13_lv_pmos w=23u l=2u ng=46 as=4.52p ad=4.37p ps=42.08u pd=40.48u  $ 0.82 uA a finger, one Mnq1 unit's current
 .ends busq_bias

@@ -9,25 +9,25 @@
 * ------------------------------------------------------------------------------
 * Node B
 * ------------------------------------------------------------------------------
-Xmnb  nb  nb  vss vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u               $ gmB at 30 uA
-Xmnb2 np  nb  vss vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u               $ direct feedback
-Xmnb3 npc nb  vss vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u               $ drive for node C
-Xmpb  nb  vbp vdd vdd sg13_lv_pmos w=50.5u l=2u ng=101 as=9.67p ad=9.67p ps=89.68u pd=89.68u    $ MnB's 30 uA plus MnA2 at 64 vbp fingers
-XCB   nb  vss cap_cmim w=14u l=14u
+Xmnb  nb  nb  vss vss sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u               $ long, so MnB3 copies it at a higher drain
+Xmnb2 np  nb  vss vss sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u               $ direct feedback
+Xmnb3 npc nb  vss vss sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u               $ drive for node C
+Xmpb  nb  vbp vdd vdd sg13_lv_pmos w=51.5u l=2u ng=103 as=9.86p ad=9.86p ps=91.92u pd=91.92u    $ MnB plus MnA2 at 64 vbp fingers
+XCB   nb  vss cap_cmim w=8u l=8u                                                          $ 0.1 pF beside 0.6 pF of gates
 
 * ------------------------------------------------------------------------------
 * Node C
 * ------------------------------------------------------------------------------
-Xmpc1 npc npc vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u             $ short, so its pole sits far above f0
+Xmpc1 npc npc vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u             $ short for a pole far above f0
 Xmpc2 nc  npc vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xmnsc nc  vbn vss vss sg13_lv_nmos w=17.5u l=2u ng=35 as=3.55p ad=3.55p ps=33.1u pd=33.1u         $ MnB near 30 uA, after MnB3's lower-drain error
-Xmn5  np  nc  vss vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u               $ gm5 = gmB cancels node B's loss
-XC3   nc  vss cap_cmim w=23u l=23u
+Xmnsc nc  vbn vss vss sg13_lv_nmos w=15u l=4u ng=30 as=3p ad=2.85p ps=28u pd=26.4u               $ sets MnB, 33 uA at typ
+Xmn5  np  nc  vss vss sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u               $ gm5 = gmB cancels node B's loss
+XC3   nc  vss cap_cmim w=19u l=19u                                                        $ node C total near node B total
 
 * ------------------------------------------------------------------------------
 * Feedback mirror into node A
 * ------------------------------------------------------------------------------
-Xmpr  np  vbp vdd vdd sg13_lv_pmos w=11u l=2u ng=22 as=2.24p ad=2.09p ps=20.96u pd=19.36u        $ sets Mn5 equal to MnB
-Xmpp1 np  np  vdd vdd sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u           $ short, so its pole sits far above f0
+Xmpr  np  vbp vdd vdd sg13_lv_pmos w=7.5u l=2u ng=15 as=1.52p ad=1.52p ps=14.52u pd=14.52u       $ brings Mn5 near MnB at typ
+Xmpp1 np  np  vdd vdd sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u           $ short for a pole far above f0
 Xmpp2 na  np  vdd vdd sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 .ends busq_intg_b

@@ -1,28 +1,10 @@
 #!/usr/bin/env python3
-"""gm/ID design tables for sg13_lv_nmos and sg13_lv_pmos (IHP SG13G2).
-
-Running the file sweeps both low-voltage devices through ngspice and writes one
-CSV per device and condition into gmid/ (or --out DIR):
-
-    python3 tools/gmid.py [--out gmid] [--keep]
-
-Each table holds, for L = 0.13, 0.5, 1 and 2 um at W = 10 um (ng = 1), |VDS| =
-0.6 V and the bulk tied to the source, one row per |VGS| step of 10 mV from 0.1
-to 1.2 V:
-
-    l_um, vgs_v, id_a_per_um (ID/W), gm_id_per_v, ft_hz, gm_gds
-
-ft_hz is gm / (2*pi*Cgg) with Cgg the whole gate capacitance: the PSP
-operating-point value `cgg` (intrinsic only) plus the overlaps `cgsol` and
-`cgdol`. This equals PSP's own `fug`, which the sweep checks at every point.
-Using the intrinsic cgg alone would overstate fT by 3 to 10 times at short L.
-ID is PSP's channel current `ids`. Rows below 1 nA/um are dropped.
-
-The same file is a small library (import tools.gmid, or load it by path):
-
-    table = read_table("gmid/sg13_lv_nmos_typ.csv")
-    row = lookup(table, 0.5, 12.0)   # dict of the columns at gm/ID = 12 /V
-"""
+# ==============================================================================
+# gmid.py                   gm/ID tables of sg13_lv_nmos and sg13_lv_pmos
+# ==============================================================================
+# ft_hz counts the overlaps cgsol and cgdol with PSP's intrinsic cgg, so it
+# equals PSP's own fug. The intrinsic cgg alone overstates fT by 3 to 10 times
+# at short L.
 
 from __future__ import annotations
 
@@ -52,7 +34,6 @@ VGS_START, VGS_STOP, VGS_STEP = 0.1, 1.2, 0.01
 PMOS_SOURCE_V = 1.2         # pmos source and bulk; only |VGS|, |VDS| matter
 MIN_ID_A_PER_UM = 1e-9
 MAX_PARALLEL = 2
-RUN_TIMEOUT_S = 300
 
 # name: (section of cornerMOSlv.lib, temperature in C)
 CONDITIONS = {
@@ -364,7 +345,7 @@ def run_one(device, condition, out_dir, build_dir, lib, osdi, keep=False):
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         proc = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=run, env=env,
-                              capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+                              capture_output=True, text=True)
     except subprocess.TimeoutExpired:
         raise GmidError(f"{device} {condition}: ngspice timed out; see {run}") from None
     (run / "ngspice.log").write_text(proc.stdout + proc.stderr)
@@ -385,7 +366,7 @@ def run_one(device, condition, out_dir, build_dir, lib, osdi, keep=False):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="gm/ID tables of the sg13_lv devices")
     ap.add_argument("--out", default=str(REPO / "gmid"),
                     help="folder for the CSV tables (default: gmid/ in the repo)")
     ap.add_argument("--keep", action="store_true",
