@@ -1,0 +1,71 @@
+=====================
+busq design failures
+=====================
+
+Each entry gives what failed, its cause and the fix. Figures are from the
+schematic at the typical corner unless stated.
+
+1. Mirror ratios off by finger width
+====================================
+
+The first operating point had node C at 17 mV with Mn5 off, the output 30 uA
+out of balance and the supply at 240 uA instead of about 600 uA. A 35/2 um
+PMOS drawn as one finger carried about as much as a 10/2 um one, and the
+sg13_lv current per micron depends on the finger width for both device types
+(at equal bias a 0.3 um NMOS finger carries 4 uA/um and a 19.2 um finger
+5.9 uA/um). Every mirror and current ratio is now built from fingers of one
+width set with ng: 0.5 um for the bias lines, 0.3 um for the devices on
+node A (the qset unit), and equal single fingers for the node B devices.
+The gm/ID tables are swept at 10 um fingers, so they give bias points, not
+ratios.
+
+2. DIBL in the node B and node C mirrors
+========================================
+
+With L = 1 um, MnB3 (drain at 0.6 V) carried 22% more than the diode MnB
+(0.26 V), and the PMOS mirrors at L = 0.25 um added 6%. MnB ran at 22.5 uA
+instead of 30 uA, node A took the rest of Mpb's current, and the output was
+33 uA out of balance. At L = 2 um the error still moved from 5% at slow_cold
+to 14% at fast_hot, because the Pc mirror's input sits one VSG below a supply
+that changes with the corner. The node B devices and Mn5 are now 10/3 um,
+the PMOS mirrors L = 0.5 um and the vbn line L = 4 um, so MnB3 copies MnB
+within 1 to 5% and vbp follows vbn at any supply. Mpb has 103 fingers so
+that Mnq1's unit current equals one vbp finger, and the output balances to
+2.9 uA at typ.
+
+3. Node A is mostly gate capacitance
+====================================
+
+The gates on node A (Mnq1, MnA2, Mnq2 and the 3x output tap, 376 units of
+0.3/2 um) add 1.6 pF, more than the whole node capacitance that 40 MHz
+allows. CA is therefore 0.2 pF of cap_cmim, CB 0.1 pF and C3 0.5 pF, and
+the node totals rather than the drawn capacitors are kept in ratio. The
+planned equal capacitors of 1.4 pF were not kept. The vbq mirror gives
+1.18 uA a finger from the 20 uA pin, which puts f0 at 39.8 MHz at code
+1000 and typ.
+
+4. Loop lag needs a smaller N0
+==============================
+
+With N0 = 48, code 1000 gave Q = 59 by AC and code 1100 had a right-half-plane
+pair. The net loss of the loop is negative by about 0.15 in A: the two PMOS
+mirrors (np to node A, and MnB3 to node C) lag at 40 MHz, the Mnq2 units
+carry 3% more than the Mnq1 units at their higher drain voltage, and the zero
+of C3 and Mn5 sits near gmB/CB instead of far below f0. N0 is now 39, which
+gives Q = 8.1 at code 1000 and typ. This is far outside the planned Q-error
+budget of 0.03.
+
+5. Q moves too far with the corner for the A trim
+=================================================
+
+At code 1000 the AC Q is 3.8 at slow_cold, 8.1 at typ and 32 at fast_hot,
+and at slow_cold even code 1111 reaches only Q = 6.0. The A trim spans
+about 0.2 in 1/Q, the corners need about 0.24 before mismatch. Two causes
+were measured. Mn5's DC is what is left of node A's balance (Mnq1, Mpr, MnB2,
+the Mnq2 returns and the input copy), so a 5% drift between the vbp and vbn
+lines and the DIBL of the node B copies move it from 0.80 of MnB at slow_cold
+to 1.02 at fast_hot. Forcing Mn5 equal to MnB with a bench current halves
+the spread of 1/Q. The rest follows the mirror lag and the Mnq2 drain
+voltage, which grow with temperature. This is open: the q, f0 and function
+rows at slow_cold stay pending with their figures until the loop's DC is
+made to set Mn5 equal to MnB by construction.
