@@ -5,7 +5,7 @@
 * micron depends on the finger width. vbq fingers carry 1.18 uA at 27 C. The
 * trimmed line carries (24 + code) of them, so a step is at most 1/24 of it.
 
-.subckt busq_bias vdd vss vbq vbp vbn trim_f3 trim_f2 trim_f1 trim_f0
+.subckt busq_bias vdd vss vbq vbp trim_f3 trim_f2 trim_f1 trim_f0
 
 * ------------------------------------------------------------------------------
 * Reference diode
