@@ -51,21 +51,31 @@ With N0 = 48, code 1000 gave Q = 59 by AC and code 1100 had a right-half-plane
 pair. The net loss of the loop is negative by about 0.15 in A: the two PMOS
 mirrors (np to node A, and MnB3 to node C) lag at 40 MHz, the Mnq2 units
 carry 3% more than the Mnq1 units at their higher drain voltage, and the zero
-of C3 and Mn5 sits near gmB/CB instead of far below f0. N0 is now 39, which
-gives Q = 8.1 at code 1000 and typ. This is far outside the planned Q-error
-budget of 0.03.
+of C3 and Mn5 sits near gmB/CB instead of far below f0. N0 was set to 39, which
+gave Q = 8.1 at code 1000 and typ, and is 34 after the change in entry 5.
+This is far outside the planned Q-error budget of 0.03.
 
 5. Q moves too far with the corner for the A trim
 =================================================
 
-At code 1000 the AC Q is 3.8 at slow_cold, 8.1 at typ and 32 at fast_hot,
-and at slow_cold even code 1111 reaches only Q = 6.0. The A trim spans
-about 0.2 in 1/Q, the corners need about 0.24 before mismatch. Two causes
-were measured. Mn5's DC is what is left of node A's balance (Mnq1, Mpr, MnB2,
-the Mnq2 returns and the input copy), so a 5% drift between the vbp and vbn
-lines and the DIBL of the node B copies move it from 0.80 of MnB at slow_cold
-to 1.02 at fast_hot. Forcing Mn5 equal to MnB with a bench current halves
-the spread of 1/Q. The rest follows the mirror lag and the Mnq2 drain
-voltage, which grow with temperature. This is open: the q, f0 and function
-rows at slow_cold stay pending with their figures until the loop's DC is
-made to set Mn5 equal to MnB by construction.
+At code 1000 the AC Q was 3.8 at slow_cold, 8.1 at typ and 32 at fast_hot,
+and at slow_cold even code 1111 reached only Q = 6.0. One A code moves 1/Q
+by about 0.013, so the 16 codes span about 0.2, and the corners needed 0.24
+before mismatch. Mn5's DC is what is left of node A's balance (Mnq1, Mpr,
+MnB2, the Mnq2 returns and the input copy), so a drift between the vbp and
+vbn lines and the DIBL of the copies at np moved it from 0.80 of MnB at
+slow_cold to 1.02 at fast_hot. The drains at np sit one PMOS VSG below vdd,
+so the Mnq2 units also carried 0 to 7.6% more than the Mnq1 units as the
+supply rose, which moved A itself. Forcing Mn5 equal to MnB with a bench
+current halved the spread of 1/Q.
+
+The drains of Mnq2, MnB2, Mn5 and MnB3 now sit under NMOS cascodes whose
+gate is one cascode VGS above a replica of node A's VGS, and the node C
+sink is folded from vbp inside busq_intg_b, so MnB, Mpb and the returns
+follow one line. Mn5 is now 0.96 to 1.03 of MnB and the Mnq2 units match
+Mnq1 within 1%. At code 1000, Q is 5.3 at slow_cold, 8.2 at typ and 13.2
+at fast_hot (AC), a spread of 0.116 in 1/Q, or about nine codes. N0 = 34
+gives Q = 8.2 at code 1000 and typ. The input copy's DC still drifts by
+5.5 uA from slow_cold to fast_hot, because the Norton draw falls with
+temperature while the vbq return rises, and that drift is most of what is
+left.

@@ -1,0 +1,104 @@
+==========================
+busq design review findings
+==========================
+
+The table below keeps the findings against the busq plan. R1 to R10 come
+from the first review of the plan and R11 and R12 from a second reading of
+the plan and the specification. Each names the failing case, its severity,
+the fix or the reason for none, and the bench, test or run that covers it.
+A covering run that comes with later work is marked as later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - THD at 10 uA peak has no margin with a 70 uA output tap, and the
+       lowest f0 code at a fast, cold crossing leaves about 39 uA.
+     - high
+     - The output tap is 3 x Mnq1 (157 uA at typ and code 1000), and the
+       reference is PTAT.
+     - thd bench at every corner (rows thd, thd_typ). The tap sweep at 70,
+       95 and 120 uA and thd at the crossings are later.
+   * - R2
+     - The noise budget left out the current sources and the input stage.
+     - high
+     - The input copy is 1:2, and the noise is counted device by device.
+     - noise bench at ss, 85 C and 1.08 V (row noise), which prints the
+       largest contributions.
+   * - R3
+     - Headroom was budgeted at slow_cold only, but the noise condition
+       runs the f0 trim to its top code.
+     - high
+     - Headroom is read at both conditions with the codes the trim picks.
+     - noise bench prints the chosen codes and the saturation margin of
+       the PMOS sources.
+   * - R4
+     - A trim unit switched by its bit's complement fails no row, because
+       the trim search only reorders the codes.
+     - high
+     - The codes bench holds Q rising with the A code and f0 rising with
+       the f0 code.
+     - codes bench (rows a_monotonic, f_monotonic). The planted fault on
+       trim_a[3] is later.
+   * - R5
+     - The Norton resistor's DC draw does not follow the f0 trim.
+     - medium
+     - busq_input runs on the untrimmed line vbq, and the input copy's DC
+       returns into node A from vbq.
+     - ``make trim-ends`` runs the trim bench at typ with the f0 code held
+       at 0000 and 1111. The crossing at the bottom code is later.
+   * - R6
+     - Loss at nodes B and C was left out of the A budget, so mid-scale Q
+       falls short.
+     - medium
+     - N0 is set from the typical run (N0 = 39 gives Q = 8.1 at code 1000).
+       The net loss is far larger than planned and moves with the corner,
+       which is listed in the design failures and in signoff/pending.
+     - codes bench (q_per_code); trim bench prints code_a at every corner
+       and sample.
+   * - R7
+     - Node C has no DC path, so every DC error at node A ends in Mn5.
+     - medium
+     - Each DC returns from a line of its own, finger for finger. The
+       remaining error (Mn5 at 0.80 of MnB at slow_cold) is open.
+     - startup bench prints Mn5 and MnB currents at every corner. The
+       model bench is later.
+   * - R8
+     - The f0 trim budget asked for 4.2% steps.
+     - low
+     - The f0 trim is held by its step and order.
+     - codes bench (rows f0_step, f_monotonic).
+   * - R9
+     - The rejection note ignored the source's tilt toward 20 MHz.
+     - low
+     - The note in the limits was corrected, the 18 dB limit stands.
+     - select and trim benches (rows function_typ, function).
+   * - R10
+     - A fault aimed at the q row reruns every trim search.
+     - low
+     - Circuit faults aim at the short select bench.
+     - later, with the planted faults.
+   * - R11
+     - The iref pin had no tolerance. A reference 15% high at a fast, cold
+       crossing where code 0001 already gives 40 MHz leaves f0 more than
+       3% high, and every row passes because the benches feed exactly
+       20 uA.
+     - high
+     - The pin table gives iref a tolerance, and the f0 trim range is
+       checked with iref at both limits.
+     - later, with the crossings (``make crossings``, iref at each limit).
+   * - R12
+     - The startup row took its final value from the end of the same
+       transient, so a core that never starts, or starts in a wrong state,
+       passes.
+     - high
+     - The final value comes from a separate operating point at the same
+       codes, and nodes A, B and C must end within 5 mV of their operating
+       point or the bench fails.
+     - startup bench; tests/test_post.py (test_startup_stuck_node_fails).
