@@ -16,8 +16,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code_a = $code
   reset
   ac dec 400 10meg 160meg
-  let mag = abs(i(vout))
-  wrdata codes_a_$code mag
+  wrdata codes_a_$code i(vout)
   destroy
 end
 
@@ -27,8 +26,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code_f = $code
   reset
   ac dec 400 10meg 160meg
-  let mag = abs(i(vout))
-  wrdata codes_f_$code mag
+  wrdata codes_f_$code i(vout)
   destroy
 end
 .endc

@@ -19,6 +19,7 @@ DECAY_START       = 300e-9        # s after the impulse
 RING_START        = 400e-9        # s after the impulse
 ENVELOPE_END      = 0.02          # of the first peak, ends the Q fit
 NOISE_FLOOR       = 1e-3          # of the largest excursion, below it a sample counts as zero
+FIRST_LOBE        = 0.1           # of the largest excursion, least first lobe
 FLAT_ENVELOPE     = 1e-4          # fitted fall across the peaks, below it q is inf
 
 
@@ -237,6 +238,38 @@ def peak_frequency(freq, magnitude):
     return float(freq[top] * (constant / quartic) ** 0.25)
 
 
+def bandwidth_q(freq, response):
+    """Q of a band-pass as its peak over its -3 dB width, crossings on log frequency.
+
+    A pole pair in the right half plane turns the phase upward through the
+    peak, and its Q is returned negative, so that a code beyond oscillation
+    never looks like one near the target.
+    """
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response)
+    if not np.iscomplexobj(response):
+        raise ValueError("the AC response must be complex, its phase marks an unstable pair")
+    magnitude = np.abs(response)
+    peak = peak_frequency(freq, magnitude)
+
+    top = int(np.argmax(magnitude))
+    edge = magnitude[top] / math.sqrt(2)
+    below = np.flatnonzero(magnitude[:top] < edge)
+    above = np.flatnonzero(magnitude[top:] < edge)
+    if not len(below) or not len(above):
+        raise ValueError("the AC sweep does not reach 3 dB below the peak on both sides")
+
+    def crossing(first, second):
+        fraction = (magnitude[first] - edge) / (magnitude[first] - magnitude[second])
+        return freq[first] * (freq[second] / freq[first]) ** fraction
+
+    low = crossing(below[-1] + 1, below[-1])
+    high = crossing(top + above[0] - 1, top + above[0])
+    phase = np.unwrap(np.angle(response[top - 1:top + 2]))
+    sign = -1 if phase[2] > phase[0] else 1
+    return sign * peak / (high - low)
+
+
 # -----------------------------------------------------------------------------
 # Tones
 # -----------------------------------------------------------------------------
@@ -403,6 +436,10 @@ def impulse_response(t, y, t_impulse):
     if largest == 0:
         raise ValueError("no response after the impulse")
     lobes = _lobes(t, x, start, NOISE_FLOOR * largest)
+
+    # A sharp kick leaves a small feedthrough lobe ahead of the ringing.
+    while lobes and lobes[0][1] < FIRST_LOBE * largest:
+        lobes.pop(0)
     if not lobes:
         raise ValueError("no complete lobe after the impulse")
     first_peak = lobes[0][1]

@@ -20,30 +20,8 @@ NODES           = ["v(xdut.xcore.na)", "v(xdut.xcore.nb)", "v(xdut.xcore.xb.nc)"
 
 
 # -----------------------------------------------------------------------------
-# AC helpers
+# Trim order
 # -----------------------------------------------------------------------------
-
-def ac_q(freq, magnitude):
-    """Q of a band-pass from its -3 dB points, interpolated in log frequency."""
-    freq = np.asarray(freq, dtype=float)
-    magnitude = np.abs(np.asarray(magnitude))
-    f0 = measure.peak_frequency(freq, magnitude)
-    top = int(np.argmax(magnitude))
-    edge = magnitude[top] / math.sqrt(2)
-
-    below = np.flatnonzero(magnitude[:top] < edge)
-    above = np.flatnonzero(magnitude[top:] < edge)
-    if not len(below) or not len(above):
-        raise ValueError("the sweep does not reach 3 dB below the peak on both sides")
-    low, high = below[-1], top + above[0]
-
-    def crossing(first, second):
-        weight = (edge - magnitude[first]) / (magnitude[second] - magnitude[first])
-        return math.exp(math.log(freq[first]) + weight * (math.log(freq[second]) - math.log(freq[first])))
-
-    bandwidth = crossing(high - 1, high) - crossing(low, low + 1)
-    return f0 / bandwidth
-
 
 def monotonic(values):
     """1 when every step rises, else 0."""
@@ -75,10 +53,10 @@ def codes(folder):
     figures = {}
     q_values, f0_values = [], []
     for code in CODES:
-        sweep = measure.read_wrdata(folder / f"codes_a_{code}", ["mag"])
-        q_values.append(ac_q(sweep["frequency"], sweep["mag"]))
-        sweep = measure.read_wrdata(folder / f"codes_f_{code}", ["mag"])
-        f0_values.append(measure.peak_frequency(sweep["frequency"], sweep["mag"]))
+        sweep = measure.read_wrdata(folder / f"codes_a_{code}", ["i(vout)"])
+        q_values.append(measure.bandwidth_q(sweep["frequency"], sweep["i(vout)"]))
+        sweep = measure.read_wrdata(folder / f"codes_f_{code}", ["i(vout)"])
+        f0_values.append(measure.peak_frequency(sweep["frequency"], sweep["i(vout)"]))
     for code in CODES:
         figures[f"q_code{code}"] = q_values[code]
     for code in CODES:

@@ -292,6 +292,16 @@ def test_impulse_of_damped_sine(q):
     assert found["ring_pct"]  == pytest.approx(100 * math.exp(-alpha * 400e-9), rel=0.01)
 
 
+def test_impulse_skips_feedthrough_lobe():
+    t     = uneven_time(1e-6, 0.1e-9)
+    dip   = -bump(t, T_PULSE - 0.5e-9, 5e-3)
+    y     = 0.3 + dip + damped_sine(t, F0, 8)
+    found = measure.impulse_response(t, y, T_PULSE - 3e-9)
+    assert found["peak"]     == pytest.approx(damped_sine_first_peak(F0, 8), rel=0.01)
+    alpha = np.pi * F0 / 8
+    assert 100 * math.exp(-alpha * 422e-9) <= found["ring_pct"] <= 100 * math.exp(-alpha * 397e-9)
+
+
 def test_impulse_of_bandpass():
     q      = 8
     t      = uneven_time(1e-6, 0.1e-9)

@@ -23,28 +23,24 @@ def bandpass(freq, f0, q, gain=1.0):
 
 
 def write(path, scale, columns):
-    names = [scale[0]] + [name for name, _ in columns]
-    rows = np.column_stack([scale[1]] + [values for _, values in columns])
+    """wrdata layout; a complex vector takes two columns under one name."""
+    names, data = [scale[0]], [scale[1]]
+    for name, values in columns:
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    rows = np.column_stack(data)
     lines = [" ".join(f"{name:>16}" for name in names)]
     lines += [" ".join(f"{value:16.9e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
 # -----------------------------------------------------------------------------
-# AC Q, order and steps
+# Order and steps
 # -----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("q", [4.0, 8.0, 16.0])
-def test_ac_q_known_resonance(q):
-    freq = np.logspace(7, math.log10(160e6), 1000)
-    assert post.ac_q(freq, np.abs(bandpass(freq, F0, q, 3.0))) == pytest.approx(q, rel=0.01)
-
-
-def test_ac_q_needs_both_edges():
-    freq = np.logspace(math.log10(38e6), math.log10(42e6), 200)
-    with pytest.raises(ValueError):
-        post.ac_q(freq, np.abs(bandpass(freq, F0, 8.0)))
-
 
 def test_monotonic_both_orders():
     assert post.monotonic([1, 2, 3, 4]) == 1
@@ -80,9 +76,9 @@ def write_codes(folder, q_values, f0_values):
     freq = np.logspace(7, math.log10(160e6), 1200)
     for code in range(16):
         write(folder / f"codes_a_{code}", ("frequency", freq),
-              [("mag", np.abs(bandpass(freq, F0, q_values[code], 8)))])
+              [("i(vout)", bandpass(freq, F0, q_values[code], 8))])
         write(folder / f"codes_f_{code}", ("frequency", freq),
-              [("mag", np.abs(bandpass(freq, f0_values[code], 8.0, 8)))])
+              [("i(vout)", bandpass(freq, f0_values[code], 8.0, 8))])
 
 
 def test_codes_ordered(tmp_path):

@@ -1,0 +1,66 @@
+# ==============================================================================
+# Makefile                  busq simulation, tests and sign-off
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all sim check test signoff pending gmid netlists trim-ends iref-ends clean
+
+all: sim
+
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
+sim: netlists
+	$(SIGNOFF) sim signoff/busq.toml select --corner typ
+	$(SIGNOFF) sim signoff/busq.toml trim --corner typ
+
+# ------------------------------------------------------------------------------
+# Generated netlists
+# ------------------------------------------------------------------------------
+
+netlists:
+	$(PYTHON) tools/qset_netlist.py
+
+gmid:
+	$(PYTHON) tools/gmid.py
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------------------
+
+trim-ends: netlists
+	$(SIGNOFF) sim sweeps/records.toml trim_f0_bottom --corner typ
+	$(SIGNOFF) sim sweeps/records.toml trim_f0_top --corner typ
+
+iref-ends: netlists
+	@for corner in typ slow_cold fast_hot; do \
+	    $(SIGNOFF) sim sweeps/records.toml trim_iref_low --corner $$corner; \
+	    $(SIGNOFF) sim sweeps/records.toml trim_iref_high --corner $$corner; \
+	done
+
+clean:
+	rm -rf build

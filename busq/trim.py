@@ -1,0 +1,698 @@
+# -----------------------------------------------------------------------------
+# trim.py       Trim search and the benches built on it
+# -----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from busq import measure
+
+
+ROOT    = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "benches" / "fixture.inc"
+MODES   = ("trim", "thd", "noise", "dr")
+
+# An oscillating filter at mid-scale codes has no finite Q, and says so.
+MAY_BE_INFINITE = {"q_raw"}
+
+
+# -----------------------------------------------------------------------------
+# Targets
+# -----------------------------------------------------------------------------
+
+CODES           = 16
+MID_CODE        = 8
+F0_TARGET       = 40e6            # Hz
+Q_TARGET        = 8.0
+Q_WINDOW        = (6.8, 9.2)
+DECAY_LIMIT     = 0.5             # envelope from 300 to 400 ns over the first peak
+MAX_MOVES       = 3               # one A step moves Q by about 1
+
+
+# -----------------------------------------------------------------------------
+# Simulation settings
+# -----------------------------------------------------------------------------
+
+AC_START        = 20e6            # Hz
+AC_STOP         = 80e6
+AC_POINTS       = 200             # per decade
+MAX_STEP        = 0.2e-9          # s
+
+# A sharp kick leaks through to out as a dip ahead of the ringing, which
+# impulse_response then takes for the first lobe. A 6 ns triangle keeps the
+# dip under its noise floor and still rings the filter as an impulse.
+KICK_START      = 20e-9           # s
+KICK_WIDTH      = 2e-9
+KICK_CHARGE     = 20e-15          # C
+IMPULSE_STOP    = 600e-9
+FIRST_LOBE      = 0.5             # of the largest excursion, least first peak
+
+TONES           = (20e6, 40e6, 80e6)
+TONE_OUT        = 5e-6            # A peak at out, 40 MHz tone
+SETTLE          = 400e-9          # s
+TONE_STOP       = 510e-9          # two whole periods of 20 MHz after settling
+
+THD_OUT         = 10e-6           # A peak at out
+THD_TOLERANCE   = 0.05
+HARMONICS       = 5
+DR_THD          = -35.0           # dBc
+DR_RANGE        = (2e-6, 100e-6)  # A peak at out
+DR_RUNS         = 6
+
+NOISE_BAND      = (1e6, 200e6)    # Hz
+NOISE_POINTS    = 400             # linear, so the sweep ends on 200 MHz
+NOISE_LISTED    = 10
+NOISE_CLOSURE   = 0.01            # device sum against the total, relative
+
+# PMOS current sources that feed nodes, on vbp and vbq
+CURRENT_SOURCES = {
+    "mpc": "xdut.xcore.xa.xmpc",
+    "mpt": "xdut.xcore.xa.xmpt",
+    "mpb": "xdut.xcore.xb.xmpb",
+    "mpr": "xdut.xcore.xb.xmpr",
+    "mpi": "xdut.xin.xmpi",
+}
+
+LOG_ERROR = re.compile(
+    r"^[ \t]*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
+    r"timestep too small|no such vector|no such command|could not find|unable to open|"
+    r"is not a valid|undefined parameter|too (few|many) parameters|singular matrix|doanalyses|"
+    r"cannot|can't",
+    re.I | re.M)
+
+
+class TrimError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Code decisions
+# -----------------------------------------------------------------------------
+
+def pick_nearest(values, target, what, fail_off_range=True):
+    """Code whose value lies nearest target, over a full code range.
+
+    values[code] is the figure at that code. Where the nearest code is an end
+    of the range, the step at that end is carried one code further; if that
+    code would lie nearer still, the range has run out. A first pick that
+    transients check later keeps the end code instead.
+    """
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise TrimError(f"{what}: values are not numbers: {values!r}") from None
+    if len(values) < 2:
+        raise TrimError(f"{what}: {len(values)} codes, at least 2 are needed")
+    if not all(math.isfinite(value) for value in values):
+        raise TrimError(f"{what}: a value is not finite: {values}")
+
+    distance = [abs(value - target) for value in values]
+    best = min(range(len(values)), key=lambda code: (distance[code], code))
+
+    # off either end
+    ends = {0: (values[0], values[1], -1), len(values) - 1: (values[-1], values[-2], len(values))}
+    if best in ends and fail_off_range:
+        end, inner, beyond = ends[best]
+        if abs(2 * end - inner - target) < distance[best]:
+            raise TrimError(f"{what} range runs out: code {best} gives {end:.4g}, the target "
+                            f"{target:.4g} needs code {beyond}, outside 0 to {len(values) - 1}")
+    return best
+
+
+def first_a_code(qs):
+    """A code that the impulse checks start from: the AC Q nearest the target.
+
+    The top code has no code above to check its decay against, so a pick
+    there starts one below it and moves up only if the transient asks.
+    """
+    return min(pick_nearest(qs, Q_TARGET, "A code", fail_off_range=False), len(qs) - 2)
+
+
+def a_move(q, decay_above, window=Q_WINDOW, limit=DECAY_LIMIT):
+    """Step for the A code from the impulse at the code and at the code above.
+
+    A Q outside the window moves one step toward it (an undamped ring has
+    q = inf and moves down). A code whose next code up does not decay moves
+    down.
+    """
+    try:
+        q = float(q)
+        decay_above = float(decay_above)
+    except (TypeError, ValueError):
+        raise TrimError(f"impulse result undecided: q {q!r}, decay above {decay_above!r}") from None
+    if math.isnan(q) or not math.isfinite(decay_above) or decay_above < 0:
+        raise TrimError(f"impulse result undecided: q {q}, decay above {decay_above}")
+    if q < window[0]:
+        return 1
+    if q > window[1]:
+        return -1
+    if decay_above > limit:
+        return -1
+    return 0
+
+
+def settle_a(start, impulses, highest=CODES - 1, max_moves=MAX_MOVES):
+    """A code after the impulse checks, from the code that the AC chose.
+
+    impulses(codes) returns {code: impulse result} for the codes asked. Returns
+    the code and the results at it and at the code above.
+    """
+    known = {}
+    visited = []
+    code = start
+    while True:
+        if code < 0 or code + 1 > highest:
+            raise TrimError(f"A code range runs out: the check needs codes {code} and {code + 1}, "
+                            f"outside 0 to {highest} (visited {visited}; {_impulse_table(known)})")
+        if code in visited:
+            raise TrimError(f"no A code fits: the search returns to code {code} "
+                            f"(visited {visited}, {_impulse_table(known)})")
+        if len(visited) > max_moves:
+            raise TrimError(f"A search took more than {max_moves} moves from code {start} "
+                            f"(visited {visited}, {_impulse_table(known)})")
+        visited.append(code)
+
+        wanted = [c for c in (code, code + 1) if c not in known]
+        if wanted:
+            found = impulses(wanted)
+            missing = [c for c in wanted if c not in found]
+            if missing:
+                raise TrimError(f"no impulse result for A codes {missing}")
+            known.update({c: found[c] for c in wanted})
+
+        step = a_move(known[code]["q"], known[code + 1]["decay"])
+        if step == 0:
+            return code, known[code], known[code + 1]
+        code += step
+
+
+def _impulse_table(known):
+    return ", ".join(f"code {code}: q {known[code]['q']:.3g} decay {known[code]['decay']:.3g}"
+                     for code in sorted(known))
+
+
+def bandwidth_q(freq, response):
+    return measured(measure.bandwidth_q, freq, response, what="AC Q")
+
+
+def amplitude_at(freq, response, frequency):
+    """Magnitude of an AC response at one frequency, on log axes between points."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if not freq[0] <= frequency <= freq[-1]:
+        raise TrimError(f"{frequency:.4g} Hz lies outside the AC sweep")
+    return float(np.exp(np.interp(np.log(frequency), np.log(freq), np.log(magnitude))))
+
+
+def threshold_crossing(points, level):
+    """Amplitude at which THD reaches level, on log amplitude between bracket ends.
+
+    points holds (amplitude, thd_dbc) pairs. The crossing must be bracketed by
+    an amplitude below level and a larger one above it.
+    """
+    points = sorted(points)
+    if not points or any(not math.isfinite(a) or a <= 0 or not math.isfinite(d) for a, d in points):
+        raise TrimError(f"THD points undecided: {points}")
+    below = [(a, d) for a, d in points if d < level]
+    above = [(a, d) for a, d in points if d >= level]
+    if not below or not above or below[-1][0] >= above[0][0]:
+        raise TrimError(f"THD {level} dBc is not bracketed by {_thd_table(points)}")
+    (a_low, d_low), (a_high, d_high) = below[-1], above[0]
+    fraction = (level - d_low) / (d_high - d_low)
+    return a_low * (a_high / a_low) ** fraction
+
+
+def _thd_table(points):
+    return ", ".join(f"{1e6 * a:.3g} uA: {d:.1f} dBc" for a, d in points)
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def netlist(settings):
+    """Deck up to .control. Every run uses the same cards, so each mismatch
+    sample draws the same devices in every ngspice process."""
+    return "\n".join([
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        f".param code_a = {settings.get('code_a', MID_CODE)} code_f = {settings.get('code_f', MID_CODE)} iref_scale = {settings.get('iref_scale', 1):.6g}",
+        f".param tone_low = {settings.get('tone_low', 0):.6g} tone_mid = {settings.get('tone_mid', 0):.6g}",
+        f".param tone_high = {settings.get('tone_high', 0):.6g} kick = {settings.get('kick', 0):.6g}",
+        f".include {FIXTURE}",
+        "",
+        "* Output current as a voltage, for .noise",
+        "Hsense nout 0 Vout 1",
+        "",
+        "* Stimuli into in, beside Isig",
+        f"Ilow   0 in sin(0 {{tone_low}} {TONES[0]:.0f})",
+        f"Imid   0 in sin(0 {{tone_mid}} {TONES[1]:.0f})",
+        f"Ihigh  0 in sin(0 {{tone_high}} {TONES[2]:.0f})",
+        f"Ikick  0 in pwl(0 0 {KICK_START:.6g} 0 {KICK_START + KICK_WIDTH / 2:.6g} {{kick}} "
+        f"{KICK_START + KICK_WIDTH:.6g} 0)",
+    ])
+
+
+def deck(title, runs, environment):
+    """A deck whose control block runs each (parameters, commands) in turn.
+
+    Parameters that differ from the cards are set by alterparam and reset.
+    """
+    first = dict(runs[0][0])
+    lines = [f"* busq trim: {title}", netlist(environment | first), "", ".control",
+             "set num_threads = 1", "set wr_singlescale", "set wr_vecnames", "option noinit"]
+    current = dict(first)
+    for number, (parameters, commands) in enumerate(runs):
+        changed = {name: value for name, value in parameters.items() if current.get(name) != value}
+        if number and changed:
+            lines += [f"alterparam {name} = {value:.6g}" for name, value in changed.items()]
+            lines.append("reset")
+        current.update(parameters)
+        lines += commands
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(name, runs, outputs, environment):
+    """Run one deck in the run folder and return the paths of its outputs."""
+    folder = environment["folder"]
+    paths = [folder / output for output in outputs]
+    for path in paths:
+        path.unlink(missing_ok=True)
+    source = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    source.write_text(deck(name, runs, environment))
+
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=stream,
+                                  stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise TrimError(f"ngspice did not start: {error}") from None
+    line = log_error(log.read_text(errors="replace"))
+    if done.returncode != 0 or line:
+        raise TrimError(f"ngspice failed on {source.name}: {line or f'exit code {done.returncode}'}; see {log}")
+
+    missing = [path.name for path in paths if not path.exists()]
+    if missing:
+        raise TrimError(f"ngspice wrote no {', '.join(missing)}; see {log}")
+    return paths
+
+
+def log_error(text):
+    """First line of an ngspice log that voids its results, or None."""
+    found = LOG_ERROR.search(text)
+    if not found:
+        return None
+    return text[text.rfind("\n", 0, found.start()) + 1:].split("\n")[0].strip()
+
+
+def read(path, columns):
+    try:
+        return measure.read_wrdata(path, columns)
+    except (OSError, ValueError) as error:
+        raise TrimError(str(error)) from None
+
+
+def measured(function, *arguments, what):
+    try:
+        return function(*arguments)
+    except ValueError as error:
+        raise TrimError(f"{what}: {error}") from None
+
+
+# -----------------------------------------------------------------------------
+# Analyses
+# -----------------------------------------------------------------------------
+
+def ac_sweeps(name, points, environment):
+    """AC response at out for each (code_f, code_a), in one process."""
+    runs = []
+    outputs = []
+    for code_f, code_a in points:
+        output = f"{name}_f{code_f}_a{code_a}.txt"
+        runs.append(({"code_f": code_f, "code_a": code_a},
+                     [f"ac dec {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}", f"wrdata {output} i(vout)"]))
+        outputs.append(output)
+    paths = simulate(name, runs, outputs, environment)
+
+    sweeps = {}
+    for point, path in zip(points, paths):
+        data = read(path, ["i(vout)"])
+        if not np.iscomplexobj(data["i(vout)"]):
+            raise TrimError(f"{path}: i(vout) is not complex, so it is no AC response")
+        sweeps[point] = (data["frequency"], data["i(vout)"])
+    return sweeps
+
+
+def transients(name, runs, stop, environment):
+    """Output current of one transient per parameter set, in one process."""
+    deck_runs = []
+    outputs = []
+    for number, parameters in enumerate(runs):
+        output = f"{name}_{number}.txt"
+        deck_runs.append((parameters, ["save i(vout)", f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
+                                       f"wrdata {output} i(vout)"]))
+        outputs.append(output)
+    paths = simulate(name, deck_runs, outputs, environment)
+
+    traces = []
+    for path in paths:
+        data = read(path, ["i(vout)"])
+        if data["time"][-1] < stop * (1 - 1e-6):
+            raise TrimError(f"{path}: the transient ends at {data['time'][-1]:.4g} s, before {stop:.4g} s")
+        traces.append((data["time"], data["i(vout)"]))
+    return traces
+
+
+def impulses(points, environment):
+    """Impulse figures at each (code_f, code_a)."""
+    runs = [{"code_f": f, "code_a": a, "kick": 2 * KICK_CHARGE / KICK_WIDTH} for f, a in points]
+    traces = transients("impulse_" + "_".join(f"f{f}a{a}" for f, a in points), runs, IMPULSE_STOP, environment)
+
+    results = {}
+    for point, (time, current) in zip(points, traces):
+        what = f"impulse at code_f {point[0]}, code_a {point[1]}"
+        result = measured(measure.impulse_response, time, current, KICK_START, what=what)
+
+        # A feedthrough lobe ahead of the ringing must not pass for the first peak.
+        base = np.mean(current[time < KICK_START])
+        largest = np.max(np.abs(current[time >= KICK_START] - base))
+        if not result["peak"] >= FIRST_LOBE * largest:
+            raise TrimError(f"{what}: first peak {result['peak']:.3g} A is below "
+                            f"{FIRST_LOBE:.0%} of the largest excursion {largest:.3g} A")
+        results[point] = result
+        note(f"impulse f{point[0]} a{point[1]}: q {result['q']:.3f}, ring {result['ring_pct']:.3g} %, "
+             f"decay {result['decay']:.3g}, f_ring {result['f_ring_hz'] / 1e6:.2f} MHz")
+    return results
+
+
+def tone_runs(name, runs, environment):
+    return transients(name, runs, TONE_STOP, environment)
+
+
+def fundamental(time, current):
+    return measured(measure.tone_amplitude, time, current, TONES[1], SETTLE, what="40 MHz tone")
+
+
+def thd(time, current):
+    return measured(measure.thd_dbc, time, current, TONES[1], SETTLE, HARMONICS, what="THD")
+
+
+def noise(found, environment):
+    """Output noise, the per-device breakdown and the current sources' margins."""
+    probes = []
+    for short, device in CURRENT_SOURCES.items():
+        instance = f"@n.{device}.nsg13_lv_pmos"
+        probes += [f"let vds_{short} = {instance}[vds]", f"let vdsat_{short} = {instance}[vdss]"]
+    names = [f"{kind}_{short}" for short in CURRENT_SOURCES for kind in ("vds", "vdsat")]
+    commands = ["op", *probes, f"wrdata noise_op.txt {' '.join(names)}",
+                f"noise v(nout) isig lin {NOISE_POINTS} {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g} 1",
+                "setplot noise1", "wrdata noise_spectrum.txt onoise_spectrum",
+                "setplot noise2", "print all > noise_devices.txt"]
+    operating, spectrum, devices = simulate("noise", [(codes_of(found), commands)],
+                                            ["noise_op.txt", "noise_spectrum.txt", "noise_devices.txt"],
+                                            environment)
+
+    # integrated output noise
+    data = read(spectrum, ["onoise_spectrum"])
+    rms = measured(measure.integrated_noise, data["frequency"], data["onoise_spectrum"], *NOISE_BAND,
+                   what="output noise")
+
+    # saturation margins
+    point = read(operating, names)
+    margins = {}
+    for short in CURRENT_SOURCES:
+        vds, vdsat = (float(point[f"{kind}_{short}"][0]) for kind in ("vds", "vdsat"))
+        margins[short] = abs(vds) - abs(vdsat)
+
+    return rms, margins, device_noise(devices)
+
+
+def device_noise(path):
+    """RMS output noise of each device, from ngspice's integrated noise plot.
+
+    PSP's OSDI entries carry one unsuffixed value per device that is not its
+    total, so each device is the root sum of squares of its suffixed sources.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TrimError(str(error)) from None
+
+    values = {}
+    for line in text.splitlines():
+        found = re.fullmatch(r"\s*onoise_total(?:_(\S+))?\s*=\s*(\S+)\s*", line)
+        if found:
+            try:
+                value = float(found[2])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value) or value < 0:
+                raise TrimError(f"{path}: {line.strip()!r} holds no noise figure")
+            values.setdefault(found[1], []).append(value)
+    if None not in values:
+        raise TrimError(f"{path}: no onoise_total")
+    total = values.pop(None)[0]
+
+    parents = {name for name in values if any(other.startswith(name + "_") for other in values)}
+    devices = {}
+    for name, entries in values.items():
+        if name in parents:
+            continue
+        owners = [parent for parent in parents if name.startswith(parent + "_")]
+        owner = max(owners, key=len) if owners else name
+        devices[owner] = devices.get(owner, 0.0) + sum(value ** 2 for value in entries)
+
+    summed = math.sqrt(sum(devices.values()))
+    if not total > 0 or abs(summed / total - 1) > NOISE_CLOSURE:
+        raise TrimError(f"{path}: devices add to {summed:.4g}, the total is {total:.4g}")
+    return {name: math.sqrt(power) for name, power in devices.items()}
+
+
+def device_label(name):
+    name = re.sub(r"^n\.", "", name)
+    name = re.sub(r"\.nsg13_\w+$", "", name)
+    return re.sub(r"\W", "_", name)
+
+
+# -----------------------------------------------------------------------------
+# Search
+# -----------------------------------------------------------------------------
+
+def search(environment, raw=False):
+    """Trim codes by AC, then the A code checked and moved by impulse transients."""
+    result = {}
+
+    # f0 code from AC peaks at mid-scale A
+    sweeps = ac_sweeps("ac_f", [(code, MID_CODE) for code in range(CODES)], environment)
+    peaks = [measured(measure.peak_frequency, *sweeps[(code, MID_CODE)], what=f"AC peak at code_f {code}") / 1e6
+             for code in range(CODES)]
+    note("f0 in MHz by code_f: " + " ".join(f"{peak:.2f}" for peak in peaks))
+    code_f = environment.get("code_f")
+    if code_f is None:
+        code_f = pick_nearest(peaks, F0_TARGET / 1e6, "f0 code")
+    result["f0_raw_mhz"] = peaks[MID_CODE]
+
+    # A code from AC bandwidth
+    sweeps = ac_sweeps("ac_a", [(code_f, code) for code in range(CODES)], environment)
+    qs = []
+    for code in range(CODES):
+        try:
+            qs.append(bandwidth_q(*sweeps[(code_f, code)]))
+        except TrimError as error:
+            raise TrimError(f"AC at code_f {code_f}, code_a {code}: {error}") from None
+    note("AC q by code_a: " + " ".join(f"{q:.2f}" for q in qs))
+    code_a = first_a_code(qs)
+
+    # impulse checks, with the mid-scale impulse in the first process
+    known = {}
+    waiting = [(MID_CODE, MID_CODE)] if raw else []
+
+    def impulses_at(codes):
+        points = [(code_f, code) for code in codes]
+        points += [point for point in waiting if point not in points]
+        waiting.clear()
+        known.update(impulses(points, environment))
+        return {code: known[(code_f, code)] for code in codes}
+
+    try:
+        code_a, chosen, above = settle_a(code_a, impulses_at)
+    except TrimError as error:
+        raise TrimError(f"{error}; AC q by code_a: {' '.join(f'{q:.2f}' for q in qs)}") from None
+    if raw:
+        if (MID_CODE, MID_CODE) not in known:
+            known.update(impulses([(MID_CODE, MID_CODE)], environment))
+        result["q_raw"] = known[(MID_CODE, MID_CODE)]["q"]
+
+    response = sweeps[(code_f, code_a)]
+    result.update({
+        "code_f":       code_f,
+        "code_a":       code_a,
+        "f0_mhz":       measured(measure.peak_frequency, *response, what="AC peak at the chosen codes") / 1e6,
+        "gain_40":      amplitude_at(*response, TONES[1]),
+        "q":            chosen["q"],
+        "ring_pct":     chosen["ring_pct"],
+        "decay_chosen": chosen["decay"],
+        "decay_above":  above["decay"],
+    })
+    note(f"chosen code_f {code_f}, code_a {code_a}")
+    return result
+
+
+def codes_of(found):
+    return {"code_f": found["code_f"], "code_a": found["code_a"]}
+
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+def bench_trim(environment):
+    found = search(environment, raw=True)
+
+    # equal tones at 20, 40 and 80 MHz
+    size = TONE_OUT / found["gain_40"]
+    tones = codes_of(found) | {"tone_low": size, "tone_mid": size, "tone_high": size}
+    (time, current), = tone_runs("tones", [tones], environment)
+    reject = measured(measure.rejection_db, time, current, TONES[1], [TONES[0], TONES[2]], SETTLE,
+                      what="rejection")
+
+    return [("f0_mhz", found["f0_mhz"]), ("q", found["q"]), ("ring_pct", found["ring_pct"]),
+            ("decay_chosen", found["decay_chosen"]), ("decay_above", found["decay_above"]),
+            ("reject_db", reject), ("f0_raw_mhz", found["f0_raw_mhz"]), ("q_raw", found["q_raw"]),
+            ("code_f", found["code_f"]), ("code_a", found["code_a"])]
+
+
+def bench_thd(environment):
+    found = search(environment)
+
+    # 10 uA peak at out, rescaled once from the simulated fundamental
+    size = THD_OUT / found["gain_40"]
+    for attempt in range(2):
+        (time, current), = tone_runs(f"thd_{attempt}", [codes_of(found) | {"tone_mid": size}], environment)
+        out = fundamental(time, current)
+        note(f"thd run {attempt}: input {size * 1e6:.3g} uA, out {out * 1e6:.3g} uA")
+        if abs(out / THD_OUT - 1) <= THD_TOLERANCE:
+            break
+        size *= THD_OUT / out
+    else:
+        raise TrimError(f"out is {out * 1e6:.3g} uA peak after one rescale, not {THD_OUT * 1e6:.3g} uA "
+                        f"within {THD_TOLERANCE:.0%}")
+
+    return [("thd_dbc", thd(time, current)), ("out_peak_ua", out * 1e6),
+            ("code_f", found["code_f"]), ("code_a", found["code_a"])]
+
+
+def bench_noise(environment):
+    found = search(environment)
+    rms, margins, devices = noise(found, environment)
+
+    figures = [("out_na", rms * 1e9), ("code_f", found["code_f"]), ("code_a", found["code_a"])]
+    figures += [(f"margin_{short}_mv", margin * 1e3) for short, margin in margins.items()]
+    largest = sorted(devices.items(), key=lambda item: -item[1])[:NOISE_LISTED]
+    figures += [(f"noise_{device_label(name)}_na", value * 1e9) for name, value in largest]
+    return figures
+
+
+def bench_dr(environment):
+    found = search(environment)
+    gain = found["gain_40"]
+
+    # THD against amplitude, bisected on log amplitude
+    points = []
+
+    def run(target):
+        (time, current), = tone_runs(f"dr_{len(points)}", [codes_of(found) | {"tone_mid": target / gain}],
+                                     environment)
+        points.append((target, fundamental(time, current), thd(time, current)))
+        note(f"dr run {len(points)}: aimed {target * 1e6:.3g} uA, out {points[-1][1] * 1e6:.3g} uA, "
+             f"thd {points[-1][2]:.2f} dBc")
+        return points[-1][2]
+
+    low, high = DR_RANGE
+    if run(low) >= DR_THD or run(high) < DR_THD:
+        raise TrimError(f"THD {DR_THD} dBc is not bracketed from {low * 1e6:.3g} to {high * 1e6:.3g} uA: "
+                        f"{_thd_table([(out, level) for _, out, level in points])}")
+    while len(points) < DR_RUNS:
+        middle = math.sqrt(low * high)
+        if run(middle) < DR_THD:
+            low = middle
+        else:
+            high = middle
+    peak = threshold_crossing([(out, level) for _, out, level in points], DR_THD)
+
+    rms, _, _ = noise(found, environment)
+    return [("dr_db", 20 * math.log10(peak / math.sqrt(2) / rms)), ("out_peak_ua_at_35dbc", peak * 1e6),
+            ("out_na", rms * 1e9), ("code_f", found["code_f"]), ("code_a", found["code_a"])]
+
+
+BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "dr": bench_dr}
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def note(text):
+    print(f"busq.trim: {text}", file=sys.stderr, flush=True)
+
+
+def environment_of(variables):
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not variables.get(name)]
+    if missing:
+        raise TrimError(f"{', '.join(missing)} not set; run through signoff")
+    paths = {key: Path(variables[name]).resolve() for key, name in
+             (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST"), ("folder", "SIGNOFF_DIR"))}
+    for key, path in paths.items():
+        if not path.exists():
+            raise TrimError(f"{path} does not exist")
+    return paths
+
+
+def options_of(arguments):
+    """Mode and the optional --iref SCALE and --code-f CODE."""
+    if not arguments or arguments[0] not in MODES or len(arguments) % 2 != 1:
+        raise TrimError(f"usage: python3 -m busq.trim {{{','.join(MODES)}}} [--iref SCALE] [--code-f CODE]")
+    options = {}
+    for flag, value in zip(arguments[1::2], arguments[2::2]):
+        try:
+            if flag == "--iref" and 0 < float(value) < 2:
+                options["iref_scale"] = float(value)
+            elif flag == "--code-f" and int(value) in range(CODES):
+                options["code_f"] = int(value)
+            else:
+                raise ValueError
+        except ValueError:
+            raise TrimError(f"{flag} {value} is not an option of busq.trim") from None
+    return arguments[0], options
+
+
+def main(arguments):
+    try:
+        mode, options = options_of(arguments)
+    except TrimError as error:
+        print(error, file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[mode](environment_of(os.environ) | options)
+        for name, value in figures:
+            if not (math.isfinite(value) or name in MAY_BE_INFINITE and value == math.inf):
+                raise TrimError(f"{name} is {value}")
+    except TrimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,386 @@
+# -----------------------------------------------------------------------------
+# test_trim.py    Trim search decisions against synthetic tables
+# -----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+REPO  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(REPO))
+
+from busq import trim  # noqa: E402
+from busq.trim import TrimError  # noqa: E402
+
+
+# -----------------------------------------------------------------------------
+# Synthetic tables
+# -----------------------------------------------------------------------------
+
+F0_STEPS = [35.0 + 0.55 * code for code in range(16)]   # MHz, 40 between codes 9 and 10
+
+
+def response(freq, f0, q):
+    """Band-pass response; a negative q puts the pair in the right half plane."""
+    s  = 2j * np.pi * freq
+    w0 = 2 * np.pi * f0
+    return (s * w0 / abs(q)) / (s ** 2 + s * w0 / q + w0 ** 2)
+
+
+def impulse_table(qs, decays):
+    return {code: {"q": q, "decay": decay} for code, (q, decay) in enumerate(zip(qs, decays))}
+
+
+class Impulses:
+    """Stands in for the transients, and records what the search asked for."""
+
+    def __init__(self, table):
+        self.table = table
+        self.asked = []
+
+    def __call__(self, codes):
+        self.asked.append(list(codes))
+        return {code: self.table[code] for code in codes if code in self.table}
+
+
+Q_RISING = [4.0 + 0.8 * code for code in range(16)]       # 8.0 at code 5
+STABLE   = [0.02] * 16
+
+
+# -----------------------------------------------------------------------------
+# Nearest code
+# -----------------------------------------------------------------------------
+
+def test_nearest_rising():
+    assert trim.pick_nearest(F0_STEPS, 40.0, "f0") == 9            # 39.95 against 40.5
+
+
+def test_nearest_falling():
+    assert trim.pick_nearest(F0_STEPS[::-1], 40.0, "f0") == 6
+
+
+def test_nearest_unequal_neighbours_both_orders():
+    values = [30, 38.9, 40.3, 45]
+    assert trim.pick_nearest(values, 40.0, "f0") == 2
+    assert trim.pick_nearest(values[::-1], 40.0, "f0") == 1
+    values = [30, 39.8, 41.1, 45]
+    assert trim.pick_nearest(values, 40.0, "f0") == 1
+    assert trim.pick_nearest(values[::-1], 40.0, "f0") == 2
+
+
+def test_nearest_end_code_within_half_a_step():
+    values = [36.0 + 0.3 * code for code in range(16)]          # 40.5 at code 15
+    assert trim.pick_nearest(values, 40.6, "f0") == 15
+    assert trim.pick_nearest(values[::-1], 40.6, "f0") == 0
+
+
+@pytest.mark.parametrize("target", [45.0, 30.0])
+def test_nearest_runs_off_the_range(target):
+    with pytest.raises(TrimError, match="runs out"):
+        trim.pick_nearest(F0_STEPS, target, "f0")
+    with pytest.raises(TrimError, match="runs out"):
+        trim.pick_nearest(F0_STEPS[::-1], target, "f0")
+
+
+def test_nearest_keeps_the_end_code_for_a_first_pick():
+    assert trim.pick_nearest(F0_STEPS, 45.0, "A", fail_off_range=False) == 15
+    assert trim.pick_nearest(F0_STEPS[::-1], 45.0, "A", fail_off_range=False) == 0
+
+
+def test_nearest_names_the_missing_code():
+    with pytest.raises(TrimError, match="code 16"):
+        trim.pick_nearest(F0_STEPS, 44.0, "f0")
+    with pytest.raises(TrimError, match="code -1"):
+        trim.pick_nearest(F0_STEPS, 33.0, "f0")
+
+
+def test_unstable_codes_are_never_nearest():
+    qs = [6.0, 7.0, 7.6, 9.5, -8.1, -12.0]
+    assert trim.pick_nearest(qs, 8.0, "A") == 2
+
+
+@pytest.mark.parametrize("values", [[], [40.0], [39.0, math.nan, 41.0], [39.0, "forty", 41.0],
+                                    [39.0, None, 41.0], [39.0, math.inf, 41.0]])
+def test_nearest_refuses_bad_tables(values):
+    with pytest.raises(TrimError):
+        trim.pick_nearest(values, 40.0, "f0")
+
+
+# -----------------------------------------------------------------------------
+# A code moves
+# -----------------------------------------------------------------------------
+
+def test_first_a_code():
+    assert trim.first_a_code(Q_RISING) == 5
+    assert trim.first_a_code(Q_RISING[::-1]) == 10
+    assert trim.first_a_code([7.0 + 0.1 * code for code in range(16)]) == 10
+
+
+def test_first_a_code_leaves_room_above():
+    assert trim.first_a_code([3.0 + 0.35 * code for code in range(16)]) == 14
+    assert trim.first_a_code([9.0 + 0.2 * code for code in range(16)]) == 0
+
+
+@pytest.mark.parametrize("q, decay_above, step", [
+    (8.0, 0.02, 0),
+    (6.7, 0.02, 1),
+    (6.8, 0.02, 0),
+    (9.3, 0.02, -1),
+    (9.2, 0.02, 0),
+    (math.inf, 0.9, -1),
+    (8.0, 0.6, -1),
+    (8.0, 0.5, 0),
+    (6.5, 0.9, 1),
+])
+def test_a_move(q, decay_above, step):
+    assert trim.a_move(q, decay_above) == step
+
+
+@pytest.mark.parametrize("q, decay_above", [(math.nan, 0.1), (8.0, math.nan), (8.0, -0.1),
+                                            (8.0, math.inf), ("eight", 0.1), (None, 0.1)])
+def test_a_move_refuses_undecided_results(q, decay_above):
+    with pytest.raises(TrimError):
+        trim.a_move(q, decay_above)
+
+
+# -----------------------------------------------------------------------------
+# A search with impulse checks
+# -----------------------------------------------------------------------------
+
+def test_settle_keeps_a_good_code():
+    impulses = Impulses(impulse_table(Q_RISING, STABLE))
+    code, chosen, above = trim.settle_a(5, impulses)
+    assert code == 5
+    assert chosen["q"] == Q_RISING[5] and above["q"] == Q_RISING[6]
+    assert impulses.asked == [[5, 6]]
+
+
+def test_settle_moves_up_from_low_q():
+    qs = [5.5 + 0.7 * code for code in range(16)]               # 6.2, 6.9 at codes 1, 2
+    impulses = Impulses(impulse_table(qs, STABLE))
+    code, chosen, _ = trim.settle_a(1, impulses)
+    assert code == 2 and chosen["q"] == qs[2]
+    assert impulses.asked == [[1, 2], [3]]
+
+
+def test_settle_moves_down_from_high_q():
+    qs = [5.0 + 1.1 * code for code in range(16)]               # 8.3, 9.4 at codes 3, 4
+    impulses = Impulses(impulse_table(qs, STABLE))
+    code, _, above = trim.settle_a(4, impulses)
+    assert code == 3 and above["q"] == qs[4]
+    assert impulses.asked == [[4, 5], [3]]
+
+
+def test_settle_moves_down_when_the_code_above_rings_on():
+    decays = [0.02] * 6 + [0.7] * 10
+    impulses = Impulses(impulse_table(Q_RISING, decays))
+    code, _, above = trim.settle_a(5, impulses)
+    assert code == 4 and above["decay"] == 0.02
+
+
+def test_settle_fails_when_the_code_below_is_low():
+    decays = [0.02] * 5 + [0.7] * 11                            # code 3 has q 6.4
+    with pytest.raises(TrimError, match="no A code fits"):
+        trim.settle_a(4, Impulses(impulse_table(Q_RISING, decays)))
+
+
+def test_settle_fails_between_two_codes():
+    qs = [6.0, 6.5, 9.5, 10.5] + [12.0] * 12                    # the window falls between codes 1 and 2
+    with pytest.raises(TrimError, match="no A code fits"):
+        trim.settle_a(1, Impulses(impulse_table(qs, STABLE)))
+    with pytest.raises(TrimError, match="no A code fits"):
+        trim.settle_a(2, Impulses(impulse_table(qs, STABLE)))
+
+
+def test_settle_runs_off_the_top():
+    qs = [3.0 + 0.2 * code for code in range(16)]
+    with pytest.raises(TrimError, match="runs out"):
+        trim.settle_a(14, Impulses(impulse_table(qs, STABLE)))
+    with pytest.raises(TrimError, match="runs out"):
+        trim.settle_a(15, Impulses(impulse_table(Q_RISING, STABLE)))
+
+
+def test_settle_runs_off_the_bottom():
+    qs = [9.5 + 0.2 * code for code in range(16)]
+    with pytest.raises(TrimError, match="runs out"):
+        trim.settle_a(1, Impulses(impulse_table(qs, STABLE)))
+
+
+def test_settle_limits_the_moves():
+    qs = [2.0 + 0.5 * code for code in range(16)]               # 7.0 at code 10
+    with pytest.raises(TrimError, match="moves"):
+        trim.settle_a(2, Impulses(impulse_table(qs, STABLE)))
+
+
+def test_settle_needs_every_result():
+    table = impulse_table(Q_RISING, STABLE)
+    del table[6]
+    with pytest.raises(TrimError, match="no impulse result"):
+        trim.settle_a(5, Impulses(table))
+
+
+def test_settle_refuses_an_undecided_q():
+    qs = list(Q_RISING)
+    qs[5] = math.nan
+    with pytest.raises(TrimError, match="undecided"):
+        trim.settle_a(5, Impulses(impulse_table(qs, STABLE)))
+
+
+# -----------------------------------------------------------------------------
+# AC figures
+# -----------------------------------------------------------------------------
+
+FREQ = np.logspace(np.log10(20e6), np.log10(80e6), 121)
+
+
+@pytest.mark.parametrize("q", [3.0, 8.0, 12.0])
+def test_bandwidth_q(q):
+    assert trim.bandwidth_q(FREQ, response(FREQ, 40e6, q)) == pytest.approx(q, rel=0.01)
+
+
+def test_bandwidth_q_negative_beyond_oscillation():
+    assert trim.bandwidth_q(FREQ, response(FREQ, 40e6, -8.0)) == pytest.approx(-8.0, rel=0.01)
+
+
+def test_bandwidth_q_needs_both_edges():
+    with pytest.raises(TrimError, match="3 dB"):
+        trim.bandwidth_q(FREQ, response(FREQ, 40e6, 0.5))
+
+
+def test_bandwidth_q_needs_the_phase():
+    with pytest.raises(TrimError, match="complex"):
+        trim.bandwidth_q(FREQ, np.abs(response(FREQ, 40e6, 8.0)))
+
+
+def test_bandwidth_q_peak_inside():
+    with pytest.raises(TrimError, match="edge"):
+        trim.bandwidth_q(FREQ, response(FREQ, 90e6, 8.0))
+
+
+def test_amplitude_at():
+    values = response(FREQ, 40e6, 8.0)
+    assert trim.amplitude_at(FREQ, values, 40e6) == pytest.approx(1.0, rel=1e-3)
+    with pytest.raises(TrimError):
+        trim.amplitude_at(FREQ, values, 100e6)
+
+
+# -----------------------------------------------------------------------------
+# THD threshold
+# -----------------------------------------------------------------------------
+
+def test_threshold_crossing_either_order():
+    points = [(2e-6, -50.0), (100e-6, -20.0), (10e-6, -36.0), (20e-6, -30.0)]
+    expected = 10e-6 * 2 ** (1 / 6)
+    assert trim.threshold_crossing(points, -35.0) == pytest.approx(expected)
+    assert trim.threshold_crossing(points[::-1], -35.0) == pytest.approx(expected)
+
+
+def test_threshold_crossing_uses_the_tightest_bracket():
+    points = [(2e-6, -50.0), (12e-6, -34.0), (11e-6, -36.0), (100e-6, -20.0)]
+    assert 11e-6 < trim.threshold_crossing(points, -35.0) < 12e-6
+
+
+@pytest.mark.parametrize("points", [
+    [(2e-6, -50.0), (100e-6, -40.0)],
+    [(2e-6, -30.0), (100e-6, -20.0)],
+    [(2e-6, -30.0), (100e-6, -40.0)],
+    [],
+    [(2e-6, math.nan), (100e-6, -20.0)],
+    [(-2e-6, -50.0), (100e-6, -20.0)],
+])
+def test_threshold_crossing_must_be_bracketed(points):
+    with pytest.raises(TrimError):
+        trim.threshold_crossing(points, -35.0)
+
+
+# -----------------------------------------------------------------------------
+# Noise by device
+# -----------------------------------------------------------------------------
+
+def test_device_noise_sums_the_sources():
+    devices = trim.device_noise(CASES / "trim_noise_devices.txt")
+    assert devices["n.xdut.xcore.xb.xmpb.nsg13_lv_pmos"] == pytest.approx(math.sqrt(0.02 ** 2 + 0.2 ** 2 + 0.1 ** 2) * 1e-6)
+    assert devices["n.xdut.xcore.xa.xmnt.nsg13_lv_nmos"] == pytest.approx(math.sqrt(0.01 ** 2 + 0.05 ** 2 + 0.02 ** 2) * 1e-6)
+    assert devices["rs"] == pytest.approx(2e-8)
+    assert len(devices) == 3
+
+
+@pytest.mark.parametrize("case, message", [
+    ("trim_noise_open.txt", "add to"),
+    ("trim_noise_garbled.txt", "no noise figure"),
+    ("trim_noise_no_total.txt", "no onoise_total"),
+    ("trim_noise_missing.txt", "No such file"),
+])
+def test_device_noise_refuses_bad_files(case, message):
+    with pytest.raises(TrimError, match=message):
+        trim.device_noise(CASES / case)
+
+
+def test_device_label():
+    assert trim.device_label("n.xdut.xcore.xb.xmpb.nsg13_lv_pmos") == "xdut_xcore_xb_xmpb"
+    assert trim.device_label("rs") == "rs"
+
+
+# -----------------------------------------------------------------------------
+# ngspice logs
+# -----------------------------------------------------------------------------
+
+CLEAN_LOG = """Note: No compatibility mode selected!
+Circuit: * busq trim: ac_f
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 121
+ngspice-45 done
+"""
+
+
+def test_clean_log():
+    assert trim.log_error(CLEAN_LOG) is None
+
+
+@pytest.mark.parametrize("line", [
+    'Too few parameters for subcircuit type "busq_bias" (instance: xxlb)',
+    "doAnalyses: TRAN:  Timestep too small; time = 2.1e-08, timestep = 1.25e-22: trouble with node \"na\"",
+    "Error: no such vector onoise_spectrum",
+    "Error: Could not find include file cells/busq.spice",
+    "    Simulation interrupted due to error!",
+])
+def test_failed_log_names_its_line(line):
+    assert trim.log_error(CLEAN_LOG + "\n" + line + "\n\nError: incomplete or empty netlist\n") == line.strip()
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def test_unknown_mode(capsys):
+    assert trim.main(["trims"]) == 2
+    assert trim.main([]) == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_options():
+    assert trim.options_of(["trim"]) == ("trim", {})
+    assert trim.options_of(["trim", "--iref", "0.9", "--code-f", "15"]) == (
+        "trim", {"iref_scale": 0.9, "code_f": 15})
+    assert trim.options_of(["noise", "--code-f", "0"]) == ("noise", {"code_f": 0})
+
+
+@pytest.mark.parametrize("arguments", [["trim", "--iref"], ["trim", "--iref", "x"], ["trim", "--iref", "-1"],
+                                       ["trim", "--code-f", "16"], ["trim", "--code-f", "1.5"],
+                                       ["trim", "--gain", "2"]])
+def test_bad_options(arguments):
+    with pytest.raises(TrimError):
+        trim.options_of(arguments)
+
+
+def test_needs_the_signoff_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim.main(["trim"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "SIGNOFF_HEADER" in printed.err
