@@ -16,7 +16,7 @@ Xmpc  na  vbq vdd vdd sg13_lv_pmos w=13u l=2u ng=26 as=2.62p ad=2.47p ps=24.48u 
 * ------------------------------------------------------------------------------
 * Integrating capacitor
 * ------------------------------------------------------------------------------
-XCA   na  vss cap_cmim w=11.5u l=11.5u                                                    $ 0.2 pF, the gates on node A add 1.6 pF
+XCA   na  vss cap_cmim w=15u l=15u                                                        $ 0.34 pF, the gates on node A add 1.6 pF
 
 * ------------------------------------------------------------------------------
 * Taps

@@ -18,8 +18,8 @@ XCB    nb   vss  cap_cmim w=8u l=8u                                             
 * ------------------------------------------------------------------------------
 * Node C
 * ------------------------------------------------------------------------------
-Xmpc1  npc  npc  vdd  vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u              $ short for a pole far above f0
-Xmpc2  nc   npc  vdd  vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Xmpc1  npc  npc  vdd  vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.76u              $ wide for headroom at ss, 85 C, 1.08 V
+Xmpc2  nc   npc  vdd  vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.76u
 Xmn5   npl  nc   vss  vss sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u                  $ gm5 = gmB cancels node B's loss
 XC3    nc   vss  cap_cmim w=19u l=19u                                                                 $ node C total near node B total
 
@@ -36,8 +36,8 @@ Xmnsc  nc   nsd  vss  vss sg13_lv_nmos w=21u l=4u ng=42 as=4.14p ad=3.99p ps=38.
 * Feedback mirror into node A
 * ------------------------------------------------------------------------------
 Xmpr   np   vbp  vdd  vdd sg13_lv_pmos w=9.5u l=2u ng=19 as=1.88p ad=1.88p ps=17.52u pd=17.52u          $ brings Mn5 to MnB at typ
-Xmpp1  np   np   vdd  vdd sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u              $ short for a pole far above f0
-Xmpp2  na   np   vdd  vdd sg13_lv_pmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+Xmpp1  np   np   vdd  vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=48.68u pd=24.76u              $ wide for headroom at ss, 85 C, 1.08 V
+Xmpp2  na   np   vdd  vdd sg13_lv_pmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=48.68u pd=24.76u
 
 * ------------------------------------------------------------------------------
 * Drain cascodes

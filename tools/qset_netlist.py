@@ -11,7 +11,7 @@ import argparse
 from pathlib import Path
 
 MNQ1_UNITS = 64
-N0 = 34
+N0 = 31
 UNIT_W, UNIT_L = 0.3, 2.0
 RETURN_W, RETURN_L = 0.5, 2.0
 END_DIFFUSION, SHARED_DIFFUSION = 0.34, 0.38
