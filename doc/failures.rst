@@ -79,3 +79,22 @@ gives Q = 8.2 at code 1000 and typ. The input copy's DC still drifts by
 5.5 uA from slow_cold to fast_hot, because the Norton draw falls with
 temperature while the vbq return rises, and that drift is most of what is
 left.
+
+6. f0 trim range and headroom at the extreme crossings
+======================================================
+
+The linear f0 DAC gave (24 + code)/32 of the bias current, 0.75 to 1.22
+times mid-scale. At code 1000, f0 was 45.7 MHz at ff, -20 C, 1.32 V with
+cap bcs and 33.9 MHz at ss, 85 C, 1.08 V with cap wcs, the noise row's
+condition. The trim search ran out of f0 codes at the latter, so the noise
+row could not be measured. At ss, 85 C and the top codes MnB2, MnB3 and Mn5
+also left saturation, because the PMOS mirror diodes needed 0.71 V of the
+1.08 V supply, so f0 stopped rising at 35.6 MHz and Q fell.
+
+The f0 trim now has two parts. trim_f[2:0] adds vbq fingers to 14 fixed
+ones, and trim_f3 raises the vbn to vbp mirror ratio from 28:28 to 44:28,
+so code 1000 sits one small step above 0111. The range is 2.4 times in
+current with no step above 1/14. The PMOS mirrors into node A and node C
+are twice as wide (VSG down by about 60 mV), which brings every NMOS copy
+back into saturation at ss, 85 C and code 1111. At typ, f0 spans 32.5 to
+47.4 MHz with steps of at most 3.2%. The wider mirrors add lag, so N0 is 31.
