@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff pending gmid netlists trim-ends iref-ends clean
+.PHONY: all sim check test signoff pending gmid netlists trim-ends iref-ends tap-sweep clean
 
 all: sim
 
@@ -61,6 +61,9 @@ iref-ends: netlists
 	    $(SIGNOFF) sim sweeps/records.toml trim_iref_low --corner $$corner; \
 	    $(SIGNOFF) sim sweeps/records.toml trim_iref_high --corner $$corner; \
 	done
+
+tap-sweep: netlists
+	$(PYTHON) tools/tap_sweep.py
 
 clean:
 	rm -rf build

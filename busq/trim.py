@@ -31,6 +31,7 @@ MID_CODE        = 8
 F0_TARGET       = 40e6            # Hz
 Q_TARGET        = 8.0
 Q_WINDOW        = (6.8, 9.2)
+F0_WINDOW       = (38.8, 41.2)    # MHz
 DECAY_LIMIT     = 0.5             # envelope from 300 to 400 ns over the first peak
 MAX_MOVES       = 3               # one A step moves Q by about 1
 
@@ -95,13 +96,14 @@ class TrimError(Exception):
 # Code decisions
 # -----------------------------------------------------------------------------
 
-def pick_nearest(values, target, what, fail_off_range=True):
+def pick_nearest(values, target, what, fail_off_range=True, window=None):
     """Code whose value lies nearest target, over a full code range.
 
     values[code] is the figure at that code. Where the nearest code is an end
     of the range, the step at that end is carried one code further; if that
-    code would lie nearer still, the range has run out. A first pick that
-    transients check later keeps the end code instead.
+    code would lie nearer still, the range has run out, unless the end code's
+    value already lies inside window. A first pick that transients check later
+    keeps the end code instead.
     """
     try:
         values = [float(value) for value in values]
@@ -119,7 +121,8 @@ def pick_nearest(values, target, what, fail_off_range=True):
     ends = {0: (values[0], values[1], -1), len(values) - 1: (values[-1], values[-2], len(values))}
     if best in ends and fail_off_range:
         end, inner, beyond = ends[best]
-        if abs(2 * end - inner - target) < distance[best]:
+        inside = window is not None and window[0] <= end <= window[1]
+        if abs(2 * end - inner - target) < distance[best] and not inside:
             raise TrimError(f"{what} range runs out: code {best} gives {end:.4g}, the target "
                             f"{target:.4g} needs code {beyond}, outside 0 to {len(values) - 1}")
     return best
@@ -497,7 +500,7 @@ def search(environment, raw=False):
     note("f0 in MHz by code_f: " + " ".join(f"{peak:.2f}" for peak in peaks))
     code_f = environment.get("code_f")
     if code_f is None:
-        code_f = pick_nearest(peaks, F0_TARGET / 1e6, "f0 code")
+        code_f = pick_nearest(peaks, F0_TARGET / 1e6, "f0 code", window=F0_WINDOW)
     result["f0_raw_mhz"] = peaks[MID_CODE]
 
     # A code from AC bandwidth

@@ -78,6 +78,17 @@ def test_nearest_end_code_within_half_a_step():
     assert trim.pick_nearest(values[::-1], 40.6, "f0") == 0
 
 
+def test_nearest_end_code_inside_window():
+    values = [33.0 + 0.45 * code for code in range(16)]         # 39.75 at code 15
+    assert trim.pick_nearest(values, 40.0, "f0", window=(38.8, 41.2)) == 15
+    assert trim.pick_nearest(values[::-1], 40.0, "f0", window=(38.8, 41.2)) == 0
+    with pytest.raises(TrimError, match="runs out"):
+        trim.pick_nearest(values, 40.0, "f0")
+    low = [value - 1.2 for value in values]                       # 38.55 at code 15
+    with pytest.raises(TrimError, match="runs out"):
+        trim.pick_nearest(low, 40.0, "f0", window=(38.8, 41.2))
+
+
 @pytest.mark.parametrize("target", [45.0, 30.0])
 def test_nearest_runs_off_the_range(target):
     with pytest.raises(TrimError, match="runs out"):
