@@ -14,7 +14,7 @@ ROOT     = Path(__file__).resolve().parents[1]
 WORK     = ROOT / "build" / "tap_sweep"
 UNIT_UA  = 0.855          # Mnq1 unit current at typ and code 1000
 TAPS_UA  = (70, 95, 120)
-FIGURES  = re.compile(r"^(thd|noise) typ: (.*)$", re.M)
+FIGURES  = re.compile(r"^(thd|noise) typ[^:]*: (.*)$", re.M)
 
 
 def tap_copy(tap_ua):
@@ -41,8 +41,9 @@ def run(tap_ua):
     for bench in ("thd", "noise"):
         done = subprocess.run(["signoff", "sim", "signoff/busq.toml", bench, "--corner", "typ"],
                               cwd=folder, capture_output=True, text=True)
+        # signoff sim exits non-zero on a missed row, so only missing figures fail
         found = FIGURES.findall(done.stdout)
-        if done.returncode or not found:
+        if not found:
             sys.exit(f"tap_sweep: {bench} at {tap_ua} uA failed:\n{done.stdout}{done.stderr}")
         figures.update(dict(item.split("=") for _, line in found for item in line.split(", ")))
     return tap_ua, fingers, figures
