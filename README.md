@@ -1,0 +1,120 @@
+# busq
+
+busq is a current-mode second-order band-pass filter IP for the IF channel-select
+path of a low-power receiver on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V,
+-20 to 85 C). It is centred at 40 MHz with a Q of 8. Two current-mode
+integrators form a resonator loop, and Q is set by Q-enhancement: the
+positive-feedback gm ratio A of the pair Mnq1:Mnq2 gives
+Q = sqrt(gmB·CA/(gmA·CB))/(1 - A). A 4-bit static trim sets A and a 4-bit
+static trim sets the bias, and with it f0. The design ports "A CMOS
+Current-Mode Band-Pass Filter with Small Chip Area" (Maruyama, Hyogo and
+Sekine, AP-ASIC 2002, Sections 2 and 3) from 3 V to 1.2 V.
+
+The circuit is hand-written ngspice SPICE in `cells/`, one block a file. Its
+present state is the first transistor-level cut, simulated as a schematic with
+junction areas and estimated wire loads. The core is not drawn yet.
+
+## 1 Block diagram
+
+```
+  iref --> busq_bias --vbp (trimmed, trim_f[3:0])------------------+
+               |                                                   |
+               +--vbq (untrimmed)--+                               |
+                                   v                               v
+  in --> busq_input ==v(in)==> busq_intg_a --- node A ------> busq_intg_b
+                                   ^   |         ^   (node B, C3 and Mn5,
+                                   |   |         +--- np mirror ---+
+                                   |   +--> 3x output tap --> out
+                                   +------ busq_qset (Mnq1:Mnq2, trim_a[3:0])
+```
+
+## 2 Results
+
+The table below gives the figures of the last full sign-off run
+(`signoff run signoff/busq.toml`) on the schematic of every block, with
+junction areas and estimated wire loads. No figure comes from an extracted
+layout or from a model yet. Trimmed rows are the worst of the nominal run and
+ten mismatch samples at each corner.
+
+| Figure | Limit | typ | slow_cold | fast_hot | Run |
+|--------|-------|-----|-----------|----------|-----|
+RESULTS_TABLE
+
+Rows not met and parts not built are listed in `signoff/pending`, which CI
+prints. The main open items are the output noise (about 690 nA at typ against
+200 nA, and not measurable at ss, 85 C, 1.08 V, where the A trim runs out),
+the drawn core, the model and the planted faults.
+
+## 3 Pins
+
+The top cell `busq` (`cells/busq.spice`) has the pins below. Codes are binary,
+bit 3 first, and code 1000 is the design centre at the typical corner.
+
+| Pin         | Direction | Description |
+|-------------|-----------|-------------|
+| vdd         | supply    | 1.08 to 1.32 V |
+| vss         | ground    | |
+| iref        | input     | 20 uA at 27 C within +-10%, proportional to absolute temperature, sunk by the pin |
+| in          | input     | signal current, low impedance, DC near one VGS (0.35 V at typ) |
+| out         | output    | signal current, high impedance, DC balanced within 2.5 uA at every corner, drives a busq_input |
+| trim_a[3:0] | input     | A trim, static CMOS level, A = (31 + code)/64 |
+| trim_f[3:0] | input     | f0 trim, static CMOS level; trim_f[2:0] adds bias fingers and trim_f3 multiplies the trimmed line by 44/28 |
+
+## 4 Changes from the published design
+
+The published circuit runs at 3 V with a 1.2 um process. busq keeps its
+topology and changes the items below.
+
+- Long-channel current sources replace the wide-swing cascode mirrors, because
+  1.2 V leaves no headroom for them. Only the drains of the Mnq2, MnB2, Mn5 and
+  MnB3 copies sit under NMOS cascodes, which hold them near node A's VGS so
+  that their currents do not follow the supply.
+- cap_cmim replaces the double-poly capacitors. At 40 MHz most of each node's
+  capacitance is gate capacitance, so the drawn capacitors are small (CA
+  0.34 pF, CB 0.1 pF, C3 0.54 pF) and unequal.
+- Switched binary copies of Mnq2 form the 4-bit A trim, and a 4-bit bias trim
+  sets f0. Both are static pins. They replace bulk-source Q tuning, which NMOS
+  on a shared p-substrate cannot offer.
+- The reference is PTAT, which holds the loop gm over temperature.
+
+The design failures met on the way, with cause and fix, are in
+`doc/failures.rst`. The review findings against the plan and the run that
+covers each are in `doc/design_review.rst`, and the runs recorded outside CI
+are in `doc/records.rst`.
+
+## 5 Use
+
+Two commands set up a fresh machine and run everything:
+
+    bash .ci/run      # installs what is missing, runs the tests and the sign-off (make check)
+    make sim          # the main job: the filter at typ, printing f0, Q and rejection
+
+`.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
+`signoff` command, and installs numpy, scipy and pytest from PyPI. The last
+CI run on a clean clone took CI_MINUTES minutes on 8 cores.
+
+Other targets: `make test` (pytest only), `make gmid` (remakes the gm/ID
+tables in `gmid/`), `make trim-ends`, `make iref-ends` and `make tap-sweep`
+(records outside CI).
+
+## 6 Sign-off
+
+The project needs the machine's `signoff` command, which holds every figure
+to the specification's limits (`signoff/busq.limits.toml`, a copy of the
+locked file) and to the project's own rows in `signoff/busq.toml`. Only a
+last line of `SIGNOFF PASS` is signed off. While rows stand in
+`signoff/pending`, the verdict is `SIGNOFF OPEN`.
+
+## 7 Files
+
+| Path | Content |
+|------|---------|
+| cells/ | the blocks; `busq_qset.spice` is generated by `tools/qset_netlist.py` |
+| benches/ | ngspice decks and the bench fixture |
+| busq/ | measurements (`measure.py`), deck figures (`post.py`) and the trim search (`trim.py`) |
+| tools/ | gm/ID sweep, qset netlist writer, tap sweep |
+| gmid/ | gm/ID tables, generated by `tools/gmid.py` |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| sweeps/ | record benches run outside CI |
+| tests/ | pytest tests; `tests/cases/` holds inputs the project wrote |
+| doc/ | design failures, review findings, records |
