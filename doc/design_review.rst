@@ -21,23 +21,26 @@ A covering run that comes with later work is marked as later.
      - THD at 10 uA peak has no margin with a 70 uA output tap, and the
        lowest f0 code at a fast, cold crossing leaves about 39 uA.
      - high
-     - The output tap is 3 x Mnq1 (157 uA at typ and code 1000), and the
-       reference is PTAT.
-     - thd bench at every corner (rows thd, thd_typ). The tap sweep at 70,
-       95 and 120 uA and thd at the crossings are later.
+     - The output tap is 3 x Mnq1 (164 uA at typ and code 1000), and the
+       reference is PTAT. The lowest f0 code leaves 0.64 of that.
+     - thd bench at every corner (rows thd, thd_typ); ``make tap-sweep`` at
+       70, 95 and 120 uA, recorded in the records. thd at the crossings is
+       later.
    * - R2
      - The noise budget left out the current sources and the input stage.
      - high
      - The input copy is 1:2, and the noise is counted device by device.
      - noise bench at ss, 85 C and 1.08 V (row noise), which prints the
-       largest contributions.
+       largest contributions; the noise table by device in the records.
+       The row is open at about 690 nA.
    * - R3
      - Headroom was budgeted at slow_cold only, but the noise condition
        runs the f0 trim to its top code.
      - high
      - Headroom is read at both conditions with the codes the trim picks.
      - noise bench prints the chosen codes and the saturation margin of
-       the PMOS sources.
+       the PMOS sources; the table in the records. At the noise condition
+       the A trim runs out, which is open.
    * - R4
      - A trim unit switched by its bit's complement fails no row, because
        the trim search only reorders the codes.
@@ -52,23 +55,27 @@ A covering run that comes with later work is marked as later.
      - busq_input runs on the untrimmed line vbq, and the input copy's DC
        returns into node A from vbq.
      - ``make trim-ends`` runs the trim bench at typ with the f0 code held
-       at 0000 and 1111. The crossing at the bottom code is later.
+       at 0000 and 1111, recorded (the A code moves by one). The crossing
+       at the bottom code is later.
    * - R6
      - Loss at nodes B and C was left out of the A budget, so mid-scale Q
        falls short.
      - medium
-     - N0 is set from the typical run (N0 = 39 gives Q = 8.1 at code 1000).
-       The net loss is far larger than planned and moves with the corner,
-       which is listed in the design failures and in signoff/pending.
+     - N0 is set from the typical run (N0 = 31 gives Q = 8.4 at code 1000).
+       The net loss is far larger than planned and moves with the corner.
+       Drain cascodes and a node C sink folded from vbp cut that spread
+       to about nine codes, which the A trim covers at every corner and
+       sample except at the noise condition.
      - codes bench (q_per_code); trim bench prints code_a at every corner
        and sample.
    * - R7
      - Node C has no DC path, so every DC error at node A ends in Mn5.
      - medium
-     - Each DC returns from a line of its own, finger for finger. The
-       remaining error (Mn5 at 0.80 of MnB at slow_cold) is open.
-     - startup bench prints Mn5 and MnB currents at every corner. The
-       model bench is later.
+     - Each DC returns from a line of its own, finger for finger, and the
+       copies at np sit under drain cascodes. Mn5 is within 4% of MnB at
+       every corner.
+     - startup bench prints Mn5 and MnB currents at every corner; the
+       table in the records. The model bench is later.
    * - R8
      - The f0 trim budget asked for 4.2% steps.
      - low
@@ -90,9 +97,11 @@ A covering run that comes with later work is marked as later.
        3% high, and every row passes because the benches feed exactly
        20 uA.
      - high
-     - The pin table gives iref a tolerance, and the f0 trim range is
-       checked with iref at both limits.
-     - later, with the crossings (``make crossings``, iref at each limit).
+     - The pin table gives iref a tolerance of +-10%. The f0 trim now spans
+       2.4 times in current, and the trim search runs with iref at both
+       limits.
+     - ``make iref-ends`` at the three corners, recorded. The extreme
+       crossings with iref at each limit are later (``make crossings``).
    * - R12
      - The startup row took its final value from the end of the same
        transient, so a core that never starts, or starts in a wrong state,
