@@ -33,12 +33,31 @@ junction areas and estimated wire loads. The core is not drawn yet.
 The table below gives the figures of the last full sign-off run
 (`signoff run signoff/busq.toml`) on the schematic of every block, with
 junction areas and estimated wire loads. No figure comes from an extracted
-layout or from a model yet. Trimmed rows are the worst of the nominal run and
-ten mismatch samples at each corner.
+layout or from a model yet. The rows marked "ten samples" give the range over
+ten fixed-seed mismatch samples at each corner. The others are nominal. The
+noise at typ comes from `signoff sim sweeps/records.toml noise --corner typ`.
+The last column names the bench that printed the figure.
 
 | Figure | Limit | typ | slow_cold | fast_hot | Run |
 |--------|-------|-----|-----------|----------|-----|
-RESULTS_TABLE
+| Rejection at mid-scale codes (select) | at least 18 dB | 22.1 dB | | | select |
+| Rejection after trim | at least 18 dB | 22.1 dB | 21.9 dB | 22.0 dB | trim |
+| f0 after trim | 38.8 to 41.2 MHz | 40.14 | 39.68 | 40.17 | trim |
+| Q after trim, ten samples | 6.8 to 9.2 | 7.84 to 8.51 | 7.01 to 8.35 | 7.80 to 8.46 | trim |
+| Ringing after 400 ns | at most 1% | 0.27% | 0.29% | 0.24% | trim |
+| Decay at the chosen A code, ten samples | at most 0.5 | 0.013 | 0.012 | 0.013 | trim |
+| Decay one A code above, ten samples | at most 0.5 | 0.021 | 0.020 | 0.020 | trim |
+| f0 at code 1000, untrimmed | printed | 40.14 MHz | 38.88 MHz | 38.84 MHz | trim |
+| Q at code 1000, untrimmed | printed | 8.36 | 5.18 | 13.90 | trim |
+| THD at 10 uA peak output | at most -35 dBc | -40.7 dBc | -39.5 dBc | -45.4 dBc | thd |
+| Start-up, output within 1 uA | at most 2000 ns | 452 ns | 334 ns | 648 ns | startup |
+| Power at 1.2 V | at most 1.5 mW | 0.87 mW | | | power |
+| Output noise, 1 to 200 MHz, ss, 85 C | at most 200 nA | not measured, 687 nA at typ | | | noise, pending |
+| Dynamic range (stretch) | at least 40 dB | 26.0 dB | | | dr |
+| Q rises with the A code (own row) | 1 | 1 | | | codes |
+| f0 rises with the f0 code (own row) | 1 | 1 | | | codes |
+| Largest f0 step (own row) | at most 4% | 3.24% | | | codes |
+| Model f0 against transistors | at most 3% | not built | | | model, pending |
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
 prints. The main open items are the output noise (about 690 nA at typ against
