@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff pending gmid netlists trim-ends iref-ends tap-sweep clean
+.PHONY: all sim check test signoff pending gmid netlists trim-ends tap-sweep clean
 
 all: sim
 
@@ -24,7 +24,8 @@ sim: netlists
 # ------------------------------------------------------------------------------
 
 netlists:
-	$(PYTHON) tools/qset_netlist.py
+	mkdir -p build/netlists
+	$(PYTHON) tools/qset_netlist.py --out build/netlists/busq_qset.spice
 
 gmid:
 	$(PYTHON) tools/gmid.py
@@ -55,12 +56,6 @@ pending:
 trim-ends: netlists
 	$(SIGNOFF) sim sweeps/records.toml trim_f0_bottom --corner typ
 	$(SIGNOFF) sim sweeps/records.toml trim_f0_top --corner typ
-
-iref-ends: netlists
-	@for corner in typ slow_cold fast_hot; do \
-	    $(SIGNOFF) sim sweeps/records.toml trim_iref_low --corner $$corner; \
-	    $(SIGNOFF) sim sweeps/records.toml trim_iref_high --corner $$corner; \
-	done
 
 tap-sweep: netlists
 	$(PYTHON) tools/tap_sweep.py

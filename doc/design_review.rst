@@ -100,8 +100,9 @@ A covering run that comes with later work is marked as later.
      - The pin table gives iref a tolerance of +-10%. The f0 trim now spans
        2.4 times in current, and the trim search runs with iref at both
        limits.
-     - ``make iref-ends`` at the three corners, recorded. The extreme
-       crossings with iref at each limit are later (``make crossings``).
+     - trim_iref_low and trim_iref_high benches at the three corners (rows
+       f0_iref_low, f0_iref_high). The extreme crossings with iref at each
+       limit are later (``make crossings``).
    * - R12
      - The startup row took its final value from the end of the same
        transient, so a core that never starts, or starts in a wrong state,

@@ -186,9 +186,12 @@ whole f0 range, so the Norton source's DC draw does not disturb the A trim.
 5. Reference at the ends of its tolerance
 =========================================
 
-``make iref-ends`` runs the trim bench with iref at 0.9 and 1.1 times its
-nominal value at each corner. Every run meets the f0, Q, ring, stability
-and rejection rows. The crossings with iref at its ends are not run yet.
+The trim_iref_low and trim_iref_high benches of the sign-off run the trim
+search with iref at 0.9 and 1.1 times its nominal value at each corner, and
+the project's rows f0_iref_low and f0_iref_high hold their f0 to the
+specification's window. The table below is from ``signoff sim`` of those
+benches one corner at a time. Every run also meets the Q, ring, stability
+and rejection limits. The crossings with iref at its ends are not run yet.
 
 .. list-table::
    :header-rows: 1

@@ -57,6 +57,7 @@ The last column names the bench that printed the figure.
 | Q rises with the A code (own row) | 1 | 1 | | | codes |
 | f0 rises with the f0 code (own row) | 1 | 1 | | | codes |
 | Largest f0 step (own row) | at most 4% | 3.24% | | | codes |
+| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 40.55, 39.97 | 39.89, 39.33 | 40.44, 40.68 | trim_iref_low, trim_iref_high |
 | Model f0 against transistors | at most 3% | not built | | | model, pending |
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
@@ -113,7 +114,7 @@ Two commands set up a fresh machine and run everything:
 CI run on a clean clone took CI_MINUTES minutes on 8 cores.
 
 Other targets: `make test` (pytest only), `make gmid` (remakes the gm/ID
-tables in `gmid/`), `make trim-ends`, `make iref-ends` and `make tap-sweep`
+tables in `gmid/`), `make trim-ends` and `make tap-sweep`
 (records outside CI).
 
 ## 6 Sign-off
