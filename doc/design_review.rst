@@ -47,8 +47,9 @@ A covering run that comes with later work is marked as later.
      - high
      - The codes bench holds Q rising with the A code and f0 rising with
        the f0 code.
-     - codes bench (rows a_monotonic, f_monotonic). The planted fault on
-       trim_a[3] is later.
+     - codes bench (rows a_monotonic, f_monotonic); the planted fault
+       tests/faults/trim_a3_complement.patch, which fails function_typ
+       (16.7 dB) and a_monotonic.
    * - R5
      - The Norton resistor's DC draw does not follow the f0 trim.
      - medium
@@ -89,8 +90,8 @@ A covering run that comes with later work is marked as later.
    * - R10
      - A fault aimed at the q row reruns every trim search.
      - low
-     - Circuit faults aim at the short select bench.
-     - later, with the planted faults.
+     - Circuit faults aim at the short select and codes benches.
+     - the trim_a[3] fault entries in the sign-off; CI time in the README.
    * - R11
      - The iref pin had no tolerance. A reference 15% high at a fast, cold
        crossing where code 0001 already gives 40 MHz leaves f0 more than
