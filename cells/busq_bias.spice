@@ -20,9 +20,13 @@ Xmpref vbq vbq vdd vdd sg13_lv_pmos w=8.5u l=2u ng=17 as=1.69p ad=1.69p ps=15.76
 * Low bits
 * ------------------------------------------------------------------------------
 Xmpfix vbn vbq vdd vdd sg13_lv_pmos w=7u   l=2u ng=14 as=1.48p ad=1.33p ps=13.92u pd=12.32u     $ fixed part sets the largest step
-Xmpt0  st0 vbq vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xmpt1  st1 vbq vdd vdd sg13_lv_pmos w=1u   l=2u ng=2  as=0.34p ad=0.19p ps=3.36u pd=1.76u
-Xmpt2  st2 vbq vdd vdd sg13_lv_pmos w=2u   l=2u ng=4  as=0.53p ad=0.38p ps=5.12u pd=3.52u
+Xmpt0_0 st0 vbq vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ one unit a line, each its own mismatch draw
+Xmpt1_0 st1 vbq vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xmpt1_1 st1 vbq vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xmpt2_0 st2 vbq vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xmpt2_1 st2 vbq vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xmpt2_2 st2 vbq vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xmpt2_3 st2 vbq vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 Xmps0  st0 trim_fb0 vbn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ switch drop stays below 20 mV
 Xmps1  st1 trim_fb1 vbn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
