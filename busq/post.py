@@ -61,7 +61,8 @@ def codes(folder):
         figures[f"q_code{code}"] = q_values[code]
     for code in CODES:
         figures[f"f0_code{code}_mhz"] = f0_values[code] / 1e6
-    figures["a_monotonic"] = monotonic(q_values)
+    # 1/Q falls through zero where a code passes oscillation, so order by -1/Q
+    figures["a_monotonic"] = monotonic([-1 / q for q in q_values])
     figures["f_monotonic"] = monotonic(f0_values)
     figures["q_per_code"] = (q_values[9] - q_values[7]) / 2
     figures["f0_step_max_pct"] = largest_step_pct(f0_values)

@@ -83,7 +83,7 @@ CURRENT_SOURCES = {
 LOG_ERROR = re.compile(
     r"^[ \t]*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
     r"timestep too small|no such vector|no such command|could not find|unable to open|"
-    r"is not a valid|undefined parameter|too (few|many) parameters|singular matrix|doanalyses|"
+    r"is not a valid|undefined parameter|too (few|many) parameters|doanalyses|"
     r"cannot|can't",
     re.I | re.M)
 

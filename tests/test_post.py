@@ -93,6 +93,15 @@ def test_codes_ordered(tmp_path):
     assert figures["f0_code0_mhz"] == pytest.approx(36.0, rel=1e-3)
 
 
+def test_codes_top_code_beyond_oscillation(tmp_path):
+    q_values = [4 + 0.5 * code for code in range(15)] + [-8.0]
+    write_codes(tmp_path, q_values, 36e6 * 1.015 ** np.arange(16))
+    assert post.codes(tmp_path)["a_monotonic"] == 1
+    q_values[14], q_values[15] = -30.0, 11.0
+    write_codes(tmp_path, q_values, 36e6 * 1.015 ** np.arange(16))
+    assert post.codes(tmp_path)["a_monotonic"] == 0
+
+
 def test_codes_swapped_bit(tmp_path):
     order = [code ^ 8 for code in range(16)]
     q_values = (4 + 0.5 * np.arange(16))[order]
