@@ -62,11 +62,11 @@ A covering run that comes with later work is marked as later.
      - Loss at nodes B and C was left out of the A budget, so mid-scale Q
        falls short.
      - medium
-     - N0 is set from the typical run (N0 = 31 gives Q = 8.4 at code 1000).
+     - N0 is set from the typical run (N0 = 27 gives Q = 8.3 at code 1000).
        The net loss is far larger than planned and moves with the corner.
-       Drain cascodes and a node C sink folded from vbp cut that spread
-       to about nine codes, which the A trim covers at every corner and
-       sample except at the noise condition.
+       Drain cascodes and a node C sink folded from vbp cut that spread,
+       and the A step is 1.5 units, so the A trim covers every corner and
+       sample except the noise condition.
      - codes bench (q_per_code); trim bench prints code_a at every corner
        and sample.
    * - R7

@@ -98,3 +98,18 @@ current with no step above 1/14. The PMOS mirrors into node A and node C
 are twice as wide (VSG down by about 60 mV), which brings every NMOS copy
 back into saturation at ss, 85 C and code 1111. At typ, f0 spans 32.5 to
 47.4 MHz with steps of at most 3.2%. The wider mirrors add lag, so N0 is 31.
+
+7. A trim too narrow for mismatch
+=================================
+
+Once every f0 trim unit was drawn on its own line, two of ten mismatch
+samples at slow_cold needed an A code above 1111 (Q by impulse 6.64 at code
+1111). Mismatch alone moves the needed A code by about three codes either
+way at typ, far more than the planned sigma(A), because Mn5's balance and
+the mirror offsets add to the Mnq1:Mnq2 ratio. The A trim step is now 1.5
+units: trim_a0 switches one unit and one half unit (the unit at twice the
+length), and the higher bits 3, 6 and 12 units. N0 = 27 keeps Q = 8.3 at
+code 1000 and typ, and the range grows from 15 to 22.5 units. One A step
+still moves Q by less than the width of the Q window near Q = 8. The top
+codes now pass oscillation at typ, so the codes bench orders the A trim by
+-1/Q, which falls through zero there.

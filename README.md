@@ -77,7 +77,7 @@ bit 3 first, and code 1000 is the design centre at the typical corner.
 | iref        | input     | 20 uA at 27 C within +-10%, proportional to absolute temperature, sunk by the pin |
 | in          | input     | signal current, low impedance, DC near one VGS (0.35 V at typ) |
 | out         | output    | signal current, high impedance, DC balanced within 2.5 uA at every corner, drives a busq_input |
-| trim_a[3:0] | input     | A trim, static CMOS level, A = (31 + code)/64 |
+| trim_a[3:0] | input     | A trim, static CMOS level, A = (27 + 1.5·code)/64 |
 | trim_f[3:0] | input     | f0 trim, static CMOS level; trim_f[2:0] adds bias fingers and trim_f3 multiplies the trimmed line by 44/28 |
 
 ## 4 Changes from the published design
