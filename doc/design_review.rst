@@ -32,7 +32,7 @@ A covering run that comes with later work is marked as later.
      - The input copy is 1:2, and the noise is counted device by device.
      - noise bench at ss, 85 C and 1.08 V (row noise), which prints the
        largest contributions; the noise table by device in the records.
-       The row is open at about 690 nA.
+       The row is open at about 680 nA.
    * - R3
      - Headroom was budgeted at slow_cold only, but the noise condition
        runs the f0 trim to its top code.
@@ -56,7 +56,7 @@ A covering run that comes with later work is marked as later.
      - busq_input runs on the untrimmed line vbq, and the input copy's DC
        returns into node A from vbq.
      - ``make trim-ends`` runs the trim bench at typ with the f0 code held
-       at 0000 and 1111, recorded (the A code moves by one). The crossing
+       at 0000 and 1111, recorded (the A code stays at 1000). The crossing
        at the bottom code is later.
    * - R6
      - Loss at nodes B and C was left out of the A budget, so mid-scale Q

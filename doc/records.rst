@@ -28,19 +28,19 @@ node A. The startup bench prints the operating point at mid-scale codes
      - 27.6
      - 44.0
      - 0.53
-     - 334
+     - 335
    * - typ
      - 35.4
      - 35.9
      - 54.7
      - 0.79
-     - 452
+     - 454
    * - fast_hot
      - 43.7
      - 45.3
      - 66.9
      - 2.44
-     - 648
+     - 651
 
 2. Output tap against THD and noise
 ===================================
@@ -61,23 +61,23 @@ The design's own tap is 192 fingers, 164 uA at typ and code 1000.
      - Tap return margin (mV)
    * - 70
      - 82
-     - -30.7
-     - 330
+     - -30.8
+     - 347
      - 537
    * - 95
      - 111
      - -33.9
-     - 452
+     - 474
      - 525
    * - 120
      - 140
-     - -36.5
-     - 565
+     - -36.6
+     - 548
      - 517
    * - 164
      - 192
-     - -40.7
-     - 760
+     - -40.8
+     - 737
      - 500
 
 THD follows the tap current as planned, but the output noise grows with the
@@ -92,7 +92,7 @@ single-ended topology.
 search and ``.noise`` from 1 to 200 MHz at the corner's own temperature. The
 margin is PSP's |VDS| - |VDSAT| of each PMOS source. At ss, 85 C and 1.08 V
 (the noise row's condition) the trim search stops because the A code range
-runs out (Q by impulse 4.99 at code 1111), so no figure exists there.
+runs out (Q by impulse 6.22 at code 1111), so no figure exists there.
 
 .. list-table::
    :header-rows: 1
@@ -102,13 +102,13 @@ runs out (Q by impulse 4.99 at code 1111), so no figure exists there.
      - typ
      - fast_hot
    * - Output noise (nA rms)
-     - 645
-     - 687
-     - 748
+     - 636
+     - 683
+     - 730
    * - Codes f, A
-     - 9, 14
+     - 9, 12
      - 8, 8
-     - 9, 4
+     - 9, 5
    * - Margin Mpb (mV)
      - 417
      - 524
@@ -130,29 +130,29 @@ runs out (Q by impulse 4.99 at code 1111), so no figure exists there.
      - 564
      - 674
    * - Mpb (nA)
-     - 224
+     - 222
      - 239
-     - 261
+     - 255
    * - Mpc1 and Mpc2, each (nA)
-     - 192
-     - 212
-     - 242
+     - 190
+     - 211
+     - 237
    * - Mpp1 and Mpp2, each (nA)
-     - 185
-     - 199
-     - 217
+     - 182
+     - 197
+     - 211
    * - MnA2 (nA)
-     - 147
+     - 146
      - 156
-     - 167
+     - 164
    * - Mpsd (nA)
-     - 136
+     - 134
      - 144
-     - 160
+     - 157
    * - Mnsc (nA)
-     - 128
-     - 138
-     - 152
+     - 127
+     - 137
+     - 148
 
 The largest contributions are the PMOS sources and mirrors that feed nodes B
 and C and the mirror into node A. They add in power to the total.
@@ -161,8 +161,8 @@ and C and the mirror into node A. They add in power to the total.
 ==================================
 
 ``make trim-ends`` runs the trim bench at typ with the f0 code held at 0000
-and 1111. The A code that the search needs moves by one code across the
-whole f0 range, so the Norton source's DC draw does not disturb the A trim.
+and 1111. The A code that the search needs is 1000 at both ends, so the
+Norton source's DC draw does not disturb the A trim.
 
 .. list-table::
    :header-rows: 1
@@ -173,13 +173,13 @@ whole f0 range, so the Norton source's DC draw does not disturb the A trim.
      - A code
      - Ring after 400 ns (%)
    * - 0000
-     - 32.4
-     - 7.77
-     - 0111
-     - 0.56
+     - 32.2
+     - 8.47
+     - 1000
+     - 0.87
    * - 1111
-     - 48.1
-     - 7.85
+     - 47.9
+     - 7.82
      - 1000
      - 0.05
 
@@ -189,52 +189,21 @@ whole f0 range, so the Norton source's DC draw does not disturb the A trim.
 The trim_iref_low and trim_iref_high benches of the sign-off run the trim
 search with iref at 0.9 and 1.1 times its nominal value at each corner, and
 the project's rows f0_iref_low and f0_iref_high hold their f0 to the
-specification's window. The table below is from ``signoff sim`` of those
-benches one corner at a time. Every run also meets the Q, ring, stability
-and rejection limits. The crossings with iref at its ends are not run yet.
+specification's window. The table below is from the last full sign-off run.
+The crossings with iref at its ends are not run yet.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner, iref
-     - Untrimmed f0 (MHz)
-     - f0 (MHz)
-     - Q
-     - Codes f, A
-     - Rejection (dB)
-   * - typ, 0.9
-     - 38.17
-     - 40.55
-     - 8.07
-     - 10, 8
-     - 21.7
-   * - typ, 1.1
-     - 42.00
-     - 39.97
-     - 7.96
-     - 6, 7
-     - 21.7
-   * - slow_cold, 0.9
-     - 37.01
-     - 39.89
-     - 8.14
-     - 11, 14
-     - 21.7
-   * - slow_cold, 1.1
-     - 40.60
-     - 39.33
-     - 7.96
-     - 7, 13
-     - 21.0
-   * - fast_hot, 0.9
-     - 37.05
-     - 40.44
-     - 8.01
-     - 11, 4
-     - 21.6
-   * - fast_hot, 1.1
-     - 40.51
-     - 40.68
-     - 8.36
-     - 8, 4
-     - 21.5
+   * - Corner
+     - f0 at iref 0.9 (MHz)
+     - f0 at iref 1.1 (MHz)
+   * - typ
+     - 40.37
+     - 39.78
+   * - slow_cold
+     - 39.76
+     - 40.10
+   * - fast_hot
+     - 40.24
+     - 40.49

@@ -40,28 +40,28 @@ The last column names the bench that printed the figure.
 
 | Figure | Limit | typ | slow_cold | fast_hot | Run |
 |--------|-------|-----|-----------|----------|-----|
-| Rejection at mid-scale codes (select) | at least 18 dB | 22.1 dB | | | select |
-| Rejection after trim | at least 18 dB | 22.1 dB | 21.9 dB | 22.0 dB | trim |
-| f0 after trim | 38.8 to 41.2 MHz | 40.14 | 39.68 | 40.17 | trim |
-| Q after trim, ten samples | 6.8 to 9.2 | 7.84 to 8.51 | 7.01 to 8.35 | 7.80 to 8.46 | trim |
-| Ringing after 400 ns | at most 1% | 0.27% | 0.29% | 0.24% | trim |
-| Decay at the chosen A code, ten samples | at most 0.5 | 0.013 | 0.012 | 0.013 | trim |
-| Decay one A code above, ten samples | at most 0.5 | 0.021 | 0.020 | 0.020 | trim |
-| f0 at code 1000, untrimmed | printed | 40.14 MHz | 38.88 MHz | 38.84 MHz | trim |
-| Q at code 1000, untrimmed | printed | 8.36 | 5.18 | 13.90 | trim |
-| THD at 10 uA peak output | at most -35 dBc | -40.7 dBc | -39.5 dBc | -45.4 dBc | thd |
-| Start-up, output within 1 uA | at most 2000 ns | 452 ns | 334 ns | 648 ns | startup |
+| Rejection at mid-scale codes (select) | at least 18 dB | 22.0 dB | | | select |
+| Rejection after trim | at least 18 dB | 22.0 dB | 21.6 dB | 21.6 dB | trim |
+| f0 after trim | 38.8 to 41.2 MHz | 39.96 | 39.54 | 39.98 | trim |
+| Q after trim, ten samples | 6.8 to 9.2 | 7.64 to 8.64 | 7.54 to 8.63 | 7.52 to 8.56 | trim |
+| Ringing after 400 ns | at most 1% | 0.26% | 0.26% | 0.19% | trim |
+| Decay at the chosen A code, ten samples | at most 0.5 | 0.014 | 0.014 | 0.013 | trim |
+| Decay one A code above, ten samples | at most 0.5 | 0.027 | 0.029 | 0.027 | trim |
+| f0 at code 1000, untrimmed | printed | 39.96 MHz | 38.72 MHz | 38.66 MHz | trim |
+| Q at code 1000, untrimmed | printed | 8.34 | 5.15 | 13.89 | trim |
+| THD at 10 uA peak output | at most -35 dBc | -40.8 dBc | -39.5 dBc | -45.5 dBc | thd |
+| Start-up, output within 1 uA | at most 2000 ns | 454 ns | 335 ns | 651 ns | startup |
 | Power at 1.2 V | at most 1.5 mW | 0.87 mW | | | power |
-| Output noise, 1 to 200 MHz, ss, 85 C | at most 200 nA | not measured, 687 nA at typ | | | noise, pending |
-| Dynamic range (stretch) | at least 40 dB | 26.0 dB | | | dr |
+| Output noise, 1 to 200 MHz, ss, 85 C | at most 200 nA | not measured, 683 nA at typ | | | noise, pending |
+| Dynamic range (stretch) | at least 40 dB | 26.1 dB | | | dr |
 | Q rises with the A code (own row) | 1 | 1 | | | codes |
 | f0 rises with the f0 code (own row) | 1 | 1 | | | codes |
 | Largest f0 step (own row) | at most 4% | 3.24% | | | codes |
-| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 40.55, 39.97 | 39.89, 39.33 | 40.44, 40.68 | trim_iref_low, trim_iref_high |
+| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 40.37, 39.78 | 39.76, 40.10 | 40.24, 40.49 | trim_iref_low, trim_iref_high |
 | Model f0 against transistors | at most 3% | not built | | | model, pending |
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
-prints. The main open items are the output noise (about 690 nA at typ against
+prints. The main open items are the output noise (about 680 nA at typ against
 200 nA, and not measurable at ss, 85 C, 1.08 V, where the A trim runs out),
 the drawn core, the model and the planted faults.
 
