@@ -52,7 +52,7 @@ pair. The net loss of the loop is negative by about 0.15 in A: the two PMOS
 mirrors (np to node A, and MnB3 to node C) lag at 40 MHz, the Mnq2 units
 carry 3% more than the Mnq1 units at their higher drain voltage, and the zero
 of C3 and Mn5 sits near gmB/CB instead of far below f0. N0 was set to 39, which
-gave Q = 8.1 at code 1000 and typ, and is 34 after the change in entry 5.
+gave Q = 8.1 at code 1000 and typ, and is 27 after the changes in entries 5 to 7.
 This is far outside the planned Q-error budget of 0.03.
 
 5. Q moves too far with the corner for the A trim
@@ -97,7 +97,7 @@ so code 1000 sits one small step above 0111. The range is 2.4 times in
 current with no step above 1/14. The PMOS mirrors into node A and node C
 are twice as wide (VSG down by about 60 mV), which brings every NMOS copy
 back into saturation at ss, 85 C and code 1111. At typ, f0 spans 32.5 to
-47.4 MHz with steps of at most 3.2%. The wider mirrors add lag, so N0 is 31.
+47.4 MHz with steps of at most 3.2%. The wider mirrors add lag, so N0 went to 31.
 
 7. A trim too narrow for mismatch
 =================================
