@@ -1,7 +1,6 @@
-"""Tests for tools/gmid.py: table reading, gm/ID lookup and the committed tables.
-
-Fast and without ngspice: the sweep itself is run by `python3 tools/gmid.py`.
-"""
+# -----------------------------------------------------------------------------
+# test_gmid.py    gm/ID table reading and lookup
+# -----------------------------------------------------------------------------
 
 import math
 import sys

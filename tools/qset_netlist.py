@@ -2,11 +2,8 @@
 # ==============================================================================
 # qset_netlist.py           types out cells/busq_qset.spice
 # ==============================================================================
-"""Write the Q-setting pair as one line per unit device.
+# Copies made with m share one mismatch draw, so every unit is its own line.
 
-Copies made with m share one mismatch draw, so every unit of Mnq1 and Mnq2
-is its own instance.
-"""
 import argparse
 from pathlib import Path
 
@@ -94,7 +91,7 @@ def netlist(n0):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="types out the qset netlist")
     parser.add_argument("--n0", type=int, default=N0)
     parser.add_argument("--out", type=Path, default=Path("cells/busq_qset.spice"))
     args = parser.parse_args()
