@@ -111,7 +111,7 @@ Two commands set up a fresh machine and run everything:
 
 `.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
 `signoff` command, and installs numpy, scipy and pytest from PyPI. The last
-CI run on a clean clone, with an empty HOME, took 305 s on 8 cores.
+CI run on a clean clone, with an empty HOME, took 325 s on 8 cores.
 
 Other targets: `make test` (pytest only), `make gmid` (remakes the gm/ID
 tables in `gmid/`), `make trim-ends` and `make tap-sweep`
