@@ -110,8 +110,8 @@ Two commands set up a fresh machine and run everything:
     make sim          # the main job: the filter at typ, printing f0, Q and rejection
 
 `.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
-`signoff` command, and installs numpy, scipy and pytest from PyPI. The last
-CI run on a clean clone, with an empty HOME, took 325 s on 8 cores.
+`signoff` command, and installs numpy, scipy and pytest from PyPI. A
+CI run on a clean clone, with an empty HOME, took 310 to 325 s on 8 cores.
 
 Other targets: `make test` (pytest only), `make gmid` (remakes the gm/ID
 tables in `gmid/`), `make trim-ends` and `make tap-sweep`
