@@ -480,6 +480,7 @@ def impulse_response(t, y, t_impulse):
         "peak":      float(first_peak),
         "ring_pct":  float(100 * ring / first_peak),
         "decay":     float(late / first_peak),
+        "largest":   float(largest),
     }
 
 

@@ -45,14 +45,13 @@ AC_STOP         = 80e6
 AC_POINTS       = 200             # per decade
 MAX_STEP        = 0.2e-9          # s
 
-# A sharp kick leaks through to out as a dip ahead of the ringing, which
-# impulse_response then takes for the first lobe. A 6 ns triangle keeps the
-# dip under its noise floor and still rings the filter as an impulse.
+# A sharp kick leaks through to out as a small dip ahead of the ringing.
+# impulse_response skips it, and the first peak must still be half the largest.
 KICK_START      = 20e-9           # s
 KICK_WIDTH      = 2e-9
 KICK_CHARGE     = 20e-15          # C
 IMPULSE_STOP    = 600e-9
-FIRST_LOBE      = 0.5             # of the largest excursion, least first peak
+FIRST_PEAK      = 0.5             # of the largest excursion, least first peak
 
 TONES           = (20e6, 40e6, 80e6)
 TONE_OUT        = 5e-6            # A peak at out, 40 MHz tone
@@ -385,11 +384,9 @@ def impulses(points, environment):
         result = measured(measure.impulse_response, time, current, KICK_START, what=what)
 
         # A feedthrough lobe ahead of the ringing must not pass for the first peak.
-        base = np.mean(current[time < KICK_START])
-        largest = np.max(np.abs(current[time >= KICK_START] - base))
-        if not result["peak"] >= FIRST_LOBE * largest:
+        if not result["peak"] >= FIRST_PEAK * result["largest"]:
             raise TrimError(f"{what}: first peak {result['peak']:.3g} A is below "
-                            f"{FIRST_LOBE:.0%} of the largest excursion {largest:.3g} A")
+                            f"{FIRST_PEAK:.0%} of the largest excursion {result['largest']:.3g} A")
         results[point] = result
         note(f"impulse f{point[0]} a{point[1]}: q {result['q']:.3f}, ring {result['ring_pct']:.3g} %, "
              f"decay {result['decay']:.3g}, f_ring {result['f_ring_hz'] / 1e6:.2f} MHz")

@@ -289,6 +289,7 @@ def test_impulse_of_damped_sine(q):
     assert found["f_ring_hz"] == pytest.approx(F0, rel=0.005)
     assert found["peak"]      == pytest.approx(damped_sine_first_peak(F0, q), rel=0.005)
     assert found["decay"]     == pytest.approx(math.exp(-alpha * 300e-9), rel=0.01)
+    assert found["largest"]   == pytest.approx(found["peak"], rel=1e-6)
     assert found["ring_pct"]  == pytest.approx(100 * math.exp(-alpha * 400e-9), rel=0.01)
 
 
@@ -350,6 +351,7 @@ def test_impulse_late_excursion_above_first_peak():
     assert found["peak"]     == pytest.approx(first, rel=0.005)
     assert found["decay"]    == pytest.approx(1.2, rel=0.01)
     assert found["ring_pct"] == pytest.approx(150, rel=0.01)
+    assert found["largest"]  == pytest.approx(1.5 * first, rel=0.01)
 
 
 def test_impulse_rejects_bad_input():
