@@ -113,3 +113,14 @@ code 1000 and typ, and the range grows from 15 to 22.5 units. One A step
 still moves Q by less than the width of the Q window near Q = 8. The top
 codes now pass oscillation at typ, so the codes bench orders the A trim by
 -1/Q, which falls through zero there.
+
+8. Output noise over the limit
+==============================
+
+After trim the output noise from 1 to 200 MHz is 636 nA at slow_cold, 683 nA
+at typ and 730 nA at fast_hot, against 200 nA (schematic, ``signoff sim
+sweeps/records.toml noise``). The PMOS sources and mirrors that feed nodes B
+and C and the mirror into node A give most of it (about 190 to 240 nA each),
+and the 3x output tap multiplies node A's noise current. A 70 uA tap gives
+347 nA but -30.8 dBc of THD (``make tap-sweep``). No fix has been tried yet,
+and the row stays in signoff/pending.

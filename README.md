@@ -61,9 +61,10 @@ The last column names the bench that printed the figure.
 | Model f0 against transistors | at most 3% | not built | | | model, pending |
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
-prints. The main open items are the output noise (about 680 nA at typ against
-200 nA, and not measurable at ss, 85 C, 1.08 V, where the A trim runs out),
-the drawn core, the model and the planted faults.
+prints. The main open items are the output noise (683 nA at typ against
+200 nA on the schematic, from `signoff sim sweeps/records.toml noise --corner
+typ`, and not measurable at ss, 85 C, 1.08 V, where the A trim runs out), the
+drawn core, the model and the remaining planted faults.
 
 ## 3 Pins
 
@@ -75,8 +76,8 @@ bit 3 first, and code 1000 is the design centre at the typical corner.
 | vdd         | supply    | 1.08 to 1.32 V |
 | vss         | ground    | |
 | iref        | input     | 20 uA at 27 C within +-10%, proportional to absolute temperature, sunk by the pin |
-| in          | input     | signal current, low impedance, DC near one VGS (0.35 V at typ) |
-| out         | output    | signal current, high impedance, DC balanced within 2.5 uA at every corner, drives a busq_input |
+| in          | input     | signal current, low impedance, DC near one VGS |
+| out         | output    | signal current, high impedance, DC balanced within 2.5 uA at every corner (startup bench, schematic), drives a busq_input |
 | trim_a[3:0] | input     | A trim, static CMOS level, A = (27 + 1.5·code)/64 |
 | trim_f[3:0] | input     | f0 trim, static CMOS level; trim_f[2:0] adds bias fingers and trim_f3 multiplies the trimmed line by 44/28 |
 
