@@ -49,7 +49,7 @@ A covering run that comes with later work is marked as later.
        the f0 code.
      - codes bench (rows a_monotonic, f_monotonic); the planted fault
        tests/faults/trim_a3_complement.patch, which fails function_typ
-       (16.7 dB) and a_monotonic.
+       (15.0 dB) and a_monotonic.
    * - R5
      - The Norton resistor's DC draw does not follow the f0 trim.
      - medium
