@@ -112,8 +112,8 @@ Two commands set up a fresh machine and run everything:
 
 `.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
 `signoff` command, and installs numpy, scipy and pytest from PyPI. A
-CI run on a clean clone, with an empty HOME, took between 310 and 336 s on 8 cores
-in the runs made for this release.
+CI run on a clean clone, with an empty HOME, takes about five minutes on 8
+cores (288 to 336 s measured).
 
 Other targets: `make test` (pytest only), `make gmid` (remakes the gm/ID
 tables in `gmid/`), `make trim-ends` and `make tap-sweep`
