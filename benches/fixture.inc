@@ -14,10 +14,16 @@ Vramp  rampn 0 dc 1 pwl(0 1 1 1)
 Bsup   sup   0 V = {vdd}*v(rampn)
 Vdd    sup   vdd 0
 Vddl   vddl  0 {vdd}
-Biref  iref  0 I = {20u*iref_scale}*(temper + 273.15)/300.15*v(rampn)
-Rpiref iref 0 100meg
-Bilref lref 0 I = 20u*(temper + 273.15)/300.15
-Rplref lref 0 100meg
+
+* The PTAT currents reach iref and lref through sg13_lv mirrors, so the pins'
+* compliance is simulated. L = 4 um holds the copy within about 2% while iref
+* sits only about 0.34 V above ground at ss, 85 C and 1.08 V.
+Biref  0 nrefd I = {20u*iref_scale}*(temper + 273.15)/300.15*v(rampn)
+Xmrefd nrefd nrefd 0 0 sg13_lv_nmos w=10u l=4u ng=2 as=2.55p ad=1.7p ps=16.02u pd=10.68u
+Xmrefo iref  nrefd 0 0 sg13_lv_nmos w=10u l=4u ng=2 as=2.55p ad=1.7p ps=16.02u pd=10.68u
+Bilref 0 nlrefd I = 20u*(temper + 273.15)/300.15
+Xmlrfd nlrefd nlrefd 0 0 sg13_lv_nmos w=10u l=4u ng=2 as=2.55p ad=1.7p ps=16.02u pd=10.68u
+Xmlrfo lref   nlrefd 0 0 sg13_lv_nmos w=10u l=4u ng=2 as=2.55p ad=1.7p ps=16.02u pd=10.68u
 
 * ------------------------------------------------------------------------------
 * Trim pins through 1 kOhm
