@@ -10,18 +10,19 @@
 * ------------------------------------------------------------------------------
 * Input copy
 * ------------------------------------------------------------------------------
-Xmnc  na  in  vss vss sg13_lv_nmos w=10u l=1u ng=2  as=3.4p ad=1.9p ps=21.36u pd=10.76u     $ 1:2 of the input diode
-Xmpc  na  vbq vdd vdd sg13_lv_pmos w=13u l=2u ng=26 as=2.62p ad=2.47p ps=24.48u pd=22.88u   $ copy's DC at typ, from the same line
+Xmnc  na  in  vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u                         $ 1:4 of the input diode, equal 5 um fingers
+Xmpc  na  vbq vdd vdd sg13_lv_pmos w=7u l=2u ng=14 as=1.48p ad=1.33p ps=13.92u pd=12.32u                 $ copy's DC at typ, from the same line
 
 * ------------------------------------------------------------------------------
 * Integrating capacitor
 * ------------------------------------------------------------------------------
-XCA   na  vss cap_cmim w=15u l=15u                                                        $ 0.34 pF, the gates on node A add 1.6 pF
+XCA   na  vss cap_cmim w=20u l=20u                                                                       $ 0.6 pF, the gates on node A add about 1.3 pF
 
 * ------------------------------------------------------------------------------
 * Taps
 * ------------------------------------------------------------------------------
 Xmna2 nb  na  vss vss sg13_lv_nmos w=19.2u l=2u ng=64  as=3.738p ad=3.648p ps=44.72u pd=43.52u $ gmA into node B, equal to Mnq1
 Xmnt  out na  vss vss sg13_lv_nmos w=57.6u l=2u ng=192 as=11.03p ad=10.94p ps=131.8u pd=130.6u $ 3 x Mnq1 for THD at 10 uA peak
+Xmpa  na  vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u                $ most of Mnq1's DC, off the np mirror
 Xmpt  out vbp vdd vdd sg13_lv_pmos w=96u   l=2u ng=192 as=18.39p ad=18.24p ps=170.6u pd=169u   $ one vbp finger per tap unit
 .ends busq_intg_a

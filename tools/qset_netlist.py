@@ -8,7 +8,8 @@ import argparse
 from pathlib import Path
 
 MNQ1_UNITS = 64
-N0 = 27
+N0 = 8
+STEP = 2.5
 UNIT_W, UNIT_L = 0.3, 2.0
 RETURN_W, RETURN_L = 0.5, 2.0
 END_DIFFUSION, SHARED_DIFFUSION = 0.34, 0.38
@@ -49,11 +50,10 @@ def netlist(n0):
         bar,
         f"* {'busq_qset.spice':<26}Q-setting pair Mnq1:Mnq2 with A trim",
         bar,
-        f"* A = ({n0} + 1.5*trim_a)/{MNQ1_UNITS}. Mnq1 is node A's diode. A unit of Mnq2",
+        f"* A = ({n0} + {STEP}*trim_a)/{MNQ1_UNITS}. Mnq1 is node A's diode. A unit of Mnq2",
         "* that is switched out is steered to vdd, so node A sees the same gates and",
         "* drains at every code. Each Mnq2 unit's DC is returned into np by one vbp",
-        "* finger, which carries one Mnq1 unit's current. The half unit of trim_a0",
-        "* and its return are the unit drawn at twice the length.",
+        "* finger, which carries one Mnq1 unit's current.",
         "",
         ".subckt busq_qset vdd vss na np vbp trim_a3 trim_a2 trim_a1 trim_a0",
     ]
@@ -68,21 +68,21 @@ def netlist(n0):
     lines.append(mos("mqr", "np", "vbp", "vdd", "vdd", "p", n0 * RETURN_W, RETURN_L, n0))
 
     for bit in range(3, -1, -1):
-        units = 3 * 2 ** bit // 2
-        half = bit == 0
+        size = STEP * 2 ** bit
+        units, half = int(size), size % 1 == 0.5
         drain, back, inverted = f"nd{bit}", f"nr{bit}", f"trim_ab{bit}"
-        size = f"{units}.5 units" if half else f"{units} units"
-        lines += rule(f"Mnq2 trim_a{bit}, {size}")
+        lines += rule(f"Mnq2 trim_a{bit}, {size:g} units")
         lines += [mos(f"mq2t{bit}_{i}", drain, "na", "vss", "vss", "n", UNIT_W, UNIT_L)
                   for i in range(units)]
         if half:
             lines.append(mos(f"mq2t{bit}_h", drain, "na", "vss", "vss", "n", UNIT_W, 2 * UNIT_L))
-        lines.append(mos(f"msw{bit}", drain, f"trim_a{bit}", "np", "vss", "n", 1.0, 0.13))
-        lines.append(mos(f"mst{bit}", drain, inverted, "vdd", "vss", "n", 1.0, 0.13))
+        switch = max(1, units // 4)
+        lines.append(mos(f"msw{bit}", drain, f"trim_a{bit}", "np", "vss", "n", switch, 0.13, switch))
+        lines.append(mos(f"mst{bit}", drain, inverted, "vdd", "vss", "n", switch, 0.13, switch))
         lines.append(mos(f"mqr{bit}", back, "vbp", "vdd", "vdd", "p", units * RETURN_W, RETURN_L, units))
         if half:
             lines.append(mos(f"mqr{bit}h", back, "vbp", "vdd", "vdd", "p", RETURN_W, 2 * RETURN_L))
-        lines.append(mos(f"msr{bit}", back, inverted, "np", "vdd", "p", 1.0, 0.13))
+        lines.append(mos(f"msr{bit}", back, inverted, "np", "vdd", "p", switch, 0.13, switch))
         lines.append(mos(f"mip{bit}", inverted, f"trim_a{bit}", "vdd", "vdd", "p", 0.6, 0.13))
         lines.append(mos(f"min{bit}", inverted, f"trim_a{bit}", "vss", "vss", "n", 0.3, 0.13))
 
