@@ -1,0 +1,310 @@
+# -----------------------------------------------------------------------------
+# headroom.py   Saturation margin of every device at fixed codes
+# -----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from busq import trim
+from busq.trim import TrimError
+
+
+TOP_CELL      = trim.ROOT / "cells" / "busq.spice"
+TOP           = "busq"
+DUT           = "xdut"
+MOS_MODELS    = ("sg13_lv_nmos", "sg13_lv_pmos")
+VALUES        = ("ids", "vds", "vdss")
+PER_FILE      = 20                # devices in one wrdata file, to keep its line short
+
+# A device drawn at the minimum length is a switch or a trim pin inverter,
+# which sits in triode by design, so its margin is listed but not judged.
+SWITCH_LENGTH = 0.13e-6           # m
+OFF_CURRENT   = 10e-9             # A, below this a device is off
+
+# Operating point figures
+MNB           = f"{DUT}.xcore.xb.xmnb"
+MN5           = f"{DUT}.xcore.xb.xmn5"
+MNQ1_UNIT     = f"{DUT}.xcore.xq.xmq1_0"
+MNQ1_UNITS    = 64
+
+SCALES        = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+                 "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER        = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*")
+
+
+@dataclass(frozen=True)
+class Device:
+    path:   str                   # instance path in the deck, xdut.xcore.xb.xmpb
+    model:  str
+    length: float                 # m
+
+    @property
+    def switch(self):
+        return math.isclose(self.length, SWITCH_LENGTH, rel_tol=1e-6)
+
+    def probe(self, value):
+        return f"@n.{self.path}.n{self.model}[{value}]"
+
+
+@dataclass(frozen=True)
+class Point:
+    device: Device
+    ids:    float                 # A
+    vds:    float                 # V
+    vdss:   float                 # V
+
+    @property
+    def margin(self):
+        return saturation_margin(self.vds, self.vdss)
+
+    @property
+    def off(self):
+        return abs(self.ids) < OFF_CURRENT
+
+    @property
+    def judged(self):
+        return not (self.device.switch or self.off)
+
+
+# -----------------------------------------------------------------------------
+# Netlist walk
+# -----------------------------------------------------------------------------
+
+def spice_number(text, what):
+    found = NUMBER.fullmatch(text.lower())
+    if not found:
+        raise TrimError(f"{what}: {text!r} is not a number")
+    return float(found[1]) * SCALES.get(found[2], 1.0)
+
+
+def cards(path):
+    """Lines of a SPICE file with continuations joined and comments removed."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TrimError(str(error)) from None
+
+    joined = []
+    for number, line in enumerate(text.lower().splitlines(), start=1):
+        line = line.split("$")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise TrimError(f"{path}:{number}: continuation without a card")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+        else:
+            joined.append((number, line))
+    return joined
+
+
+def subcircuits(paths):
+    """Instances of every subcircuit in the files, as (name, model, parameters)."""
+    cells = {}
+    for path in paths:
+        current = None
+        for number, line in cards(path):
+            fields = re.sub(r"\s*=\s*", "=", line).split()
+            where = f"{path}:{number}"
+            if fields[0] == ".subckt":
+                if current is not None:
+                    raise TrimError(f"{where}: .subckt inside {current}")
+                if len(fields) < 2:
+                    raise TrimError(f"{where}: .subckt without a name")
+                current = fields[1]
+                if current in cells:
+                    raise TrimError(f"{where}: {current} is defined twice")
+                cells[current] = []
+            elif fields[0] == ".ends":
+                if current is None:
+                    raise TrimError(f"{where}: .ends outside a subcircuit")
+                current = None
+            elif fields[0].startswith("x") and current is not None:
+                nodes = [field for field in fields[1:] if "=" not in field]
+                if not nodes:
+                    raise TrimError(f"{where}: {fields[0]} names no subcircuit")
+                parameters = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+                cells[current].append((fields[0], nodes[-1], parameters))
+        if current is not None:
+            raise TrimError(f"{path}: {current} has no .ends")
+    return cells
+
+
+def devices(paths, top=TOP, prefix=DUT):
+    """Every MOS instance below top, by its path in the deck."""
+    cells = subcircuits(paths)
+    if top not in cells:
+        raise TrimError(f"no subcircuit {top} in {', '.join(str(path) for path in paths)}")
+
+    found = []
+
+    def walk(cell, path, above):
+        for name, model, parameters in cells[cell]:
+            here = f"{path}.{name}"
+            if model in MOS_MODELS:
+                if "l" not in parameters:
+                    raise TrimError(f"{here}: no length")
+                found.append(Device(here, model, spice_number(parameters["l"], f"{here} length")))
+            elif model in cells:
+                if model in above:
+                    raise TrimError(f"{here}: {model} contains itself")
+                walk(model, here, above | {model})
+
+            # Other undefined models are kit devices such as cap_cmim.
+            elif model.startswith(f"{top}_"):
+                raise TrimError(f"{here}: no file defines {model}, so its devices would be missed")
+
+    walk(top, prefix, {top})
+    if not found:
+        raise TrimError(f"no {' or '.join(MOS_MODELS)} device below {top}")
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Margins
+# -----------------------------------------------------------------------------
+
+def saturation_margin(vds, vdss):
+    """|vds| - |vdsat| in V, the same for a PMOS and its NMOS mirror image."""
+    return abs(vds) - abs(vdss)
+
+
+def least_margin(points):
+    """Point with the least margin among the devices that must saturate."""
+    judged = [point for point in points if point.judged]
+    if not judged:
+        raise TrimError("every device is a switch or off, so no margin is judged")
+    return min(judged, key=lambda point: point.margin)
+
+
+def values(path, names):
+    """One number for each name, from a wrdata file written after op."""
+    data = trim.read(path, names)
+    found = {}
+    for name in names:
+        column = data[name]
+        if len(column) != 1:
+            raise TrimError(f"{path}: {name} holds {len(column)} values, not one operating point")
+        found[name] = float(column[0])
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Simulation
+# -----------------------------------------------------------------------------
+
+def operating_points(environment):
+    netlists = [environment["netlist"], TOP_CELL]
+    found = devices(netlists)
+
+    # probes, one wrdata file a group of devices
+    commands = ["op", "let out_dc = i(vout)", f"let na_v = v({DUT}.xcore.na)",
+                "wrdata headroom_nodes.txt out_dc na_v"]
+    outputs = {"headroom_nodes.txt": ["out_dc", "na_v"]}
+    for start in range(0, len(found), PER_FILE):
+        names = []
+        for index in range(start, min(start + PER_FILE, len(found))):
+            for value in VALUES:
+                commands.append(f"let {value}_{index} = {found[index].probe(value)}")
+                names.append(f"{value}_{index}")
+        output = f"headroom_{start // PER_FILE}.txt"
+        commands.append(f"wrdata {output} {' '.join(names)}")
+        outputs[output] = names
+
+    parameters = {"code_f": environment["code_f"], "code_a": environment["code_a"]}
+    paths = trim.simulate("headroom", [(parameters, commands)], list(outputs), environment)
+
+    read = {}
+    for path, names in zip(paths, outputs.values()):
+        read |= values(path, names)
+    points = [Point(device, *(read[f"{value}_{index}"] for value in VALUES))
+              for index, device in enumerate(found)]
+    return points, read["out_dc"], read["na_v"]
+
+
+def table(points):
+    """Lines of the headroom table, least margin first."""
+    lines = [f"{'device':<28} {'ids (uA)':>10} {'vds (V)':>9} {'vdsat (V)':>9} {'margin (mV)':>11}"]
+    for point in sorted(points, key=lambda point: point.margin):
+        status = "switch" if point.device.switch else "off" if point.off else ""
+        lines.append(f"{point.device.path:<28} {point.ids * 1e6:10.3f} {point.vds:9.3f} "
+                     f"{point.vdss:9.3f} {point.margin * 1e3:11.1f}  {status}".rstrip())
+    return lines
+
+
+def current_of(points, path):
+    for point in points:
+        if point.device.path == path:
+            return point.ids
+    raise TrimError(f"no device {path} in the netlist")
+
+
+def bench(environment):
+    points, out_dc, na_v = operating_points(environment)
+    for line in table(points):
+        note(line)
+    least = least_margin(points)
+    note(f"least margin: {least.device.path}")
+
+    return [("margin_min_mv", least.margin * 1e3),
+            ("mnb_ua",        current_of(points, MNB) * 1e6),
+            ("mn5_ua",        current_of(points, MN5) * 1e6),
+            ("mnq1_ua",       MNQ1_UNITS * current_of(points, MNQ1_UNIT) * 1e6),
+            ("out_dc_ua",     out_dc * 1e6),
+            ("na_v",          na_v)]
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def note(text):
+    print(f"busq.headroom: {text}", file=sys.stderr, flush=True)
+
+
+def code(text):
+    if not text.isdigit() or int(text) not in range(trim.CODES):
+        raise argparse.ArgumentTypeError(f"{text} is not a code from 0 to {trim.CODES - 1}")
+    return int(text)
+
+
+def scale(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not 0 < value < 2:
+        raise argparse.ArgumentTypeError(f"{text} is not a scale between 0 and 2")
+    return value
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m busq.headroom")
+    parser.add_argument("--code-f", type=code, default=trim.CODES - 1)
+    parser.add_argument("--code-a", type=code, default=trim.CODES - 1)
+    parser.add_argument("--iref", type=scale, default=1.0)
+    options = parser.parse_args(arguments)
+
+    try:
+        environment = trim.environment_of(os.environ) | {
+            "code_f": options.code_f, "code_a": options.code_a, "iref_scale": options.iref}
+        figures = bench(environment)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise TrimError(f"{name} is {value}")
+    except TrimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
