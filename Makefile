@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff pending gmid netlists trim-ends tap-sweep clean
+.PHONY: all sim check test signoff pending gmid netlists trim-ends tap-sweep crossings clean
 
 all: sim
 
@@ -59,6 +59,9 @@ trim-ends: netlists
 
 tap-sweep: netlists
 	$(PYTHON) tools/tap_sweep.py
+
+crossings: netlists
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

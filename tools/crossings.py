@@ -1,0 +1,311 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# crossings.py              the crossings sweep, run outside CI
+# ==============================================================================
+
+import argparse
+import concurrent.futures
+import csv
+import math
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parents[1]
+CONFIG  = "sweeps/crossings.toml"
+OUT     = Path("build/crossings")
+TABLE   = "crossings.rst"
+AT_ONCE = 3
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+NUMBER        = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE        = re.compile(rf"([a-z_]\w*)=({NUMBER}|none)")
+MORE          = re.compile(r"(.*) and (\d+) more")
+LOG_VALUE     = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+SHORT_MOST    = 160
+
+
+class CrossingsError(Exception):
+    pass
+
+
+@dataclass
+class Outcome:
+    """One bench at one crossing: its figures as (name, text), or its fault."""
+
+    figures: list = field(default_factory=list)
+    fault: str = ""
+    more: int = 0                  # names that signoff left out of its line
+
+    @property
+    def result(self):
+        if self.fault:
+            return f"failed: {short_reason(self.fault)}"
+        if not self.figures:
+            return "failed: no figures printed"
+        return ", ".join(f"{name}={value}" for name, value in self.figures)
+
+
+# -----------------------------------------------------------------------------
+# Configuration
+# -----------------------------------------------------------------------------
+
+def read_config(path):
+    """Crossing names and bench names, in the order of the file."""
+    try:
+        with open(path, "rb") as stream:
+            config = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrossingsError(f"{path}: {error}") from None
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    benches = [bench["name"] for bench in config.get("bench", [])]
+    if not corners or not benches:
+        raise CrossingsError(f"{path}: needs [[corner]] and [[bench]] entries")
+    if config.get("spec"):
+        raise CrossingsError(f"{path}: holds [[spec]] rows, and this script reads bench lines only")
+    return corners, benches
+
+
+# -----------------------------------------------------------------------------
+# What signoff sim printed
+# -----------------------------------------------------------------------------
+# signoff sim prints one line a bench, "BENCH CORNER: name=value, ..." at five
+# digits ("none" for no finite value), cut after 30 names with " and N more",
+# or the bench's fault ending in "; see PATH". It exits 1 when a bench failed.
+# spec/values.csv holds [[spec]] row values only, so here just its header.
+# The codes line is cut, and the rest comes from the run's own logs.
+
+def parse_stdout(text, corner, benches, source="stdout"):
+    """{bench: Outcome} from signoff sim's stdout at one crossing.
+
+    Every line must be a bench line of this crossing or the closing
+    "Not a sign-off." line, and every bench must have exactly one line.
+    """
+    found = {}
+    lines = text.splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines or not lines[-1].startswith("Not a sign-off. "):
+        last = lines[-1] if lines else "nothing"
+        raise CrossingsError(f"{source}: does not end in signoff's 'Not a sign-off.' line, but in: {last!r}")
+    for number, line in enumerate(lines[:-1], 1):
+        match = re.fullmatch(r"(\w[\w-]*) (\S+): (.+)", line)
+        if not match or match[1] not in benches or match[2] != corner:
+            raise CrossingsError(f"{source}, line {number}: not a line of a bench at {corner}: {line!r}")
+        if match[1] in found:
+            raise CrossingsError(f"{source}, line {number}: a second line for bench {match[1]}: {line!r}")
+        found[match[1]] = parse_summary(match[3], f"{source}, line {number}")
+    if missing := [bench for bench in benches if bench not in found]:
+        raise CrossingsError(f"{source}: no line for bench {', '.join(missing)}")
+    return {bench: found[bench] for bench in benches}
+
+
+def parse_summary(text, where):
+    """Figures "name=value, ..." (perhaps cut with " and N more"), or else a fault."""
+    if text == "no line 'name = number' was printed":
+        return Outcome()
+    if not re.match(r"[a-z_]\w*=", text):
+        return Outcome(fault=text)
+    more = 0
+    if match := MORE.fullmatch(text):
+        text, more = match[1], int(match[2])
+    figures = []
+    for word in text.split(", "):
+        match = FIGURE.fullmatch(word)
+        if not match:
+            raise CrossingsError(f"{where}: {word!r} is not a figure 'name=number' or 'name=none'")
+        if match[1] in (name for name, _ in figures):
+            raise CrossingsError(f"{where}: the figure {match[1]} is printed twice")
+        figures.append((match[1], match[2] if match[2] == "none" else f"{float(match[2]):.5g}"))
+    return Outcome(figures, more=more)
+
+
+def parse_values(path):
+    """The rows of spec/values.csv as dicts. A missing or garbled file fails."""
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except (OSError, csv.Error) as error:
+        raise CrossingsError(f"{path}: {error}") from None
+    if not lines or lines[0] != VALUES_HEADER:
+        raise CrossingsError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(VALUES_HEADER):
+            raise CrossingsError(f"{path}, line {number}: {len(line)} fields, not {len(VALUES_HEADER)}")
+        row = dict(zip(VALUES_HEADER, line))
+        try:
+            row["value"] = float(row["value"])
+        except ValueError:
+            raise CrossingsError(f"{path}, line {number}: value {row['value']!r} is not a number") from None
+        if not row["row"] or not row["where"]:
+            raise CrossingsError(f"{path}, line {number}: no row or no place")
+        rows.append(row)
+    return rows
+
+
+def log_figures(paths):
+    """{name: value} of the lines "name = value" in a bench's logs, in order, as signoff reads them."""
+    figures = {}
+    for path in paths:
+        try:
+            text = Path(path).read_text(errors="replace")
+        except OSError as error:
+            raise CrossingsError(f"{path}: {error}") from None
+        for line in text.split("\n"):
+            match = LOG_VALUE.match(line)
+            if not match or match[2] == "bytes.":
+                continue
+            try:
+                value = float(match[2])
+            except ValueError:
+                value = math.nan
+            figures.setdefault(match[1].lower(), "none" if not math.isfinite(value) else f"{value:.5g}")
+    return figures
+
+
+def complete(outcome, run_folder, where):
+    """The outcome with the figures that signoff's line left out, from the run's logs.
+
+    The logs must give the printed figures first, with the same values, and
+    exactly as many more as the line says.
+    """
+    if not outcome.more:
+        return outcome
+    folder = Path(run_folder)
+    logs = [folder / "command.log"] if (folder / "command.log").exists() else \
+           [path for path in (folder / "run.log", folder / "post.log") if path.exists()]
+    if not logs:
+        raise CrossingsError(f"{where}: the line leaves {outcome.more} figures out, and {folder} holds no log")
+    figures = list(log_figures(logs).items())
+    shown = len(outcome.figures)
+    if figures[:shown] != outcome.figures or len(figures) != shown + outcome.more:
+        raise CrossingsError(f"{where}: the logs in {folder} give {len(figures)} figures that do not continue "
+                             f"the {shown} printed and {outcome.more} more")
+    return Outcome(figures)
+
+
+def short_reason(fault):
+    """A bench's fault without signoff's wrapping, the log's path and the details."""
+    text = re.sub(r"; see \S+$", "", fault.strip())
+    text = re.sub(r"^the (command|post) of bench \S+ exited with -?\d+: ", "", text)
+    text = re.sub(r"^error: ", "", text)
+    text = re.split(r" \(|; ", text)[0].strip() or fault.strip()
+    if len(text) > SHORT_MOST:
+        text = text[:SHORT_MOST].rsplit(" ", 1)[0] + " ..."
+    return text
+
+
+def collect(folder, corner, benches):
+    """{bench: Outcome} of one crossing from its folder after a run."""
+    folder = Path(folder)
+    stdout = folder / "sim.out"
+    try:
+        text = stdout.read_text()
+        code = int((folder / "sim.rc").read_text())
+    except (OSError, ValueError) as error:
+        raise CrossingsError(f"{folder}: no complete record of the run: {error}") from None
+    if code not in (0, 1):
+        lines = text.strip().splitlines()
+        raise CrossingsError(f"{stdout}: signoff sim exited with {code}: {lines[-1] if lines else 'no output'}")
+    outcomes = parse_stdout(text, corner, benches, stdout)
+    rows = parse_values(folder / "spec" / "values.csv")
+    if rows:
+        raise CrossingsError(f"{folder / 'spec' / 'values.csv'}: holds {len(rows)} row values, and the crossings "
+                             "have no [[spec]] rows")
+    failed = any(outcome.fault for outcome in outcomes.values())
+    if failed != (code == 1):
+        raise CrossingsError(f"{stdout}: signoff sim exited with {code}, but "
+                             f"{'a bench failed' if failed else 'no bench failed'}")
+    return {bench: complete(outcome, folder / "spec" / bench / safe(corner), f"{stdout}, bench {bench}")
+            for bench, outcome in outcomes.items()}
+
+
+def safe(point):
+    """A run's folder name, as signoff makes it."""
+    return re.sub(r"[^\w.+-]", "_", point)
+
+
+# -----------------------------------------------------------------------------
+# Table
+# -----------------------------------------------------------------------------
+
+def escape(text):
+    """Text that reStructuredText takes as it is, with no inline markup."""
+    text = re.sub(r"([\\*`|])", r"\\\1", text)
+    return re.sub(r"_(?!\w)", r"\\_", text)
+
+
+def table(results):
+    """One list-table of (crossing, bench, result) rows."""
+    if not results:
+        raise CrossingsError("no results to tabulate")
+    lines = [".. list-table:: Crossings: figures of each bench, or why it failed",
+             "   :header-rows: 1", "",
+             "   * - Crossing", "     - Bench", "     - Result"]
+    for crossing, bench, result in results:
+        lines += [f"   * - {escape(crossing)}", f"     - {escape(bench)}", f"     - {escape(result)}"]
+    return "\n".join(lines) + "\n"
+
+
+def results_of(outcomes):
+    """(crossing, bench, result) rows from {crossing: {bench: Outcome}}."""
+    return [(crossing, bench, outcome.result)
+            for crossing, benches in outcomes.items() for bench, outcome in benches.items()]
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def run(corner, benches, out):
+    """One signoff sim at one crossing; its stdout, stderr and exit code go into its folder."""
+    folder = out / corner
+    argv = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--out", str(folder), "-j", "1"]
+    note(f"{corner}: {' '.join(argv)}")
+    started = time.monotonic()
+    try:
+        done = subprocess.run(argv, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise CrossingsError(f"signoff did not start: {error}") from None
+    # signoff empties the folder when it starts, so the record is written after it ends.
+    target = ROOT / folder
+    target.mkdir(parents=True, exist_ok=True)
+    (target / "sim.out").write_text(done.stdout)
+    (target / "sim.err").write_text(done.stderr)
+    (target / "sim.rc").write_text(f"{done.returncode}\n")
+    note(f"{corner}: exit {done.returncode} after {time.monotonic() - started:.0f} s")
+    return done.returncode
+
+
+def note(text):
+    print(f"crossings: {text}", file=sys.stderr, flush=True)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="the crossings sweep of sweeps/crossings.toml")
+    parser.add_argument("--table", action="store_true", help="remake the table from the last run, simulating nothing")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        corners, benches = read_config(ROOT / CONFIG)
+        if not args.table:
+            with concurrent.futures.ThreadPoolExecutor(max_workers=AT_ONCE) as pool:
+                list(pool.map(lambda corner: run(corner, benches, OUT), corners))
+        outcomes = {corner: collect(ROOT / OUT / corner, corner, benches) for corner in corners}
+        text = table(results_of(outcomes))
+    except CrossingsError as error:
+        print(f"crossings: error: {error}", file=sys.stderr)
+        return 1
+    (ROOT / OUT / TABLE).write_text(text)
+    sys.stdout.write(text)
+    note(f"{OUT / TABLE} written after {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

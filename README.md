@@ -117,7 +117,9 @@ cores (288 to 336 s measured).
 
 Other targets: `make test` (pytest only), `make gmid` (remakes the gm/ID
 tables in `gmid/`), `make trim-ends` and `make tap-sweep`
-(records outside CI).
+(records outside CI), and `make crossings` (the benches at the corner
+crossings, also with iref 10% low and high, outside CI, into
+`build/crossings/crossings.rst`).
 
 ## 6 Sign-off
 
