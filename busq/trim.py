@@ -382,15 +382,24 @@ def impulses(points, environment):
     for point, (time, current) in zip(points, traces):
         what = f"impulse at code_f {point[0]}, code_a {point[1]}"
         result = measured(measure.impulse_response, time, current, KICK_START, what=what)
-
-        # A feedthrough lobe ahead of the ringing must not pass for the first peak.
-        if not result["peak"] >= FIRST_PEAK * result["largest"]:
-            raise TrimError(f"{what}: first peak {result['peak']:.3g} A is below "
-                            f"{FIRST_PEAK:.0%} of the largest excursion {result['largest']:.3g} A")
+        check_first_peak(result, what)
         results[point] = result
         note(f"impulse f{point[0]} a{point[1]}: q {result['q']:.3f}, ring {result['ring_pct']:.3g} %, "
              f"decay {result['decay']:.3g}, f_ring {result['f_ring_hz'] / 1e6:.2f} MHz")
     return results
+
+
+def check_first_peak(result, what):
+    """A feedthrough lobe ahead of the ringing must not pass for the first peak.
+
+    A ring that grows (q = inf) has its largest excursion at the end of the
+    record by nature, so only a decaying ring is held to the rule.
+    """
+    if result["q"] == math.inf:
+        return
+    if not result["peak"] >= FIRST_PEAK * result["largest"]:
+        raise TrimError(f"{what}: first peak {result['peak']:.3g} A is below "
+                        f"{FIRST_PEAK:.0%} of the largest excursion {result['largest']:.3g} A")
 
 
 def tone_runs(name, runs, environment):

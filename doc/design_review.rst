@@ -3,8 +3,9 @@ busq design review findings
 ==========================
 
 The table below keeps the findings against the busq plan. R1 to R10 come
-from the first review of the plan and R11 and R12 from a second reading of
-the plan and the specification. Each names the failing case, its severity,
+from the first review of the plan, R11 and R12 from a second reading of
+the plan and the specification, and R13 to R17 from a reading of the first
+transistor-level cut. Each names the failing case, its severity,
 the fix or the reason for none, and the bench, test or run that covers it.
 A covering run that comes with later work is marked as later.
 
@@ -113,3 +114,43 @@ A covering run that comes with later work is marked as later.
        codes, and nodes A, B and C must end within 5 mV of their operating
        point or the bench fails.
      - startup bench; tests/test_post.py (test_startup_stuck_node_fails).
+   * - R13
+     - The core is about 8 dB short of the noise row, and THD and noise pull
+       against each other through the tap current and node B's current.
+     - high
+     - The dynamic range budget gives the relations with the core's numbers.
+       Three design attempts were recorded. The kept design meets every row
+       but noise, 745 nA at the noise condition, and the best figure is
+       628 nA (attempt 1, which misses THD). The row stays open.
+     - noise bench at ss, 85 C, 1.08 V (row noise); dr bench; the dynamic
+       range budget and the design failures, entries 11 to 13.
+   * - R14
+     - Q could not reach 8 at ss, 85 C, 1.08 V with cap wcs, because the
+       drain cascodes sat in triode at the top f0 code.
+     - high
+     - Mnq1's DC comes mostly from Mpa, so the np mirror's VSG fell, and the
+       cascode bias is a replica of MnB. The A step is 2.5 units. The A
+       code needed there is 11, with the three corners at 4 to 8.
+     - rows f0_hot_slow, q_hot_slow (ten samples) and
+       stable_above_hot_slow; the headroom bench (row headroom_hot_slow,
+       printed) at codes 1111/1111; the headroom table in the records.
+   * - R15
+     - With iref 10% low at the same condition the f0 trim ran out.
+     - high
+     - The core's capacitors were resized so that code 0111 gives 40 MHz at
+       typ, which leaves the top codes for the slow, hot part.
+     - rows f0_iref_low_hot_slow and f0_iref_high_hot_slow; the crossings.
+   * - R16
+     - The top A codes oscillate, so a blank trim register could start an
+       oscillator.
+     - medium
+     - The pin table names A code 0000 as the reset code. Its AC Q is 3.0
+       to 4.6 over the corners.
+     - codes bench at every corner (row reset_code_q); the crossings.
+   * - R17
+     - The bench drove the iref pin from a behavioural source, so the pin's
+       compliance was never simulated.
+     - medium
+     - The fixture feeds iref, and the load's reference, through 10/4 um
+       sg13_lv mirrors from the bench's PTAT current.
+     - every bench through the fixture; the crossings.

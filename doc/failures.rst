@@ -124,3 +124,80 @@ and C and the mirror into node A give most of it (about 190 to 240 nA each),
 and the 3x output tap multiplies node A's noise current. A 70 uA tap gives
 347 nA but -30.8 dBc of THD (``make tap-sweep``). No fix has been tried yet,
 and the row stays in signoff/pending.
+
+9. No trim at ss, 85 C, 1.08 V
+==============================
+
+At the noise row's condition the f0 trim needs its top code, and the A trim
+then reached Q = 6.22 at code 1111 (``signoff sim signoff/busq.toml trim
+--corner slow_cold --at temp=85``). The operating point at codes 1111/1111
+showed Mcas and Mcas2 140 and 130 mV into triode and MnB2, MnB3 and Mn5 within
+40 to 60 mV of it. The np stack needed VSG(Mpp1) 0.61 V, VDsat(Mcas) 0.21 V
+and VDsat(MnB2) 0.34 V, 1.16 V in all on a 1.08 V supply, and the copies'
+output conductance then took part of the loop current as loss.
+
+Mnq1 now takes most of its DC from a vbp source (Mpa), so the np mirror
+carries 26 uA at typ instead of 55 uA and its VSG fell by 120 mV there.
+Mcas is twice as wide, the node B devices are 10/2.5 um, and the cascode
+bias is a replica of MnB at half its density, so npl sits about 60 mV below
+MnB's VGS at every corner. The A step grew from 1.5 to 2.5 units (N0 = 8)
+because Q0 rose to about 1.75 and one code now moves 1/Q less. The trim
+succeeds there with iref at 0.9, 1.0 and 1.1 (codes f 13 to 15, A 11), and
+the rows f0_hot_slow, q_hot_slow, stable_above_hot_slow,
+f0_iref_low_hot_slow and f0_iref_high_hot_slow hold it.
+
+10. Bench reference mirror in weak inversion
+============================================
+
+The first bench mirror from the PTAT source to the iref pin was 40/2 um. In
+weak inversion its DIBL gave 13% more current at 0.5 V than the diode, and
+f0 at code 1000 rose from 40.0 to 42.7 MHz at typ. The mirror is now 10/4 um
+and copies within 2% over the pin's range.
+
+11. Dynamic range, attempt 1: less node B current
+=================================================
+
+The node B devices went to 7.5/1.5 um at 24 uA (from 10/3 um at 35 uA), Mnq1
+took 48 vbp fingers of DC beside the np mirror, and the input copy became
+1:4. At ss, 85 C, 1.08 V after trim (codes f 13, A 10) the output noise was
+628 nA. THD was -33.8 dBc at typ, -32.4 at slow_cold, -37.4 at fast_hot and
+-38.8 at the noise condition, and power 0.77 mW at typ. Node B's diode ran
+at a gm/ID of 10 to 17 beside 0.27 pF of CB, so its voltage carried an HD2
+of -33 dB (internal node spectrum of the typ thd run). The THD row failed,
+so the attempt was not kept. Its ten largest contributions (nA rms) were
+Mpb 246, Mpc2 223, Mpc1 220, MnA2 168, MnB3 137, Mpsd 134, Mpa 128, Mnsc
+127, MnB 121 and Mpr 112.
+
+12. Dynamic range, attempt 2: np mirror DC restored in part
+===========================================================
+
+Mpa fell to 16 fingers, so the np mirror carried 48 units again, with wider
+mirror devices. THD improved to -35.3 dBc at typ and -33.8 at slow_cold,
+still under the THD row at slow_cold, because node B stayed the largest
+source of HD2. The noise bench was not run on this attempt.
+
+13. Dynamic range, attempt 3: node B in strong inversion (kept)
+===============================================================
+
+The node B devices went to 10/2.5 um at 33 uA with CB back at 0.1 pF, and
+the cascode bias became a replica of MnB (entry 9). THD is -37.4 dBc at typ,
+-35.2 at slow_cold, -42.8 at fast_hot and -42.4 at the noise condition, and
+power 0.85 mW at typ. The output noise at the noise condition is 745 nA
+(codes f 13, A 11), with the ten largest contributions in the dynamic range
+budget. This design meets every other row and is kept. The noise row stays
+open with 628 nA as its best figure (attempt 1), and the budget shows why
+this single-ended core cannot reach 200 nA within the power row.
+
+14. Mn5 balance after the node B change
+=======================================
+
+With less node B current the same DC errors at node A moved Mn5 further from
+MnB, from 0.94 to 1.28 of MnB over the corners, and the A codes that the
+corners needed spread over 11 codes. Three terms were found by reading every
+branch current: the input copy's drift (the Norton draw is not PTAT), the
+short np mirror's DIBL (Mpp2 sits at node A, Mpp1 at its own VSG) and MnB2
+copying MnB at a lower drain voltage. The copy is now 1:4, the cascode bias
+holds MnB2's drain near MnB's VGS, and Mpr returns its DC into npl. Mn5 is
+now 0.94 to 1.04 of MnB and the needed A code spans 4 to 11 over the corners
+and the noise condition. A 1:8 copy drawn as one 2.5 um finger ran 20% low
+against the 5 um fingers of the input diode, so the copy stays at 1:4.

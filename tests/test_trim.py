@@ -395,3 +395,20 @@ def test_needs_the_signoff_environment(monkeypatch, capsys):
     printed = capsys.readouterr()
     assert printed.out == ""
     assert "SIGNOFF_HEADER" in printed.err
+
+
+# -----------------------------------------------------------------------------
+# First peak of an impulse
+# -----------------------------------------------------------------------------
+
+def test_first_peak_small_on_decaying_ring_fails():
+    with pytest.raises(TrimError, match="first peak"):
+        trim.check_first_peak({"q": 8.0, "peak": 1e-6, "largest": 4e-6}, "impulse")
+
+
+def test_first_peak_half_of_largest_passes():
+    trim.check_first_peak({"q": 8.0, "peak": 2e-6, "largest": 4e-6}, "impulse")
+
+
+def test_first_peak_growing_ring_passes():
+    trim.check_first_peak({"q": math.inf, "peak": 1e-6, "largest": 8e-5}, "impulse")
