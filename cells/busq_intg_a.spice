@@ -16,13 +16,13 @@ Xmpc  na  vbq vdd vdd sg13_lv_pmos w=7u l=2u ng=14 as=1.48p ad=1.33p ps=13.92u p
 * ------------------------------------------------------------------------------
 * Integrating capacitor
 * ------------------------------------------------------------------------------
-XCA   na  vss cap_cmim w=20u l=20u                                                                       $ 0.6 pF, the gates on node A add about 1.3 pF
+XCA   na  vss cap_cmim w=18u l=18u                                                                       $ 0.5 pF, the gates on node A add about 1.5 pF
 
 * ------------------------------------------------------------------------------
 * Taps
 * ------------------------------------------------------------------------------
 Xmna2 nb  na  vss vss sg13_lv_nmos w=19.2u l=2u ng=64  as=3.738p ad=3.648p ps=44.72u pd=43.52u $ gmA into node B, equal to Mnq1
-Xmnt  out na  vss vss sg13_lv_nmos w=57.6u l=2u ng=192 as=11.03p ad=10.94p ps=131.8u pd=130.6u $ 3 x Mnq1 for THD at 10 uA peak
+Xmnt  out na  vss vss sg13_lv_nmos w=67.2u l=2u ng=224 as=12.86p ad=12.77p ps=153.5u pd=152.3u           $ 3.5 x Mnq1 for THD at 10 uA peak, cold crossings too
 Xmpa  na  vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u                $ most of Mnq1's DC, off the np mirror
-Xmpt  out vbp vdd vdd sg13_lv_pmos w=96u   l=2u ng=192 as=18.39p ad=18.24p ps=170.6u pd=169u   $ one vbp finger per tap unit
+Xmpt  out vbp vdd vdd sg13_lv_pmos w=112u l=2u ng=224 as=21.43p ad=21.28p ps=198.7u pd=197.1u   $ one vbp finger per tap unit
 .ends busq_intg_a

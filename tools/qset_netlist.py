@@ -8,8 +8,8 @@ import argparse
 from pathlib import Path
 
 MNQ1_UNITS = 64
-N0 = 8
-STEP = 2.5
+N0 = 1
+STEP = 3
 UNIT_W, UNIT_L = 0.3, 2.0
 RETURN_W, RETURN_L = 0.5, 2.0
 END_DIFFUSION, SHARED_DIFFUSION = 0.34, 0.38
@@ -62,7 +62,7 @@ def netlist(n0):
     lines += [mos(f"mq1_{i}", "na", "na", "vss", "vss", "n", UNIT_W, UNIT_L)
               for i in range(MNQ1_UNITS)]
 
-    lines += rule(f"Mnq2 fixed part, {n0} units")
+    lines += rule(f"Mnq2 fixed part, {n0} unit{'s' if n0 != 1 else ''}")
     lines += [mos(f"mq2_{i}", "np", "na", "vss", "vss", "n", UNIT_W, UNIT_L)
               for i in range(n0)]
     lines.append(mos("mqr", "np", "vbp", "vdd", "vdd", "p", n0 * RETURN_W, RETURN_L, n0))
