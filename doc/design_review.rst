@@ -22,26 +22,27 @@ A covering run that comes with later work is marked as later.
      - THD at 10 uA peak has no margin with a 70 uA output tap, and the
        lowest f0 code at a fast, cold crossing leaves about 39 uA.
      - high
-     - The output tap is 3 x Mnq1 (164 uA at typ and code 1000), and the
-       reference is PTAT. The lowest f0 code leaves 0.64 of that.
+     - The output tap is 3.5 x Mnq1 (197 uA at typ and code 1000), and
+       the reference is PTAT. The tap was raised from 3 x Mnq1 when the
+       cold crossings gave -34 dBc.
      - thd bench at every corner (rows thd, thd_typ); ``make tap-sweep`` at
-       70, 95 and 120 uA, recorded in the records. thd at the crossings is
-       later.
+       95, 145 and 245 uA and thd at every crossing, recorded in the
+       records.
    * - R2
      - The noise budget left out the current sources and the input stage.
      - high
-     - The input copy is 1:2, and the noise is counted device by device.
+     - The input copy is 1:4, and the noise is counted device by device.
      - noise bench at ss, 85 C and 1.08 V (row noise), which prints the
-       largest contributions; the noise table by device in the records.
-       The row is open at about 680 nA.
+       largest contributions; the noise table by device in the dynamic
+       range budget. The row is open at 943 nA (R13).
    * - R3
      - Headroom was budgeted at slow_cold only, but the noise condition
        runs the f0 trim to its top code.
      - high
      - Headroom is read at both conditions with the codes the trim picks.
      - noise bench prints the chosen codes and the saturation margin of
-       the PMOS sources; the table in the records. At the noise condition
-       the A trim runs out, which is open.
+       the PMOS sources; the headroom bench prints every device's margin
+       at codes 1111/1111 (R14).
    * - R4
      - A trim unit switched by its bit's complement fails no row, because
        the trim search only reorders the codes.
@@ -50,32 +51,32 @@ A covering run that comes with later work is marked as later.
        the f0 code.
      - codes bench (rows a_monotonic, f_monotonic); the planted fault
        tests/faults/trim_a3_complement.patch, which fails function_typ
-       (15.0 dB) and a_monotonic.
+       (11.8 dB) and a_monotonic.
    * - R5
      - The Norton resistor's DC draw does not follow the f0 trim.
      - medium
      - busq_input runs on the untrimmed line vbq, and the input copy's DC
        returns into node A from vbq.
      - ``make trim-ends`` runs the trim bench at typ with the f0 code held
-       at 0000 and 1111, recorded (the A code stays at 1000). The crossing
-       at the bottom code is later.
+       at 0000 and 1111, recorded (the A code moves from 0110 to 0111).
+       The fast, cold crossing trims to f0 code 0000 or 0001, recorded.
    * - R6
      - Loss at nodes B and C was left out of the A budget, so mid-scale Q
        falls short.
      - medium
-     - N0 is set from the typical run (N0 = 27 gives Q = 8.3 at code 1000).
-       The net loss is far larger than planned and moves with the corner.
-       Drain cascodes and a node C sink folded from vbp cut that spread,
-       and the A step is 1.5 units, so the A trim covers every corner and
-       sample except the noise condition.
+     - N0 is set from the runs at the corners and crossings (N0 = 1, A step
+       3 units). The net loss is far larger than planned and moves with
+       the corner. Drain cascodes biased from a replica of MnB and a node
+       C sink folded from vbp cut that spread, and the A trim covers every
+       corner, crossing and sample (codes 2 to 12 nominal).
      - codes bench (q_per_code); trim bench prints code_a at every corner
        and sample.
    * - R7
      - Node C has no DC path, so every DC error at node A ends in Mn5.
      - medium
      - Each DC returns from a line of its own, finger for finger, and the
-       copies at np sit under drain cascodes. Mn5 is within 4% of MnB at
-       every corner.
+       copies at np sit under drain cascodes. Mn5 is within 0.95 to 1.02
+       of MnB at the corners and 0.95 to 1.07 at the crossings.
      - startup bench prints Mn5 and MnB currents at every corner; the
        table in the records. The model bench is later.
    * - R8
@@ -100,11 +101,12 @@ A covering run that comes with later work is marked as later.
        20 uA.
      - high
      - The pin table gives iref a tolerance of +-10%. The f0 trim now spans
-       2.4 times in current, and the trim search runs with iref at both
+       2.5 times in current, and the trim search runs with iref at both
        limits.
-     - trim_iref_low and trim_iref_high benches at the three corners (rows
-       f0_iref_low, f0_iref_high). The extreme crossings with iref at each
-       limit are later (``make crossings``).
+     - trim_iref_low and trim_iref_high benches at the three corners and
+       at ss, 85 C, 1.08 V (rows f0_iref_low, f0_iref_high and their
+       _hot_slow versions); every crossing with iref at each limit by
+       ``make crossings``, recorded.
    * - R12
      - The startup row took its final value from the end of the same
        transient, so a core that never starts, or starts in a wrong state,
@@ -120,7 +122,7 @@ A covering run that comes with later work is marked as later.
      - high
      - The dynamic range budget gives the relations with the core's numbers.
        Three design attempts were recorded. The kept design meets every row
-       but noise, 745 nA at the noise condition, and the best figure is
+       but noise, 943 nA at the noise condition, and the best figure is
        628 nA (attempt 1, which misses THD). The row stays open.
      - noise bench at ss, 85 C, 1.08 V (row noise); dr bench; the dynamic
        range budget and the design failures, entries 11 to 13.
@@ -129,23 +131,25 @@ A covering run that comes with later work is marked as later.
        drain cascodes sat in triode at the top f0 code.
      - high
      - Mnq1's DC comes mostly from Mpa, so the np mirror's VSG fell, and the
-       cascode bias is a replica of MnB. The A step is 2.5 units. The A
-       code needed there is 11, with the three corners at 4 to 8.
+       cascode bias is a replica of MnB. The A step is 3 units. The A
+       code needed there is 12, with the three corners at 5 to 9 and the
+       fast, cold crossing at 2.
      - rows f0_hot_slow, q_hot_slow (ten samples) and
        stable_above_hot_slow; the headroom bench (row headroom_hot_slow,
        printed) at codes 1111/1111; the headroom table in the records.
    * - R15
      - With iref 10% low at the same condition the f0 trim ran out.
      - high
-     - The core's capacitors were resized so that code 0111 gives 40 MHz at
-       typ, which leaves the top codes for the slow, hot part.
+     - The f0 trim spans 2.5 times in current (13 fixed fingers, ratio bit
+       45:28), and typ trims to code 0111, which leaves the top codes for
+       the slow, hot part and the bottom code for the fast, cold one.
      - rows f0_iref_low_hot_slow and f0_iref_high_hot_slow; the crossings.
    * - R16
      - The top A codes oscillate, so a blank trim register could start an
        oscillator.
      - medium
-     - The pin table names A code 0000 as the reset code. Its AC Q is 3.0
-       to 4.6 over the corners.
+     - The pin table names A code 0000 as the reset code. Its AC Q is 2.5
+       to 3.5 over the corners and 2.1 to 5.6 over the crossings.
      - codes bench at every corner (row reset_code_q); the crossings.
    * - R17
      - The bench drove the iref pin from a behavioural source, so the pin's

@@ -23,11 +23,14 @@ voltage, so part of it reaches the output.
   -40.8 dBc at 70, 95, 120 and 164 uA.
 - Node B carries the same signal current as Mnq1 (MnA2 is a copy of Mnq1),
   so its modulation is i_out/(k I_B). With k = 3 and I_B = 29 uA at
-  slow_cold, m_B = 0.115 at 10 uA peak, which gives node B an HD2 of
-  -34.6 dB and the output -35.2 dBc.
+  slow_cold, m_B = 0.115 at 10 uA peak, which gave node B an HD2 of
+  -34.6 dB and the output -35.2 dBc (design attempt 3).
+- The np mirror and npl carry the same internal signals, and their voltages
+  show an HD2 of -31 to -36 dB.
 
-THD at 10 uA peak therefore depends on I_tap and on k I_B. Lowering k to cut
-noise raises node B's share unless I_B rises with it.
+Every internal signal scales with i_out/k, so THD at 10 uA peak depends on
+k itself as well as on I_tap and I_B. Lowering k to cut noise raises every
+internal share, which is why the kept design has k = 3.5.
 
 2. Noise
 ========
@@ -40,16 +43,18 @@ unenhanced Q, and is then mirrored into node A. At f0 the gains are
     out = k Q i_B                 (nodes B and C)
 
 and the noise bandwidth is (pi/2) f0/Q. Each transistor adds 4kT gamma gm,
-so with THD holding I_tap and k I_B fixed, every term falls as
+so with THD holding k, I_tap and I_B fixed, every term falls only as
 1/sqrt(core current) at constant current density. Reaching 200 nA from
-745 nA therefore needs about 14 times the core current at equal density,
-far above the 1.5 mW of the power row.
+943 nA therefore needs about 22 times the core current at equal density,
+far above the 1.5 mW of the power row (0.95 mW at typ now). The output
+noise also grows with the trimmed Q, which the A step of 3 units places
+anywhere in 7.2 to 9.0.
 
 The table below gives the ten largest contributions at the noise row's
 condition (ss, 85 C, 1.08 V, cap wcs) after trim, from
 ``signoff sim signoff/busq.toml noise --corner slow_cold --at temp=85`` on
-the kept design (codes f 13, A 11). The target is each device's share of
-170 nA at the same proportions.
+the kept design (codes f 13, A 12, Q = 9.04). The target is each device's
+share of 170 nA at the same proportions.
 
 .. list-table::
    :header-rows: 1
@@ -60,47 +65,47 @@ the kept design (codes f 13, A 11). The target is each device's share of
      - Target for 170 nA (nA rms)
    * - Mpc2
      - C (mirror output)
-     - 276
-     - 63
+     - 366
+     - 66
    * - Mpc1
      - C (mirror input)
-     - 272
-     - 62
+     - 362
+     - 65
    * - Mpb
      - B (source)
-     - 272
+     - 342
      - 62
-   * - MnA2
-     - B (from node A)
-     - 175
-     - 40
-   * - Mpp2
-     - A (np mirror output)
-     - 170
-     - 39
-   * - Mpp1
-     - A (np mirror input)
-     - 167
-     - 38
    * - Mpsd
      - C (sink fold)
-     - 166
-     - 38
+     - 221
+     - 40
+   * - MnA2
+     - B (from node A)
+     - 206
+     - 37
    * - Mnsc
      - C (sink)
-     - 155
-     - 35
+     - 206
+     - 37
    * - MnB3
      - C (copy of MnB)
-     - 150
-     - 34
+     - 200
+     - 36
+   * - Mpp2
+     - A (np mirror output)
+     - 197
+     - 35
+   * - Mpp1
+     - A (np mirror input)
+     - 193
+     - 35
    * - Mpr
      - npl (return)
-     - 134
-     - 31
+     - 189
+     - 34
    * - Total
      -
-     - 745
+     - 943
      - 170
 
 Nodes B and C hold about three quarters of the noise power. Their devices
@@ -111,7 +116,7 @@ the full gain k Q.
 ==============
 
 The swings below are the 40 MHz amplitudes at 10 uA peak output, from the
-thd bench at slow_cold on the kept design (codes f 9, A 8).
+thd bench at slow_cold on the kept design (codes f 9, A 9).
 
 .. list-table::
    :header-rows: 1
@@ -120,23 +125,23 @@ thd bench at slow_cold on the kept design (codes f 9, A 8).
      - Amplitude (mV)
      - HD2 (dB)
    * - na
-     - 6.6
-     - -38.6
+     - 5.7
+     - -39.7
    * - nb
-     - 9.5
-     - -34.6
+     - 6.2
+     - -36.8
    * - nc
-     - 15.5
-     - -52.9
+     - 10.3
+     - -53.7
    * - np
-     - 12.0
-     - -35.0
+     - 10.4
+     - -35.9
    * - npl
-     - 9.2
-     - -32.1
+     - 8.0
+     - -33.2
    * - in
-     - 3.2
-     - -43.0
+     - 2.9
+     - -43.8
 
 4. Headroom
 ===========
@@ -155,25 +160,25 @@ codes 1111/1111, from the headroom bench
      - Kept design
    * - VSG(Mpp1) (V)
      - 0.606
-     - 0.485
+     - 0.486
    * - np (V)
      - 0.474
-     - 0.595
+     - 0.594
    * - npl (V)
      - 0.404
      - 0.397
    * - Margin Mcas (mV)
      - -140
-     - 40
+     - 39
    * - Margin Mcas2 (mV)
      - -130
-     - 15
+     - 13
    * - Margin MnB3, MnB2, Mn5 (mV)
      - 38, 62, 62
-     - 64, 89, 91
+     - 64, 89, 94
    * - Margin Mpcr, cascode bias (mV)
      - -187
-     - -66
+     - -68
 
 Mpcr only feeds the cascode bias, and in triode it lowers vcas a little. The
 np mirror's VSG fell because Mpa now carries most of Mnq1's DC, so the mirror
@@ -183,7 +188,9 @@ carries 26 uA at typ instead of 55 uA.
 ==================
 
 Three changes were tried against this budget. Each is recorded with its
-figures in the design failures (entries 11 to 13).
+figures in the design failures (entries 11 to 13). The third was then
+adjusted for THD at the cold crossings and for the f0 and A trim ranges
+(entries 15 to 17), which gives the kept design.
 
 .. list-table::
    :header-rows: 1
@@ -209,9 +216,15 @@ figures in the design failures (entries 11 to 13).
        replica of MnB
      - 745
      - -37.4 / -35.2
+     - as the base
+   * - kept
+     - attempt 3 with node B at 44 uA, tap 3.5 x Mnq1, A step 3 units,
+       f0 trim over 2.5 times
+     - 943
+     - -39.5 / -37.3
      - yes
 
 The noise row stays unmet in this single-ended core. Its best figure is
-628 nA (attempt 1, which misses the THD row) and 745 nA on the kept design.
+628 nA (attempt 1, which misses the THD row) and 943 nA on the kept design.
 The fully differential variant, which cancels HD2 and so frees the DC that
 node B now spends on THD, is the way to close it.

@@ -201,3 +201,46 @@ holds MnB2's drain near MnB's VGS, and Mpr returns its DC into npl. Mn5 is
 now 0.94 to 1.04 of MnB and the needed A code spans 4 to 11 over the corners
 and the noise condition. A 1:8 copy drawn as one 2.5 um finger ran 20% low
 against the 5 um fingers of the input diode, so the copy stays at 1:4.
+
+15. A trim too narrow for the crossings
+=======================================
+
+The first ``make crossings`` on the design of entry 13 found Q = 8.4 by AC
+at A code 0000 at ff, -20 C, 1.32 V with cap bcs, while ss, 85 C, 1.08 V
+needed code 1011, so the corners and crossings spanned more than twelve
+codes and left no mismatch room at the bottom. Mid-scale codes oscillate at
+the fast, cold crossing, and the trim bench then failed on the mid-scale
+impulse, whose largest excursion of a growing ring comes late. The A step
+is now 3 units with N0 = 1, so the reset code gives A = 1/64, and the trim
+bench skips the first-peak rule for a ring that grows. The needed A code
+now spans 2 (fast, cold crossing) to 12 (ss, 85 C, 1.08 V).
+
+16. THD at the cold crossings
+=============================
+
+The same run gave -33.7 dBc at ff, -20 C, 1.32 V with cap bcs (f0 code
+0001) and -33.9 dBc at ss, -20 C, 1.08 V with cap bcs, where the PTAT
+reference and the f0 trim leave the least current. Raising node B from 33
+to 44 uA (wider node B devices at the same density, so headroom and f0
+stay) improved them by only 0.3 dB, because node A's, node B's and np's
+second harmonics are of one size (-37, -34 and -31 dB at the nodes). Every
+internal signal scales with i_out/k, so the output tap went from 3 to 3.5
+times Mnq1 (224 units) and CA from 0.6 to 0.5 pF to hold f0. THD is now
+-36.0 dBc at both crossings, -39.4 at typ and -37.5 at slow_cold, and the
+output noise at the noise condition rose from 745 to 839 nA, as k does.
+
+17. f0 trim range at the fast, cold crossing
+============================================
+
+The second ``make crossings`` found f0 = 41.69 MHz after trim at ff, -20 C,
+1.32 V with cap bcs and iref 10% high. The f0 search had kept code 0000
+because its f0 at mid-scale A lay inside the window, and the A code that
+the trim then chose (0010) raised f0 past 41.2 MHz. The f0 trim spanned 2.36
+times in current and both of its ends were in use, the bottom there and the
+top at ss, 85 C, 1.08 V with iref 10% low. The fixed part is now 13 vbq
+fingers with trim_f3 at 45:28, which spans 2.5 times. Twelve fixed fingers
+with 47:28 or 48:28 spanned more, but their ratio step reached 4.75% and
+their bottom step 4.1% at a crossing, against the 4% of the f0_step row.
+The largest step is now 3.58% at typ and 3.76% over the crossings, and the
+fast, cold crossing with iref high trims to 40.91 MHz at code 0000.
+

@@ -5,51 +5,77 @@ busq recorded runs
 The runs below are too long for CI or are kept as a record of a design
 choice. Every figure comes from the schematic (every block as transistors,
 with junction areas and estimated wire loads), none from an extracted layout
-or from the model. Each section names the command that made it.
+or from the model. Each section names the command that made it. Figures
+from the sign-off run are those of ``signoff run signoff/busq.toml`` on the
+kept design.
 
-1. Operating point at the corners
-=================================
+1. Operating point
+==================
 
 Node C has no DC path of its own, so Mn5 carries whatever DC error is left at
 node A. The startup bench prints the operating point at mid-scale codes
-(``signoff sim signoff/busq.toml startup --corner CORNER``).
+(``signoff sim signoff/busq.toml startup --corner CORNER``, and the
+ss_hot_low crossing of ``make crossings`` for the noise condition), and the
+headroom bench at codes 1111/1111.
+
+The table below gives the sign-off run's figures and the two runs named in its first column.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Condition
+     - Codes f, A
      - MnB (uA)
      - Mn5 (uA)
      - Mnq1, 64 units (uA)
      - Output DC (uA)
-     - Start-up (ns)
    * - slow_cold
-     - 28.6
-     - 27.6
-     - 44.0
-     - 0.53
-     - 335
+     - 1000, 1000
+     - 35.7
+     - 34.1
+     - 43.4
+     - -1.29
    * - typ
-     - 35.4
-     - 35.9
-     - 54.7
-     - 0.79
-     - 454
+     - 1000, 1000
+     - 45.5
+     - 45.5
+     - 56.3
+     - -2.62
    * - fast_hot
-     - 43.7
-     - 45.3
-     - 66.9
-     - 2.44
-     - 651
+     - 1000, 1000
+     - 56.9
+     - 58.0
+     - 70.6
+     - -2.96
+   * - ss, 85 C, 1.08 V (crossing run)
+     - 1000, 1000
+     - 49.9
+     - 47.6
+     - 58.5
+     - 2.23
+   * - ss, 85 C, 1.08 V (headroom bench)
+     - 1111, 1111
+     - 75.6
+     - 71.0
+     - 85.6
+     - 11.5
+
+Mn5 stays within 0.95 to 1.02 of MnB at mid-scale codes. At codes 1111/1111
+the output tap and its return carry about 300 uA, and their mismatch leaves
+11.5 uA at the output, but those codes are used only where the trim asks
+for them. The saturation margins at that condition are in the dynamic range
+budget.
 
 2. Output tap against THD and noise
 ===================================
 
 ``make tap-sweep`` copies the project, sets the output tap and its PMOS
 return to the finger count for each current, and runs the thd bench at typ
-and the noise bench at tt and 85 C (the noise row's temperature) after a full
-trim search. The junction areas of the tap stay those of the 192-finger tap.
-The design's own tap is 192 fingers, 164 uA at typ and code 1000.
+and the noise bench at tt and 85 C after a full trim search. The junction
+areas of the tap stay those of the drawn tap. The kept design's own tap is
+224 fingers (3.5 x Mnq1, about 197 uA at typ and code 1000), and its row
+comes from the sign-off run (THD) and from ``signoff sim signoff/busq.toml
+noise --corner typ`` (noise).
 
 .. list-table::
    :header-rows: 1
@@ -57,112 +83,64 @@ The design's own tap is 192 fingers, 164 uA at typ and code 1000.
    * - Tap (uA)
      - Fingers
      - THD (dBc)
-     - Output noise (nA rms)
-     - Tap return margin (mV)
-   * - 70
-     - 82
-     - -30.8
-     - 347
-     - 537
+     - Output noise at tt, 85 C (nA rms)
    * - 95
-     - 111
-     - -33.9
-     - 474
-     - 525
-   * - 120
-     - 140
-     - -36.6
-     - 548
-     - 517
-   * - 164
-     - 192
-     - -40.8
-     - 737
-     - 500
+     - 108
+     - -30.0
+     - 401
+   * - 145
+     - 165
+     - -35.1
+     - 617
+   * - 197
+     - 224
+     - -39.5
+     - 840
+   * - 245
+     - 278
+     - -43.6
+     - 1033
 
-THD follows the tap current as planned, but the output noise grows with the
-tap ratio, because the tap multiplies node A's noise current by three. No tap
-meets both the THD row (-35 dBc) and the noise row (200 nA) in this
-single-ended topology.
+THD at typ falls by about 9 dB for each doubling of the tap, while the
+output noise grows in proportion to it. No tap meets both the THD row and
+the noise row, and the kept tap is the smallest that holds -35 dBc at the
+cold crossings.
 
-3. Noise by device and source margins
-=====================================
+3. Noise and source margins at the noise condition
+==================================================
 
-``signoff sim sweeps/records.toml noise --corner CORNER`` runs the trim
-search and ``.noise`` from 1 to 200 MHz at the corner's own temperature. The
-margin is PSP's |VDS| - |VDSAT| of each PMOS source. At ss, 85 C and 1.08 V
-(the noise row's condition) the trim search stops because the A code range
-runs out (Q by impulse 6.22 at code 1111), so no figure exists there.
+The noise bench of the sign-off run (ss, 85 C, 1.08 V, cap wcs, after
+trim) gives 943 nA with codes f 13 and A 12. Its ten largest contributions
+are listed in the dynamic range budget. The margin is PSP's |VDS| - |VDSAT|
+of each PMOS source.
+
+The source margins at that condition are below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - slow_cold
-     - typ
-     - fast_hot
-   * - Output noise (nA rms)
-     - 636
-     - 683
-     - 730
-   * - Codes f, A
-     - 9, 12
-     - 8, 8
-     - 9, 5
-   * - Margin Mpb (mV)
-     - 417
-     - 524
-     - 582
-   * - Margin Mpt (mV)
-     - 444
-     - 574
-     - 679
-   * - Margin Mpr (mV)
-     - 364
-     - 287
-     - 192
-   * - Margin Mpc (mV)
-     - 383
-     - 523
-     - 638
-   * - Margin Mpi (mV)
-     - 443
-     - 564
-     - 674
-   * - Mpb (nA)
-     - 222
-     - 239
+   * - Source
+     - Margin (mV)
+   * - Mpc (input copy return)
      - 255
-   * - Mpc1 and Mpc2, each (nA)
-     - 190
-     - 211
-     - 237
-   * - Mpp1 and Mpp2, each (nA)
-     - 182
-     - 197
-     - 211
-   * - MnA2 (nA)
-     - 146
-     - 156
-     - 164
-   * - Mpsd (nA)
-     - 134
-     - 144
-     - 157
-   * - Mnsc (nA)
-     - 127
-     - 137
-     - 148
-
-The largest contributions are the PMOS sources and mirrors that feed nodes B
-and C and the mirror into node A. They add in power to the total.
+   * - Mpt (output tap return)
+     - 327
+   * - Mpb (node B)
+     - 263
+   * - Mpr (npl return)
+     - 378
+   * - Mpi (input stage)
+     - 350
 
 4. Trim search at the f0 code ends
 ==================================
 
 ``make trim-ends`` runs the trim bench at typ with the f0 code held at 0000
-and 1111. The A code that the search needs is 1000 at both ends, so the
-Norton source's DC draw does not disturb the A trim.
+and 1111. The A code that the search needs moves by one code over the whole
+f0 range, so the Norton source's DC draw does not disturb the A trim. The
+rejection is low there only because f0 lies far from the 40 MHz tone.
+
+The two runs gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -173,37 +151,117 @@ Norton source's DC draw does not disturb the A trim.
      - A code
      - Ring after 400 ns (%)
    * - 0000
-     - 32.2
-     - 8.47
-     - 1000
-     - 0.87
+     - 33.0
+     - 7.18
+     - 0110
+     - 0.28
    * - 1111
-     - 47.9
-     - 7.82
-     - 1000
+     - 50.2
+     - 8.10
+     - 0111
      - 0.05
 
 5. Reference at the ends of its tolerance
 =========================================
 
-The trim_iref_low and trim_iref_high benches of the sign-off run the trim
-search with iref at 0.9 and 1.1 times its nominal value at each corner, and
-the project's rows f0_iref_low and f0_iref_high hold their f0 to the
-specification's window. The table below is from the last full sign-off run.
-The crossings with iref at its ends are not run yet.
+The trim_iref_low and trim_iref_high benches run the trim search with iref
+at 0.9 and 1.1 times its nominal value. The rows f0_iref_low, f0_iref_high
+and their ss, 85 C, 1.08 V versions hold f0 to the specification's window.
+
+The table below is from the sign-off run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Condition
      - f0 at iref 0.9 (MHz)
      - f0 at iref 1.1 (MHz)
    * - typ
-     - 40.37
-     - 39.78
+     - 40.85
+     - 40.12
    * - slow_cold
+     - 39.82
      - 39.76
-     - 40.10
    * - fast_hot
      - 40.24
-     - 40.49
+     - 40.19
+   * - ss, 85 C, 1.08 V
+     - 39.20
+     - 39.66
+
+6. Crossings
+============
+
+``make crossings`` runs the select, codes, power, startup, trim,
+trim_iref_low, trim_iref_high and thd benches once at each crossing of the
+specification's ranges (sweeps/crossings.toml). It took 501 s on three
+cores, beside a sign-off run on five. Every trim search and every THD
+figure meets its limits there. The select and startup benches run at
+mid-scale codes, which are not trimmed.
+
+The table below gives the main figures of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Codes f, A
+     - f0 (MHz), Q after trim
+     - f0 at iref 0.9 / 1.1 (MHz)
+     - THD (dBc)
+     - Start-up (ns)
+     - Rejection at mid-scale codes (dB)
+   * - ss_hot_low (ss, 85 C, 1.08 V, wcs)
+     - 13, 12
+     - 39.12, 9.04
+     - 39.20 / 39.66
+     - -44.5
+     - 368
+     - 10.2
+   * - ff_cold_high (ff, -20 C, 1.32 V, bcs)
+     - 1, 2
+     - 40.61, 8.39
+     - 41.26 / 40.91
+     - -36.1
+     - no settling
+     - 16.7
+   * - ff_hot_low (ff, 85 C, 1.08 V, bcs)
+     - 10, 7
+     - 40.17, 7.44
+     - 40.59 / 40.53
+     - -46.9
+     - 539
+     - 18.8
+   * - ss_cold_high (ss, -20 C, 1.32 V, wcs)
+     - 5, 7
+     - 39.84, 8.04
+     - 39.92 / 40.49
+     - -37.6
+     - 536
+     - 17.7
+   * - ss_cold_low_capbcs (ss, -20 C, 1.08 V, bcs)
+     - 7, 6
+     - 40.67, 7.97
+     - 39.77 / 40.43
+     - -35.9
+     - 681
+     - 22.8
+   * - ff_hot_high_capwcs (ff, 85 C, 1.32 V, wcs)
+     - 10, 8
+     - 40.52, 7.17
+     - 39.94 / 39.63
+     - -48.7
+     - 436
+     - 18.6
+
+The reset code's AC Q lies between 2.1 and 5.6 at every crossing, and both
+trims stay monotonic with the largest f0 step at 3.76%. The output DC at
+mid-scale codes lies between -5.0 and +2.2 uA. Power is 0.66 to 1.31 mW.
+
+At ff, -20 C, 1.32 V mid-scale codes oscillate, so the startup bench at
+those codes ends in the oscillation and fails its check. The same deck at
+other codes was run once by hand (the bench's deck with the code parameters
+changed, then ``python3 -m busq.post startup``): the reset code 0000 with f0
+code 1000 settles in 320 ns, and the trimmed codes (f 0001, A 0010) in
+461 ns, with the output DC at -7.0 and -7.4 uA. This case stays on the
+pending list.

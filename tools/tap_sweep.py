@@ -12,8 +12,8 @@ from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parents[1]
 WORK     = ROOT / "build" / "tap_sweep"
-UNIT_UA  = 0.855          # Mnq1 unit current at typ and code 1000
-TAPS_UA  = (70, 95, 120)
+UNIT_UA  = 0.88           # Mnq1 unit current at typ and code 1000
+TAPS_UA  = (95, 145, 245)
 FIGURES  = re.compile(r"^(thd|noise) typ[^:]*: (.*)$", re.M)
 
 
@@ -25,10 +25,10 @@ def tap_copy(tap_ua):
     shutil.copytree(ROOT, folder, ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))
     cell = folder / "cells" / "busq_intg_a.spice"
     text = cell.read_text()
-    text, tap = re.subn(r"^(Xmnt .*?) w=57\.6u l=2u ng=192 ",
+    text, tap = re.subn(r"^(Xmnt .*?) w=\S+ l=2u ng=\d+ ",
                         lambda m: f"{m.group(1)} w={fingers * 0.3:.4g}u l=2u ng={fingers} ", text, flags=re.M)
-    text, back = re.subn(r"^(Xmpt .*?) w=96u   l=2u ng=192 ",
-                         lambda m: f"{m.group(1)} w={fingers * 0.5:.4g}u   l=2u ng={fingers} ", text, flags=re.M)
+    text, back = re.subn(r"^(Xmpt .*?) w=\S+ l=2u ng=\d+ ",
+                         lambda m: f"{m.group(1)} w={fingers * 0.5:.4g}u l=2u ng={fingers} ", text, flags=re.M)
     if tap != 1 or back != 1:
         sys.exit("tap_sweep: Xmnt or Xmpt not found as drawn in busq_intg_a.spice")
     cell.write_text(text)

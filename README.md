@@ -35,37 +35,44 @@ The table below gives the figures of the last full sign-off run
 (`signoff run signoff/busq.toml`) on the schematic of every block, with
 junction areas and estimated wire loads. No figure comes from an extracted
 layout or from a model yet. The rows marked "ten samples" give the range over
-ten fixed-seed mismatch samples at each corner. The others are nominal. The
-noise at typ comes from `signoff sim sweeps/records.toml noise --corner typ`.
-The last column names the bench that printed the figure.
+ten fixed-seed mismatch samples. The others are nominal. The column "ss,
+85 C" is the noise row's condition (ss, 85 C, 1.08 V, cap wcs). The last
+column names the bench that printed the figure.
 
-| Figure | Limit | typ | slow_cold | fast_hot | Run |
-|--------|-------|-----|-----------|----------|-----|
-| Rejection at mid-scale codes (select) | at least 18 dB | 22.0 dB | | | select |
-| Rejection after trim | at least 18 dB | 22.0 dB | 21.6 dB | 21.6 dB | trim |
-| f0 after trim | 38.8 to 41.2 MHz | 39.96 | 39.54 | 39.98 | trim |
-| Q after trim, ten samples | 6.8 to 9.2 | 7.64 to 8.64 | 7.54 to 8.63 | 7.52 to 8.56 | trim |
-| Ringing after 400 ns | at most 1% | 0.26% | 0.26% | 0.19% | trim |
-| Decay at the chosen A code, ten samples | at most 0.5 | 0.014 | 0.014 | 0.013 | trim |
-| Decay one A code above, ten samples | at most 0.5 | 0.027 | 0.029 | 0.027 | trim |
-| f0 at code 1000, untrimmed | printed | 39.96 MHz | 38.72 MHz | 38.66 MHz | trim |
-| Q at code 1000, untrimmed | printed | 8.34 | 5.15 | 13.89 | trim |
-| THD at 10 uA peak output | at most -35 dBc | -40.8 dBc | -39.5 dBc | -45.5 dBc | thd |
-| Start-up, output within 1 uA | at most 2000 ns | 454 ns | 335 ns | 651 ns | startup |
-| Power at 1.2 V | at most 1.5 mW | 0.87 mW | | | power |
-| Output noise, 1 to 200 MHz, ss, 85 C | at most 200 nA | not measured, 683 nA at typ | | | noise, pending |
-| Dynamic range (stretch) | at least 40 dB | 26.1 dB | | | dr |
-| Q rises with the A code (own row) | 1 | 1 | | | codes |
-| f0 rises with the f0 code (own row) | 1 | 1 | | | codes |
-| Largest f0 step (own row) | at most 4% | 3.24% | | | codes |
-| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 40.37, 39.78 | 39.76, 40.10 | 40.24, 40.49 | trim_iref_low, trim_iref_high |
-| Model f0 against transistors | at most 3% | not built | | | model, pending |
+| Figure | Limit | typ | slow_cold | fast_hot | ss, 85 C | Run |
+|--------|-------|-----|-----------|----------|----------|-----|
+| Rejection at mid-scale codes | at least 18 dB | 22.7 dB | | | | select |
+| Rejection after trim | at least 18 dB | 22.8 dB | 21.7 dB | 20.1 dB | | trim |
+| f0 after trim | 38.8 to 41.2 MHz | 40.19 | 40.47 | 40.68 | 39.11 | trim |
+| Q after trim, ten samples | 6.8 to 9.2 | 7.36 to 8.96 | 7.28 to 9.00 | 7.30 to 8.88 | 7.18 to 8.71 | trim |
+| Ringing after 400 ns | at most 1% | 0.39% | 0.18% | 0.08% | | trim |
+| Decay at the chosen A code, ten samples | at most 0.5 | 0.016 | 0.017 | 0.015 | | trim |
+| Decay one A code above, ten samples | at most 0.5 | 0.046 | 0.049 | 0.044 | 0.045 | trim |
+| Codes f, A chosen | | 0111, 0111 | 1001, 1001 | 1000, 0101 | 1101, 1100 | trim |
+| f0 at code 1000, untrimmed | printed | 41.16 MHz | 39.26 MHz | 40.13 MHz | | trim |
+| Q at code 1000, untrimmed | printed | 11.87 | 6.49 | 18.32 | | trim |
+| THD at 10 uA peak output | at most -35 dBc | -39.5 dBc | -37.3 dBc | -46.2 dBc | | thd |
+| Start-up, output within 1 uA | at most 2000 ns | 601 ns | 411 ns | 800 ns | | startup |
+| Power at 1.2 V | at most 1.5 mW | 0.95 mW | | | | power |
+| Output noise, 1 to 200 MHz | at most 200 nA | | | | 943 nA, open | noise |
+| Dynamic range (stretch) | at least 40 dB | 23.4 dB | | | | dr |
+| Q at the reset code 0000 (own row) | 1 to 100 | 3.11 | 2.50 | 3.51 | | codes |
+| Q rises with the A code (own row) | 1 | 1 | | | | codes |
+| f0 rises with the f0 code (own row) | 1 | 1 | | | | codes |
+| Largest f0 step (own row) | at most 4% | 3.58% | | | | codes |
+| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 40.85, 40.12 | 39.82, 39.76 | 40.24, 40.19 | 39.20, 39.66 | trim_iref_low, trim_iref_high |
+| Least saturation margin at codes 1111, 1111 (printed) | | | | | -68 mV (Mpcr, cascode bias) | headroom |
+| Model f0 against transistors | at most 3% | not built | | | | model, pending |
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
-prints. The main open items are the output noise (683 nA at typ against
-200 nA on the schematic, from `signoff sim sweeps/records.toml noise --corner
-typ`, and not measurable at ss, 85 C, 1.08 V, where the A trim runs out), the
-drawn core, the model and the remaining planted faults.
+prints. The output noise misses its row by a factor of about 4.7. The
+dynamic range budget (`doc/dynamic_range.rst`) shows why this single-ended
+core cannot reach 200 nA within the power row, after three recorded design
+attempts (best 628 nA, in an attempt that misses the THD row). The drawn
+core, the model and the remaining planted faults are later work. The
+crossings of the specification's ranges (`make crossings`) are recorded in
+`doc/records.rst`, and every trim search and THD figure meets its limits
+there.
 
 ## 3 Pins
 
@@ -76,11 +83,11 @@ bit 3 first, and code 1000 is the design centre at the typical corner.
 |-------------|-----------|-------------|
 | vdd         | supply    | 1.08 to 1.32 V |
 | vss         | ground    | |
-| iref        | input     | 20 uA at 27 C within +-10%, proportional to absolute temperature, sunk by the pin |
+| iref        | input     | 20 uA at 27 C within +-10%, proportional to absolute temperature, sunk from the pin by the host's reference, which sits about 0.35 V above vss at ss, 85 C and 1.08 V |
 | in          | input     | signal current, low impedance, DC near one VGS |
-| out         | output    | signal current, high impedance, DC balanced within 2.5 uA at every corner (startup bench, schematic), drives a busq_input |
-| trim_a[3:0] | input     | A trim, static CMOS level, A = (8 + 2.5·code)/64; reset code 0000 is stable at every corner |
-| trim_f[3:0] | input     | f0 trim, static CMOS level; trim_f[2:0] adds bias fingers and trim_f3 multiplies the trimmed line by 44/28 |
+| out         | output    | signal current, high impedance, DC within 3.0 uA of balance at the three corners and 7.4 uA at every crossing (startup bench, schematic), drives a busq_input |
+| trim_a[3:0] | input     | A trim, static CMOS level, A = (1 + 3·code)/64; reset code 0000 is stable at every corner |
+| trim_f[3:0] | input     | f0 trim, static CMOS level; trim_f[2:0] adds bias fingers and trim_f3 multiplies the trimmed line by 45/28 |
 
 ## 4 Changes from the published design
 
@@ -95,7 +102,7 @@ topology and changes the items below.
   only 26 uA at typ and keeps its headroom at ss, 85 C and 1.08 V.
 - cap_cmim replaces the double-poly capacitors. At 40 MHz most of each node's
   capacitance is gate capacitance, so the drawn capacitors are small (CA
-  0.6 pF, CB 0.1 pF, C3 0.43 pF) and unequal.
+  0.5 pF, CB 0.1 pF, C3 0.57 pF) and unequal.
 - Switched binary copies of Mnq2 form the 4-bit A trim, and a 4-bit bias trim
   sets f0. Both are static pins. They replace bulk-source Q tuning, which NMOS
   on a shared p-substrate cannot offer.
