@@ -123,8 +123,8 @@ Two commands set up a fresh machine and run everything:
 
 `.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
 `signoff` command, and installs numpy, scipy and pytest from PyPI. A
-CI run on a clean clone, with an empty HOME, takes about five minutes on 8
-cores (288 to 336 s measured).
+CI run on a clean clone, with an empty HOME, takes about seven and a half
+minutes on 8 cores (437 s measured for `make check` on 2026-12-24).
 
 Other targets: `make test` (pytest only), `make gmid` (remakes the gm/ID
 tables in `gmid/`), `make trim-ends` and `make tap-sweep`
