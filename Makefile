@@ -4,10 +4,11 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+GDS     ?= build/gds/busq_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff pending gmid netlists trim-ends tap-sweep crossings clean
+.PHONY: all sim check test signoff pending gmid netlists layout-rules trim-ends tap-sweep crossings clean
 
 all: sim
 
@@ -48,6 +49,13 @@ signoff: netlists
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout-rules:
+	$(PYTHON) tools/layout_rules.py $(GDS)
 
 # ------------------------------------------------------------------------------
 # Records outside CI
