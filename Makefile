@@ -8,7 +8,7 @@ GDS     ?= build/gds/busq_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff pending gmid netlists layout-rules trim-ends tap-sweep crossings clean
+.PHONY: all sim check test signoff pending gmid netlists layout extracted layout-png layout-rules trim-ends tap-sweep crossings clean
 
 all: sim
 
@@ -16,7 +16,7 @@ all: sim
 # Main job
 # ------------------------------------------------------------------------------
 
-sim: netlists
+sim: netlists extracted
 	$(SIGNOFF) sim signoff/busq.toml select --corner typ
 	$(SIGNOFF) sim signoff/busq.toml trim --corner typ
 
@@ -35,12 +35,12 @@ gmid:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-check: test signoff pending
+check: test layout-rules signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists extracted
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -54,21 +54,33 @@ pending:
 # Layout
 # ------------------------------------------------------------------------------
 
-layout-rules:
+layout:
+	$(PYTHON) tools/layout_core.py --out $(GDS)
+
+# Magic's netlist first (merged cleared), then the merged one that every bench simulates.
+extracted: layout
+	rm -f build/extracted/busq_core.spice build/extracted/busq_core_merged.spice
+	$(SIGNOFF) extract signoff/busq_core.toml busq_core -D merged=
+	$(PYTHON) tools/merge_extracted.py
+
+layout-png: layout
+	$(PYTHON) tools/layout_png.py $(GDS)
+
+layout-rules: layout
 	$(PYTHON) tools/layout_rules.py $(GDS)
 
 # ------------------------------------------------------------------------------
 # Records outside CI
 # ------------------------------------------------------------------------------
 
-trim-ends: netlists
+trim-ends: netlists extracted
 	$(SIGNOFF) sim sweeps/records.toml trim_f0_bottom --corner typ
 	$(SIGNOFF) sim sweeps/records.toml trim_f0_top --corner typ
 
 tap-sweep: netlists
 	$(PYTHON) tools/tap_sweep.py
 
-crossings: netlists
+crossings: netlists extracted
 	$(PYTHON) tools/crossings.py
 
 clean:

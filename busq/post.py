@@ -84,7 +84,13 @@ def startup(folder):
     return {"settle_ns": settle * 1e9}
 
 
-BENCHES = {"select": select, "codes": codes, "startup": startup}
+def core(folder):
+    sweep = measure.read_wrdata(folder / "core_ac.txt", ["i(vout)"])
+    return {"f0_mhz": measure.peak_frequency(sweep["frequency"], sweep["i(vout)"]) / 1e6,
+            "q": measure.bandwidth_q(sweep["frequency"], sweep["i(vout)"])}
+
+
+BENCHES = {"select": select, "codes": codes, "startup": startup, "core": core}
 
 
 def main(argv):

@@ -495,6 +495,19 @@ def device_label(name):
 # Search
 # -----------------------------------------------------------------------------
 
+def a_sweeps(name, code_f, environment):
+    """AC at every A code for one f0 code, and the Q of each."""
+    sweeps = ac_sweeps(name, [(code_f, code) for code in range(CODES)], environment)
+    qs = []
+    for code in range(CODES):
+        try:
+            qs.append(bandwidth_q(*sweeps[(code_f, code)]))
+        except TrimError as error:
+            raise TrimError(f"AC at code_f {code_f}, code_a {code}: {error}") from None
+    note(f"AC q by code_a at code_f {code_f}: " + " ".join(f"{q:.2f}" for q in qs))
+    return sweeps, qs
+
+
 def search(environment, raw=False):
     """Trim codes by AC, then the A code checked and moved by impulse transients."""
     result = {}
@@ -510,15 +523,21 @@ def search(environment, raw=False):
     result["f0_raw_mhz"] = peaks[MID_CODE]
 
     # A code from AC bandwidth
-    sweeps = ac_sweeps("ac_a", [(code_f, code) for code in range(CODES)], environment)
-    qs = []
-    for code in range(CODES):
-        try:
-            qs.append(bandwidth_q(*sweeps[(code_f, code)]))
-        except TrimError as error:
-            raise TrimError(f"AC at code_f {code_f}, code_a {code}: {error}") from None
-    note("AC q by code_a: " + " ".join(f"{q:.2f}" for q in qs))
+    sweeps, qs = a_sweeps("ac_a", code_f, environment)
     code_a = first_a_code(qs)
+
+    # f0 moves with A, so a part that needs an A code far from mid-scale
+    # picks its f0 code again at that A code
+    if environment.get("code_f") is None and code_a != MID_CODE:
+        again = ac_sweeps("ac_f2", [(code, code_a) for code in range(CODES)], environment)
+        peaks = [measured(measure.peak_frequency, *again[(code, code_a)], what=f"AC peak at code_f {code}") / 1e6
+                 for code in range(CODES)]
+        note(f"f0 in MHz by code_f at code_a {code_a}: " + " ".join(f"{peak:.2f}" for peak in peaks))
+        moved = pick_nearest(peaks, F0_TARGET / 1e6, "f0 code", window=F0_WINDOW)
+        if moved != code_f:
+            code_f = moved
+            sweeps, qs = a_sweeps("ac_a2", code_f, environment)
+            code_a = first_a_code(qs)
 
     # impulse checks, with the mid-scale impulse in the first process
     known = {}

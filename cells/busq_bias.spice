@@ -49,5 +49,5 @@ Xmnbn  vbn vbn vss vss sg13_lv_nmos w=14u  l=4u ng=28 as=2.81p ad=2.66p ps=26.24
 Xmnbp  vbp vbn vss vss sg13_lv_nmos w=14u  l=4u ng=28 as=2.81p ad=2.66p ps=26.24u pd=24.64u
 Xmnb3  sb3 vbn vss vss sg13_lv_nmos w=8.5u l=4u ng=17 as=1.69p ad=1.69p ps=15.76u pd=15.76u     $ trim_f3 ratio 45:28
 Xmns3  vbp trim_f3 sb3 vss sg13_lv_nmos w=3u l=0.13u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u         $ switch drop stays below 20 mV
-Xmpbp  vbp vbp vdd vdd sg13_lv_pmos w=15.5u l=2u ng=31 as=3.02p ad=3.02p ps=28.08u pd=28.08u     $ 0.79 uA a finger at code 1000, one Mnq1 unit's current
+Xmpbp  vbp vbp vdd vdd sg13_lv_pmos w=13.5u l=2u ng=27 as=2.64p ad=2.64p ps=24.56u pd=24.56u     $ 0.91 uA a finger at code 1000, one Mnq1 unit's current; raised for the drawn wiring
 .ends busq_bias

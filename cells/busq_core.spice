@@ -7,12 +7,4 @@ Xa  vdd vss in na nb out vbp vbq busq_intg_a
 Xq  vdd vss na npl vbp trim_a3 trim_a2 trim_a1 trim_a0 busq_qset
 Xb  vdd vss na nb np npl vbp busq_intg_b
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Node A and npl run across the qset array, node B between the integrators.
-Cw_na na vss 30f
-Cw_nb nb vss 15f
-Cw_np np vss 10f
-Cw_npl npl vss 20f
 .ends busq_core

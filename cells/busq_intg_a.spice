@@ -16,7 +16,7 @@ Xmpc  na  vbq vdd vdd sg13_lv_pmos w=7u l=2u ng=14 as=1.48p ad=1.33p ps=13.92u p
 * ------------------------------------------------------------------------------
 * Integrating capacitor
 * ------------------------------------------------------------------------------
-XCA   na  vss cap_cmim w=18u l=18u                                                                       $ 0.5 pF, the gates on node A add about 1.5 pF
+XCA   na  vss cap_cmim w=5.6u l=5.6u                                                                     $ 48 fF, with about 0.44 pF of drawn wiring and 1.5 pF of gates
 
 * ------------------------------------------------------------------------------
 * Taps

@@ -9,11 +9,12 @@
 * ------------------------------------------------------------------------------
 * Node B
 * ------------------------------------------------------------------------------
+* Node B integrates on the gates of MnB, MnB2 and MnB3 and on its drawn
+* wiring (about 0.15 pF), so no capacitor is drawn there.
 Xmnb   nb   nb   vss  vss sg13_lv_nmos w=13.5u l=2.5u as=4.59p ad=4.59p ps=27.68u pd=27.68u                  $ strong inversion keeps node B HD2 low
 Xmnb2  npl  nb   vss  vss sg13_lv_nmos w=13.5u l=2.5u as=4.59p ad=4.59p ps=27.68u pd=27.68u
 Xmnb3  npcl nb   vss  vss sg13_lv_nmos w=13.5u l=2.5u as=4.59p ad=4.59p ps=27.68u pd=27.68u
 Xmpb   nb   vbp  vdd  vdd sg13_lv_pmos w=59u l=2u ng=118 as=11.36p ad=11.21p ps=105.4u pd=103.8u         $ MnB plus MnA2 at 118 vbp fingers
-XCB    nb   vss  cap_cmim w=8u l=8u                                                                      $ 0.1 pF beside about 0.5 pF of gates
 
 * ------------------------------------------------------------------------------
 * Node C
@@ -21,7 +22,7 @@ XCB    nb   vss  cap_cmim w=8u l=8u                                             
 Xmpc1  npc  npc  vdd  vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u              $ wide for headroom at ss, 85 C, 1.08 V
 Xmpc2  nc   npc  vdd  vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 Xmn5   npl  nc   vss  vss sg13_lv_nmos w=13.5u l=2.5u as=4.59p ad=4.59p ps=27.68u pd=27.68u                  $ gm5 = gmB cancels node B loss
-XC3    nc   vss  cap_cmim w=19.5u l=19.5u                                                                    $ sets gm5/C3 equal to node B
+XC3    nc   vss  cap_cmim w=19.6u l=19.6u                                                                    $ node C time constant equal to node B with the drawn wiring
 
 * ------------------------------------------------------------------------------
 * Node C sink

@@ -244,3 +244,42 @@ their bottom step 4.1% at a crossing, against the 4% of the f0_step row.
 The largest step is now 3.58% at typ and 3.76% over the crossings, and the
 fast, cold crossing with iref high trims to 40.91 MHz at code 0000.
 
+18. Wiring capacitance of the first drawn core
+==============================================
+
+The first drawn core passed DRC and LVS, but the select bench on its
+extraction gave 2.9 dB of rejection at mid-scale codes against 20.5 dB on
+the schematic. Every net had a full-height Metal4 spine on each side of the
+spine column, and the Metal2 to Metal4 lines were 0.29 um wide at a 0.6 um
+pitch, so node A carried 671 fF of wiring, node B 537 fF and node C 287 fF.
+Node B doubled, which broke the balance of node B and node C that cancels
+node B's loss, and Q fell to about 1.
+
+The lines are now 0.2 um wide, each spine runs only over the rows of its net,
+the rows are grouped by net with those of nodes A, B and C at the bottom next
+to the capacitors, and the drain of every diode joins its gate strap in
+Metal1 instead of taking a track. Node A now carries 412 fF, node B 133 fF
+and node C 127 fF. CB is gone, because node B's wiring alone exceeds it, CA
+is 5.6 x 5.6 um (48 fF) and C3 19.6 x 19.6 um. The extra capacitance lowered
+f0 by about 7%, so Mpbp has 27 fingers instead of 31 and every vbp finger
+carries 15% more current.
+
+Magic writes each drawn finger as a device, and the extracted core ran seven
+times slower than the schematic (156 s against 21 s for the select bench).
+tools/merge_extracted.py writes the netlist that every bench simulates: each
+schematic device once, at its drawn size, under its schematic path, with every
+capacitor that Magic extracts. It refuses to write when the drawn widths of
+any device differ from the schematic's by more than 1%, and the sign-off
+matches it against the schematic as well.
+
+19. f0 falls as the A code rises
+================================
+
+On the extracted core at ss, 85 C, 1.08 V the trim search chose f0 code 1101
+from the AC peaks at mid-scale A (40.1 MHz), and the A code that the part
+needs there (1101) then pulled f0 down to 38.4 MHz, under the window. f0
+falls by about 4.5% from A code 1000 to 1110 there. The search now picks the
+f0 code again at the A code that the AC chose, when that code is not
+mid-scale, before the impulse checks. C3 went from 20.2 to 19.6 um so that
+the slow, hot part needs A code 1100 and its mismatch samples keep a code
+above them.

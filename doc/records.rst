@@ -3,11 +3,11 @@ busq recorded runs
 =====================
 
 The runs below are too long for CI or are kept as a record of a design
-choice. Every figure comes from the schematic (every block as transistors,
-with junction areas and estimated wire loads), none from an extracted layout
-or from the model. Each section names the command that made it. Figures
-from the sign-off run are those of ``signoff run signoff/busq.toml`` on the
-kept design.
+choice. Sections 1 to 6 come from the schematic (every block as transistors,
+with junction areas and estimated wire loads) before the core was drawn, and
+section 7 from the drawn core's extraction. None comes from the model. Each
+section names the command that made it. Figures from the sign-off run are
+those of ``signoff run signoff/busq.toml`` on the design of that time.
 
 1. Operating point
 ==================
@@ -265,3 +265,42 @@ changed, then ``python3 -m busq.post startup``): the reset code 0000 with f0
 code 1000 settles in 320 ns, and the trimmed codes (f 0001, A 0010) in
 461 ns, with the output DC at -7.0 and -7.4 uA. This case stays on the
 pending list.
+
+7. Drawn core
+=============
+
+``make layout`` draws the core and ``signoff run signoff/busq_core.toml``
+checks it: KLayout DRC with the kit's deck gives zero errors, netgen LVS
+matches the schematic, and the core bench (the core alone at A code 0011
+with bench bias) peaks at 41.0 MHz at typ. The planted layout fault, which
+draws the gates of the trim_a[2] switches on trim_a[3], fails LVS.
+``make layout-rules`` finds no violation of LU.b or of the wide-metal
+spacing rules, with N+ at most 16.0 um from a substrate tie.
+
+The table below gives the drawn core's size and its capacitance, from the
+LVS figure and from Magic's extraction (``make extracted``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - 61,835 um^2 (296.7 x 208.1 um)
+   * - Drawn MIM capacitance
+     - 0.63 pF (CA 48 fF, C3 0.58 pF)
+   * - Conventional design, same f0 and Q
+     - 1.73 pF, the drawn capacitance over 3Q/(Q^2 + 2) = 0.364
+   * - Wiring on nodes A, B and C
+     - 412, 133 and 127 fF
+   * - Wiring on np, npl and out
+     - 86, 168 and 306 fF
+   * - MOS devices in Magic's netlist and in the merged one
+     - 1,315 (each finger and dummy) and 159
+
+The area is about 2.7 times the plan's 150 x 150 um. Every device is a row
+of 0.3 to 0.5 um fingers with a channel of tracks below it and one above it,
+and the 0.3 um fingers of node A alone (Mnq1, Mnq2, MnA2 and the output tap,
+398 fingers at L = 2 um) make about 950 um of rows. The capacitors are small
+and sit over the spines, so the capacitance ratio does not set the area.
+

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parents[1]
 WORK     = ROOT / "build" / "tap_sweep"
-UNIT_UA  = 0.88           # Mnq1 unit current at typ and code 1000
+UNIT_UA  = 1.01           # Mnq1 unit current at typ and code 1000
 TAPS_UA  = (95, 145, 245)
 FIGURES  = re.compile(r"^(thd|noise) typ[^:]*: (.*)$", re.M)
 
@@ -37,6 +37,10 @@ def tap_copy(tap_ua):
 
 def run(tap_ua):
     folder, fingers = tap_copy(tap_ua)
+    # the copy draws and extracts its own core with the new tap
+    drawn = subprocess.run(["make", "extracted"], cwd=folder, capture_output=True, text=True)
+    if drawn.returncode:
+        sys.exit(f"tap_sweep: make extracted at {tap_ua} uA failed:\n{drawn.stdout}{drawn.stderr}")
     figures = {}
     for bench in ("thd", "noise"):
         done = subprocess.run(["signoff", "sim", "signoff/busq.toml", bench, "--corner", "typ"],

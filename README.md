@@ -10,10 +10,12 @@ static trim sets the bias, and with it f0. The design ports "A CMOS
 Current-Mode Band-Pass Filter with Small Chip Area" (Maruyama, Hyogo and
 Sekine, AP-ASIC 2002, Sections 2 and 3) from 3 V to 1.2 V.
 
-The circuit is hand-written ngspice SPICE in `cells/`, one block a file. It
-is simulated as a schematic with junction areas and estimated wire loads, and
-its corners, mismatch samples and crossings are closed there. The core is not
-drawn yet.
+The circuit is hand-written ngspice SPICE in `cells/`, one block a file. The
+core (both integrators and the Q-setting pair with its trim copies) is drawn
+by `tools/layout_core.py` from the kit's PCells, passes KLayout DRC and
+netgen LVS, and every bench simulates its extracted netlist. The bias block
+and the input stage stay schematic, with junction areas and estimated wire
+loads.
 
 ## 1 Block diagram
 
@@ -32,47 +34,50 @@ drawn yet.
 ## 2 Results
 
 The table below gives the figures of the last full sign-off run
-(`signoff run signoff/busq.toml`) on the schematic of every block, with
-junction areas and estimated wire loads. No figure comes from an extracted
-layout or from a model yet. The rows marked "ten samples" give the range over
-ten fixed-seed mismatch samples. The others are nominal. The column "ss,
-85 C" is the noise row's condition (ss, 85 C, 1.08 V, cap wcs). The last
-column names the bench that printed the figure.
+(`signoff run signoff/busq.toml`, 2026-12-24). The core is simulated from its
+extraction (the merged netlist of section 5, with every capacitor that Magic
+extracts), and the bias block, the input stage and the testbench load from
+their schematics with junction areas and estimated wire loads. The sign-off
+labels such a run "schematic", because part of it is. No figure comes from a
+model yet. The rows marked "ten samples" give the range over ten fixed-seed
+mismatch samples. The others are nominal. The column "ss, 85 C" is the noise
+row's condition (ss, 85 C, 1.08 V, cap wcs). The last column names the bench
+that printed the figure.
 
 | Figure | Limit | typ | slow_cold | fast_hot | ss, 85 C | Run |
 |--------|-------|-----|-----------|----------|----------|-----|
-| Rejection at mid-scale codes | at least 18 dB | 22.7 dB | | | | select |
-| Rejection after trim | at least 18 dB | 22.8 dB | 21.7 dB | 20.1 dB | | trim |
-| f0 after trim | 38.8 to 41.2 MHz | 40.19 | 40.47 | 40.68 | 39.11 | trim |
-| Q after trim, ten samples | 6.8 to 9.2 | 7.36 to 8.96 | 7.28 to 9.00 | 7.30 to 8.88 | 7.18 to 8.71 | trim |
-| Ringing after 400 ns | at most 1% | 0.39% | 0.18% | 0.08% | | trim |
-| Decay at the chosen A code, ten samples | at most 0.5 | 0.016 | 0.017 | 0.015 | | trim |
-| Decay one A code above, ten samples | at most 0.5 | 0.046 | 0.049 | 0.044 | 0.045 | trim |
-| Codes f, A chosen | | 0111, 0111 | 1001, 1001 | 1000, 0101 | 1101, 1100 | trim |
-| f0 at code 1000, untrimmed | printed | 41.16 MHz | 39.26 MHz | 40.13 MHz | | trim |
-| Q at code 1000, untrimmed | printed | 11.87 | 6.49 | 18.32 | | trim |
-| THD at 10 uA peak output | at most -35 dBc | -39.5 dBc | -37.3 dBc | -46.2 dBc | | thd |
-| Start-up, output within 1 uA | at most 2000 ns | 601 ns | 411 ns | 800 ns | | startup |
-| Power at 1.2 V | at most 1.5 mW | 0.95 mW | | | | power |
-| Output noise, 1 to 200 MHz | at most 200 nA | | | | 943 nA, open | noise |
-| Dynamic range (stretch) | at least 40 dB | 23.4 dB | | | | dr |
-| Q at the reset code 0000 (own row) | 1 to 100 | 3.11 | 2.50 | 3.51 | | codes |
+| Rejection at mid-scale codes | at least 18 dB | 22.3 dB | | | | select |
+| Rejection after trim | at least 18 dB | 21.2 dB | 21.5 dB | 20.0 dB | | trim |
+| f0 after trim | 38.8 to 41.2 MHz | 40.41 | 40.28 | 40.21 | 39.73 | trim |
+| Q after trim, ten samples | 6.8 to 9.2 | 7.29 to 8.50 | 7.14 to 8.62 | 7.04 to 8.92 | 7.36 to 8.89 | trim |
+| Ringing after 400 ns | at most 1% | 0.16% | 0.18% | 0.07% | | trim |
+| Decay at the chosen A code, ten samples | at most 0.5 | 0.013 | 0.014 | 0.016 | | trim |
+| Decay one A code above, ten samples | at most 0.5 | 0.034 | 0.045 | 0.051 | 0.053 | trim |
+| Codes f, A chosen | | 0110, 0101 | 1000, 1000 | 0111, 0100 | 1101, 1100 | trim |
+| f0 at code 1000, untrimmed | printed | 41.77 MHz | 40.28 MHz | 40.30 MHz | | trim |
+| Q at code 1000, untrimmed | printed | 17.8 | 7.8 | 26.9 | | trim |
+| THD at 10 uA peak output | at most -35 dBc | -40.0 dBc | -38.2 dBc | -46.6 dBc | | thd |
+| Start-up, output within 1 uA | at most 2000 ns | 912 ns | 502 ns | 1125 ns | | startup |
+| Power at 1.2 V | at most 1.5 mW | 1.06 mW | | | | power |
+| Output noise, 1 to 200 MHz | at most 200 nA | | | | 966 nA, open | noise |
+| Dynamic range (stretch) | at least 40 dB | 24.5 dB | | | | dr |
+| Q at the reset code 0000 (own row) | 1 to 100 | 2.94 | 2.40 | 3.21 | | codes |
 | Q rises with the A code (own row) | 1 | 1 | | | | codes |
 | f0 rises with the f0 code (own row) | 1 | 1 | | | | codes |
-| Largest f0 step (own row) | at most 4% | 3.58% | | | | codes |
-| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 40.85, 40.12 | 39.82, 39.76 | 40.24, 40.19 | 39.20, 39.66 | trim_iref_low, trim_iref_high |
-| Least saturation margin at codes 1111, 1111 (printed) | | | | | -68 mV (Mpcr, cascode bias) | headroom |
+| Largest f0 step (own row) | at most 4% | 3.60% | | | | codes |
+| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 39.49, 40.04 | 39.73, 40.00 | 40.59, 39.94 | 39.80, 40.25 | trim_iref_low, trim_iref_high |
+| Least saturation margin at codes 1111, 1111 (printed) | | | | | -103 mV (Mpcr, cascode bias) | headroom |
+| Core alone, peak at A code 0011 (own row, busq_core.toml) | 30 to 50 MHz | 41.0 MHz | | | | core |
 | Model f0 against transistors | at most 3% | not built | | | | model, pending |
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
-prints. The output noise misses its row by a factor of about 4.7. The
+prints. The output noise misses its row by a factor of about 4.8. The
 dynamic range budget (`doc/dynamic_range.rst`) shows why this single-ended
 core cannot reach 200 nA within the power row, after three recorded design
-attempts (best 628 nA, in an attempt that misses the THD row). The drawn
-core, the model and the remaining planted faults are later work. The
-crossings of the specification's ranges (`make crossings`) are recorded in
-`doc/records.rst`, and every trim search and THD figure meets its limits
-there.
+attempts on the schematic (best 628 nA, in an attempt that misses the THD
+row). The model and the second circuit fault are later work. The crossings
+of the specification's ranges (`make crossings`) were run on the schematic
+before the core was drawn and are recorded in `doc/records.rst`.
 
 ## 3 Pins
 
@@ -101,8 +106,9 @@ topology and changes the items below.
   its DC from a PMOS source (Mpa), so the feedback mirror into node A carries
   only 26 uA at typ and keeps its headroom at ss, 85 C and 1.08 V.
 - cap_cmim replaces the double-poly capacitors. At 40 MHz most of each node's
-  capacitance is gate capacitance, so the drawn capacitors are small (CA
-  0.5 pF, CB 0.1 pF, C3 0.57 pF) and unequal.
+  capacitance is gate capacitance and wiring, so the drawn capacitors are
+  small and unequal (CA 48 fF, C3 0.58 pF). Node B integrates on its gates
+  and its wiring alone, without a drawn CB.
 - Switched binary copies of Mnq2 form the 4-bit A trim, and a 4-bit bias trim
   sets f0. Both are static pins. They replace bulk-source Q tuning, which NMOS
   on a shared p-substrate cannot offer.
@@ -114,7 +120,50 @@ attempts in `doc/dynamic_range.rst`. The review findings against the plan and th
 covers each are in `doc/design_review.rst`, and the runs recorded outside CI
 are in `doc/records.rst`.
 
-## 5 Use
+## 5 Layout
+
+The core is drawn by one gdstk script, `tools/layout_core.py` (`make
+layout`), from the kit's PCells, made one at a time by KLayout. Each device
+is a row of fingers. Metal2 runs only vertically from a column or a gate
+strap to a Metal3 track, Metal3 only horizontally, and Metal4 spines join the
+tracks of a net between the NMOS rows on the left and the PMOS rows on the
+right. Mnq1 and every Mnq2 unit form one common-centroid array of 9 x 13
+units with a ring of dummies, so every A code keeps its centroid. The
+mirror pairs that set Q (Mpc1:Mpc2 and Mpp1:Mpp2) are drawn ABBA ABBA, MnB2,
+MnB and Mn5 sit side by side between dummies, the node C sink and its diode
+and the three cascodes are interdigitated, and Mpa's row sits between the
+halves of the output tap rows. Every row ends in dummies and carries
+substrate or well ties at least every 26 um. CA and C3 sit over the spines.
+
+![busq_core layout](doc/figures/busq_core_layout.png)
+
+The figure is made by `make layout-png` from the GDS of the current
+`make layout`. The table below gives the drawn core's figures from
+`signoff run signoff/busq_core.toml` and `make extracted`.
+
+| Figure | Value |
+|--------|-------|
+| Area (LVS figure busq_core.area_um2) | 61,835 um^2 (296.7 x 208.1 um) |
+| Drawn MIM capacitance | 0.63 pF (CA 48 fF, C3 0.58 pF) |
+| Conventional design for the same f0 and Q | 1.73 pF (drawn / 0.364) |
+| Extracted wiring on nodes A, B and C | 412 fF, 133 fF, 127 fF |
+| DRC (KLayout, kit deck), LVS (netgen) | zero errors, match |
+| LU.b and wide-metal spacing (`make layout-rules`) | pass, N+ at most 16.0 um from a tie |
+
+The conventional figure applies the capacitance ratio 3Q/(Q^2 + 2), 36.4% at
+Q = 8, of "A CMOS Current-Mode Band-Pass Filter with Small Chip Area"
+(Section 3.3) to the drawn capacitance. Most of each node's capacitance is
+gate capacitance, which the ratio does not cover.
+
+Magic writes each drawn finger as a device, which makes the core about seven
+times slower to simulate. `tools/merge_extracted.py` therefore writes the
+netlist that every bench simulates: each schematic device once, at its drawn
+size, under its schematic instance path, with every capacitor that Magic
+extracts. It refuses to write when the drawn widths of a device differ from
+the schematic's by more than 1%, and the sign-off matches it against the
+schematic (`extracted` in `signoff/busq_core.toml`).
+
+## 6 Use
 
 Two commands set up a fresh machine and run everything:
 
@@ -122,11 +171,14 @@ Two commands set up a fresh machine and run everything:
     make sim          # the main job: the filter at typ, printing f0, Q and rejection
 
 `.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
-`signoff` command, and installs numpy, scipy and pytest from PyPI. A
+`signoff` command, and installs numpy, scipy, pytest, gdstk and klayout from PyPI. A
 CI run on a clean clone, with an empty HOME, takes about seven and a half
 minutes on 8 cores (437 s measured for `make check` on 2026-12-24).
 
-Other targets: `make test` (pytest only), `make gmid` (remakes the gm/ID
+Other targets: `make layout` (the core's GDS in `build/gds/`), `make
+extracted` (Magic's extraction and the merged netlist that the benches
+simulate, in `build/extracted/`), `make layout-png` (the layout picture in
+`doc/figures/`), `make test` (pytest only), `make gmid` (remakes the gm/ID
 tables in `gmid/`), `make trim-ends` and `make tap-sweep`
 (records outside CI), and `make crossings` (the benches at the corner
 crossings, also with iref 10% low and high, outside CI, into
@@ -142,24 +194,28 @@ are devices carrying under 10 nA. The table goes to the run's `command.log`:
 
     signoff sim signoff/busq.toml headroom --corner slow_cold --at temp=85
 
-## 6 Sign-off
+## 7 Sign-off
 
 The project needs the machine's `signoff` command, which holds every figure
 to the specification's limits (`signoff/busq.limits.toml`, a copy of the
-locked file) and to the project's own rows in `signoff/busq.toml`. Only a
-last line of `SIGNOFF PASS` is signed off. While rows stand in
-`signoff/pending`, the verdict is `SIGNOFF OPEN`.
+locked file) and to the project's own rows in `signoff/busq.toml`.
+`signoff/busq_core.toml` holds the drawn core's KLayout DRC, netgen LVS,
+capacitance extraction and one row of the core alone (its peak frequency at
+A code 0011 with bench bias, `benches/core.sp`), and its planted layout fault
+(`tests/faults/layout_trim_a2_gate.patch`), which LVS refuses. Only a last
+line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`,
+the verdict is `SIGNOFF OPEN`.
 
-## 7 Files
+## 8 Files
 
 | Path | Content |
 |------|---------|
 | cells/ | the blocks; `busq_qset.spice` is generated by `tools/qset_netlist.py` |
 | benches/ | ngspice decks and the bench fixture |
 | busq/ | measurements (`measure.py`), deck figures (`post.py`), the trim search (`trim.py`) and the headroom bench (`headroom.py`) |
-| tools/ | gm/ID sweep, qset netlist writer, tap sweep, crossings sweep, layout rules (LU.b and wide-metal spacing, `layout_rules.py`) |
+| tools/ | gm/ID sweep, qset netlist writer, tap sweep, crossings sweep, core layout (`layout_core.py`), merged extraction (`merge_extracted.py`), layout picture (`layout_png.py`), layout rules (LU.b and wide-metal spacing, `layout_rules.py`) |
 | gmid/ | gm/ID tables, generated by `tools/gmid.py` |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations (`busq.toml` for the filter, `busq_core.toml` for the drawn core), locked limits and the pending list |
 | sweeps/ | record benches run outside CI |
 | tests/ | pytest tests; `tests/cases/` holds inputs the project wrote |
 | doc/ | design failures, dynamic range budget, review findings, records |
