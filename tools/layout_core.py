@@ -5,9 +5,9 @@
 # Every device is a run of kit PCell fingers in a row. Each row has a channel
 # of Metal3 tracks below it for the source and drain columns and one above it
 # for the gates. Metal2 only runs vertically from a column or a gate strap to
-# its track, Metal3 only horizontally, and Metal4 spines on the right join
-# the tracks of a net. The capacitors sit on Metal5 and TopMetal1 over the
-# spines.
+# its track, Metal3 only horizontally, and Metal4 spines between the NMOS
+# rows (west) and the PMOS rows (east) join the tracks of a net. The
+# capacitors sit on Metal5 and TopMetal1 over the spines.
 
 import argparse
 import datetime
@@ -304,35 +304,35 @@ def abba_columns(first, second, rail, fingers):
 
 
 def floorplan(devices):
-    """Rows left of the spines and rows right of them, bottom up.
+    """Rows west of the spines and rows east of them, bottom up.
 
     Each row holds devices of few nets, and the rows of node A, B and C sit
     next to the capacitors at the bottom, which keeps their wiring short."""
     d = devices
     tall = [d["mnb3"], d["mnb2"], d["mnb"], d["mn5"]]
-    left = [with_ties([dummy(runs_of(tall[0])[0], "vss")] + [runs_of(device)[0] for device in tall]
+    west = [with_ties([dummy(runs_of(tall[0])[0], "vss")] + [runs_of(device)[0] for device in tall]
                       + [dummy(runs_of(tall[0])[0], "vss")] + runs_of(d["mcr2"]) + runs_of(d["mnc"]))]
-    left += rows_of(interleave(d["mnsd"], d["mnsc"]), "vss")
-    left += rows_of(runs_of(d["mna2"]), "vss")
-    left += qset_array(devices)
-    left += rows_of(runs_of(d["mnt"]), "vss")
-    left += rows_of(interleave(d["mcas"], d["mcas2"], d["mcr1"]), "vss")
+    west += rows_of(interleave(d["mnsd"], d["mnsc"]), "vss")
+    west += rows_of(runs_of(d["mna2"]), "vss")
+    west += qset_array(devices)
+    west += rows_of(runs_of(d["mnt"]), "vss")
+    west += rows_of(interleave(d["mcas"], d["mcas2"], d["mcr1"]), "vss")
     switches = []
     for bit in range(4):
         switches += runs_of(d[f"msw{bit}"]) + runs_of(d[f"mst{bit}"]) + runs_of(d[f"min{bit}"])
-    left += rows_of(switches, "vss")
+    west += rows_of(switches, "vss")
 
     pairs = matched_pair(d["mpc1"], d["mpc2"], "vdd") + matched_pair(d["mpp1"], d["mpp2"], "vdd")
-    right = [[run for index, run in enumerate(pairs)
+    east = [[run for index, run in enumerate(pairs)
               if not (index and run.kind == "ntap" and pairs[index - 1].kind == "ntap")]]
-    right += rows_of(runs_of(d["mpb"]), "vdd")
-    right += rows_of(interleave(d["mpsd"], d["mpcr"]), "vdd")
-    right += rows_of(interleave(d["mqr"], d["mqr0"], d["mqr1"], d["mqr2"], d["mqr3"], d["mpr"]), "vdd")
-    right += rows_of([run for bit in range(4) for run in runs_of(d[f"msr{bit}"]) + runs_of(d[f"mip{bit}"])], "vdd")
+    east += rows_of(runs_of(d["mpb"]), "vdd")
+    east += rows_of(interleave(d["mpsd"], d["mpcr"]), "vdd")
+    east += rows_of(interleave(d["mqr"], d["mqr0"], d["mqr1"], d["mqr2"], d["mqr3"], d["mpr"]), "vdd")
+    east += rows_of([run for bit in range(4) for run in runs_of(d[f"msr{bit}"]) + runs_of(d[f"mip{bit}"])], "vdd")
     # Mpa's row sits between the halves of the tap rows, at their centroid
     taps = rows_of(runs_of(d["mpt"]), "vdd")
-    right += taps[: len(taps) // 2] + rows_of(interleave(d["mpa"], d["mpc"]), "vdd") + taps[len(taps) // 2:]
-    return left, right
+    east += taps[: len(taps) // 2] + rows_of(interleave(d["mpa"], d["mpc"]), "vdd") + taps[len(taps) // 2:]
+    return west, east
 
 
 # ------------------------------------------------------------------------------
@@ -387,8 +387,9 @@ class Drawing:
         self.rect(METAL1, left, top + 0.2, right, top + 0.58)
         return centres[len(centres) // 2], top + 0.34
 
-    def row(self, runs, y, anchor, align):
-        """Draws one row with its two channels, ending or starting at anchor; returns the y above it."""
+    def row(self, runs, y, anchor, side):
+        """Draws one row and its two channels, ending at anchor on the west side and
+        starting there on the east side; returns the y above it."""
         bottom_nets = sorted({net for run in runs for net in run.columns if not run.jumpered(net)})
         gate_nets = sorted({run.gate for run in runs if run.kind in "np" and not run.dummy})
         y_active = y + CHANNEL_GAP + len(bottom_nets) * TRACK_PITCH
@@ -407,7 +408,7 @@ class Drawing:
             placed.append((run, x))
             x += run.width
             previous = run
-        shift = anchor - x if align == "right" else anchor
+        shift = anchor - x if side == "west" else anchor
 
         wells = []
         for run, x in placed:
@@ -419,12 +420,12 @@ class Drawing:
                     continue
                 self.rect(METAL1, column - PAD / 2, y_active - 0.55, column + PAD / 2, y_active + 0.09)
                 self.stub(column, y_active - 0.355, bottom[net])
-                self.tracks.append((net, bottom[net], column, align))
+                self.tracks.append((net, bottom[net], column, side))
             if run.kind in "np":
                 via_x, via_y = self.gates(run, x, y_active)
                 if not run.dummy:
                     self.stub(via_x, via_y, above[run.gate])
-                    self.tracks.append((run.gate, above[run.gate], via_x, align))
+                    self.tracks.append((run.gate, above[run.gate], via_x, side))
             if run.kind in ("p", "ntap"):
                 wells.append((x, x + run.width, run.finger_width if run.kind == "p" else TIE))
         if wells:
@@ -432,31 +433,31 @@ class Drawing:
                       wells[-1][1] + 0.6, y_active + max(well[2] for well in wells) + 0.35)
         return y_gates + max(len(gate_nets) - 1, 0) * TRACK_PITCH + ROW_GAP
 
-    def spines(self, nets, x_left, x_right, y_top):
+    def spines(self, nets, x_west, x_east, y_top):
         """Metal4 spines for each side, Metal3 tracks out to them, and bridges below the rows."""
         used = {side: [net for net in nets if any(track[0] == net and track[3] == side for track in self.tracks)]
-                for side in ("right", "left")}
+                for side in ("west", "east")}
         spine = {side: {net: x0 + nets.index(net) * SPINE_PITCH for net in used[side]}
-                 for side, x0 in (("right", x_left), ("left", x_right))}
+                 for side, x0 in (("west", x_west), ("east", x_east))}
         for net, y, x, side in self.tracks:
             end = spine[side][net]
             self.rect(METAL3, min(x, end) - END, y - LINE / 2, max(x, end) + END, y + LINE / 2)
         for net, y, side in sorted({(net, y, side) for net, y, x, side in self.tracks}):
             self.square(VIA3, spine[side][net], y, VIA)
-        both = [net for net in nets if net in spine["right"] and net in spine["left"]]
+        both = [net for net in nets if net in spine["west"] and net in spine["east"]]
         span = {}
         for net, y, x, side in self.tracks:
             low, high = span.get((net, side), (y, y))
             span[(net, side)] = (min(low, y), max(high, y))
         for index, net in enumerate(both):
             y = -1.5 - index * TRACK_PITCH
-            self.rect(METAL3, spine["right"][net] - END, y - LINE / 2, spine["left"][net] + END, y + LINE / 2)
+            self.rect(METAL3, spine["west"][net] - END, y - LINE / 2, spine["east"][net] + END, y + LINE / 2)
             for side in spine:
                 self.square(VIA3, spine[side][net], y, VIA)
                 span[(net, side)] = (y, span[(net, side)][1])
-        labelled = {**spine["left"], **spine["right"]}
+        labelled = {**spine["east"], **spine["west"]}
         for net in PORTS:
-            side = "right" if net in spine["right"] else "left"
+            side = "west" if net in spine["west"] else "east"
             span[(net, side)] = (span[(net, side)][0], y_top)
             x = labelled[net]
             self.rect(METAL4_PIN, x - LINE / 2, y_top - 2.0, x + LINE / 2, y_top)
@@ -482,30 +483,30 @@ class Drawing:
         self.square(TOPVIA1, lead, island, 0.42)
         self.square(VIA4, lead, island, VIA)
         for net, x_via, y_via in ((bottom_net, tab, y - 1.1), (top_net, lead, island)):
-            low, high = self.span[(net, "right")]
+            low, high = self.span[(net, "west")]
             self.rect(METAL4, x_via - LINE / 2, min(low, y_via) - END, x_via + LINE / 2, max(high, y_via) + END)
         return island + 0.85
 
 
 def build(out):
     devices, capacitors = read_core()
-    left, right = floorplan(devices)
+    west, east = floorplan(devices)
     cap_nets = list(dict.fromkeys(["vss"] + [net for cap in capacitors for net in cap[1:3]]))
-    others = sorted({net for runs in left + right for run in runs
+    others = sorted({net for runs in west + east for run in runs
                      for net in run.columns + [run.gate] if net} - set(cap_nets))
     nets = others[: len(others) // 2] + cap_nets + others[len(others) // 2:]
-    spine_left = 2.0
-    spine_right = spine_left + len(nets) * SPINE_PITCH + 1.0
-    spine_end = spine_right + (len(nets) - 1) * SPINE_PITCH
+    spine_west = 2.0
+    spine_east = spine_west + len(nets) * SPINE_PITCH + 1.0
+    spine_end = spine_east + (len(nets) - 1) * SPINE_PITCH
 
     drawing = Drawing()
     top = 0.0
-    for column, anchor, align in ((left, 0.0, "right"), (right, spine_end + 2.0, "left")):
+    for column, anchor, side in ((west, 0.0, "west"), (east, spine_end + 2.0, "east")):
         y = 0.0
         for runs in column:
-            y = drawing.row(runs, y, anchor, align)
+            y = drawing.row(runs, y, anchor, side)
         top = max(top, y)
-    spine = drawing.spines(nets, spine_left, spine_right, top)
+    spine = drawing.spines(nets, spine_west, spine_east, top)
     y_cap = 2.0
     for name, top_net, bottom_net, width, length in capacitors:
         y_cap = drawing.capacitor(top_net, bottom_net, width, length, spine[top_net] - width / 2, y_cap, spine) + 2.5
