@@ -8,7 +8,7 @@ GDS     ?= build/gds/busq_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff pending gmid netlists layout extracted layout-png layout-rules trim-ends tap-sweep crossings clean
+.PHONY: all sim check test signoff pending gmid netlists layout extracted layout-png layout-rules trim-ends tap-sweep crossings model-mc clean
 
 all: sim
 
@@ -82,6 +82,16 @@ tap-sweep: netlists
 
 crossings: netlists extracted
 	$(PYTHON) tools/crossings.py
+
+# The model bench writes one corner file each under build/model/.
+MODEL_CORNERS ?= typ slow_cold fast_hot
+
+model-mc:
+	@for corner in $(MODEL_CORNERS); do \
+	    test -f build/model/$$corner.toml || { echo "build/model/$$corner.toml is missing; the model bench writes it"; exit 1; }; \
+	done
+	$(PYTHON) -m busq.model mc $(foreach corner,$(MODEL_CORNERS),--corner-file build/model/$(corner).toml) \
+	    --parts 10000 --seed 1 --out build/model/mc.txt
 
 clean:
 	rm -rf build
