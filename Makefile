@@ -8,7 +8,7 @@ GDS     ?= build/gds/busq_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff pending gmid netlists layout extracted layout-png layout-rules trim-ends tap-sweep crossings clean
+.PHONY: all sim check test signoff pending gmid netlists layout extracted layout-png layout-rules trim-ends tap-sweep crossings plots clean
 
 all: sim
 
@@ -82,6 +82,13 @@ tap-sweep: netlists
 
 crossings: netlists extracted
 	$(PYTHON) tools/crossings.py
+
+# ------------------------------------------------------------------------------
+# Datasheet figures outside CI (needs matplotlib)
+# ------------------------------------------------------------------------------
+
+plots: netlists extracted
+	$(PYTHON) tools/plots.py --run
 
 clean:
 	rm -rf build

@@ -59,6 +59,7 @@ SETTLE          = 400e-9          # s
 TONE_STOP       = 510e-9          # two whole periods of 20 MHz after settling
 
 THD_OUT         = 10e-6           # A peak at out
+PEAK_RANGE      = (1e-7, 1e-4)    # A peak at out, for --peak
 THD_TOLERANCE   = 0.05
 HARMONICS       = 5
 DR_THD          = -35.0           # dBc
@@ -600,18 +601,19 @@ def bench_trim(environment):
 
 def bench_thd(environment):
     found = search(environment)
+    peak = environment.get("peak", THD_OUT)
 
-    # 10 uA peak at out, rescaled once from the simulated fundamental
-    size = THD_OUT / found["gain_40"]
+    # peak at out, rescaled once from the simulated fundamental
+    size = peak / found["gain_40"]
     for attempt in range(2):
         (time, current), = tone_runs(f"thd_{attempt}", [codes_of(found) | {"tone_mid": size}], environment)
         out = fundamental(time, current)
         note(f"thd run {attempt}: input {size * 1e6:.3g} uA, out {out * 1e6:.3g} uA")
-        if abs(out / THD_OUT - 1) <= THD_TOLERANCE:
+        if abs(out / peak - 1) <= THD_TOLERANCE:
             break
-        size *= THD_OUT / out
+        size *= peak / out
     else:
-        raise TrimError(f"out is {out * 1e6:.3g} uA peak after one rescale, not {THD_OUT * 1e6:.3g} uA "
+        raise TrimError(f"out is {out * 1e6:.3g} uA peak after one rescale, not {peak * 1e6:.3g} uA "
                         f"within {THD_TOLERANCE:.0%}")
 
     return [("thd_dbc", thd(time, current)), ("out_peak_ua", out * 1e6),
@@ -685,9 +687,10 @@ def environment_of(variables):
 
 
 def options_of(arguments):
-    """Mode and the optional --iref SCALE and --code-f CODE."""
+    """Mode and the optional --iref SCALE, --code-f CODE and, for thd, --peak AMPS."""
     if not arguments or arguments[0] not in MODES or len(arguments) % 2 != 1:
-        raise TrimError(f"usage: python3 -m busq.trim {{{','.join(MODES)}}} [--iref SCALE] [--code-f CODE]")
+        raise TrimError(f"usage: python3 -m busq.trim {{{','.join(MODES)}}} [--iref SCALE] [--code-f CODE] "
+                        f"[--peak AMPS]")
     options = {}
     for flag, value in zip(arguments[1::2], arguments[2::2]):
         try:
@@ -695,6 +698,8 @@ def options_of(arguments):
                 options["iref_scale"] = float(value)
             elif flag == "--code-f" and int(value) in range(CODES):
                 options["code_f"] = int(value)
+            elif flag == "--peak" and arguments[0] == "thd" and PEAK_RANGE[0] <= float(value) <= PEAK_RANGE[1]:
+                options["peak"] = float(value)
             else:
                 raise ValueError
         except ValueError:

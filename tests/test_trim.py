@@ -388,6 +388,21 @@ def test_bad_options(arguments):
         trim.options_of(arguments)
 
 
+def test_peak_option():
+    assert trim.options_of(["thd"]) == ("thd", {})
+    assert trim.options_of(["thd", "--peak", "2e-6"]) == ("thd", {"peak": 2e-6})
+    assert trim.options_of(["thd", "--code-f", "6", "--peak", "2e-05"]) == ("thd", {"code_f": 6, "peak": 20e-6})
+
+
+@pytest.mark.parametrize("arguments", [["thd", "--peak"], ["thd", "--peak", "2u"], ["thd", "--peak", "0"],
+                                       ["thd", "--peak", "-1e-5"], ["thd", "--peak", "nan"],
+                                       ["thd", "--peak", "10"], ["trim", "--peak", "1e-5"],
+                                       ["noise", "--peak", "1e-5"]])
+def test_bad_peak_options(arguments):
+    with pytest.raises(TrimError):
+        trim.options_of(arguments)
+
+
 def test_needs_the_signoff_environment(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
