@@ -8,7 +8,7 @@ GDS     ?= build/gds/busq_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff pending gmid netlists layout extracted layout-png layout-rules trim-ends tap-sweep crossings model-mc clean
+.PHONY: all sim check test signoff pending gmid netlists layout extracted layout-png layout-rules trim-ends tap-sweep crossings model-corners model-mc plots clean
 
 all: sim
 
@@ -83,15 +83,27 @@ tap-sweep: netlists
 crossings: netlists extracted
 	$(PYTHON) tools/crossings.py
 
-# The model bench writes one corner file each under build/model/.
+# The model bench runs at each corner and writes its corner file, then the
+# model's trim search runs 10,000 parts a corner from those files.
 MODEL_CORNERS ?= typ slow_cold fast_hot
 
-model-mc:
+model-corners: netlists extracted
+	mkdir -p build/model
 	@for corner in $(MODEL_CORNERS); do \
-	    test -f build/model/$$corner.toml || { echo "build/model/$$corner.toml is missing; the model bench writes it"; exit 1; }; \
+	    $(SIGNOFF) sim signoff/busq.toml model --corner $$corner --samples 0 || exit 1; \
+	    cp build/signoff/busq.sim.model/spec/model/$$corner/model_corner.toml build/model/$$corner.toml || exit 1; \
 	done
+
+model-mc: model-corners
 	$(PYTHON) -m busq.model mc $(foreach corner,$(MODEL_CORNERS),--corner-file build/model/$(corner).toml) \
 	    --parts 10000 --seed 1 --out build/model/mc.txt
+
+# ------------------------------------------------------------------------------
+# Datasheet figures outside CI (needs matplotlib)
+# ------------------------------------------------------------------------------
+
+plots: netlists extracted
+	$(PYTHON) tools/plots.py --run
 
 clean:
 	rm -rf build
