@@ -1,13 +1,13 @@
-# -----------------------------------------------------------------------------
-# model.py      Small-signal model, trim search and Monte Carlo
-# -----------------------------------------------------------------------------
+# ==============================================================================
+# model.py                  small-signal model, trim search, Monte Carlo
+# ==============================================================================
 
 import argparse
 import math
 import sys
 import tomllib
 from collections import Counter
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 import numpy as np
@@ -338,6 +338,96 @@ def noise_by_device(contributions, freq, band=NOISE_BAND):
 def noise_sum(contributions, freq, band=NOISE_BAND):
     """RMS output current (A) of every device together, uncorrelated."""
     return math.sqrt(sum(rms ** 2 for rms in noise_by_device(contributions, freq, band).values()))
+
+
+# -----------------------------------------------------------------------------
+# Node equations of the drawn core
+# -----------------------------------------------------------------------------
+# The model bench reads G and C between the core's signal nodes from the
+# extracted core, column by driven node. The filter is then (G + sC) v = i,
+# with the input stage, the bias diode and the load stage as admittances to
+# ground at in, vbp and out. Its peak is the model's f0, and the loop
+# parameters above are read from the same matrices.
+
+@dataclass
+class Network:
+    """Node equations (G + sC) v = i between the core's signal nodes."""
+    nodes: list
+    conductance: np.ndarray          # S, [row, column]: current into row per volt at column
+    capacitance: np.ndarray          # F, same layout
+    outside: dict = field(default_factory=dict)   # node -> (G, C) to ground outside the core
+    drive: str = "in"
+    output: str = "out"
+
+    def __post_init__(self):
+        size = len(self.nodes)
+        self.conductance = np.asarray(self.conductance, dtype=float)
+        self.capacitance = np.asarray(self.capacitance, dtype=float)
+        for name, matrix in (("conductance", self.conductance), ("capacitance", self.capacitance)):
+            if matrix.shape != (size, size):
+                raise ValueError(f"{name} is {matrix.shape}, the network has {size} nodes")
+            if not np.all(np.isfinite(matrix)):
+                raise ValueError(f"{name} holds a value that is not finite")
+        for node in [self.drive, self.output, *self.outside]:
+            if node not in self.nodes:
+                raise ValueError(f"{node} is not a node of the network")
+        if self.output not in self.outside:
+            raise ValueError(f"the output {self.output} has no load outside the core")
+
+    def matrix(self, s):
+        y = self.conductance + s * self.capacitance
+        for node, (g, c) in self.outside.items():
+            index = self.nodes.index(node)
+            y[index, index] += g + s * c
+        return y
+
+
+def network_response(network, freq):
+    """Current into the output load per ampere into the drive node."""
+    drive, output = network.nodes.index(network.drive), network.nodes.index(network.output)
+    g_load, c_load = network.outside[network.output]
+    response = []
+    for f in np.atleast_1d(np.asarray(freq, dtype=float)):
+        s = 2j * math.pi * f
+        current = np.zeros(len(network.nodes), complex)
+        current[drive] = 1.0
+        v = np.linalg.solve(network.matrix(s), current)
+        response.append(v[output] * (g_load + s * c_load))
+    return np.array(response)
+
+
+def network_peak(network, f_low=10e6, f_high=160e6, points=2000):
+    """Peak frequency of the network's response and its Q from the -3 dB band."""
+    freq = np.geomspace(f_low, f_high, points)
+    magnitude = np.abs(network_response(network, freq))
+    if not np.all(np.isfinite(magnitude)):
+        raise ValueError("the response is not finite")
+    index = int(np.argmax(magnitude))
+    if index in (0, len(freq) - 1):
+        raise ValueError(f"no peak between {f_low:g} and {f_high:g} Hz")
+    fine = np.linspace(freq[index - 1], freq[index + 1], 2001)
+    fine_magnitude = np.abs(network_response(network, fine))
+    f_peak = float(fine[int(np.argmax(fine_magnitude))])
+    around = np.linspace(f_peak / 2, min(f_peak * 1.5, f_high), 6001)
+    above = around[np.abs(network_response(network, around)) >= fine_magnitude.max() / math.sqrt(2)]
+    if above[0] == around[0] or above[-1] == around[-1]:
+        raise ValueError("the response does not fall 3 dB on both sides of its peak")
+    return f_peak, f_peak / float(above[-1] - above[0])
+
+
+def loop_of(network, gm1, gm_b, a):
+    """Loop parameters read from the node equations. gm1 and gm_b are Mnq1's
+    and MnB's own gm, so the rest of each diagonal is loss, and a is A."""
+    g, c = network.conductance, network.capacitance
+    at = network.nodes.index
+    na, nb, nc, npl = at("na"), at("nb"), at("xb.nc"), at("npl")
+    return Params(
+        gm1=gm1, gmA2=g[nb, na], gmB=gm_b, gmB2=g[npl, nb], gmB3=g[at("xb.npc"), nb], gm5=g[npl, nc],
+        CA=c[na, na], CB=c[nb, nb], C3=c[nc, nc],
+        gA=max(g[na, na] - gm1, 0.0), gB=max(g[nb, nb] - gm_b, 0.0), gC=max(g[nc, nc], 0.0), A=a,
+        wp=g[at("np"), at("np")] / c[at("np"), at("np")],
+        wc=g[at("xb.npc"), at("xb.npc")] / c[at("xb.npc"), at("xb.npc")],
+        tau_a=max(c[npl, npl] / g[npl, npl], 0.0), k=g[at("out"), na] / gm1)
 
 
 # -----------------------------------------------------------------------------

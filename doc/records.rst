@@ -304,3 +304,154 @@ and the 0.3 um fingers of node A alone (Mnq1, Mnq2, MnA2 and the output tap,
 398 fingers at L = 2 um) make about 950 um of rows. The capacitors are small
 and sit over the spines, so the capacitance ratio does not set the area.
 
+
+8. Crossings on the drawn core
+==============================
+
+``make crossings`` ran again on the extracted core (769 s on three workers).
+The table below gives the trim search's result at each crossing with iref at
+its nominal value, 10% low and 10% high (f0, Q and the codes f, A), the THD
+at 10 uA peak output and the rejection at mid-scale codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trim, iref nominal
+     - Trim, iref 10% low
+     - Trim, iref 10% high
+     - THD (dBc)
+     - Rejection at 1000, 1000 (dB)
+   * - ss, 85 C, 1.08 V, cap wcs
+     - 39.73 MHz, 8.77, 1101, 1100
+     - 39.80 MHz, 8.72, 1111, 1100
+     - 40.25 MHz, 8.43, 1100, 1100
+     - -46.3
+     - 11.8
+   * - ff, -20 C, 1.32 V, cap bcs
+     - 40.38 MHz, 7.86, 0000, 0001
+     - 39.91 MHz, 7.90, 0001, 0001
+     - fails: code 0000 gives 42.1 MHz
+     - -37.2
+     - 9.2
+   * - ff, 85 C, 1.08 V
+     - 40.54 MHz, 7.54, 1010, 0111
+     - 39.96 MHz, 7.76, 1011, 0111
+     - 39.67 MHz, 7.80, 1000, 0111
+     - -47.9
+     - 19.8
+   * - ss, -20 C, 1.32 V
+     - 40.14 MHz, 8.17, 0100, 0110
+     - 40.34 MHz, 8.14, 0110, 0110
+     - 39.52 MHz, 8.24, 0010, 0110
+     - -38.2
+     - 16.1
+   * - ss, -20 C, 1.08 V, cap bcs
+     - 40.46 MHz, 7.00, 0110, 0100
+     - 39.46 MHz, 7.08, 0111, 0100
+     - 40.10 MHz, 7.04, 0100, 0100
+     - -36.9
+     - 23.9
+   * - ff, 85 C, 1.32 V, cap wcs
+     - 40.38 MHz, 7.87, 1001, 1000
+     - 39.88 MHz, 7.90, 1010, 1000
+     - 39.54 MHz, 8.07, 0111, 1000
+     - -48.1
+     - 21.0
+
+The fast, cold crossing with iref 10% high runs out of f0 trim at the bottom
+code, because the drawn core's f0 falls with the A code and its spread from
+that crossing to the slow, hot one needs about 2.65 times in bias current,
+against the 2.5 that the trim spans. Its mid-scale A codes also oscillate, so
+the startup bench there (codes 1000, 1000) does not settle, as on the
+schematic. The rejection at mid-scale codes is a typical-corner row only;
+at the crossings the untrimmed part sits far from 40 MHz or near
+oscillation. Both failures stand in the pending list.
+
+9. Model and trim yield
+=======================
+
+The model bench (``signoff sim signoff/busq.toml model --corner C``, run by
+``make model-corners``) reads the conductance and capacitance between the
+core's signal nodes from the extracted core, with every net held at its
+operating point, and solves the node equations with the input stage, the
+bias diode and the load stage outside the core. The table below compares the
+model's peak with the transistors' AC at codes 1000, 0100, and gives the loop
+figures fitted to the same network.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Peak, model and transistors (MHz)
+     - 42.99, 42.95
+     - 41.52, 41.48
+     - 41.37, 41.37
+   * - Difference (row model_f0, at most 3%)
+     - 0.10%
+     - 0.11%
+     - 0.02%
+   * - CA, CB, C3 of the loop (pF)
+     - 2.55, 0.85, 1.01
+     - 2.64, 0.83, 1.06
+     - 2.62, 0.89, 0.97
+   * - gm of Mnq1 and MnB (mS)
+     - 0.58, 0.42
+     - 0.56, 0.42
+     - 0.57, 0.40
+   * - A at code 1000, and its sigma over ten seeds
+     - 0.393, 0.0026
+     - 0.389, 0.0033
+     - 0.394, 0.0020
+   * - Loop excess delay (ns)
+     - 1.34
+     - 1.22
+     - 1.43
+   * - Loop at codes 1000, 1000: f0 (MHz), Q
+     - 41.6, 14.1
+     - 40.2, 6.9
+     - 40.1, 19.4
+
+A node network that leaves the output node out, or holds it, puts the peak
+about 3% high, because the load stage turns the output tap's gate-drain
+capacitance into about 0.3 pF of Miller charge on node A. The loop of the
+Q-enhancement equation lumps that charge into CA and the phase of the np,
+npl and Mpc nodes into one excess delay, fitted so that its peak and Q equal
+the network's.
+
+``make model-mc`` then runs the model's trim search (the same order of picks
+as the transistor search, without the impulse checks) over 10,000 parts a
+corner with seed 1, drawing A's unit mismatch from the sigma above. gm and
+capacitance spreads are not drawn. The model's codes match the transistors'
+f0 code at every corner and lie within one A code of theirs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim yield
+     - f0 code
+     - A code
+     - f0 after trim (MHz)
+     - Q after trim
+   * - typ
+     - 100% (10,000)
+     - 0110 (all)
+     - 0110 (all)
+     - 40.33 to 40.45
+     - 7.21 to 7.75
+   * - slow_cold
+     - 100% (10,000)
+     - 1000 (all)
+     - 1001 (9,900), 1000 (100)
+     - 39.83 to 40.16
+     - 7.11 to 8.91
+   * - fast_hot
+     - 100% (10,000)
+     - 0111 (all)
+     - 0101 (all)
+     - 40.17 to 40.26
+     - 7.27 to 7.66

@@ -1,0 +1,423 @@
+==============
+busq datasheet
+==============
+
+busq is a current-mode second-order band-pass filter for the IF
+channel-select path of a low-power receiver on IHP SG13G2. It is centred at
+40 MHz with a Q of 8 and runs from 1.08 to 1.32 V over -20 to 85 C on
+sg13_lv devices. Two current-mode integrators form a resonator loop, and Q is
+set by Q-enhancement: the positive-feedback gm ratio A of the pair Mnq1:Mnq2
+gives Q = sqrt(gmB·CA/(gmA·CB))/(1 - A). A 4-bit static trim sets A and a
+4-bit static trim sets the bias current, and with it f0. The design ports "A
+CMOS Current-Mode Band-Pass Filter with Small Chip Area" (Maruyama, Hyogo and
+Sekine, AP-ASIC 2002, Sections 2 and 3) from 3 V to 1.2 V.
+
+Every figure below names the run that made it and says whether it comes from
+the extracted core, the schematic or the model. "Extracted core" means that
+busq_core is simulated from its drawn layout (the merged netlist of section
+9, with every capacitor that Magic extracts), while the bias block, the input
+stage and the testbench load stay schematic.
+
+1. Block diagram
+================
+
+The input stage turns the input current into a gate voltage that the input
+copy in busq_intg_a mirrors into node A at 1:4. Node A integrates on Mnq1,
+the Mnq2 units and CA, node B on MnB, and node C (C3 and Mn5) cancels node
+B's loss. The np mirror returns node B's, node C's and the Mnq2 units' current
+into node A, and the output tap copies node A's current 3.5 times.
+
+::
+
+  iref --> busq_bias --vbp (trimmed, trim_f[3:0])------------------+
+               |                                                   |
+               +--vbq (untrimmed)--+                               |
+                                   v                               v
+  in --> busq_input ==v(in)==> busq_intg_a --- node A ------> busq_intg_b
+                                   ^   |         ^   (node B, C3 and Mn5,
+                                   |   |         +--- np mirror ---+
+                                   |   +--> 3.5x output tap --> out
+                                   +------ busq_qset (Mnq1:Mnq2, trim_a[3:0])
+
+2. Pins
+=======
+
+The top cell busq (cells/busq.spice) has the pins below. Codes are binary,
+bit 3 first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - ground
+     -
+   * - iref
+     - input
+     - 20 uA at 27 C within +-10%, proportional to absolute temperature,
+       sunk from the pin by the host's reference, which sits about 0.35 V
+       above vss at ss, 85 C and 1.08 V
+   * - in
+     - input
+     - signal current, low impedance, DC near one VGS
+   * - out
+     - output
+     - signal current, high impedance, DC within 1.4 uA of balance at the
+       three corners and mid-scale codes; drives a busq_input
+   * - trim_a[3:0]
+     - input
+     - A trim, static CMOS level, A = (1 + 3·code)/64. The reset code 0000 is
+       stable at every corner (Q 2.4 to 3.2)
+   * - trim_f[3:0]
+     - input
+     - f0 trim, static CMOS level. trim_f[2:0] adds bias fingers to 13 fixed
+       ones and trim_f3 multiplies the trimmed line by 45/28
+
+The part powers up with both trim registers at 0000 and is trimmed once at
+test. The trim procedure picks the f0 code whose AC peak lies nearest 40 MHz
+at A code 1000, then the A code whose AC Q lies nearest 8, then the f0 code
+again at that A code, and finally moves the A code by impulse transients
+until Q lies in 6.8 to 9.2 and one code above still decays (busq/trim.py).
+
+3. Characteristics
+==================
+
+The table below gives the figures of the sign-off run of 2026-12-24
+(``signoff run signoff/busq.toml``) on the extracted core. The rows marked
+"ten samples" give the range over ten fixed-seed mismatch samples. The column
+"ss, 85 C" is ss at 85 C and 1.08 V with cap wcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_cold
+     - fast_hot
+     - ss, 85 C
+   * - Rejection at mid-scale codes (select)
+     - at least 18 dB
+     - 22.3 dB
+     -
+     -
+     -
+   * - Rejection after trim
+     - at least 18 dB
+     - 21.2 dB
+     - 21.5 dB
+     - 20.0 dB
+     -
+   * - f0 after trim
+     - 38.8 to 41.2 MHz
+     - 40.41
+     - 40.28
+     - 40.21
+     - 39.73
+   * - Q after trim, ten samples
+     - 6.8 to 9.2
+     - 7.29 to 8.50
+     - 7.14 to 8.62
+     - 7.04 to 8.92
+     - 7.36 to 8.89
+   * - Ringing after 400 ns
+     - at most 1%
+     - 0.16%
+     - 0.18%
+     - 0.07%
+     -
+   * - Decay one A code above the chosen one, ten samples
+     - at most 0.5
+     - 0.034
+     - 0.045
+     - 0.051
+     - 0.053
+   * - Codes f, A chosen
+     -
+     - 0110, 0101
+     - 1000, 1000
+     - 0111, 0100
+     - 1101, 1100
+   * - f0 and Q at code 1000, 1000 before trim
+     - printed
+     - 41.8 MHz, 17.8
+     - 40.3 MHz, 7.8
+     - 40.3 MHz, 26.9
+     -
+   * - THD at f0, 10 uA peak output
+     - at most -35 dBc
+     - -40.0 dBc
+     - -38.2 dBc
+     - -46.6 dBc
+     -
+   * - Start-up, output within 1 uA
+     - at most 2000 ns
+     - 912 ns
+     - 502 ns
+     - 1125 ns
+     -
+   * - Power at 1.2 V, including bias
+     - at most 1.5 mW
+     - 1.06 mW
+     -
+     -
+     -
+   * - Output noise, 1 to 200 MHz
+     - at most 200 nA
+     -
+     -
+     -
+     - 966 nA (not met)
+   * - Dynamic range from -35 dBc to the noise
+     - at least 40 dB (stretch)
+     - 24.5 dB
+     -
+     -
+     -
+   * - f0 after trim with iref 10% low, high
+     - 38.8 to 41.2 MHz
+     - 39.49, 40.04
+     - 39.73, 40.00
+     - 40.59, 39.94
+     - 39.80, 40.25
+   * - Largest f0 step
+     - at most 4%
+     - 3.60%
+     -
+     -
+     -
+   * - Model peak against the transistors
+     - at most 3%
+     - 0.10%
+     - 0.11%
+     - 0.02%
+     -
+
+The output noise misses its row by a factor of about 4.8. With THD holding
+the tap's DC current, the output noise of this single-ended core falls only
+as the square root of the core current, so 200 nA would need about 22 times
+the current at equal density, far above the power row (doc/dynamic_range.rst
+holds the budget and doc/failures.rst the three design attempts). The fully
+differential variant cancels HD2 and is the remedy.
+
+4. Changes from the published design
+====================================
+
+The published circuit runs at 3 V in a 1.2 um process. busq keeps its
+topology and changes the items below.
+
+- Long-channel current sources replace the wide-swing cascode mirrors,
+  because 1.2 V leaves no headroom for them. Only the drains of the Mnq2,
+  MnB2, Mn5 and MnB3 copies sit under NMOS cascodes, biased from a replica
+  of MnB.
+- cap_cmim replaces the double-poly capacitors. At 40 MHz most of each
+  node's capacitance is gate capacitance and wiring, so the drawn capacitors
+  are small and unequal (CA 48 fF, C3 0.58 pF, no CB).
+- Switched binary copies of Mnq2 form the 4-bit A trim, and a 4-bit bias
+  trim sets f0. Both are static pins. They replace bulk-source Q tuning,
+  which NMOS on a shared p-substrate cannot offer.
+- The reference is PTAT, which holds the loop gm over temperature.
+
+5. Operating points
+===================
+
+The startup bench of the sign-off run prints the currents below at codes
+1000, 1000 on the extracted core. Node C has no DC path of its own, so Mn5
+carries whatever DC error is left at node A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MnB (uA)
+     - Mn5 (uA)
+     - Mnq1, 64 units (uA)
+     - Output DC (uA)
+   * - typ
+     - 52.2
+     - 51.8
+     - 64.1
+     - -1.38
+   * - slow_cold
+     - 41.0
+     - 39.0
+     - 49.4
+     - -0.24
+   * - fast_hot
+     - 65.3
+     - 66.0
+     - 80.4
+     - -1.16
+
+At ss, 85 C and 1.08 V with both codes at 1111 the headroom bench gives MnB
+93.7 uA, Mn5 86.4 uA and Mnq1 103.5 uA. Its least saturation margin is
+-103 mV at Mpcr, which sets the cascode bias and only lowers it there, and
+the cascodes Mcas2 and Mcas keep -23 and +8 mV. The trimmed codes at that
+condition (1101, 1100) stay below the top codes.
+
+6. Noise by device
+==================
+
+The noise bench of the sign-off run (ss, 85 C, 1.08 V, cap wcs, codes 1101,
+1100 after trim) lists the ten largest contributions to the output noise,
+integrated from 1 to 200 MHz, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Node
+     - Output noise (nA rms)
+   * - Mpc2
+     - C (mirror output)
+     - 373
+   * - Mpc1
+     - C (mirror input)
+     - 364
+   * - Mpb
+     - B (source)
+     - 351
+   * - Mpsd
+     - C (sink fold)
+     - 217
+   * - MnA2
+     - B (from node A)
+     - 212
+   * - Mnsc
+     - C (sink)
+     - 208
+   * - Mpp2
+     - A (np mirror output)
+     - 208
+   * - Mpp1
+     - A (np mirror input)
+     - 207
+   * - Mpr
+     - npl (return)
+     - 204
+   * - MnB3
+     - C (copy of MnB)
+     - 199
+   * - Total
+     -
+     - 966
+
+7. Crossings
+============
+
+``make crossings`` ran the shortest benches, the trim search and the thd bench
+on the extracted core at the crossings of the specification's ranges, each
+with iref at 0.9 and 1.1 of nominal (doc/records.rst, section 8). Every trim
+search and THD figure meets its limits there, with THD at -36.9 dBc at worst
+(ss, -20 C, 1.08 V, cap bcs), except one. At ff, -20 C, 1.32 V with cap bcs
+and iref 10% high the f0 trim runs out at its bottom code, where f0 is
+42.1 MHz. The trim spans 2.5 times in bias current, and the drawn core needs
+about 2.65 times from that crossing to ss, 85 C, 1.08 V with iref 10% low,
+because its f0 falls as the A code rises. Mid-scale A codes oscillate at the
+fast, cold crossing, so a part there must power up at the reset code.
+
+8. Trim yield
+=============
+
+The model bench reads the conductance and capacitance between the core's
+signal nodes from the extracted core at each corner and solves the node
+equations. Its peak lies within 0.11% of the transistors' at every corner
+(table in section 3). The loop of the Q-enhancement equation is fitted to the
+same network, and its trim search (the transistor search's order of picks)
+ran over 10,000 parts a corner with A's unit mismatch from ten fixed-seed
+samples (``make model-mc``, seed 1). gm and capacitance spreads are not
+drawn, because one part's f0 error is trimmed out with the f0 code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim yield
+     - Codes f, A
+     - f0 after trim (MHz)
+     - Q after trim
+   * - typ
+     - 100%
+     - 0110, 0110
+     - 40.33 to 40.45
+     - 7.21 to 7.75
+   * - slow_cold
+     - 100%
+     - 1000, 1001 (1000 in 1% of parts)
+     - 39.83 to 40.16
+     - 7.11 to 8.91
+   * - fast_hot
+     - 100%
+     - 0111, 0101
+     - 40.17 to 40.26
+     - 7.27 to 7.66
+
+9. Layout
+=========
+
+The core is drawn by tools/layout_core.py from the kit's PCells and passes
+KLayout DRC with the kit's deck and netgen LVS (``signoff run
+signoff/busq_core.toml``). Mnq1 and every Mnq2 unit form one common-centroid
+array of 9 x 13 units with a ring of dummies, so every A code keeps its
+centroid, and the mirror pairs that set Q are drawn ABBA ABBA.
+
+.. image:: figures/busq_core_layout.png
+
+The table below gives the drawn core's area and capacitance, from the LVS
+figure and Magic's extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - 61,835 um^2 (296.7 x 208.1 um)
+   * - Drawn MIM capacitance
+     - 0.63 pF (CA 48 fF, C3 0.58 pF)
+   * - Conventional design for the same f0 and Q
+     - 1.73 pF, the drawn capacitance over 3Q/(Q^2 + 2) = 0.364 at Q = 8
+   * - Wiring on nodes A, B and C
+     - 412, 133 and 127 fF
+
+Magic writes every drawn finger as a device, so tools/merge_extracted.py
+writes the netlist that the benches simulate: each schematic device once, at
+its drawn size, with every capacitor that Magic extracts. The sign-off matches
+it against the schematic.
+
+10. Plots
+=========
+
+The figures below are made by tools/plots.py (``make plots``), which names
+each run and its corner in doc/figures/captions.txt. Every one simulates the
+extracted core.
+
+.. image:: figures/ac_a_codes.png
+
+The AC response over the 16 A codes at f0 code 1000 and typ. A codes 1010
+and above oscillate there (dashed), and the trim picks 0101.
+
+.. image:: figures/ac_f_codes.png
+
+The AC response over the 16 f0 codes at A code 1000 and typ. The peak moves
+from 33.1 to 50.7 MHz.
+
+.. image:: figures/impulse.png
+
+The impulse response at typ after trim, at the chosen A code 0101 and one
+code above. Both decay to under 1.5% of the first peak from 300 to 400 ns.
+
+.. image:: figures/thd_amplitude.png
+
+THD at 40 MHz against the output's peak amplitude at typ after trim. It is
+-40.0 dBc at 10 uA.
+
+.. image:: figures/noise_density.png
+
+The output noise density at ss, 85 C, 1.08 V after trim, which integrates to
+966 nA from 1 to 200 MHz.

@@ -1,0 +1,3 @@
+* empty core
+.subckt busq_core vdd vss
+.ends busq_core

@@ -38,8 +38,9 @@ The table below gives the figures of the last full sign-off run
 extraction (the merged netlist of section 5, with every capacitor that Magic
 extracts), and the bias block, the input stage and the testbench load from
 their schematics with junction areas and estimated wire loads. The sign-off
-labels such a run "schematic", because part of it is. No figure comes from a
-model yet. The rows marked "ten samples" give the range over ten fixed-seed
+labels such a run "schematic", because part of it is. The model's row
+compares the model's peak with the transistors' (section 8 of
+`doc/datasheet.rst` describes the model). The rows marked "ten samples" give the range over ten fixed-seed
 mismatch samples. The others are nominal. The column "ss, 85 C" is the noise
 row's condition (ss, 85 C, 1.08 V, cap wcs). The last column names the bench
 that printed the figure.
@@ -68,16 +69,20 @@ that printed the figure.
 | f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 39.49, 40.04 | 39.73, 40.00 | 40.59, 39.94 | 39.80, 40.25 | trim_iref_low, trim_iref_high |
 | Least saturation margin at codes 1111, 1111 (printed) | | | | | -103 mV (Mpcr, cascode bias) | headroom |
 | Core alone, peak at A code 0011 (own row, busq_core.toml) | 30 to 50 MHz | 41.0 MHz | | | | core |
-| Model f0 against transistors | at most 3% | not built | | | | model, pending |
+| Model peak against transistors | at most 3% | 0.10% | 0.11% | 0.02% | | model |
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
 prints. The output noise misses its row by a factor of about 4.8. The
 dynamic range budget (`doc/dynamic_range.rst`) shows why this single-ended
 core cannot reach 200 nA within the power row, after three recorded design
 attempts on the schematic (best 628 nA, in an attempt that misses the THD
-row). The model and the second circuit fault are later work. The crossings
-of the specification's ranges (`make crossings`) were run on the schematic
-before the core was drawn and are recorded in `doc/records.rst`.
+row). The crossings of the specification's ranges (`make crossings`) ran on
+the extracted core and are recorded in `doc/records.rst`. Every trim search
+and THD figure meets its limits there except one: at ff, -20 C, 1.32 V, cap
+bcs with iref 10% high the f0 trim runs out at its bottom code, which stands
+in the pending list. The datasheet (`doc/datasheet.rst`) gathers the figures,
+the operating points, the noise by device, the crossings, the model's trim
+yield, the layout and the plots.
 
 ## 3 Pins
 
@@ -90,7 +95,7 @@ bit 3 first, and code 1000 is the design centre at the typical corner.
 | vss         | ground    | |
 | iref        | input     | 20 uA at 27 C within +-10%, proportional to absolute temperature, sunk from the pin by the host's reference, which sits about 0.35 V above vss at ss, 85 C and 1.08 V |
 | in          | input     | signal current, low impedance, DC near one VGS |
-| out         | output    | signal current, high impedance, DC within 3.0 uA of balance at the three corners and 7.4 uA at every crossing (startup bench, schematic), drives a busq_input |
+| out         | output    | signal current, high impedance, DC within 1.4 uA of balance at the three corners and mid-scale codes (startup bench, extracted core), drives a busq_input |
 | trim_a[3:0] | input     | A trim, static CMOS level, A = (1 + 3·code)/64; reset code 0000 is stable at every corner |
 | trim_f[3:0] | input     | f0 trim, static CMOS level; trim_f[2:0] adds bias fingers and trim_f3 multiplies the trimmed line by 45/28 |
 
@@ -182,7 +187,10 @@ simulate, in `build/extracted/`), `make layout-png` (the layout picture in
 tables in `gmid/`), `make trim-ends` and `make tap-sweep`
 (records outside CI), and `make crossings` (the benches at the corner
 crossings, also with iref 10% low and high, outside CI, into
-`build/crossings/crossings.rst`). `make plots` runs the benches behind the
+`build/crossings/crossings.rst`). `make model-corners` runs the model bench
+at the three corners and writes each corner's loop parameters to
+`build/model/`, and `make model-mc` then runs the model's trim search over
+10,000 parts a corner into `build/model/mc.txt`. `make plots` runs the benches behind the
 datasheet figures one after another into `build/plots/` and draws them into
 `doc/figures/`, with their captions, runs and corners in
 `doc/figures/captions.txt`. It runs outside CI and needs matplotlib, which
@@ -212,17 +220,22 @@ A code 0011 with bench bias, `benches/core.sp`), and its planted layout fault
 line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`,
 the verdict is `SIGNOFF OPEN`.
 
+Three planted faults are patches in `tests/faults/`, each applied to a copy:
+the 24 units of trim_a[3] switched by the complement of the bit (fails
+function_typ and a_monotonic), C3 drawn at half its area, which moves the
+model's C3 and fails function_typ, and the layout fault above.
+
 ## 8 Files
 
 | Path | Content |
 |------|---------|
 | cells/ | the blocks; `busq_qset.spice` is generated by `tools/qset_netlist.py` |
 | benches/ | ngspice decks and the bench fixture |
-| busq/ | measurements (`measure.py`), deck figures (`post.py`), the trim search (`trim.py`) and the headroom bench (`headroom.py`) |
+| busq/ | measurements (`measure.py`), deck figures (`post.py`), the trim search (`trim.py`), the headroom bench (`headroom.py`), the model (`model.py`) and the model bench (`model_bench.py`) |
 | tools/ | gm/ID sweep, qset netlist writer, tap sweep, crossings sweep, core layout (`layout_core.py`), merged extraction (`merge_extracted.py`), layout picture (`layout_png.py`), layout rules (LU.b and wide-metal spacing, `layout_rules.py`), datasheet figures (`plots.py`) |
 | gmid/ | gm/ID tables, generated by `tools/gmid.py` |
 | signoff/ | sign-off configurations (`busq.toml` for the filter, `busq_core.toml` for the drawn core), locked limits and the pending list |
 | sweeps/ | record benches run outside CI |
 | tests/ | pytest tests; `tests/cases/` holds inputs the project wrote |
-| doc/ | design failures, dynamic range budget, review findings, records |
+| doc/ | datasheet, design failures, dynamic range budget, review findings, records |
 | doc/figures/ | generated figures: `busq_core_layout.png` by `tools/layout_png.py`, the other PNGs and `captions.txt` by `tools/plots.py` |
