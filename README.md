@@ -178,7 +178,8 @@ Two commands set up a fresh machine and run everything:
 `.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
 `signoff` command, and installs numpy, scipy, pytest, gdstk and klayout from PyPI. A
 CI run on a clean clone, with an empty HOME, takes about ten minutes on 8
-cores (613 s measured for `make check` on 2026-12-24, with the drawn core).
+cores (578 s measured for `make check` on 2026-12-24, with the drawn core and
+the model bench).
 
 Other targets: `make layout` (the core's GDS in `build/gds/`), `make
 extracted` (Magic's extraction and the merged netlist that the benches
