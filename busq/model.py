@@ -25,8 +25,8 @@ COPY           = 0.25                 # input copy
 MNQ1_UNITS     = 64
 A_GROUPS       = (1, 3, 6, 12, 24)    # Mnq2 units: fixed, trim_a0 to trim_a3
 MID_A_UNITS    = 1 + 3 * MID_CODE
-F_FIXED        = 13                   # vbq fingers on vbn
-F_RATIO        = 45 / 28              # trim_f3
+F_FIXED        = 12                   # vbq fingers on vbn
+F_RATIO        = 47 / 28              # trim_f3
 
 
 # -----------------------------------------------------------------------------

@@ -75,8 +75,8 @@ bit 3 first.
        stable at every corner (Q 2.4 to 3.2)
    * - trim_f[3:0]
      - input
-     - f0 trim, static CMOS level. trim_f[2:0] adds bias fingers to 13 fixed
-       ones and trim_f3 multiplies the trimmed line by 45/28
+     - f0 trim, static CMOS level. trim_f[2:0] adds bias fingers to 12 fixed
+       ones and trim_f3 multiplies the trimmed line by 47/28
 
 The part powers up with both trim registers at 0000 and is trimmed once at
 test. The trim procedure picks the f0 code whose AC peak lies nearest 40 MHz

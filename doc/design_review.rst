@@ -140,8 +140,8 @@ A covering run that comes with later work is marked as later.
    * - R15
      - With iref 10% low at the same condition the f0 trim ran out.
      - high
-     - The f0 trim spans 2.5 times in current (13 fixed fingers, ratio bit
-       45:28), and typ trims to code 0111, which leaves the top codes for
+     - The f0 trim spans 2.66 times in current (12 fixed fingers, ratio bit
+       47:28), and typ trims to code 0111, which leaves the top codes for
        the slow, hot part and the bottom code for the fast, cold one.
      - rows f0_iref_low_hot_slow and f0_iref_high_hot_slow; the crossings.
    * - R16

@@ -283,3 +283,17 @@ f0 code again at the A code that the AC chose, when that code is not
 mid-scale, before the impulse checks. C3 went from 20.2 to 19.6 um so that
 the slow, hot part needs A code 1100 and its mismatch samples keep a code
 above them.
+
+20. f0 trim range on the drawn core
+===================================
+
+``make crossings`` on the extracted core found f0 = 42.1 MHz at f0 code 0000
+at ff, -20 C, 1.32 V with cap bcs and iref 10% high, so the trim ran out at
+its bottom. Because f0 falls as the A code rises, the drawn core needs about
+2.65 times in bias current from that crossing to ss, 85 C, 1.08 V with iref
+10% low, while 13 fixed fingers and a 45:28 ratio bit span 2.47. The trim now
+has 12 fixed fingers and a 47:28 ratio bit, which span 2.66 with the same top
+current. Its bottom step is 1/12 of the current, 3.92% of f0 at typ against
+the 4% of the f0_step row, and the same crossing now trims to 40.56 MHz at
+code 0000.
+

@@ -308,10 +308,11 @@ and sit over the spines, so the capacitance ratio does not set the area.
 8. Crossings on the drawn core
 ==============================
 
-``make crossings`` ran again on the extracted core (769 s on three workers).
-The table below gives the trim search's result at each crossing with iref at
-its nominal value, 10% low and 10% high (f0, Q and the codes f, A), the THD
-at 10 uA peak output and the rejection at mid-scale codes.
+``make crossings`` ran again on the extracted core with the f0 trim of design
+failure 20 (674 s on three workers). The table below gives the trim search's
+result at each crossing with iref at its nominal value, 10% low and 10% high
+(f0, Q and the codes f, A), the THD at 10 uA peak output, the rejection at
+mid-scale codes and the largest f0 step of the codes bench.
 
 .. list-table::
    :header-rows: 1
@@ -322,51 +323,60 @@ at 10 uA peak output and the rejection at mid-scale codes.
      - Trim, iref 10% high
      - THD (dBc)
      - Rejection at 1000, 1000 (dB)
+     - Largest f0 step
    * - ss, 85 C, 1.08 V, cap wcs
-     - 39.73 MHz, 8.77, 1101, 1100
-     - 39.80 MHz, 8.72, 1111, 1100
-     - 40.25 MHz, 8.43, 1100, 1100
+     - 39.52 MHz, 8.91, 1101, 1100
+     - 39.69 MHz, 8.79, 1111, 1100
+     - 39.99 MHz, 8.60, 1100, 1100
      - -46.3
-     - 11.8
+     - 10.9
+     - 3.92%
    * - ff, -20 C, 1.32 V, cap bcs
-     - 40.38 MHz, 7.86, 0000, 0001
-     - 39.91 MHz, 7.90, 0001, 0001
-     - fails: code 0000 gives 42.1 MHz
+     - 40.37 MHz, 7.86, 0001, 0001
+     - 39.90 MHz, 7.90, 0010, 0001
+     - 40.56 MHz, 7.85, 0000, 0001
      - -37.2
-     - 9.2
+     - 2.8
+     - 4.01%
    * - ff, 85 C, 1.08 V
-     - 40.54 MHz, 7.54, 1010, 0111
-     - 39.96 MHz, 7.76, 1011, 0111
-     - 39.67 MHz, 7.80, 1000, 0111
-     - -47.9
-     - 19.8
+     - 40.14 MHz, 7.67, 1010, 0111
+     - 39.63 MHz, 7.87, 1011, 0111
+     - 40.41 MHz, 7.56, 1001, 0111
+     - -48.0
+     - 18.3
+     - 3.74%
    * - ss, -20 C, 1.32 V
-     - 40.14 MHz, 8.17, 0100, 0110
-     - 40.34 MHz, 8.14, 0110, 0110
-     - 39.52 MHz, 8.24, 0010, 0110
+     - 40.14 MHz, 8.17, 0101, 0110
+     - 40.33 MHz, 8.14, 0111, 0110
+     - 39.51 MHz, 8.24, 0011, 0110
      - -38.2
-     - 16.1
+     - 17.8
+     - 4.00%
    * - ss, -20 C, 1.08 V, cap bcs
-     - 40.46 MHz, 7.00, 0110, 0100
-     - 39.46 MHz, 7.08, 0111, 0100
-     - 40.10 MHz, 7.04, 0100, 0100
+     - 40.45 MHz, 7.00, 0111, 0100
+     - 39.85 MHz, 7.05, 1000, 0100
+     - 40.09 MHz, 7.04, 0101, 0100
      - -36.9
-     - 23.9
+     - 27.6
+     - 4.15%
    * - ff, 85 C, 1.32 V, cap wcs
-     - 40.38 MHz, 7.87, 1001, 1000
-     - 39.88 MHz, 7.90, 1010, 1000
-     - 39.54 MHz, 8.07, 0111, 1000
-     - -48.1
-     - 21.0
+     - 39.90 MHz, 8.00, 1001, 1000
+     - 39.48 MHz, 8.13, 1010, 1000
+     - 40.07 MHz, 7.93, 1000, 1000
+     - -48.4
+     - 20.1
+     - 3.69%
 
-The fast, cold crossing with iref 10% high runs out of f0 trim at the bottom
-code, because the drawn core's f0 falls with the A code and its spread from
-that crossing to the slow, hot one needs about 2.65 times in bias current,
-against the 2.5 that the trim spans. Its mid-scale A codes also oscillate, so
-the startup bench there (codes 1000, 1000) does not settle, as on the
-schematic. The rejection at mid-scale codes is a typical-corner row only;
-at the crossings the untrimmed part sits far from 40 MHz or near
-oscillation. Both failures stand in the pending list.
+Every trim search and THD figure meets its limits at every crossing. The
+bottom f0 step (1/12 of the bias current) reaches 4.15% of f0 at ss, -20 C,
+1.08 V, cap bcs, against the 4% that the f0_step row holds at typ. Such a
+step still leaves the trimmed f0 within +-2.1% of 40 MHz. At ff, -20 C,
+1.32 V, cap bcs mid-scale A codes oscillate, so the startup bench there
+(codes 1000, 1000) does not settle, as on the schematic. The rejection at
+mid-scale codes is a typical-corner row only; at the crossings the untrimmed
+part sits far from 40 MHz or near oscillation. The first run on the drawn
+core, before design failure 20, had the trim run out at ff, -20 C, 1.32 V,
+cap bcs with iref 10% high (42.1 MHz at code 0000).
 
 9. Model and trim yield
 =======================

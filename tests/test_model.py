@@ -242,9 +242,9 @@ def test_noise_refuses_bad_input(contributions, grid):
 
 def test_bias_current_by_code():
     assert model.CURRENT_SCALE[model.MID_CODE] == 1.0
-    assert model.CURRENT_SCALE[0] == pytest.approx(28 / 45)
-    assert model.CURRENT_SCALE[7] == pytest.approx(20 * 28 / (13 * 45))
-    assert model.CURRENT_SCALE[15] == pytest.approx(20 / 13)
+    assert model.CURRENT_SCALE[0] == pytest.approx(28 / 47)
+    assert model.CURRENT_SCALE[7] == pytest.approx(19 * 28 / (12 * 47))
+    assert model.CURRENT_SCALE[15] == pytest.approx(19 / 12)
 
 
 def test_part_params_follow_the_codes():
@@ -258,9 +258,9 @@ def test_part_params_follow_the_codes():
     low = model.part_params(typ, 0, 8)
     assert low.gm1 == pytest.approx(nominal.gm1 * typ.gm_scale[0])
     assert low.wp == pytest.approx(nominal.wp * typ.gm_scale[0])
-    assert low.gA == pytest.approx(nominal.gA * 28 / 45)
-    assert low.gB == pytest.approx(nominal.gB * 28 / 45)
-    assert low.gC == pytest.approx(nominal.gC * 28 / 45)
+    assert low.gA == pytest.approx(nominal.gA * 28 / 47)
+    assert low.gB == pytest.approx(nominal.gB * 28 / 47)
+    assert low.gC == pytest.approx(nominal.gC * 28 / 47)
     assert low.CA == nominal.CA
 
 

@@ -27,8 +27,8 @@ tau_a = 0.1e-9
 
 # gm over its code 1000 value, by f0 code 0000 to 1111
 [codes]
-gm_scale = [0.717, 0.756, 0.793, 0.830, 0.866, 0.901, 0.936, 0.970,
-            1.000, 1.053, 1.105, 1.156, 1.207, 1.256, 1.304, 1.352]
+gm_scale = [0.696, 0.736, 0.775, 0.814, 0.851, 0.888, 0.924, 0.960,
+            1.000, 1.058, 1.114, 1.169, 1.223, 1.276, 1.328, 1.379]
 
 [spread]
 a_unit = 0.04

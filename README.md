@@ -97,7 +97,7 @@ bit 3 first, and code 1000 is the design centre at the typical corner.
 | in          | input     | signal current, low impedance, DC near one VGS |
 | out         | output    | signal current, high impedance, DC within 1.4 uA of balance at the three corners and mid-scale codes (startup bench, extracted core), drives a busq_input |
 | trim_a[3:0] | input     | A trim, static CMOS level, A = (1 + 3·code)/64; reset code 0000 is stable at every corner |
-| trim_f[3:0] | input     | f0 trim, static CMOS level; trim_f[2:0] adds bias fingers and trim_f3 multiplies the trimmed line by 45/28 |
+| trim_f[3:0] | input     | f0 trim, static CMOS level; trim_f[2:0] adds bias fingers to 12 fixed ones and trim_f3 multiplies the trimmed line by 47/28 |
 
 ## 4 Changes from the published design
 
