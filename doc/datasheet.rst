@@ -67,7 +67,7 @@ bit 3 first.
      - signal current, low impedance, DC near one VGS
    * - out
      - output
-     - signal current, high impedance, DC within 1.4 uA of balance at the
+     - signal current, high impedance, DC within 1.8 uA of balance at the
        three corners and mid-scale codes; drives a busq_input
    * - trim_a[3:0]
      - input
@@ -103,67 +103,67 @@ The table below gives the figures of the sign-off run of 2026-12-24
      - ss, 85 C
    * - Rejection at mid-scale codes (select)
      - at least 18 dB
-     - 22.3 dB
+     - 25.0 dB
      -
      -
      -
    * - Rejection after trim
      - at least 18 dB
      - 21.2 dB
-     - 21.5 dB
-     - 20.0 dB
+     - 21.3 dB
+     - 22.2 dB
      -
    * - f0 after trim
      - 38.8 to 41.2 MHz
-     - 40.41
-     - 40.28
-     - 40.21
-     - 39.73
+     - 40.40
+     - 39.58
+     - 40.43
+     - 39.52
    * - Q after trim, ten samples
      - 6.8 to 9.2
      - 7.29 to 8.50
-     - 7.14 to 8.62
-     - 7.04 to 8.92
-     - 7.36 to 8.89
+     - 7.06 to 8.73
+     - 7.08 to 9.18
+     - 7.27 to 8.77
    * - Ringing after 400 ns
      - at most 1%
      - 0.16%
-     - 0.18%
-     - 0.07%
+     - 0.19%
+     - 0.38%
      -
    * - Decay one A code above the chosen one, ten samples
      - at most 0.5
      - 0.034
-     - 0.045
+     - 0.048
      - 0.051
-     - 0.053
+     - 0.046
    * - Codes f, A chosen
      -
-     - 0110, 0101
+     - 0111, 0101
      - 1000, 1000
-     - 0111, 0100
+     - 1000, 0101
      - 1101, 1100
    * - f0 and Q at code 1000, 1000 before trim
      - printed
-     - 41.8 MHz, 17.8
-     - 40.3 MHz, 7.8
-     - 40.3 MHz, 26.9
+     - 41.1 MHz, 18.3
+     - 39.6 MHz, 7.9
+     - 39.7 MHz, 28.7
      -
    * - THD at f0, 10 uA peak output
      - at most -35 dBc
      - -40.0 dBc
-     - -38.2 dBc
-     - -46.6 dBc
+     - -38.3 dBc
+     - -45.9 dBc
      -
    * - Start-up, output within 1 uA
      - at most 2000 ns
-     - 912 ns
-     - 502 ns
-     - 1125 ns
+     - 951 ns
+     - 521 ns
+     - 1192 ns
      -
    * - Power at 1.2 V, including bias
      - at most 1.5 mW
-     - 1.06 mW
+     - 1.03 mW
      -
      -
      -
@@ -172,7 +172,7 @@ The table below gives the figures of the sign-off run of 2026-12-24
      -
      -
      -
-     - 966 nA (not met)
+     - 968 nA (not met)
    * - Dynamic range from -35 dBc to the noise
      - at least 40 dB (stretch)
      - 24.5 dB
@@ -181,21 +181,21 @@ The table below gives the figures of the sign-off run of 2026-12-24
      -
    * - f0 after trim with iref 10% low, high
      - 38.8 to 41.2 MHz
-     - 39.49, 40.04
-     - 39.73, 40.00
-     - 40.59, 39.94
-     - 39.80, 40.25
+     - 40.00, 40.03
+     - 40.58, 40.00
+     - 40.10, 39.94
+     - 39.69, 39.99
    * - Largest f0 step
      - at most 4%
-     - 3.60%
+     - 3.92%
      -
      -
      -
    * - Model peak against the transistors
      - at most 3%
-     - 0.10%
-     - 0.11%
-     - 0.02%
+     - 0.08%
+     - 0.08%
+     - 0.00%
      -
 
 The output noise misses its row by a factor of about 4.8. With THD holding
@@ -239,24 +239,24 @@ carries whatever DC error is left at node A.
      - Mnq1, 64 units (uA)
      - Output DC (uA)
    * - typ
-     - 52.2
-     - 51.8
-     - 64.1
-     - -1.38
+     - 50.5
+     - 50.2
+     - 62.1
+     - -1.72
    * - slow_cold
-     - 41.0
-     - 39.0
-     - 49.4
-     - -0.24
+     - 39.6
+     - 37.7
+     - 47.8
+     - -0.54
    * - fast_hot
-     - 65.3
-     - 66.0
-     - 80.4
-     - -1.16
+     - 63.2
+     - 64.0
+     - 77.9
+     - -1.64
 
 At ss, 85 C and 1.08 V with both codes at 1111 the headroom bench gives MnB
-93.7 uA, Mn5 86.4 uA and Mnq1 103.5 uA. Its least saturation margin is
--103 mV at Mpcr, which sets the cascode bias and only lowers it there, and
+86.2 uA, Mn5 80.1 uA and Mnq1 96.2 uA. Its least saturation margin is
+-101 mV at Mpcr, which sets the cascode bias and only lowers it there, and
 the cascodes Mcas2 and Mcas keep -23 and +8 mV. The trimmed codes at that
 condition (1101, 1100) stay below the top codes.
 
@@ -305,28 +305,28 @@ integrated from 1 to 200 MHz, on the extracted core.
      - 199
    * - Total
      -
-     - 966
+     - 968
 
 7. Crossings
 ============
 
 ``make crossings`` ran the shortest benches, the trim search and the thd bench
-on the extracted core at the crossings of the specification's ranges, each
-with iref at 0.9 and 1.1 of nominal (doc/records.rst, section 8). Every trim
-search and THD figure meets its limits there, with THD at -36.9 dBc at worst
-(ss, -20 C, 1.08 V, cap bcs), except one. At ff, -20 C, 1.32 V with cap bcs
-and iref 10% high the f0 trim runs out at its bottom code, where f0 is
-42.1 MHz. The trim spans 2.5 times in bias current, and the drawn core needs
-about 2.65 times from that crossing to ss, 85 C, 1.08 V with iref 10% low,
-because its f0 falls as the A code rises. Mid-scale A codes oscillate at the
-fast, cold crossing, so a part there must power up at the reset code.
+on the extracted core at the crossings of the specification's ranges (ss,
+85 C, 1.08 V, cap wcs; ff, -20 C, 1.32 V, cap bcs; ff, 85 C, 1.08 V; ss,
+-20 C, 1.32 V; and each process with the opposite cap corner), each with iref
+at 0.9 and 1.1 of nominal (doc/records.rst, section 8). Every trim search and
+THD figure meets its limits there, with THD at -36.9 dBc at worst (ss, -20 C,
+1.08 V, cap bcs) and trimmed f0 within 39.48 to 40.56 MHz. The bottom f0 step
+reaches 4.15% of f0 at ss, -20 C, 1.08 V, cap bcs. Mid-scale A codes
+oscillate at ff, -20 C, 1.32 V, cap bcs, so a part there must power up at the
+reset code.
 
 8. Trim yield
 =============
 
 The model bench reads the conductance and capacitance between the core's
 signal nodes from the extracted core at each corner and solves the node
-equations. Its peak lies within 0.11% of the transistors' at every corner
+equations. Its peak lies within 0.08% of the transistors' at every corner
 (table in section 3). The loop of the Q-enhancement equation is fitted to the
 same network, and its trim search (the transistor search's order of picks)
 ran over 10,000 parts a corner with A's unit mismatch from ten fixed-seed
@@ -343,19 +343,19 @@ drawn, because one part's f0 error is trimmed out with the f0 code.
      - Q after trim
    * - typ
      - 100%
-     - 0110, 0110
-     - 40.33 to 40.45
-     - 7.21 to 7.75
+     - 0111, 0110
+     - 40.39 to 40.51
+     - 7.47 to 8.05
    * - slow_cold
      - 100%
-     - 1000, 1001 (1000 in 1% of parts)
-     - 39.83 to 40.16
-     - 7.11 to 8.91
+     - 1000 or 1001, 1000 or 1001
+     - 39.20 to 41.15
+     - 7.09 to 8.49
    * - fast_hot
      - 100%
-     - 0111, 0101
-     - 40.17 to 40.26
-     - 7.27 to 7.66
+     - 1000, 0101
+     - 40.42 to 40.51
+     - 7.62 to 8.05
 
 9. Layout
 =========
@@ -405,7 +405,7 @@ and above oscillate there (dashed), and the trim picks 0101.
 .. image:: figures/ac_f_codes.png
 
 The AC response over the 16 f0 codes at A code 1000 and typ. The peak moves
-from 33.1 to 50.7 MHz.
+from 31.9 to 50.6 MHz.
 
 .. image:: figures/impulse.png
 
@@ -420,4 +420,4 @@ THD at 40 MHz against the output's peak amplitude at typ after trim. It is
 .. image:: figures/noise_density.png
 
 The output noise density at ss, 85 C, 1.08 V after trim, which integrates to
-966 nA from 1 to 200 MHz.
+968 nA from 1 to 200 MHz.

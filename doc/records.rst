@@ -397,33 +397,33 @@ figures fitted to the same network.
      - slow_cold
      - fast_hot
    * - Peak, model and transistors (MHz)
-     - 42.99, 42.95
-     - 41.52, 41.48
-     - 41.37, 41.37
+     - 42.29, 42.26
+     - 40.80, 40.77
+     - 40.77, 40.77
    * - Difference (row model_f0, at most 3%)
-     - 0.10%
-     - 0.11%
-     - 0.02%
+     - 0.08%
+     - 0.08%
+     - 0.00%
    * - CA, CB, C3 of the loop (pF)
-     - 2.55, 0.85, 1.01
-     - 2.64, 0.83, 1.06
-     - 2.62, 0.89, 0.97
+     - 2.53, 0.85, 1.01
+     - 2.63, 0.82, 1.05
+     - 2.60, 0.89, 0.97
    * - gm of Mnq1 and MnB (mS)
-     - 0.58, 0.42
-     - 0.56, 0.42
-     - 0.57, 0.40
+     - 0.57, 0.41
+     - 0.55, 0.41
+     - 0.56, 0.40
    * - A at code 1000, and its sigma over ten seeds
-     - 0.393, 0.0026
-     - 0.389, 0.0033
-     - 0.394, 0.0020
+     - 0.393, 0.0027
+     - 0.389, 0.0034
+     - 0.394, 0.0021
    * - Loop excess delay (ns)
-     - 1.34
-     - 1.22
-     - 1.43
+     - 1.37
+     - 1.25
+     - 1.47
    * - Loop at codes 1000, 1000: f0 (MHz), Q
-     - 41.6, 14.1
-     - 40.2, 6.9
-     - 40.1, 19.4
+     - 40.9, 14.3
+     - 39.5, 6.9
+     - 39.5, 20.2
 
 A node network that leaves the output node out, or holds it, puts the peak
 about 3% high, because the load stage turns the output tap's gate-drain
@@ -435,8 +435,7 @@ the network's.
 ``make model-mc`` then runs the model's trim search (the same order of picks
 as the transistor search, without the impulse checks) over 10,000 parts a
 corner with seed 1, drawing A's unit mismatch from the sigma above. gm and
-capacitance spreads are not drawn. The model's codes match the transistors'
-f0 code at every corner and lie within one A code of theirs.
+capacitance spreads are not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -449,19 +448,19 @@ f0 code at every corner and lie within one A code of theirs.
      - Q after trim
    * - typ
      - 100% (10,000)
+     - 0111 (all)
      - 0110 (all)
-     - 0110 (all)
-     - 40.33 to 40.45
-     - 7.21 to 7.75
+     - 40.39 to 40.51
+     - 7.47 to 8.05
    * - slow_cold
      - 100% (10,000)
-     - 1000 (all)
-     - 1001 (9,900), 1000 (100)
-     - 39.83 to 40.16
-     - 7.11 to 8.91
+     - 1001 (6,676), 1000 (3,324)
+     - 1000 (6,958), 1001 (3,042)
+     - 39.20 to 41.15
+     - 7.09 to 8.49
    * - fast_hot
      - 100% (10,000)
-     - 0111 (all)
+     - 1000 (all)
      - 0101 (all)
-     - 40.17 to 40.26
-     - 7.27 to 7.66
+     - 40.42 to 40.51
+     - 7.62 to 8.05

@@ -47,29 +47,29 @@ that printed the figure.
 
 | Figure | Limit | typ | slow_cold | fast_hot | ss, 85 C | Run |
 |--------|-------|-----|-----------|----------|----------|-----|
-| Rejection at mid-scale codes | at least 18 dB | 22.3 dB | | | | select |
-| Rejection after trim | at least 18 dB | 21.2 dB | 21.5 dB | 20.0 dB | | trim |
-| f0 after trim | 38.8 to 41.2 MHz | 40.41 | 40.28 | 40.21 | 39.73 | trim |
-| Q after trim, ten samples | 6.8 to 9.2 | 7.29 to 8.50 | 7.14 to 8.62 | 7.04 to 8.92 | 7.36 to 8.89 | trim |
-| Ringing after 400 ns | at most 1% | 0.16% | 0.18% | 0.07% | | trim |
-| Decay at the chosen A code, ten samples | at most 0.5 | 0.013 | 0.014 | 0.016 | | trim |
-| Decay one A code above, ten samples | at most 0.5 | 0.034 | 0.045 | 0.051 | 0.053 | trim |
-| Codes f, A chosen | | 0110, 0101 | 1000, 1000 | 0111, 0100 | 1101, 1100 | trim |
-| f0 at code 1000, untrimmed | printed | 41.77 MHz | 40.28 MHz | 40.30 MHz | | trim |
-| Q at code 1000, untrimmed | printed | 17.8 | 7.8 | 26.9 | | trim |
-| THD at 10 uA peak output | at most -35 dBc | -40.0 dBc | -38.2 dBc | -46.6 dBc | | thd |
-| Start-up, output within 1 uA | at most 2000 ns | 912 ns | 502 ns | 1125 ns | | startup |
-| Power at 1.2 V | at most 1.5 mW | 1.06 mW | | | | power |
-| Output noise, 1 to 200 MHz | at most 200 nA | | | | 966 nA, open | noise |
+| Rejection at mid-scale codes | at least 18 dB | 25.0 dB | | | | select |
+| Rejection after trim | at least 18 dB | 21.2 dB | 21.3 dB | 22.2 dB | | trim |
+| f0 after trim | 38.8 to 41.2 MHz | 40.40 | 39.58 | 40.43 | 39.52 | trim |
+| Q after trim, ten samples | 6.8 to 9.2 | 7.29 to 8.50 | 7.06 to 8.73 | 7.08 to 9.18 | 7.27 to 8.77 | trim |
+| Ringing after 400 ns | at most 1% | 0.16% | 0.19% | 0.38% | | trim |
+| Decay at the chosen A code, ten samples | at most 0.5 | 0.013 | 0.015 | 0.018 | | trim |
+| Decay one A code above, ten samples | at most 0.5 | 0.034 | 0.048 | 0.051 | 0.046 | trim |
+| Codes f, A chosen | | 0111, 0101 | 1000, 1000 | 1000, 0101 | 1101, 1100 | trim |
+| f0 at code 1000, untrimmed | printed | 41.10 MHz | 39.58 MHz | 39.71 MHz | | trim |
+| Q at code 1000, untrimmed | printed | 18.3 | 7.9 | 28.7 | | trim |
+| THD at 10 uA peak output | at most -35 dBc | -40.0 dBc | -38.3 dBc | -45.9 dBc | | thd |
+| Start-up, output within 1 uA | at most 2000 ns | 951 ns | 521 ns | 1192 ns | | startup |
+| Power at 1.2 V | at most 1.5 mW | 1.03 mW | | | | power |
+| Output noise, 1 to 200 MHz | at most 200 nA | | | | 968 nA, open | noise |
 | Dynamic range (stretch) | at least 40 dB | 24.5 dB | | | | dr |
-| Q at the reset code 0000 (own row) | 1 to 100 | 2.94 | 2.40 | 3.21 | | codes |
+| Q at the reset code 0000 (own row) | 1 to 100 | 2.96 | 2.41 | 3.23 | | codes |
 | Q rises with the A code (own row) | 1 | 1 | | | | codes |
 | f0 rises with the f0 code (own row) | 1 | 1 | | | | codes |
-| Largest f0 step (own row) | at most 4% | 3.60% | | | | codes |
-| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 39.49, 40.04 | 39.73, 40.00 | 40.59, 39.94 | 39.80, 40.25 | trim_iref_low, trim_iref_high |
-| Least saturation margin at codes 1111, 1111 (printed) | | | | | -103 mV (Mpcr, cascode bias) | headroom |
+| Largest f0 step (own row) | at most 4% | 3.92% | | | | codes |
+| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 40.00, 40.03 | 40.58, 40.00 | 40.10, 39.94 | 39.69, 39.99 | trim_iref_low, trim_iref_high |
+| Least saturation margin at codes 1111, 1111 (printed) | | | | | -101 mV (Mpcr, cascode bias) | headroom |
 | Core alone, peak at A code 0011 (own row, busq_core.toml) | 30 to 50 MHz | 41.0 MHz | | | | core |
-| Model peak against transistors | at most 3% | 0.10% | 0.11% | 0.02% | | model |
+| Model peak against transistors | at most 3% | 0.08% | 0.08% | 0.00% | | model |
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
 prints. The output noise misses its row by a factor of about 4.8. The
@@ -78,9 +78,9 @@ core cannot reach 200 nA within the power row, after three recorded design
 attempts on the schematic (best 628 nA, in an attempt that misses the THD
 row). The crossings of the specification's ranges (`make crossings`) ran on
 the extracted core and are recorded in `doc/records.rst`. Every trim search
-and THD figure meets its limits there except one: at ff, -20 C, 1.32 V, cap
-bcs with iref 10% high the f0 trim runs out at its bottom code, which stands
-in the pending list. The datasheet (`doc/datasheet.rst`) gathers the figures,
+and THD figure meets its limits there. The startup bench at mid-scale codes
+does not settle at ff, -20 C, 1.32 V, cap bcs, where those codes oscillate,
+and that case stands in the pending list. The datasheet (`doc/datasheet.rst`) gathers the figures,
 the operating points, the noise by device, the crossings, the model's trim
 yield, the layout and the plots.
 
@@ -95,7 +95,7 @@ bit 3 first, and code 1000 is the design centre at the typical corner.
 | vss         | ground    | |
 | iref        | input     | 20 uA at 27 C within +-10%, proportional to absolute temperature, sunk from the pin by the host's reference, which sits about 0.35 V above vss at ss, 85 C and 1.08 V |
 | in          | input     | signal current, low impedance, DC near one VGS |
-| out         | output    | signal current, high impedance, DC within 1.4 uA of balance at the three corners and mid-scale codes (startup bench, extracted core), drives a busq_input |
+| out         | output    | signal current, high impedance, DC within 1.8 uA of balance at the three corners and mid-scale codes (startup bench, extracted core), drives a busq_input |
 | trim_a[3:0] | input     | A trim, static CMOS level, A = (1 + 3·code)/64; reset code 0000 is stable at every corner |
 | trim_f[3:0] | input     | f0 trim, static CMOS level; trim_f[2:0] adds bias fingers to 12 fixed ones and trim_f3 multiplies the trimmed line by 47/28 |
 
@@ -178,7 +178,7 @@ Two commands set up a fresh machine and run everything:
 `.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
 `signoff` command, and installs numpy, scipy, pytest, gdstk and klayout from PyPI. A
 CI run on a clean clone, with an empty HOME, takes about ten minutes on 8
-cores (578 s measured for `make check` on 2026-12-24, with the drawn core and
+cores (623 s measured for `make check` on 2026-12-24, with the drawn core and
 the model bench).
 
 Other targets: `make layout` (the core's GDS in `build/gds/`), `make
