@@ -12,7 +12,6 @@ import dataclasses
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,15 +19,13 @@ import numpy as np
 from scipy import optimize
 
 from busq import measure, model
-from busq.trim import (FIXTURE, TrimError, environment_of, log_error, measured, note, read)
+from busq.trim import (CODES, FIXTURE, MID_CODE, TrimError, environment_of, measured, note, read,
+                        run_ngspice)
 
-CODE_F, CODE_A = 8, 4            # compared codes, stable at every corner
-A_CODES = range(16)
-UNITS_MNQ1 = 64
+CODE_F, CODE_A = MID_CODE, 4     # compared codes, stable at every corner
 PROBE = 40e6                     # Hz, where node admittances are read
 AC_START, AC_STOP, AC_POINTS = 10e6, 160e6, 400
 MISMATCH_SEEDS = range(1, 11)
-MID_A = 8
 CORE = "busq_core"
 DUT = "xdut.xcore"
 
@@ -117,23 +114,6 @@ def probe_of(net):
     return f"v({DUT}.{net})"
 
 
-def run_deck(folder, name, text):
-    """Runs one ngspice deck in folder; returns its log text."""
-    source, log = folder / f"{name}.sp", folder / f"{name}.log"
-    source.write_text(text)
-    try:
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=stream,
-                                  stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise TrimError(f"ngspice did not start: {error}") from None
-    text = log.read_text(errors="replace")
-    line = log_error(text)
-    if done.returncode != 0 or line:
-        raise TrimError(f"ngspice failed on {source.name}: {line or f'exit code {done.returncode}'}; see {log}")
-    return text
-
-
 def printed(text, names):
     """Values that ngspice printed as 'name = value', for every name asked."""
     found = {}
@@ -161,7 +141,7 @@ def filter_run(environment, nets):
     lines += [f"print {vector(path)}" for path in OUTSIDE.values()]
     lines += ["save i(vout)", f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}", "wrdata model_ac.txt i(vout)",
               "quit", ".endc", ".end", ""]
-    text = run_deck(environment["folder"], "model_filter", "\n".join(lines))
+    text = run_ngspice(environment["folder"], "model_filter", "\n".join(lines))
     voltages = printed(text, [probe_of(net) for net in nets if probe_of(net)])
     figures = printed(text, [vector(path) for path in OUTSIDE.values()])
     ac = read(environment["folder"] / "model_ac.txt", ["i(vout)"])
@@ -170,11 +150,16 @@ def filter_run(environment, nets):
             ac)
 
 
-def node_deck(environment, header, body, ports, nets, voltages, code_a, driven, title):
+def held_nets(nets):
+    """Nets that the node benches hold, in the order of their sources."""
+    return [net for net in nets if net in HELD or net.startswith("trim_a")]
+
+
+def node_deck(environment, header, body, nets, voltages, code_a, driven, title):
     """The core's elements with every net held at its operating point."""
     lines = [f"* busq model: {title}", f".include {header}", f".include {environment['netlist']}", ""]
-    lines += [line for line in body]
-    for index, net in enumerate(net for net in nets if net in HELD or net.startswith("trim_a")):
+    lines += body
+    for index, net in enumerate(held_nets(nets)):
         level = voltages[net]
         if net.startswith("trim_a"):
             bit = int(net[-1])
@@ -184,17 +169,17 @@ def node_deck(environment, header, body, ports, nets, voltages, code_a, driven, 
     return lines
 
 
-def admittances(environment, body, ports, nets, voltages, code_a, driven, header=None, name="node"):
+def admittances(environment, body, nets, voltages, code_a, driven, header=None, name="node"):
     """Currents into every held net per volt on driven, at PROBE: {net: complex}."""
     header = header or environment["header"]
-    lines = node_deck(environment, header, body, ports, nets, voltages, code_a, driven,
+    lines = node_deck(environment, header, body, nets, voltages, code_a, driven,
                       f"admittances from {driven} at A code {code_a}")
     lines += [".control", "set num_threads = 1", "option noinit", f"ac lin 1 {PROBE:g} {PROBE:g}"]
-    held = [net for net in nets if net in HELD or net.startswith("trim_a")]
+    held = held_nets(nets)
     for index, net in enumerate(held):
         lines.append(f"print real(i(vhold{index})) imag(i(vhold{index}))")
     lines += ["quit", ".endc", ".end", ""]
-    text = run_deck(environment["folder"], name, "\n".join(lines))
+    text = run_ngspice(environment["folder"], name, "\n".join(lines))
     found = {}
     for index, net in enumerate(held):
         values = printed(text, [f"real(i(vhold{index}))", f"imag(i(vhold{index}))"])
@@ -209,12 +194,12 @@ def admittances(environment, body, ports, nets, voltages, code_a, driven, header
 
 def node_matrices(environment, context, code_a=CODE_A, header=None, name="node"):
     """G and C of the core between its signal nodes, column by driven node."""
-    nets, voltages, body, ports = context
+    nets, voltages, body = context
     omega = 2 * math.pi * PROBE
     size = len(NODES)
     conductance, capacitance = np.zeros((size, size)), np.zeros((size, size))
     for column, driven in enumerate(NODES):
-        found = admittances(environment, body, ports, nets, voltages, code_a, driven, header=header,
+        found = admittances(environment, body, nets, voltages, code_a, driven, header=header,
                             name=f"{name}_{column}")
         for row, net in enumerate(NODES):
             conductance[row, column] = found[net].real
@@ -233,10 +218,10 @@ def outside(op):
 def parameters(environment):
     """The core's node network at this corner, the model's loop figures, and
     the transistors' AC of the whole filter."""
-    ports, body = core_body(environment["netlist"])
+    _, body = core_body(environment["netlist"])
     nets = nets_of(body)
     voltages, op, ac = filter_run(environment, nets)
-    context = (nets, voltages, body, ports)
+    context = (nets, voltages, body)
     conductance, capacitance = node_matrices(environment, context)
     network = model.Network(NODES, conductance, capacitance, outside(op), drive="in", output="out")
     return network, op, ac, context
@@ -261,8 +246,8 @@ def mismatch_header(environment, seed):
 def a_ratio(environment, context, gm1, code, header=None, name="a_code"):
     """A at PROBE: the current that the Mnq2 units draw from npl per volt at
     node A, over Mnq1's gm."""
-    nets, voltages, body, ports = context
-    found = admittances(environment, body, ports, nets, voltages, code, "na", header=header, name=name)
+    nets, voltages, body = context
+    found = admittances(environment, body, nets, voltages, code, "na", header=header, name=name)
     return found["npl"] / gm1
 
 
@@ -273,11 +258,11 @@ def a_ratio(environment, context, gm1, code, header=None, name="a_code"):
 def gm1_at(environment, code_f):
     """Mnq1's gm at an f0 code, from an operating point of the whole filter."""
     lines = [f"* busq model: Mnq1 gm at f0 code {code_f}", f".include {environment['header']}",
-             f".include {environment['netlist']}", f".param code_a = {MID_A} code_f = {code_f} iref_scale = 1",
+             f".include {environment['netlist']}", f".param code_a = {MID_CODE} code_f = {code_f} iref_scale = 1",
              f".include {FIXTURE}", ".control", "set num_threads = 1", "option noinit", "op",
              f"print {vector(OUTSIDE['mq1_gm'])}", "quit", ".endc", ".end", ""]
-    text = run_deck(environment["folder"], f"gm_code_{code_f}", "\n".join(lines))
-    return UNITS_MNQ1 * printed(text, [vector(OUTSIDE["mq1_gm"])])[vector(OUTSIDE["mq1_gm"])]
+    text = run_ngspice(environment["folder"], f"gm_code_{code_f}", "\n".join(lines))
+    return model.MNQ1_UNITS * printed(text, [vector(OUTSIDE["mq1_gm"])])[vector(OUTSIDE["mq1_gm"])]
 
 
 def fitted_loop(loop, network):
@@ -314,14 +299,14 @@ def bench(environment):
     note(f"peak: model {f_model:.3f} MHz, transistors {f_transistors:.3f} MHz")
 
     # A per code, and its spread over fixed-seed mismatch samples at mid-scale
-    gm1 = UNITS_MNQ1 * op["mq1_gm"]
-    ratios = [a_ratio(environment, context, gm1, code, name=f"a_code_{code}") for code in A_CODES]
+    gm1 = model.MNQ1_UNITS * op["mq1_gm"]
+    ratios = [a_ratio(environment, context, gm1, code, name=f"a_code_{code}") for code in range(CODES)]
     note("A by code: " + " ".join(f"{abs(ratio):.4f}/{math.degrees(np.angle(ratio)):.1f}deg"
                                   for ratio in ratios))
-    spread = [abs(a_ratio(environment, context, gm1, MID_A, header=mismatch_header(environment, seed),
+    spread = [abs(a_ratio(environment, context, gm1, MID_CODE, header=mismatch_header(environment, seed),
                           name=f"a_seed_{seed}")) for seed in MISMATCH_SEEDS]
     sigma_a = float(np.std(spread, ddof=1))
-    note(f"A at code {MID_A} over seeds {MISMATCH_SEEDS[0]} to {MISMATCH_SEEDS[-1]}: "
+    note(f"A at code {MID_CODE} over seeds {MISMATCH_SEEDS[0]} to {MISMATCH_SEEDS[-1]}: "
          + " ".join(f"{value:.4f}" for value in spread))
 
     # the loop of the Q-enhancement equation, fitted to the network at the compared codes
@@ -331,17 +316,17 @@ def bench(environment):
         raise TrimError(f"loop: {error}") from None
     exponent = math.log(gm1_at(environment, 15) / gm1_at(environment, 0)) / \
         math.log(model.bias_current(15) / model.bias_current(0))
-    mid = dataclasses.replace(loop, A=abs(ratios[MID_A]))
-    a_unit = sigma_a / abs(ratios[MID_A]) / math.sqrt(1 / model.MID_A_UNITS + 1 / model.MNQ1_UNITS)
+    mid = dataclasses.replace(loop, A=abs(ratios[MID_CODE]))
+    a_unit = sigma_a / abs(ratios[MID_CODE]) / math.sqrt(1 / model.MID_A_UNITS + 1 / model.MNQ1_UNITS)
     write_corner(environment["folder"] / "model_corner.toml", os.environ.get("SIGNOFF_CORNER", "corner"),
                  mid, exponent, a_unit)
     f_loop, q_loop = model.peak(mid)
     return [("f0_model_mhz", f_model), ("f0_transistors_mhz", f_transistors),
             ("f0_err_pct", abs(f_model / f_transistors - 1) * 100), ("q_model", q_model),
             ("ca_pf", loop.CA * 1e12), ("cb_pf", loop.CB * 1e12), ("c3_pf", loop.C3 * 1e12),
-            ("gm1_ms", loop.gm1 * 1e3), ("gmb_ms", loop.gmB * 1e3), ("a_mid", abs(ratios[MID_A])),
+            ("gm1_ms", loop.gm1 * 1e3), ("gmb_ms", loop.gmB * 1e3), ("a_mid", abs(ratios[MID_CODE])),
             ("a_step", (abs(ratios[-1]) - abs(ratios[0])) / (len(ratios) - 1)),
-            ("a_phase_mid_deg", math.degrees(np.angle(ratios[MID_A]))), ("sigma_a", sigma_a),
+            ("a_phase_mid_deg", math.degrees(np.angle(ratios[MID_CODE]))), ("sigma_a", sigma_a),
             ("tau_ns", loop.tau_a * 1e9), ("gm_exponent", exponent), ("f0_mid_mhz", f_loop / 1e6),
             ("q_mid", q_loop)]
 

@@ -288,24 +288,29 @@ def simulate(name, runs, outputs, environment):
     paths = [folder / output for output in outputs]
     for path in paths:
         path.unlink(missing_ok=True)
-    source = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    source.write_text(deck(name, runs, environment))
+    run_ngspice(folder, name, deck(name, runs, environment))
 
+    missing = [path.name for path in paths if not path.exists()]
+    if missing:
+        raise TrimError(f"ngspice wrote no {', '.join(missing)}; see {folder / f'{name}.log'}")
+    return paths
+
+
+def run_ngspice(folder, name, text):
+    """Writes text as folder/name.sp, runs it and returns its log, which must be clean."""
+    source, log = folder / f"{name}.sp", folder / f"{name}.log"
+    source.write_text(text)
     try:
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=stream,
                                   stderr=subprocess.STDOUT)
     except OSError as error:
         raise TrimError(f"ngspice did not start: {error}") from None
-    line = log_error(log.read_text(errors="replace"))
+    output = log.read_text(errors="replace")
+    line = log_error(output)
     if done.returncode != 0 or line:
         raise TrimError(f"ngspice failed on {source.name}: {line or f'exit code {done.returncode}'}; see {log}")
-
-    missing = [path.name for path in paths if not path.exists()]
-    if missing:
-        raise TrimError(f"ngspice wrote no {', '.join(missing)}; see {log}")
-    return paths
+    return output
 
 
 def log_error(text):
@@ -496,6 +501,15 @@ def device_label(name):
 # Search
 # -----------------------------------------------------------------------------
 
+def f_peaks(name, code_a, environment):
+    """AC peak in MHz at every f0 code for one A code."""
+    sweeps = ac_sweeps(name, [(code, code_a) for code in range(CODES)], environment)
+    peaks = [measured(measure.peak_frequency, *sweeps[(code, code_a)], what=f"AC peak at code_f {code}") / 1e6
+             for code in range(CODES)]
+    note(f"f0 in MHz by code_f at code_a {code_a}: " + " ".join(f"{peak:.2f}" for peak in peaks))
+    return peaks
+
+
 def a_sweeps(name, code_f, environment):
     """AC at every A code for one f0 code, and the Q of each."""
     sweeps = ac_sweeps(name, [(code_f, code) for code in range(CODES)], environment)
@@ -514,10 +528,7 @@ def search(environment, raw=False):
     result = {}
 
     # f0 code from AC peaks at mid-scale A
-    sweeps = ac_sweeps("ac_f", [(code, MID_CODE) for code in range(CODES)], environment)
-    peaks = [measured(measure.peak_frequency, *sweeps[(code, MID_CODE)], what=f"AC peak at code_f {code}") / 1e6
-             for code in range(CODES)]
-    note("f0 in MHz by code_f: " + " ".join(f"{peak:.2f}" for peak in peaks))
+    peaks = f_peaks("ac_f", MID_CODE, environment)
     code_f = environment.get("code_f")
     if code_f is None:
         code_f = pick_nearest(peaks, F0_TARGET / 1e6, "f0 code", window=F0_WINDOW)
@@ -530,11 +541,7 @@ def search(environment, raw=False):
     # f0 moves with A, so a part that needs an A code far from mid-scale
     # picks its f0 code again at that A code
     if environment.get("code_f") is None and code_a != MID_CODE:
-        again = ac_sweeps("ac_f2", [(code, code_a) for code in range(CODES)], environment)
-        peaks = [measured(measure.peak_frequency, *again[(code, code_a)], what=f"AC peak at code_f {code}") / 1e6
-                 for code in range(CODES)]
-        note(f"f0 in MHz by code_f at code_a {code_a}: " + " ".join(f"{peak:.2f}" for peak in peaks))
-        moved = pick_nearest(peaks, F0_TARGET / 1e6, "f0 code", window=F0_WINDOW)
+        moved = pick_nearest(f_peaks("ac_f2", code_a, environment), F0_TARGET / 1e6, "f0 code", window=F0_WINDOW)
         if moved != code_f:
             code_f = moved
             sweeps, qs = a_sweeps("ac_a2", code_f, environment)
