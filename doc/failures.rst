@@ -297,3 +297,13 @@ current. Its bottom step is 1/12 of the current, 3.92% of f0 at typ against
 the 4% of the f0_step row, and the same crossing now trims to 40.56 MHz at
 code 0000.
 
+
+21. Two layout builds at once
+=============================
+
+The sign-off builds each planted fault's copy at the same time, and one of
+the two trim_a[3] faults failed in its build: the kit's PCell library writes
+and removes a fixed-name file in the temp folder while it loads, so two
+loads at once removed each other's file. tools/layout_core.py now gives the
+library a temp folder of its own before it loads, and the GDS is byte-stable
+from run to run.
