@@ -191,8 +191,50 @@ def settle_a(start, impulses, highest=CODES - 1, max_moves=MAX_MOVES):
 
         step = a_move(known[code]["q"], known[code + 1]["decay"])
         if step == 0:
+            code = centre_a(code, known, impulses, highest)
             return code, known[code], known[code + 1]
         code += step
+
+
+def in_window(q, window=Q_WINDOW):
+    return window[0] <= q <= window[1]
+
+
+def centre_a(code, known, impulses, highest=CODES - 1, window=Q_WINDOW, limit=DECAY_LIMIT):
+    """Code nearest Q_TARGET in 1/Q among the fitting codes around code.
+
+    One A step spans most of the Q window, so a first fitting code often sits
+    at an edge while its neighbour lies nearer the middle. A code fits when
+    its impulse Q lies in the window and the code above it decays. known is
+    filled in with whatever impulses the neighbours need.
+    """
+    fitting = [code]
+
+    def ask(codes):
+        wanted = [c for c in codes if c not in known]
+        if wanted:
+            found = impulses(wanted)
+            missing = [c for c in wanted if c not in found]
+            if missing:
+                raise TrimError(f"no impulse result for A codes {missing}")
+            known.update({c: found[c] for c in wanted})
+
+    low, high = code, code
+    while True:
+        down = low - 1 if low > 0 else None
+        up = high + 1 if high + 2 <= highest and in_window(float(known[high + 1]["q"]), window) else None
+        ask([c for c in (down, None if up is None else up + 1) if c is not None])
+        grew = False
+        if down is not None and in_window(float(known[down]["q"]), window):
+            a_move(known[down]["q"], known[low]["decay"], window, limit)
+            fitting.append(down)
+            low, grew = down, True
+        if up is not None and a_move(known[up]["q"], known[up + 1]["decay"], window, limit) == 0:
+            fitting.append(up)
+            high, grew = up, True
+        if not grew:
+            break
+    return min(sorted(fitting), key=lambda c: abs(1 / float(known[c]["q"]) - 1 / Q_TARGET))
 
 
 def _impulse_table(known):

@@ -167,23 +167,23 @@ def test_settle_keeps_a_good_code():
     code, chosen, above = trim.settle_a(5, impulses)
     assert code == 5
     assert chosen["q"] == Q_RISING[5] and above["q"] == Q_RISING[6]
-    assert impulses.asked == [[5, 6]]
+    assert impulses.asked[0] == [5, 6]
 
 
 def test_settle_moves_up_from_low_q():
-    qs = [5.5 + 0.7 * code for code in range(16)]               # 6.2, 6.9 at codes 1, 2
+    qs = [5.5 + 1.4 * code for code in range(16)]               # 6.9, 8.3, 9.7 at codes 1, 2, 3
     impulses = Impulses(impulse_table(qs, STABLE))
-    code, chosen, _ = trim.settle_a(1, impulses)
+    code, chosen, _ = trim.settle_a(0, impulses)
     assert code == 2 and chosen["q"] == qs[2]
-    assert impulses.asked == [[1, 2], [3]]
+    assert impulses.asked[:2] == [[0, 1], [2]]
 
 
 def test_settle_moves_down_from_high_q():
-    qs = [5.0 + 1.1 * code for code in range(16)]               # 8.3, 9.4 at codes 3, 4
+    qs = [5.0 + 1.1 * code for code in range(16)]               # 6.1, 7.2, 8.3, 9.4 at codes 1 to 4
     impulses = Impulses(impulse_table(qs, STABLE))
     code, _, above = trim.settle_a(4, impulses)
     assert code == 3 and above["q"] == qs[4]
-    assert impulses.asked == [[4, 5], [3]]
+    assert impulses.asked[:2] == [[4, 5], [3]]
 
 
 def test_settle_moves_down_when_the_code_above_rings_on():
@@ -191,6 +191,33 @@ def test_settle_moves_down_when_the_code_above_rings_on():
     impulses = Impulses(impulse_table(Q_RISING, decays))
     code, _, above = trim.settle_a(5, impulses)
     assert code == 4 and above["decay"] == 0.02
+
+
+def test_settle_centres_on_the_nearer_neighbour_both_orders():
+    # 1/Q: 6.9 is 0.0199 off 1/8, 8.6 is 0.0087 off, so code 3 wins from either start
+    qs = [4.0, 5.0, 6.9, 8.6, 10.0] + [12.0] * 11
+    for start in (2, 3):
+        code, chosen, _ = trim.settle_a(start, Impulses(impulse_table(qs, STABLE)))
+        assert code == 3 and chosen["q"] == 8.6
+    # 7.7 is 0.0049 off, 9.1 is 0.0151 off, so code 2 wins from either start
+    qs = [4.0, 5.0, 7.7, 9.1, 10.0] + [12.0] * 11
+    for start in (2, 3):
+        code, chosen, _ = trim.settle_a(start, Impulses(impulse_table(qs, STABLE)))
+        assert code == 2 and chosen["q"] == 7.7
+
+
+def test_settle_centres_in_1_over_q():
+    # 7.0 and 9.05 lie 1.0 and 1.05 from 8, but 0.0179 and 0.0145 from 1/8
+    qs = [4.0, 5.0, 7.0, 9.05, 10.0] + [12.0] * 11
+    code, _, _ = trim.settle_a(2, Impulses(impulse_table(qs, STABLE)))
+    assert code == 3
+
+
+def test_settle_keeps_the_edge_code_when_the_neighbour_rings_above():
+    qs = [4.0, 5.0, 6.9, 8.1, 10.0] + [12.0] * 11
+    decays = [0.02] * 4 + [0.7] * 12                           # code 4 rings on
+    code, chosen, above = trim.settle_a(2, Impulses(impulse_table(qs, decays)))
+    assert code == 2 and chosen["q"] == 6.9 and above["decay"] == 0.02
 
 
 def test_settle_fails_when_the_code_below_is_low():
