@@ -19,9 +19,40 @@ def merged(magic="magic.spice"):
 
 def test_devices_keep_their_schematic_paths_and_sizes():
     lines, devices, capacitors = merged()
-    assert "Xb.xmn xb.n a vss vss sg13_lv_nmos w=2u l=1u ng=4 pre_layout=0" in lines
-    assert "Xb.xmp out xb.n vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 pre_layout=0" in lines
+    assert any(line.startswith("Xb.xmn xb.n a vss vss sg13_lv_nmos w=2u l=1u ng=4 ") for line in lines)
+    assert any(line.startswith("Xb.xmp out xb.n vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ") for line in lines)
     assert (devices, capacitors) == (3, 2)
+
+
+def test_junctions_are_the_drawn_fingers_summed():
+    # Magic draws the second NMOS finger and the PMOS with drain and source
+    # swapped against the schematic, so each side must follow its net.
+    lines, _, _ = merged()
+    assert ("Xb.xmn xb.n a vss vss sg13_lv_nmos w=2u l=1u ng=4 "
+            "as=0.118p ad=0.1p ps=1.38u pd=1.28u pre_layout=0") in lines
+    assert ("Xb.xmp out xb.n vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 "
+            "as=0.057p ad=0.03p ps=0.68u pd=0.5u pre_layout=0") in lines
+
+
+def test_schematic_junctions_are_not_left_in():
+    lines, _, _ = merged()
+    mos = [line for line in lines if "sg13_lv_" in line]
+    assert mos and not any(word in line.split() for line in mos for word in ("as=1p", "ad=1p", "ps=9u", "pd=9u"))
+    assert all(sum(word.startswith(key) for word in line.split()) == 1
+               for line in mos for key in ("as=", "ad=", "ps=", "pd="))
+
+
+def test_units_of_one_key_share_the_drawn_diffusion():
+    from tools.merge_extracted import drawn_params
+    key = ("sg13_lv_nmos", 1000, "a", ("n", "vss"))
+    drawn = {(key, "n"): [4e-13, 8e-6], (key, "vss"): [2e-13, 4e-6]}
+    params = drawn_params(["n", "a", "vss", "vss"], "sg13_lv_nmos", ["w=1u", "l=1u", "as=9p"], drawn, {key: 4e-6})
+    assert params == ["w=1u", "l=1u", "as=0.05p", "ad=0.1p", "ps=1u", "pd=2u"]
+
+
+def test_netlist_without_junctions_is_refused():
+    with pytest.raises(ValueError, match="no drawn junction areas"):
+        merged("magic_no_junctions.spice")
 
 
 def test_capacitors_follow_the_inner_net_names():

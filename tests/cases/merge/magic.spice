@@ -1,8 +1,8 @@
 * core, extracted by Magic
 .subckt core vdd vss a out
 X0 xb_n a vss vss sg13_lv_nmos ad=57f pd=0.68u as=57f ps=0.68u w=1u l=1u pre_layout=0
-X1 vss a xb_n vss sg13_lv_nmos ad=57f pd=0.68u as=57f ps=0.68u w=1u l=1u pre_layout=0
-X2 vdd xb_n out vdd sg13_lv_pmos ad=57f pd=0.68u as=57f ps=0.68u w=1u l=0.5u pre_layout=0
+X1 vss a xb_n vss sg13_lv_nmos ad=61f pd=0.7u as=43f ps=0.6u w=1u l=1u pre_layout=0
+X2 vdd xb_n out vdd sg13_lv_pmos ad=57f pd=0.68u as=30f ps=0.5u w=1u l=0.5u pre_layout=0
 X3 vss vss vss vss sg13_lv_nmos ad=57f pd=0.68u as=0 ps=0 w=0.3u l=1u pre_layout=0
 X4 a vss cap_cmim w=5u l=5u
 Cw0 a xb_n 2.5e-15
