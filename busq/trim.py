@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,7 @@ from busq import measure
 
 ROOT    = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "fixture.inc"
+FIXTURE_FD = ROOT / "benches" / "fixture_fd.inc"
 MODES   = ("trim", "thd", "noise", "dr")
 
 # An oscillating filter at mid-scale codes has no finite Q, and says so.
@@ -79,6 +81,52 @@ CURRENT_SOURCES = {
     "mpr": "xdut.xcore.xb.xmpr",
     "mpi": "xdut.xin.xmpi",
 }
+
+
+
+# -----------------------------------------------------------------------------
+# Single-ended and fully differential filters
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Variant:
+    """How a fixture is driven and read.
+
+    inputs holds (suffix, node, sign) for each driven input. The output is
+    the vector output, built by the let lines from the saved currents, and
+    sense turns it into the voltage nout for .noise.
+    """
+    fixture:         Path
+    inputs:          tuple
+    saved:           str
+    lets:            tuple
+    output:          str
+    sense:           tuple
+    noise_source:    str
+    current_sources: dict = field(default_factory=dict)
+
+
+SINGLE_ENDED = Variant(
+    fixture=FIXTURE, inputs=(("", "in", ""),), saved="i(vout)", lets=(), output="i(vout)",
+    sense=("Hsense nout 0 Vout 1",), noise_source="isig", current_sources=CURRENT_SOURCES)
+
+# i_out = i(outp) - i(outn), with the inputs driven in antiphase
+DIFFERENTIAL = Variant(
+    fixture=FIXTURE_FD, inputs=(("p", "inp", ""), ("n", "inn", "-")), saved="i(voutp) i(voutn)",
+    lets=("let iout = i(voutp) - i(voutn)",), output="iout",
+    sense=("Hsensep nout nsense Voutp 1", "Hsensen nsense 0 Voutn -1"), noise_source="isigp")
+
+VARIANTS = {"se": SINGLE_ENDED, "fd": DIFFERENTIAL}
+
+
+def variant_of(settings):
+    return VARIANTS[settings.get("variant", "se")]
+
+
+def write_output(output, variant):
+    """Control lines that build the output vector and write it to output."""
+    return [*variant.lets, f"wrdata {output} {variant.output}"]
+
 
 LOG_ERROR = re.compile(
     r"^[ \t]*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
@@ -284,24 +332,29 @@ def _thd_table(points):
 def netlist(settings):
     """Deck up to .control. Every run uses the same cards, so each mismatch
     sample draws the same devices in every ngspice process."""
-    return "\n".join([
+    variant = variant_of(settings)
+    lines = [
         f".include {settings['header']}",
         f".include {settings['netlist']}",
         f".param code_a = {settings.get('code_a', MID_CODE)} code_f = {settings.get('code_f', MID_CODE)} iref_scale = {settings.get('iref_scale', 1):.6g}",
         f".param tone_low = {settings.get('tone_low', 0):.6g} tone_mid = {settings.get('tone_mid', 0):.6g}",
         f".param tone_high = {settings.get('tone_high', 0):.6g} kick = {settings.get('kick', 0):.6g}",
-        f".include {FIXTURE}",
+        f".include {variant.fixture}",
         "",
         "* Output current as a voltage, for .noise",
-        "Hsense nout 0 Vout 1",
+        *variant.sense,
         "",
         "* Stimuli into in, beside Isig",
-        f"Ilow   0 in sin(0 {{tone_low}} {TONES[0]:.0f})",
-        f"Imid   0 in sin(0 {{tone_mid}} {TONES[1]:.0f})",
-        f"Ihigh  0 in sin(0 {{tone_high}} {TONES[2]:.0f})",
-        f"Ikick  0 in pwl(0 0 {KICK_START:.6g} 0 {KICK_START + KICK_WIDTH / 2:.6g} {{kick}} "
-        f"{KICK_START + KICK_WIDTH:.6g} 0)",
-    ])
+    ]
+    for suffix, node, sign in variant.inputs:
+        lines += [
+            f"Ilow{suffix}   0 {node} sin(0 {{{sign}tone_low}} {TONES[0]:.0f})",
+            f"Imid{suffix}   0 {node} sin(0 {{{sign}tone_mid}} {TONES[1]:.0f})",
+            f"Ihigh{suffix}  0 {node} sin(0 {{{sign}tone_high}} {TONES[2]:.0f})",
+            f"Ikick{suffix}  0 {node} pwl(0 0 {KICK_START:.6g} 0 {KICK_START + KICK_WIDTH / 2:.6g} {{{sign}kick}} "
+            f"{KICK_START + KICK_WIDTH:.6g} 0)",
+        ]
+    return "\n".join(lines)
 
 
 def deck(title, runs, environment):
@@ -383,41 +436,43 @@ def measured(function, *arguments, what):
 
 def ac_sweeps(name, points, environment):
     """AC response at out for each (code_f, code_a), in one process."""
+    variant = variant_of(environment)
     runs = []
     outputs = []
     for code_f, code_a in points:
         output = f"{name}_f{code_f}_a{code_a}.txt"
         runs.append(({"code_f": code_f, "code_a": code_a},
-                     [f"ac dec {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}", f"wrdata {output} i(vout)"]))
+                     [f"ac dec {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}", *write_output(output, variant)]))
         outputs.append(output)
     paths = simulate(name, runs, outputs, environment)
 
     sweeps = {}
     for point, path in zip(points, paths):
-        data = read(path, ["i(vout)"])
-        if not np.iscomplexobj(data["i(vout)"]):
-            raise TrimError(f"{path}: i(vout) is not complex, so it is no AC response")
-        sweeps[point] = (data["frequency"], data["i(vout)"])
+        data = read(path, [variant.output])
+        if not np.iscomplexobj(data[variant.output]):
+            raise TrimError(f"{path}: {variant.output} is not complex, so it is no AC response")
+        sweeps[point] = (data["frequency"], data[variant.output])
     return sweeps
 
 
 def transients(name, runs, stop, environment):
     """Output current of one transient per parameter set, in one process."""
+    variant = variant_of(environment)
     deck_runs = []
     outputs = []
     for number, parameters in enumerate(runs):
         output = f"{name}_{number}.txt"
-        deck_runs.append((parameters, ["save i(vout)", f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
-                                       f"wrdata {output} i(vout)"]))
+        deck_runs.append((parameters, [f"save {variant.saved}", f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
+                                       *write_output(output, variant)]))
         outputs.append(output)
     paths = simulate(name, deck_runs, outputs, environment)
 
     traces = []
     for path in paths:
-        data = read(path, ["i(vout)"])
+        data = read(path, [variant.output])
         if data["time"][-1] < stop * (1 - 1e-6):
             raise TrimError(f"{path}: the transient ends at {data['time'][-1]:.4g} s, before {stop:.4g} s")
-        traces.append((data["time"], data["i(vout)"]))
+        traces.append((data["time"], data[variant.output]))
     return traces
 
 
@@ -464,13 +519,17 @@ def thd(time, current):
 
 def noise(found, environment):
     """Output noise, the per-device breakdown and the current sources' margins."""
+    variant = variant_of(environment)
+    sources = variant.current_sources
+    if not sources:
+        raise TrimError("no current sources are listed for this filter's noise bench")
     probes = []
-    for short, device in CURRENT_SOURCES.items():
+    for short, device in sources.items():
         instance = f"@n.{device}.nsg13_lv_pmos"
         probes += [f"let vds_{short} = {instance}[vds]", f"let vdsat_{short} = {instance}[vdss]"]
-    names = [f"{kind}_{short}" for short in CURRENT_SOURCES for kind in ("vds", "vdsat")]
+    names = [f"{kind}_{short}" for short in sources for kind in ("vds", "vdsat")]
     commands = ["op", *probes, f"wrdata noise_op.txt {' '.join(names)}",
-                f"noise v(nout) isig lin {NOISE_POINTS} {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g} 1",
+                f"noise v(nout) {variant.noise_source} lin {NOISE_POINTS} {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g} 1",
                 "setplot noise1", "wrdata noise_spectrum.txt onoise_spectrum",
                 "setplot noise2", "print all > noise_devices.txt"]
     operating, spectrum, devices = simulate("noise", [(codes_of(found), commands)],
@@ -485,7 +544,7 @@ def noise(found, environment):
     # saturation margins
     point = read(operating, names)
     margins = {}
-    for short in CURRENT_SOURCES:
+    for short in sources:
         vds, vdsat = (float(point[f"{kind}_{short}"][0]) for kind in ("vds", "vdsat"))
         margins[short] = abs(vds) - abs(vdsat)
 
@@ -736,10 +795,11 @@ def environment_of(variables):
 
 
 def options_of(arguments):
-    """Mode and the optional --iref SCALE, --code-f CODE and, for thd, --peak AMPS."""
+    """Mode and the optional --iref SCALE, --code-f CODE, --filter se|fd and,
+    for thd, --peak AMPS."""
     if not arguments or arguments[0] not in MODES or len(arguments) % 2 != 1:
         raise TrimError(f"usage: python3 -m busq.trim {{{','.join(MODES)}}} [--iref SCALE] [--code-f CODE] "
-                        f"[--peak AMPS]")
+                        f"[--filter se|fd] [--peak AMPS]")
     options = {}
     for flag, value in zip(arguments[1::2], arguments[2::2]):
         try:
@@ -747,6 +807,8 @@ def options_of(arguments):
                 options["iref_scale"] = float(value)
             elif flag == "--code-f" and int(value) in range(CODES):
                 options["code_f"] = int(value)
+            elif flag == "--filter" and value in VARIANTS:
+                options["variant"] = value
             elif flag == "--peak" and arguments[0] == "thd" and PEAK_RANGE[0] <= float(value) <= PEAK_RANGE[1]:
                 options["peak"] = float(value)
             else:

@@ -454,3 +454,40 @@ def test_first_peak_half_of_largest_passes():
 
 def test_first_peak_growing_ring_passes():
     trim.check_first_peak({"q": math.inf, "peak": 1e-6, "largest": 8e-5}, "impulse")
+
+
+# -----------------------------------------------------------------------------
+# Single-ended and fully differential decks
+# -----------------------------------------------------------------------------
+
+SETTINGS = {"header": "header.spice", "netlist": "cells.spice", "tone_mid": 2e-6, "kick": 1e-5}
+
+
+def test_filter_option():
+    assert trim.options_of(["trim", "--filter", "fd"]) == ("trim", {"variant": "fd"})
+    assert trim.options_of(["noise", "--filter", "se"]) == ("noise", {"variant": "se"})
+    for value in ("nokit", "FD", ""):
+        with pytest.raises(TrimError):
+            trim.options_of(["trim", "--filter", value])
+
+
+def test_single_ended_deck_drives_in_and_reads_vout():
+    lines = trim.netlist(SETTINGS).splitlines()
+    assert f".include {trim.FIXTURE}" in lines
+    assert "Hsense nout 0 Vout 1" in lines
+    assert "Imid   0 in sin(0 {tone_mid} 40000000)" in lines
+    assert not any("inp" in line or "inn" in line for line in lines)
+    assert trim.write_output("a.txt", trim.SINGLE_ENDED) == ["wrdata a.txt i(vout)"]
+
+
+def test_differential_deck_drives_in_antiphase_and_reads_the_difference():
+    lines = trim.netlist(SETTINGS | {"variant": "fd"}).splitlines()
+    assert f".include {trim.FIXTURE_FD}" in lines
+    assert "Imidp   0 inp sin(0 {tone_mid} 40000000)" in lines
+    assert "Imidn   0 inn sin(0 {-tone_mid} 40000000)" in lines
+    assert any(line.startswith("Ikickp  0 inp pwl(") and line.count("{kick}") == 1 for line in lines)
+    assert any(line.startswith("Ikickn  0 inn pwl(") and line.count("{-kick}") == 1 for line in lines)
+    # nout = v(outp sense) - v(outn sense): the second source's sign is negative
+    assert "Hsensep nout nsense Voutp 1" in lines and "Hsensen nsense 0 Voutn -1" in lines
+    assert trim.write_output("a.txt", trim.DIFFERENTIAL) == ["let iout = i(voutp) - i(voutn)", "wrdata a.txt iout"]
+
