@@ -4,8 +4,9 @@ busq design review findings
 
 The table below keeps the findings against the busq plan. R1 to R10 come
 from the first review of the plan, R11 and R12 from a second reading of
-the plan and the specification, and R13 to R17 from a reading of the first
-transistor-level cut. Each names the failing case, its severity,
+the plan and the specification, R13 to R17 from a reading of the first
+transistor-level cut, and R18 to R25 from a reading of the drawn core, its
+benches and its model. Each names the failing case, its severity,
 the fix or the reason for none, and the bench, test or run that covers it.
 A covering run that comes with later work is marked as later.
 
@@ -158,3 +159,77 @@ A covering run that comes with later work is marked as later.
      - The fixture feeds iref, and the load's reference, through 10/4 um
        sg13_lv mirrors from the bench's PTAT current.
      - every bench through the fixture; the crossings.
+   * - R18
+     - Q comes mostly from loop phase, not from Q-enhancement. The loop's
+       Q0 is about 1.5, the Mnq2 units give A of about 0.25 at the chosen
+       code, and the phase of the np and Mpc mirrors (wide PMOS gates at
+       L = 0.5 um) adds the equivalent of about 0.55. The capacitance
+       ratio 3Q/(Q^2 + 2) does not apply to such a core.
+     - high
+     - The datasheet and README state Q0, A and the loop phase's share of
+       Q at each corner, and the node totals of nodes A, B and C replace
+       the conventional-design row. The fully differential variant removes
+       both inverting mirrors.
+     - model bench at every corner (q0, a_chosen, a_phase_equivalent,
+       phase_share, printed); the datasheet's characteristics and layout
+       tables.
+   * - R19
+     - A trim holds at one corner only. Codes trimmed at typ and held move
+       f0 and Q far outside their windows at 85 C and 1.08 V and at -20 C
+       and 1.32 V, and a fast part trimmed warm oscillates at -20 C.
+     - high
+     - The datasheet states that the host re-trims over temperature and
+       supply, with the figures of a recorded held-trim sweep.
+     - ``make held-trim`` (held mode of the trim search), recorded in the
+       records.
+   * - R20
+     - One A step moves 1/Q by 0.027 to 0.050 against a window of 0.038,
+       so trimmed parts sat at the window's edges.
+     - medium
+     - The four bits stay. The trim search keeps, among the codes whose
+       impulse Q lies in the window and whose next code up decays, the one
+       nearest Q = 8 in 1/Q. The trim yield comes from the model's Monte
+       Carlo.
+     - trim bench at every corner and sample (row q);
+       tests/test_trim.py (test_settle_centres_*); ``make model-mc``.
+   * - R21
+     - The model's row compared the filter with its own linearisation, its
+       loop was fitted to that network, and its Monte Carlo drew only the
+       Mnq2 units' mismatch.
+     - high
+     - The loop takes every parameter from block benches at the same
+       corner with nothing fitted to a peak or a Q. model_f0 compares the
+       loop's peak with the whole filter's at all 16 f0 codes and at the
+       trimmed codes, and the Monte Carlo draws from the ten samples' own
+       parameter sets.
+     - model bench at every corner (row model_f0, with the 1/Q errors and
+       both spreads printed); tests/test_model*.py.
+   * - R22
+     - f0 and Q depend on the DC that the driver draws from in.
+     - medium
+     - The pin table states the driver's DC draw that the trim assumes and
+       that trim is done with the system's own driver.
+     - the trim bench with an AC-coupled 20 kOhm source at ss, 85 C,
+       1.08 V, recorded in the records.
+   * - R23
+     - The merged extraction kept the schematic's junction areas, short of
+       the drawn diffusion on the mirror nodes.
+     - medium
+     - tools/merge_extracted.py writes each device's drawn AS, AD, PS and
+       PD, summed over its fingers.
+     - tests/test_merge_extracted.py (test_junctions_are_the_drawn_fingers_summed,
+       test_schematic_junctions_are_not_left_in); every bench.
+   * - R24
+     - The core bench fed vbq and vbp from behavioural sources.
+     - low
+     - The core bench feeds them through sg13_lv mirrors from bench
+       currents.
+     - core bench (row core_f0 of the drawn core's sign-off).
+   * - R25
+     - The output DC was quoted at mid-scale codes only, while it reaches
+       most of the 10 uA peak at the trimmed codes of the extreme
+       conditions.
+     - low
+     - The pin table gives the output DC at the trimmed codes over the
+       corners and crossings.
+     - startup bench at the trimmed codes in ``make crossings``, recorded.
