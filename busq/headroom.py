@@ -14,7 +14,6 @@ from busq import trim
 from busq.trim import TrimError
 
 
-TOP_CELL      = trim.ROOT / "cells" / "busq.spice"
 TOP           = "busq"
 DUT           = "xdut"
 MOS_MODELS    = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -31,6 +30,25 @@ MNB           = f"{DUT}.xcore.xb.xmnb"
 MN5           = f"{DUT}.xcore.xb.xmn5"
 MNQ1_UNIT     = f"{DUT}.xcore.xq.xmq1_0"
 MNQ1_UNITS    = 64
+
+
+@dataclass(frozen=True)
+class Filter:
+    """Top cell, output DC and node A probe of one filter, and the branch
+    currents printed beside the margins as (device, units)."""
+    top_cell: Path
+    top:      str
+    lets:     tuple
+    node_a:   str
+    currents: dict
+
+
+FILTERS = {
+    "se": Filter(trim.ROOT / "cells" / "busq.spice", "busq", ("let out_dc = i(vout)",), f"{DUT}.xcore.na",
+                 {"mnb_ua": (MNB, 1), "mn5_ua": (MN5, 1), "mnq1_ua": (MNQ1_UNIT, MNQ1_UNITS)}),
+    "fd": Filter(trim.ROOT / "cells" / "busq_fd.spice", "busq_fd", ("let out_dc = i(voutp) - i(voutn)",),
+                 f"{DUT}.xcore.nap", {}),
+}
 
 SCALES        = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
                  "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -199,11 +217,12 @@ def values(path, names):
 # -----------------------------------------------------------------------------
 
 def operating_points(environment):
-    netlists = [environment["netlist"], TOP_CELL]
-    found = devices(netlists)
+    kind = FILTERS[environment.get("variant", "se")]
+    netlists = [environment["netlist"], kind.top_cell]
+    found = devices(netlists, top=kind.top)
 
     # probes, one wrdata file a group of devices
-    commands = ["op", "let out_dc = i(vout)", f"let na_v = v({DUT}.xcore.na)",
+    commands = ["op", *kind.lets, f"let na_v = v({kind.node_a})",
                 "wrdata headroom_nodes.txt out_dc na_v"]
     outputs = {"headroom_nodes.txt": ["out_dc", "na_v"]}
     for start in range(0, len(found), PER_FILE):
@@ -251,10 +270,9 @@ def bench(environment):
     least = least_margin(points)
     note(f"least margin: {least.device.path}")
 
+    kind = FILTERS[environment.get("variant", "se")]
     return [("margin_min_mv", least.margin * 1e3),
-            ("mnb_ua",        current_of(points, MNB) * 1e6),
-            ("mn5_ua",        current_of(points, MN5) * 1e6),
-            ("mnq1_ua",       MNQ1_UNITS * current_of(points, MNQ1_UNIT) * 1e6),
+            *((name, units * current_of(points, path) * 1e6) for name, (path, units) in kind.currents.items()),
             ("out_dc_ua",     out_dc * 1e6),
             ("na_v",          na_v)]
 
@@ -288,11 +306,13 @@ def main(arguments):
     parser.add_argument("--code-f", type=code, default=trim.CODES - 1)
     parser.add_argument("--code-a", type=code, default=trim.CODES - 1)
     parser.add_argument("--iref", type=scale, default=1.0)
+    parser.add_argument("--filter", choices=sorted(FILTERS), default="se")
     options = parser.parse_args(arguments)
 
     try:
         environment = trim.environment_of(os.environ) | {
-            "code_f": options.code_f, "code_a": options.code_a, "iref_scale": options.iref}
+            "code_f": options.code_f, "code_a": options.code_a, "iref_scale": options.iref,
+            "variant": options.filter}
         figures = bench(environment)
         for name, value in figures:
             if not math.isfinite(value):

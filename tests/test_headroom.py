@@ -174,3 +174,16 @@ def test_command_refuses_a_code_out_of_range():
     with pytest.raises(SystemExit) as exit:
         headroom.main(["--code-f", "16"])
     assert exit.value.code != 0
+
+
+def test_command_refuses_an_unknown_filter():
+    with pytest.raises(SystemExit):
+        headroom.main(["--filter", "nokit"])
+
+
+def test_filters_name_their_top_cells_and_outputs():
+    single, differential = headroom.FILTERS["se"], headroom.FILTERS["fd"]
+    assert (single.top, differential.top) == ("busq", "busq_fd")
+    assert single.top_cell.name == "busq.spice" and differential.top_cell.name == "busq_fd.spice"
+    assert differential.lets == ("let out_dc = i(voutp) - i(voutn)",)
+    assert differential.node_a.endswith(".xcore.nap")
