@@ -2,9 +2,9 @@
 * ==============================================================================
 * core.sp                   busq_core alone, peak frequency and Q
 * ==============================================================================
-* Bench copies of the bias block's reference diodes set vbq and vbp with the
-* currents of code 1000 at typ, PTAT. The A code is 0011, stable at every
-* corner before trim.
+* Bench currents reach the reference diodes of vbq and vbp through sg13_lv
+* mirrors, as the fixture feeds iref, at the currents of code 1000 at typ,
+* PTAT. The A code is 0011, stable at every corner before trim.
 
 .param code_a=3
 
@@ -12,9 +12,13 @@
 * Supply and references
 * ------------------------------------------------------------------------------
 Vdd    vdd  0 {vdd}
-Bbq    vbq  0 I = 20u*(temper + 273.15)/300.15
+Bbq    0    nbqd I = 20u*(temper + 273.15)/300.15
+Xmbqd  nbqd nbqd 0 0 sg13_lv_nmos w=10u l=4u ng=2 as=2.55p ad=1.7p ps=16.02u pd=10.68u
+Xmbqo  vbq  nbqd 0 0 sg13_lv_nmos w=10u l=4u ng=2 as=2.55p ad=1.7p ps=16.02u pd=10.68u
 Xmbq   vbq  vbq vdd vdd sg13_lv_pmos w=8.5u l=2u ng=17 as=1.69p ad=1.69p ps=15.76u pd=15.76u
-Bbp    vbp  0 I = 24.6u*(temper + 273.15)/300.15
+Bbp    0    nbpd I = 24.6u*(temper + 273.15)/300.15
+Xmbpd  nbpd nbpd 0 0 sg13_lv_nmos w=10u l=4u ng=2 as=2.55p ad=1.7p ps=16.02u pd=10.68u
+Xmbpo  vbp  nbpd 0 0 sg13_lv_nmos w=10u l=4u ng=2 as=2.55p ad=1.7p ps=16.02u pd=10.68u
 Xmbp   vbp  vbp vdd vdd sg13_lv_pmos w=13.5u l=2u ng=27 as=2.64p ad=2.64p ps=24.56u pd=24.56u
 
 * ------------------------------------------------------------------------------
