@@ -16,7 +16,7 @@ from busq import measure
 
 ROOT    = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "fixture.inc"
-MODES   = ("trim", "thd", "noise", "dr")
+MODES   = ("trim", "thd", "noise", "dr", "held")
 
 # An oscillating filter at mid-scale codes has no finite Q, and says so.
 MAY_BE_INFINITE = {"q_raw"}
@@ -291,6 +291,7 @@ def netlist(settings):
         f".param tone_low = {settings.get('tone_low', 0):.6g} tone_mid = {settings.get('tone_mid', 0):.6g}",
         f".param tone_high = {settings.get('tone_high', 0):.6g} kick = {settings.get('kick', 0):.6g}",
         f".include {FIXTURE}",
+        *source_lines(settings),
         "",
         "* Output current as a voltage, for .noise",
         "Hsense nout 0 Vout 1",
@@ -645,7 +646,7 @@ def bench_trim(environment):
     return [("f0_mhz", found["f0_mhz"]), ("q", found["q"]), ("ring_pct", found["ring_pct"]),
             ("decay_chosen", found["decay_chosen"]), ("decay_above", found["decay_above"]),
             ("reject_db", reject), ("f0_raw_mhz", found["f0_raw_mhz"]), ("q_raw", found["q_raw"]),
-            ("code_f", found["code_f"]), ("code_a", found["code_a"])]
+            ("code_f", found["code_f"]), ("code_a", found["code_a"])] + source_figures(found, environment)
 
 
 def bench_thd(environment):
@@ -716,6 +717,265 @@ BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "dr": ben
 
 
 # -----------------------------------------------------------------------------
+# Driver coupling
+# -----------------------------------------------------------------------------
+# The fixture's Norton resistor returns to ground, so it draws DC from in, and
+# every trim assumes that draw. --source ac returns it through a large
+# capacitor instead. With --source given, the trim and held benches also
+# print the DC that the resistor draws at the chosen codes.
+
+SOURCES         = ("dc", "ac")
+SOURCE_R        = 20e3            # Ohm, the fixture's Norton resistor
+SOURCE_MATCH    = 0.01            # resistor current against v(in)/R, relative
+SOURCE_OPEN     = 0.01            # uA, most an AC-coupled source may draw
+
+
+def source_lines(settings):
+    """Cards after the fixture that set the Norton source's coupling."""
+    source = settings.get("source", "dc")
+    if source not in SOURCES:
+        raise TrimError(f"source {source!r} is not one of {', '.join(SOURCES)}")
+    return [".param source_ac = 1"] if source == "ac" else []
+
+
+def source_draw(in_v, source_ua, source):
+    """DC in uA that the Norton resistor draws from in, checked against its coupling.
+
+    A DC-coupled resistor must carry v(in)/R, so a wrong device or sign fails.
+    An AC-coupled one must carry nothing, so a coupling that did not take
+    effect fails.
+    """
+    try:
+        in_v, source_ua = float(in_v), float(source_ua)
+    except (TypeError, ValueError):
+        raise TrimError(f"source draw undecided: v(in) {in_v!r}, current {source_ua!r}") from None
+    if not (math.isfinite(in_v) and math.isfinite(source_ua)):
+        raise TrimError(f"source draw undecided: v(in) {in_v}, current {source_ua}")
+    if source == "dc":
+        expected = 1e6 * in_v / SOURCE_R
+        if not abs(source_ua - expected) <= SOURCE_MATCH * abs(expected):
+            raise TrimError(f"DC-coupled source carries {source_ua:.4g} uA, v(in)/R is {expected:.4g} uA")
+    elif source == "ac":
+        if abs(source_ua) > SOURCE_OPEN:
+            raise TrimError(f"AC-coupled source draws {source_ua:.4g} uA, so its capacitor is not in place")
+    else:
+        raise TrimError(f"source {source!r} is not one of {', '.join(SOURCES)}")
+    return source_ua
+
+
+def source_figures(found, environment):
+    if "source" not in environment:
+        return []
+    commands = ["op", "let in_v = v(in)", "let source_ua = @rs[i]*1e6", "wrdata source_op.txt in_v source_ua"]
+    path, = simulate("source_op", [(codes_of(found), commands)], ["source_op.txt"], environment)
+    point = read(path, ["in_v", "source_ua"])
+    if len(point["source_ua"]) != 1:
+        raise TrimError(f"{path}: {len(point['source_ua'])} rows, an operating point has one")
+    draw = source_draw(point["in_v"][0], point["source_ua"][0], environment["source"])
+    note(f"{environment['source']}-coupled source draws {draw:.4g} uA at v(in) {point['in_v'][0]:.4f} V")
+    return [("source_dc_ua", draw)]
+
+
+# -----------------------------------------------------------------------------
+# Held trim
+# -----------------------------------------------------------------------------
+# The codes trimmed at the bench's own corner are held while the supply or
+# the temperature moves alone. Each condition runs in its own ngspice process,
+# and probes of v(vdd) and temper must show that condition in every analysis.
+
+HELD_SUPPLIES   = (1.08, 1.32)    # V, at the bench's own temperature
+HELD_TEMPS      = (-20.0, 85.0)   # C, at the bench's own supply
+HELD_VDD_RANGE  = (0.9, 1.5)      # V, for --hold-vdd
+HELD_TEMP_RANGE = (-40.0, 125.0)  # C, for --hold-temp
+HELD_AC         = (10e6, 160e6)   # Hz, wider than the search for parts far off 40 MHz
+CONDITION_MATCH = 1e-4            # V or C, probe against the asked condition
+
+
+def held_values(text, bounds, what):
+    """Values of a --hold-vdd or --hold-temp list, "none" for no value."""
+    if text == "none":
+        return ()
+    try:
+        values = tuple(float(word) for word in text.split(","))
+    except ValueError:
+        raise TrimError(f"{what} {text!r} is not a list of numbers or none") from None
+    if not all(bounds[0] <= value <= bounds[1] for value in values):
+        raise TrimError(f"{what} {text!r} leaves {bounds[0]:g} to {bounds[1]:g}")
+    if len(set(values)) != len(values):
+        raise TrimError(f"{what} {text!r} names a value twice")
+    return values
+
+
+def held_label(kind, value):
+    if kind == "supply":
+        return f"{value:.2f}".replace(".", "v")
+    return ("m" if value < 0 else "") + f"{abs(value):g}".replace(".", "p") + "c"
+
+
+def held_conditions(own, supplies=HELD_SUPPLIES, temps=HELD_TEMPS):
+    """Held conditions: each supply at the own temperature, each temperature at the own supply."""
+    conditions = [{"kind": "supply", "label": held_label("supply", float(vdd)), "vdd": float(vdd),
+                   "temp": own["temp"]} for vdd in supplies]
+    conditions += [{"kind": "temp", "label": held_label("temp", float(temp)), "vdd": own["vdd"],
+                    "temp": float(temp)} for temp in temps]
+    if not conditions:
+        raise TrimError("no held condition is asked for")
+    labels = [condition["label"] for condition in conditions]
+    if len(set(labels)) != len(labels):
+        raise TrimError(f"held conditions share a name: {labels}")
+    return conditions
+
+
+def own_condition(variables):
+    """Supply and temperature of the bench's own corner, as signoff sets them."""
+    own = {}
+    for key, name in (("vdd", "SIGNOFF_VDD"), ("temp", "SIGNOFF_TEMP")):
+        try:
+            own[key] = float(variables[name])
+        except KeyError:
+            raise TrimError(f"{name} not set; run through signoff") from None
+        except ValueError:
+            raise TrimError(f"{name} is {variables[name]!r}, not a number") from None
+        if not math.isfinite(own[key]):
+            raise TrimError(f"{name} is {variables[name]!r}, not a finite number")
+    return own
+
+
+def check_condition(vdd, temp, condition, what):
+    """Every probed supply and temperature must equal the asked condition."""
+    vdd, temp = np.atleast_1d(np.asarray(vdd, dtype=float)), np.atleast_1d(np.asarray(temp, dtype=float))
+    if not len(vdd) or not len(temp) or not (np.all(np.isfinite(vdd)) and np.all(np.isfinite(temp))):
+        raise TrimError(f"{what}: no finite probe of supply and temperature")
+    wrong_vdd = vdd[np.argmax(np.abs(vdd - condition["vdd"]))]
+    wrong_temp = temp[np.argmax(np.abs(temp - condition["temp"]))]
+    if abs(wrong_vdd - condition["vdd"]) > CONDITION_MATCH or abs(wrong_temp - condition["temp"]) > CONDITION_MATCH:
+        raise TrimError(f"{what} ran at {wrong_vdd:.4g} V and {wrong_temp:.4g} C, "
+                        f"not at {condition['vdd']:.4g} V and {condition['temp']:.4g} C")
+
+
+def held_deck(found, condition, environment):
+    """One condition: the header's own point probed, then the condition set and probed in each analysis.
+
+    reset reloads the header's .temp, so the option temp must follow it.
+    """
+    label = condition["label"]
+    settings = environment | codes_of(found) | {"kick": 2 * KICK_CHARGE / KICK_WIDTH}
+    probes = "v(vdd) v(held_temp)"
+    return "\n".join([
+        f"* busq trim: held at {label}", netlist(settings), "",
+        "* Temperature probe",
+        "Bheld_temp held_temp 0 V = temper", "",
+        ".control", "set num_threads = 1", "set wr_singlescale", "set wr_vecnames", "option noinit",
+        f"save {probes}", "op", f"wrdata held_{label}_own.txt {probes}",
+        f"alterparam vdd = {condition['vdd']:.6g}", "reset", f"option temp = {condition['temp']:.6g}",
+        f"save i(vout) {probes}", "op", f"wrdata held_{label}_point.txt {probes}",
+        f"ac dec {AC_POINTS} {HELD_AC[0]:.6g} {HELD_AC[1]:.6g}", f"wrdata held_{label}_ac.txt i(vout)",
+        f"tran {MAX_STEP:.6g} {IMPULSE_STOP:.6g} 0 {MAX_STEP:.6g}",
+        f"wrdata held_{label}_tran.txt i(vout) {probes}",
+        "quit", ".endc", ".end", ""])
+
+
+def held_run(found, condition, own, environment):
+    """AC peak, AC Q and the impulse at the held codes under one condition."""
+    label, folder = condition["label"], environment["folder"]
+    names = {part: folder / f"held_{label}_{part}.txt" for part in ("own", "point", "ac", "tran")}
+    for path in names.values():
+        path.unlink(missing_ok=True)
+    run_ngspice(folder, f"held_{label}", held_deck(found, condition, environment))
+    if missing := [path.name for path in names.values() if not path.exists()]:
+        raise TrimError(f"ngspice wrote no {', '.join(missing)}; see {folder / f'held_{label}.log'}")
+
+    # the header's own point, then the held condition in every analysis
+    point = read(names["own"], ["v(vdd)", "v(held_temp)"])
+    check_condition(point["v(vdd)"], point["v(held_temp)"], own, f"held_{label}: the header's own point")
+    point = read(names["point"], ["v(vdd)", "v(held_temp)"])
+    check_condition(point["v(vdd)"], point["v(held_temp)"], condition, f"held_{label}: operating point")
+    trace = read(names["tran"], ["i(vout)", "v(vdd)", "v(held_temp)"])
+    check_condition(trace["v(vdd)"], trace["v(held_temp)"], condition, f"held_{label}: impulse")
+    if trace["time"][-1] < IMPULSE_STOP * (1 - 1e-6):
+        raise TrimError(f"{names['tran']}: the transient ends at {trace['time'][-1]:.4g} s")
+
+    sweep = read(names["ac"], ["i(vout)"])
+    if not np.iscomplexobj(sweep["i(vout)"]):
+        raise TrimError(f"{names['ac']}: i(vout) is not complex, so it is no AC response")
+    what = f"held at {label}"
+    impulse = measured(measure.impulse_response, trace["time"], trace["i(vout)"], KICK_START,
+                       what=f"impulse {what}")
+    check_first_peak(impulse, f"impulse {what}")
+    result = {
+        "f0_mhz": measured(measure.peak_frequency, sweep["frequency"], sweep["i(vout)"], what=f"AC peak {what}") / 1e6,
+        "q_ac":   bandwidth_q(sweep["frequency"], sweep["i(vout)"]),
+        "q":      impulse["q"],
+        "decay":  impulse["decay"],
+    }
+    note(f"held at {label} ({condition['vdd']:.3g} V, {condition['temp']:.3g} C): f0 {result['f0_mhz']:.2f} MHz, "
+         f"AC q {result['q_ac']:.3f}, q {result['q']:.3f}, decay {result['decay']:.3g}")
+    return result
+
+
+def worst_deviation_pct(values_mhz, target_mhz=F0_TARGET / 1e6):
+    """The f0 deviation from target of largest size, in percent with its sign."""
+    try:
+        values = [float(value) for value in values_mhz]
+    except (TypeError, ValueError):
+        raise TrimError(f"f0 values are not numbers: {values_mhz!r}") from None
+    if not values or not all(math.isfinite(value) and value > 0 for value in values):
+        raise TrimError(f"f0 values undecided: {values}")
+    deviations = [100 * (value / target_mhz - 1) for value in values]
+    return max(deviations, key=abs)
+
+
+def held_figures(found, conditions, results):
+    """Figures of the held bench: own trim, each condition, and the worst of them."""
+    figures = [("code_f", found["code_f"]), ("code_a", found["code_a"]),
+               ("f0_mhz", found["f0_mhz"]), ("q", found["q"])]
+    for condition in conditions:
+        label = condition["label"]
+        result = results[label]
+        figures += [(f"held_f0_{label}_mhz", result["f0_mhz"]), (f"held_q_ac_{label}", result["q_ac"]),
+                    (f"held_q_{label}", result["q"]), (f"held_decay_{label}", result["decay"])]
+    figures.append(("held_f0_dev_pct", worst_deviation_pct([results[c["label"]]["f0_mhz"] for c in conditions])))
+
+    # supply pair
+    supply = [results[c["label"]] for c in conditions if c["kind"] == "supply"]
+    if supply:
+        qs = [float(result["q"]) for result in supply]
+        if any(math.isnan(q) for q in qs):
+            raise TrimError(f"held Q undecided at the supplies: {qs}")
+        figures += [("held_f0_dev_supply_pct", worst_deviation_pct([result["f0_mhz"] for result in supply])),
+                    ("held_q_supply_min", min(qs)), ("held_q_supply_max", max(qs))]
+    return figures
+
+
+def bench_held(environment):
+    own = own_condition(os.environ)
+    conditions = held_conditions(own, environment.get("hold_vdd", HELD_SUPPLIES),
+                                 environment.get("hold_temp", HELD_TEMPS))
+    found = search(environment)
+    results = {condition["label"]: held_run(found, condition, own, environment) for condition in conditions}
+    return held_figures(found, conditions, results) + source_figures(found, environment)
+
+
+BENCHES["held"] = bench_held
+
+
+def may_be_infinite(name):
+    """An oscillating part has no finite impulse Q, and says so."""
+    return name in MAY_BE_INFINITE or re.fullmatch(r"held_q_(?!ac_)\w+", name) is not None
+
+
+def extra_option(mode, flag, value):
+    """--source for the trim and held benches, --hold-vdd and --hold-temp for held."""
+    if flag == "--source" and mode in ("trim", "held") and value in SOURCES:
+        return {"source": value}
+    if flag == "--hold-vdd" and mode == "held":
+        return {"hold_vdd": held_values(value, HELD_VDD_RANGE, flag)}
+    if flag == "--hold-temp" and mode == "held":
+        return {"hold_temp": held_values(value, HELD_TEMP_RANGE, flag)}
+    raise ValueError
+
+
+# -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
 
@@ -736,10 +996,11 @@ def environment_of(variables):
 
 
 def options_of(arguments):
-    """Mode and the optional --iref SCALE, --code-f CODE and, for thd, --peak AMPS."""
+    """Mode and its options: --iref SCALE, --code-f CODE, --peak AMPS (thd), --source (trim, held),
+    --hold-vdd and --hold-temp (held)."""
     if not arguments or arguments[0] not in MODES or len(arguments) % 2 != 1:
         raise TrimError(f"usage: python3 -m busq.trim {{{','.join(MODES)}}} [--iref SCALE] [--code-f CODE] "
-                        f"[--peak AMPS]")
+                        f"[--peak AMPS] [--source dc|ac] [--hold-vdd VOLTS,...|none] [--hold-temp C,...|none]")
     options = {}
     for flag, value in zip(arguments[1::2], arguments[2::2]):
         try:
@@ -750,9 +1011,9 @@ def options_of(arguments):
             elif flag == "--peak" and arguments[0] == "thd" and PEAK_RANGE[0] <= float(value) <= PEAK_RANGE[1]:
                 options["peak"] = float(value)
             else:
-                raise ValueError
-        except ValueError:
-            raise TrimError(f"{flag} {value} is not an option of busq.trim") from None
+                options.update(extra_option(arguments[0], flag, value))
+        except (ValueError, TrimError):
+            raise TrimError(f"{flag} {value} is not an option of busq.trim {arguments[0]}") from None
     return arguments[0], options
 
 
@@ -765,7 +1026,7 @@ def main(arguments):
     try:
         figures = BENCHES[mode](environment_of(os.environ) | options)
         for name, value in figures:
-            if not (math.isfinite(value) or name in MAY_BE_INFINITE and value == math.inf):
+            if not (math.isfinite(value) or may_be_infinite(name) and value == math.inf):
                 raise TrimError(f"{name} is {value}")
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
