@@ -8,7 +8,7 @@ GDS     ?= build/gds/busq_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff pending gmid netlists layout extracted layout-png layout-rules trim-ends tap-sweep crossings model-corners model-mc plots clean
+.PHONY: all sim check test signoff pending gmid netlists layout extracted layout-png layout-rules trim-ends tap-sweep crossings held-trim source-coupling trimmed-startup model-corners model-mc plots clean
 
 all: sim
 
@@ -82,6 +82,25 @@ tap-sweep: netlists
 
 crossings: netlists extracted
 	$(PYTHON) tools/crossings.py
+
+# Each run goes on when the other fails, and the target fails after both.
+held-trim: netlists extracted
+	@status=0; \
+	$(SIGNOFF) sim sweeps/records.toml held_trim --corner typ --out build/records/held_trim || status=1; \
+	$(SIGNOFF) sim sweeps/records.toml held_trim_cold --corner fast_hot --at temp=27 \
+	    --out build/records/held_trim_cold || status=1; \
+	exit $$status
+
+source-coupling: netlists extracted
+	@status=0; \
+	$(SIGNOFF) sim sweeps/records.toml trim_source_dc --corner typ,slow_cold,fast_hot -j 3 \
+	    --out build/records/source_corners || status=1; \
+	$(SIGNOFF) sim sweeps/records.toml trim_source_dc trim_source_ac --corner slow_cold --at temp=85 -j 2 \
+	    --out build/records/source_hot_slow || status=1; \
+	exit $$status
+
+trimmed-startup: netlists extracted
+	$(PYTHON) tools/crossings.py --config sweeps/records.toml --benches trim,startup --out build/records/corners
 
 # The model bench runs at each corner and writes its corner file, then the
 # model's trim search runs 10,000 parts a corner from those files.

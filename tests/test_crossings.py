@@ -197,3 +197,116 @@ def test_table_is_restructuredtext():
 def test_empty_table_fails():
     with pytest.raises(CrossingsError):
         crossings.table([])
+
+
+# -----------------------------------------------------------------------------
+# Startup at the reset and the trimmed codes
+# -----------------------------------------------------------------------------
+
+def test_trimmed_codes_from_the_trim_search():
+    fast = crossings.collect(CASES / "ff_cold_high", "ff_cold_high", BENCHES)
+    assert crossings.trimmed_codes(fast["trim"]) == {"code_f": 5, "code_a": 7}
+
+
+@pytest.mark.parametrize("figures, says", [
+    ([("code_f", "5")], "no code_a"),
+    ([("code_f", "5"), ("code_a", "7.5")], "not a code"),
+    ([("code_f", "16"), ("code_a", "7")], "not a code"),
+    ([("code_f", "-1"), ("code_a", "7")], "not a code"),
+    ([("code_f", "none"), ("code_a", "7")], "not a code"),
+])
+def test_trimmed_codes_refuse_garbled_figures(figures, says):
+    with pytest.raises(CrossingsError, match=says):
+        crossings.trimmed_codes(crossings.Outcome(figures))
+
+
+def test_failed_trim_search_gives_no_codes():
+    slow = crossings.collect(CASES / "ss_hot_low", "ss_hot_low", BENCHES)
+    with pytest.raises(CrossingsError, match="trim search failed: A code range runs out"):
+        crossings.trimmed_codes(slow["trim"])
+
+
+def test_point_run_figures():
+    outcome = crossings.collect_point(CASES / "ss_hot_low.reset", "ss_hot_low", crossings.RESET_CODES)
+    assert dict(outcome.figures)["out_dc_ua"] == "2.23"
+    assert dict(outcome.figures)["settle_ns"] == "368.2"
+    fast = crossings.collect_point(CASES / "ff_cold_high.reset", "ff_cold_high", {"code_a": 0, "code_f": 8})
+    assert dict(fast.figures)["out_dc_ua"] == "-7.02"
+
+
+def test_point_run_that_fails_is_a_result():
+    outcome = crossings.collect_point(CASES / "ff_cold_high.trimmed", "ff_cold_high", {"code_f": 5, "code_a": 7})
+    assert outcome.result == "failed: startup: never settles, 3.1e-06 from final at the end of the record"
+
+
+@pytest.mark.parametrize("case, says", [
+    ("point_other_codes.out", "ran at code_f=8.0 code_a=1.0"),
+    ("point_no_codes.out", "not a line of bench startup at ss_hot_low with codes"),
+    ("point_two_lines.out", "2 bench lines"),
+    ("cut_short.out", "Not a sign-off"),
+])
+def test_garbled_point_stdout_fails(case, says):
+    with pytest.raises(CrossingsError, match=says):
+        crossings.parse_point_stdout((CASES / case).read_text(), "ss_hot_low", crossings.RESET_CODES, source=case)
+
+
+def test_point_run_at_another_crossing_or_code_fails(tmp_path):
+    with pytest.raises(CrossingsError, match="not a line of bench startup at ff_cold_high"):
+        crossings.collect_point(CASES / "ss_hot_low.reset", "ff_cold_high", crossings.RESET_CODES)
+    with pytest.raises(CrossingsError, match="ran at"):
+        crossings.collect_point(CASES / "ff_cold_high.trimmed", "ff_cold_high", {"code_f": 7, "code_a": 5})
+    folder = tmp_path / "ss_hot_low.reset"
+    shutil.copytree(CASES / "ss_hot_low.reset", folder)
+    (folder / "sim.rc").write_text("1\n")
+    with pytest.raises(CrossingsError, match="did not fail"):
+        crossings.collect_point(folder, "ss_hot_low", crossings.RESET_CODES)
+    with pytest.raises(CrossingsError, match="no complete record"):
+        crossings.collect_point(tmp_path / "nothing", "ss_hot_low", crossings.RESET_CODES)
+
+
+def test_startup_rows(tmp_path):
+    for name in ("ss_hot_low", "ff_cold_high", "ss_hot_low.reset", "ff_cold_high.reset", "ff_cold_high.trimmed"):
+        shutil.copytree(CASES / name, tmp_path / name)
+    outcomes = {name: crossings.collect(tmp_path / name, name, BENCHES) for name in ("ss_hot_low", "ff_cold_high")}
+    rows = crossings.startup_rows(outcomes, tmp_path)
+    assert [(crossing, bench) for crossing, bench, _ in rows] == [
+        ("ss_hot_low", "startup at the reset code (f 1000, A 0000)"),
+        ("ss_hot_low", "startup at the trimmed codes"),
+        ("ff_cold_high", "startup at the reset code (f 1000, A 0000)"),
+        ("ff_cold_high", "startup at the trimmed codes (f 0101, A 0111)")]
+    assert "out_dc_ua=2.23" in rows[0][2]
+    assert rows[1][2].startswith("failed: not run, the trim search failed: A code range runs out")
+    assert "out_dc_ua=-7.02" in rows[2][2]
+    assert rows[3][2].startswith("failed: startup: never settles")
+
+
+def test_startup_rows_need_their_runs(tmp_path):
+    shutil.copytree(CASES / "ff_cold_high", tmp_path / "ff_cold_high")
+    outcomes = {"ff_cold_high": crossings.collect(tmp_path / "ff_cold_high", "ff_cold_high", BENCHES)}
+    with pytest.raises(CrossingsError, match="no complete record"):
+        crossings.startup_rows(outcomes, tmp_path)
+
+
+def test_chosen_benches():
+    assert crossings.chosen(["select", "trim", "startup"], None) == ["select", "trim", "startup"]
+    assert crossings.chosen(["select", "trim", "startup"], "startup,trim") == ["startup", "trim"]
+    for wanted in ("", "trim,trim", "trim,thd"):
+        with pytest.raises(CrossingsError):
+            crossings.chosen(["select", "trim", "startup"], wanted)
+
+
+def test_run_sets_the_codes_by_at(monkeypatch, tmp_path):
+    asked = []
+
+    class Done:
+        stdout, stderr, returncode = "Not a sign-off. \n", "", 0
+
+    monkeypatch.setattr(crossings.subprocess, "run", lambda argv, **_: asked.append(argv) or Done())
+    crossings.run("ff_cold_high", ["startup"], tmp_path, "sweeps/records.toml", {"code_f": 5, "code_a": 7},
+                  tmp_path / "ff_cold_high.trimmed")
+    assert asked[0][:4] == ["signoff", "sim", "sweeps/records.toml", "startup"]
+    assert asked[0][-4:] == ["--at", "code_f=5", "--at", "code_a=7"]
+    assert (tmp_path / "ff_cold_high.trimmed" / "sim.rc").read_text() == "0\n"
+    crossings.run("ss_hot_low", ["select", "trim"], tmp_path)
+    assert "--at" not in asked[1]
+    assert asked[1][asked[1].index("--out") + 1] == str(tmp_path / "ss_hot_low")

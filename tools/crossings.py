@@ -28,6 +28,15 @@ MORE          = re.compile(r"(.*) and (\d+) more")
 LOG_VALUE     = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 SHORT_MOST    = 160
 
+# The startup bench runs again at fixed codes, given by --at after the deck's
+# own .param lines, so they override its mid-scale codes. The reset code is
+# A 0000 with f0 code 1000, as in the reset_code_q row.
+STARTUP       = "startup"
+TRIM          = "trim"
+RESET_CODES   = {"code_f": 8, "code_a": 0}
+CODE_NAMES    = ("code_f", "code_a")
+CODE_RANGE    = range(16)
+
 
 class CrossingsError(Exception):
     pass
@@ -231,6 +240,107 @@ def safe(point):
 
 
 # -----------------------------------------------------------------------------
+# Startup at fixed codes
+# -----------------------------------------------------------------------------
+# signoff sim names a run at --at values "BENCH CORNER NAME=VALUE ...: ...".
+
+def point_folder(out, corner, kind):
+    return Path(out) / f"{corner}.{kind}"
+
+
+def trimmed_codes(outcome):
+    """{code_f, code_a} that a trim search printed. A failed or garbled one fails."""
+    if outcome.fault:
+        raise CrossingsError(f"the trim search failed: {short_reason(outcome.fault)}")
+    figures = dict(outcome.figures)
+    codes = {}
+    for name in CODE_NAMES:
+        if name not in figures:
+            raise CrossingsError(f"the trim search printed no {name}")
+        try:
+            value = float(figures[name])
+        except ValueError:
+            raise CrossingsError(f"the trim search printed {name}={figures[name]}, not a code") from None
+        if not value.is_integer() or int(value) not in CODE_RANGE:
+            raise CrossingsError(f"the trim search printed {name}={figures[name]}, not a code")
+        codes[name] = int(value)
+    return codes
+
+
+def parse_point_stdout(text, corner, codes, bench=STARTUP, source="stdout"):
+    """(Outcome, where) of the one bench run at corner with codes set by --at."""
+    lines = text.splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines or not lines[-1].startswith("Not a sign-off. "):
+        last = lines[-1] if lines else "nothing"
+        raise CrossingsError(f"{source}: does not end in signoff's 'Not a sign-off.' line, but in: {last!r}")
+    if len(lines) != 2:
+        raise CrossingsError(f"{source}: {len(lines) - 1} bench lines, one was expected")
+    match = re.fullmatch(rf"{re.escape(bench)} ({re.escape(corner)}((?: [a-z_]\w*=\S+)+)): (.+)", lines[0])
+    if not match:
+        raise CrossingsError(f"{source}, line 1: not a line of bench {bench} at {corner} with codes: {lines[0]!r}")
+    given = {}
+    for word in match[2].split():
+        name, value = word.split("=", 1)
+        try:
+            given[name] = float(value)
+        except ValueError:
+            raise CrossingsError(f"{source}, line 1: {word!r} is not a parameter's value") from None
+    if given != {name: float(value) for name, value in codes.items()}:
+        raise CrossingsError(f"{source}, line 1: ran at {match[2].strip()}, not at "
+                             f"{' '.join(f'{name}={value}' for name, value in codes.items())}")
+    return parse_summary(match[3], f"{source}, line 1"), match[1]
+
+
+def collect_point(folder, corner, codes, bench=STARTUP):
+    """Outcome of one bench run at fixed codes, from its folder after a run."""
+    folder = Path(folder)
+    stdout = folder / "sim.out"
+    try:
+        text = stdout.read_text()
+        code = int((folder / "sim.rc").read_text())
+    except (OSError, ValueError) as error:
+        raise CrossingsError(f"{folder}: no complete record of the run: {error}") from None
+    if code not in (0, 1):
+        lines = text.strip().splitlines()
+        raise CrossingsError(f"{stdout}: signoff sim exited with {code}: {lines[-1] if lines else 'no output'}")
+    outcome, where = parse_point_stdout(text, corner, codes, bench, stdout)
+    if rows := parse_values(folder / "spec" / "values.csv"):
+        raise CrossingsError(f"{folder / 'spec' / 'values.csv'}: holds {len(rows)} row values, and the sweeps "
+                             "have no [[spec]] rows")
+    if bool(outcome.fault) != (code == 1):
+        raise CrossingsError(f"{stdout}: signoff sim exited with {code}, but "
+                             f"{'the bench failed' if outcome.fault else 'the bench did not fail'}")
+    return complete(outcome, folder / "spec" / bench / safe(where), f"{stdout}, bench {bench}")
+
+
+def codes_text(codes):
+    return f"f {codes['code_f']:04b}, A {codes['code_a']:04b}"
+
+
+def startup_rows(outcomes, out, trimmed=True):
+    """(crossing, bench, result) rows of the startup bench at the reset and the trimmed codes.
+
+    Where the trim search gave no codes, the trimmed row says why and fails.
+    """
+    rows = []
+    for corner, benches in outcomes.items():
+        rows.append((corner, f"startup at the reset code ({codes_text(RESET_CODES)})",
+                     collect_point(ROOT / point_folder(out, corner, "reset"), corner, RESET_CODES).result))
+        if not trimmed:
+            continue
+        try:
+            codes = trimmed_codes(benches[TRIM])
+        except CrossingsError as error:
+            rows.append((corner, "startup at the trimmed codes", f"failed: not run, {error}"))
+            continue
+        rows.append((corner, f"startup at the trimmed codes ({codes_text(codes)})",
+                     collect_point(ROOT / point_folder(out, corner, "trimmed"), corner, codes).result))
+    return rows
+
+
+# -----------------------------------------------------------------------------
 # Table
 # -----------------------------------------------------------------------------
 
@@ -262,10 +372,15 @@ def results_of(outcomes):
 # Runs
 # -----------------------------------------------------------------------------
 
-def run(corner, benches, out):
-    """One signoff sim at one crossing; its stdout, stderr and exit code go into its folder."""
-    folder = out / corner
-    argv = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--out", str(folder), "-j", "1"]
+def run(corner, benches, out, config=CONFIG, codes=None, folder=None):
+    """One signoff sim at one crossing; its stdout, stderr and exit code go into its folder.
+
+    codes, where given, are set by --at for every bench of the run.
+    """
+    folder = folder or out / corner
+    argv = ["signoff", "sim", config, *benches, "--corner", corner, "--out", str(folder), "-j", "1"]
+    for name in CODE_NAMES if codes else ():
+        argv += ["--at", f"{name}={codes[name]}"]
     note(f"{corner}: {' '.join(argv)}")
     started = time.monotonic()
     try:
@@ -286,24 +401,69 @@ def note(text):
     print(f"crossings: {text}", file=sys.stderr, flush=True)
 
 
+def chosen(benches, wanted):
+    """The benches of --benches, each of the configuration, in the order given."""
+    if wanted is None:
+        return benches
+    names = [name for name in wanted.split(",") if name]
+    if not names or len(set(names)) != len(names):
+        raise CrossingsError(f"--benches {wanted!r} names no bench, or one twice")
+    if unknown := [name for name in names if name not in benches]:
+        raise CrossingsError(f"--benches names {', '.join(unknown)}, not benches of the configuration")
+    return names
+
+
+def sweep(config, corners, benches, out):
+    """Every bench at every crossing, then the startup bench at the reset and the trimmed codes.
+
+    A trimmed run waits for its crossing's trim search, so at most AT_ONCE
+    runs (and ngspice processes) are under way at any time.
+    """
+    points = STARTUP in benches
+    with concurrent.futures.ThreadPoolExecutor(max_workers=AT_ONCE) as pool:
+        mains = {pool.submit(run, corner, benches, out, config): corner for corner in corners}
+        waiting = [pool.submit(run, corner, [STARTUP], out, config, RESET_CODES, point_folder(out, corner, "reset"))
+                   for corner in corners if points]
+        for future in concurrent.futures.as_completed(mains):
+            future.result()
+            corner = mains[future]
+            if not (points and TRIM in benches):
+                continue
+            try:
+                codes = trimmed_codes(collect(ROOT / out / corner, corner, benches)[TRIM])
+            except CrossingsError as error:
+                note(f"{corner}: no startup at trimmed codes: {error}")
+                continue
+            waiting.append(pool.submit(run, corner, [STARTUP], out, config, codes,
+                                       point_folder(out, corner, "trimmed")))
+        for future in waiting:
+            future.result()
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="the crossings sweep of sweeps/crossings.toml")
     parser.add_argument("--table", action="store_true", help="remake the table from the last run, simulating nothing")
+    parser.add_argument("--config", default=CONFIG, help="a sweep configuration of the project")
+    parser.add_argument("--benches", help="these benches of it, with commas between them")
+    parser.add_argument("--out", type=Path, default=OUT, help="folder of the runs and the table")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
-        corners, benches = read_config(ROOT / CONFIG)
+        corners, benches = read_config(ROOT / args.config)
+        benches = chosen(benches, args.benches)
         if not args.table:
-            with concurrent.futures.ThreadPoolExecutor(max_workers=AT_ONCE) as pool:
-                list(pool.map(lambda corner: run(corner, benches, OUT), corners))
-        outcomes = {corner: collect(ROOT / OUT / corner, corner, benches) for corner in corners}
-        text = table(results_of(outcomes))
+            sweep(args.config, corners, benches, args.out)
+        outcomes = {corner: collect(ROOT / args.out / corner, corner, benches) for corner in corners}
+        rows = results_of(outcomes)
+        if STARTUP in benches:
+            rows += startup_rows(outcomes, args.out, TRIM in benches)
+        text = table(rows)
     except CrossingsError as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 1
-    (ROOT / OUT / TABLE).write_text(text)
+    (ROOT / args.out / TABLE).write_text(text)
     sys.stdout.write(text)
-    note(f"{OUT / TABLE} written after {time.monotonic() - started:.0f} s")
+    note(f"{args.out / TABLE} written after {time.monotonic() - started:.0f} s")
     return 0
 
 
