@@ -464,3 +464,367 @@ capacitance spreads are not drawn.
      - 0101 (all)
      - 40.42 to 40.51
      - 7.62 to 8.05
+
+10. Core bench bias
+===================
+
+The core bench (``benches/core.sp``) feeds the reference diodes of vbq and
+vbp from bench currents of 20 and 24.6 uA (PTAT) through sg13_lv NMOS
+mirrors of the fixture's size (W = 10 um, L = 4 um), so the bias lines see
+the compliance of a real reference as iref does. The table below compares
+``signoff sim signoff/busq_core.toml core --corner typ,slow_cold,fast_hot``
+with the former behavioural current sources and with the mirrors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak, behavioural sources (MHz)
+     - Peak, through mirrors (MHz)
+     - Q, through mirrors
+   * - typ
+     - 41.80
+     - 42.38
+     - 4.57
+   * - slow_cold
+     - 42.07
+     - 41.95
+     - 3.35
+   * - fast_hot
+     - 39.39
+     - 40.25
+     - 5.22
+
+The core_f0 row (30 to 50 MHz) is met at all three corners.
+
+11. Trim held over supply and temperature
+=========================================
+
+A part is trimmed at one condition and its codes are then held while the
+supply and the temperature move. ``make held-trim`` runs two benches of
+``sweeps/records.toml`` in the held mode of the trim search
+(``python3 -m busq.trim held``): held_trim at typ, and held_trim_cold at
+fast_hot with ``--at temp=27`` (ff, 1.32 V, 27 C, cap bcs). Each runs the
+full trim search at its own condition and keeps its codes. It then moves
+one quantity at a time (the supply at the bench's temperature, or the
+temperature at the bench's supply) and runs AC for the peak and Q, and the
+impulse transient for Q and the decay from 300 to 400 ns after the kick.
+
+The supply is moved by alterparam and reset, and the temperature by the
+option temp after the reset, because reset reloads the header's .temp. Each
+run probes v(vdd) and temper in its operating point and through its whole
+transient, and fails when either differs from the condition asked for. A
+copy of the -20 C deck with the option placed before the reset ran at 27 C,
+and the probe check refused it.
+
+The table below gives the figures of ``make held-trim`` (167 s). Decay is
+the envelope from 300 to 400 ns over the first peak. The first row of each
+part is its own trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part and condition
+     - Codes f, A
+     - f0 (MHz)
+     - f0 from 40 MHz
+     - AC Q
+     - Impulse Q
+     - Decay
+   * - tt, trimmed at 1.2 V, 27 C
+     - 0111, 0101
+     - 40.32
+     - +0.8%
+     -
+     - 7.99
+     - 0.0096
+   * - tt, held, 1.08 V, 27 C
+     - 0111, 0101
+     - 38.84
+     - -2.9%
+     - 6.46
+     - 6.54
+     - 0.0041
+   * - tt, held, 1.32 V, 27 C
+     - 0111, 0101
+     - 41.64
+     - +4.1%
+     - 9.51
+     - 9.68
+     - 0.019
+   * - tt, held, 1.2 V, -20 C
+     - 0111, 0101
+     - 42.68
+     - +6.7%
+     - 11.63
+     - 11.86
+     - 0.034
+   * - tt, held, 1.2 V, 85 C
+     - 0111, 0101
+     - 36.86
+     - -7.8%
+     - 5.52
+     - 5.57
+     - 0.0021
+   * - ff, cap bcs, trimmed at 1.32 V, 27 C
+     - 0011, 0010
+     - 39.90
+     - -0.2%
+     -
+     - 7.31
+     -
+   * - ff, cap bcs, held, 1.32 V, -20 C
+     - 0011, 0010
+     - 42.63
+     - +6.6%
+     - 10.90
+     - 11.16
+     - 0.027
+
+The bench prints the largest deviation over the held conditions
+(held_f0_dev_pct, -7.85% for the typical part) and, at the supply pair, the
+largest deviation (held_f0_dev_supply_pct, +4.10%) and the range of impulse
+Q (held_q_supply_min and held_q_supply_max, 6.54 and 9.68). Supply alone at
+27 C therefore moves f0 out of the 38.8 to 41.2 MHz window at 1.32 V and
+puts Q at 9.68, above 9.2. Temperature alone at 1.2 V spans 36.9 to
+42.7 MHz and Q 5.6 to 11.9. A part trimmed once at test does not hold the
+specification over its ranges, so the host must trim again when the
+temperature or the supply moves.
+
+No held condition oscillates. The fast part trimmed at 27 C keeps A code
+0010 and rings with Q 11.2 at -20 C. At that corner A codes 0101 and above
+oscillate at f0 code 1000 (the codes bench at ff, -20 C, 1.32 V, cap bcs in
+section 13 gives AC Q -144.9 at A code 0101), so a warm trim that chose
+A code 0101 or above would oscillate when cold.
+
+12. Driver DC draw
+==================
+
+The Norton resistor of the fixture (20 kOhm to ground) draws v(in)/20 kOhm
+from in, and every trim assumes that draw. The trim bench with
+``--source dc`` prints it from an operating point at the chosen codes
+(source_dc_ua), after a check that the resistor carries v(in)/R within 1%.
+``--source ac`` returns the resistor to ground through 1 uF, so it draws no
+DC, and the bench fails if more than 0.01 uA flows. Both are benches of
+``sweeps/records.toml`` run by ``make source-coupling``.
+
+The table below gives the DC that the DC-coupled source draws at the
+chosen codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Codes f, A
+     - v(in) (V)
+     - DC draw (uA)
+   * - typ
+     - 0111, 0101
+     - 0.369
+     - 18.5
+   * - slow_cold
+     - 1000, 1000
+     - 0.407
+     - 20.4
+   * - fast_hot
+     - 1000, 0100
+     - 0.334
+     - 16.7
+   * - ss, 85 C, 1.08 V, cap wcs
+     - 1101, 1011
+     - 0.407
+     - 20.3
+
+At ss, 85 C, 1.08 V with cap wcs, each source was trimmed by its own
+search. The table below compares the two runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - DC-coupled source
+     - AC-coupled source
+   * - Codes f, A
+     - 1101, 1011
+     - 1101, 1011
+   * - f0 after trim (MHz)
+     - 39.60
+     - 40.11
+   * - Q after trim (impulse)
+     - 7.44
+     - 7.86
+   * - f0, Q at codes 1000, 1000
+     - 34.89, 5.07
+     - 35.51, 5.39
+   * - Rejection after trim (dB)
+     - 20.6
+     - 21.4
+   * - v(in) (V), DC draw (uA)
+     - 0.407, 20.3
+     - 0.432, 0
+   * - Decay one A code above
+     - 0.018
+     - 0.023
+
+Both searches choose the same codes, so the AC-coupled part at those codes
+is the DC-coupled part's trim held with the other driver. Removing the
+20 uA draw raises v(in) by 25 mV, f0 by 1.3% and Q by 0.42. Both stay in
+their windows at this condition. A driver whose DC draw differs from
+20 kOhm's moves f0 and Q by amounts of this order, so trim must be done
+with the system's own driver.
+
+13. Crossings with start-up at the reset and trimmed codes
+==========================================================
+
+``make crossings`` ran on the extracted core with the benches of section 8
+and, at each crossing, the startup bench twice more: at the reset code
+(A code 0000 with f0 code 1000, as in the reset_code_q row) and at the codes
+that the crossing's trim search chose with iref at its nominal value. The
+codes reach the startup deck through ``--at``, as parameters that follow the
+deck's own. It took 797 s on three workers, beside two other workers' runs.
+``make trimmed-startup`` runs the trim search and the same startup runs at
+typ, slow_cold and fast_hot (147 s).
+
+The table below gives the trim search's result of this run at each crossing
+with iref nominal, 10% low and 10% high (f0, Q and the codes f, A), and the
+THD at 10 uA peak output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trim, iref nominal
+     - Trim, iref 10% low
+     - Trim, iref 10% high
+     - THD (dBc)
+     - Largest f0 step
+   * - ss, 85 C, 1.08 V, cap wcs
+     - 39.60 MHz, 7.44, 1101, 1011
+     - 39.77 MHz, 7.36, 1111, 1011
+     - 39.92 MHz, 8.80, 1100, 1100
+     - -46.4
+     - 3.93%
+   * - ff, -20 C, 1.32 V, cap bcs
+     - 40.29 MHz, 8.05, 0001, 0001
+     - 39.82 MHz, 8.09, 0010, 0001
+     - 40.48 MHz, 8.04, 0000, 0001
+     - -37.2
+     - 4.01%
+   * - ff, 85 C, 1.08 V
+     - 40.07 MHz, 7.82, 1010, 0111
+     - 39.56 MHz, 8.02, 1011, 0111
+     - 40.34 MHz, 7.70, 1001, 0111
+     - -48.0
+     - 3.74%
+   * - ss, -20 C, 1.32 V
+     - 40.05 MHz, 8.38, 0101, 0110
+     - 40.24 MHz, 8.35, 0111, 0110
+     - 39.59 MHz, 7.70, 0011, 0101
+     - -38.2
+     - 4.00%
+   * - ss, -20 C, 1.08 V, cap bcs
+     - 40.36 MHz, 7.16, 0111, 0100
+     - 39.76 MHz, 7.21, 1000, 0100
+     - 40.00 MHz, 7.20, 0101, 0100
+     - -36.9
+     - 4.16%
+   * - ff, 85 C, 1.32 V, cap wcs
+     - 39.84 MHz, 8.16, 1001, 1000
+     - 40.57 MHz, 7.98, 1011, 1000
+     - 40.01 MHz, 8.09, 1000, 1000
+     - -48.4
+     - 3.69%
+
+Every trim search and THD figure meets its limits at every crossing, and
+both trims stay monotonic. The bottom f0 step reaches 4.16% at ss, -20 C,
+1.08 V, cap bcs, against the 4% that the f0_step row holds at typ.
+
+The table below gives the startup bench at the three codes. Settling is the
+time for the output to stay within 1 uA of its operating point after the
+supply and reference ramp. The output DC is that operating point's output
+current (out_dc_ua).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Trimmed codes f, A
+     - Settling, reset code (ns)
+     - Settling, trimmed codes (ns)
+     - Settling, codes 1000, 1000 (ns)
+     - Output DC, reset code (uA)
+     - Output DC, trimmed codes (uA)
+   * - typ
+     - 0111, 0101
+     - 260
+     - 505
+     - 991
+     - -1.7
+     - -2.4
+   * - slow_cold
+     - 1000, 1000
+     - 253
+     - 524
+     - 524
+     - -0.5
+     - -0.5
+   * - fast_hot
+     - 1000, 0100
+     - 251
+     - 406
+     - 1258
+     - -1.6
+     - -1.6
+   * - ss, 85 C, 1.08 V, cap wcs
+     - 1101, 1011
+     - 248
+     - 477
+     - 402
+     - 3.7
+     - 12.1
+   * - ff, -20 C, 1.32 V, cap bcs
+     - 0001, 0001
+     - 332
+     - 498
+     - does not settle
+     - -6.6
+     - -7.4
+   * - ff, 85 C, 1.08 V
+     - 1010, 0111
+     - 254
+     - 449
+     - 657
+     - 2.5
+     - 5.5
+   * - ss, -20 C, 1.32 V
+     - 0101, 0110
+     - 265
+     - 539
+     - 874
+     - -4.5
+     - -5.3
+   * - ss, -20 C, 1.08 V, cap bcs
+     - 0111, 0100
+     - 298
+     - 479
+     - 1512
+     - -0.5
+     - -1.1
+   * - ff, 85 C, 1.32 V, cap wcs
+     - 1001, 1000
+     - 220
+     - 461
+     - 487
+     - -1.6
+     - -0.5
+
+The reset code and the trimmed codes start up at every corner and crossing,
+within 540 ns. The output DC at the trimmed codes lies between -7.4 and
++12.1 uA. Its extremes sit at ss, 85 C, 1.08 V (12.1 uA, where the top f0
+codes raise the output tap and its return to about 300 uA) and at ff, -20 C,
+1.32 V (-7.4 uA). At the corners themselves it stays within 2.4 uA.
+
+At ff, -20 C, 1.32 V, cap bcs the codes 1000, 1000 oscillate (AC Q -13.2),
+so the startup bench at those codes ends with node A at 0.336 V against its
+operating point of 0.368 V and fails. That case is a known miss and stays
+on the pending list. The trimmed codes there settle in 498 ns.
