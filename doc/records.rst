@@ -514,8 +514,8 @@ The supply is moved by alterparam and reset, and the temperature by the
 option temp after the reset, because reset reloads the header's .temp. Each
 run probes v(vdd) and temper in its operating point and through its whole
 transient, and fails when either differs from the condition asked for. A
-copy of the -20 C deck with the option placed before the reset ran at 27 C,
-and the probe check refused it.
+copy of the -20 C deck with the option placed before the reset was run once
+by hand. It ran at 27 C, and the probe check refused it.
 
 The table below gives the figures of ``make held-trim`` (167 s). Decay is
 the envelope from 300 to 400 ns over the first peak. The first row of each
@@ -668,7 +668,7 @@ search. The table below compares the two runs.
 
 Both searches choose the same codes, so the AC-coupled part at those codes
 is the DC-coupled part's trim held with the other driver. Removing the
-20 uA draw raises v(in) by 25 mV, f0 by 1.3% and Q by 0.42. Both stay in
+20 uA draw raises v(in) by 25 mV, f0 by 1.3% and Q by 0.41. Both stay in
 their windows at this condition. A driver whose DC draw differs from
 20 kOhm's moves f0 and Q by amounts of this order, so trim must be done
 with the system's own driver.
@@ -820,9 +820,9 @@ current (out_dc_ua).
 
 The reset code and the trimmed codes start up at every corner and crossing,
 within 540 ns. The output DC at the trimmed codes lies between -7.4 and
-+12.1 uA. Its extremes sit at ss, 85 C, 1.08 V (12.1 uA, where the top f0
-codes raise the output tap and its return to about 300 uA) and at ff, -20 C,
-1.32 V (-7.4 uA). At the corners themselves it stays within 2.4 uA.
++12.1 uA. Its extremes sit at ss, 85 C, 1.08 V (12.1 uA, where f0 code
+1101 raises the loop currents by about a third, Mnq1 87 uA against 64 uA at
+the reset code) and at ff, -20 C, 1.32 V (-7.4 uA). At the corners themselves it stays within 2.4 uA.
 
 At ff, -20 C, 1.32 V, cap bcs the codes 1000, 1000 oscillate (AC Q -13.2),
 so the startup bench at those codes ends with node A at 0.336 V against its
