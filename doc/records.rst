@@ -111,7 +111,7 @@ cold crossings.
 
 The noise bench of the sign-off run (ss, 85 C, 1.08 V, cap wcs, after
 trim) gives 943 nA with codes f 13 and A 12. Its ten largest contributions
-are listed in the dynamic range budget. The margin is PSP's |VDS| - |VDSAT|
+are listed in the dynamic range budget. The margin is PSP's ``|VDS| - |VDSAT|``
 of each PMOS source.
 
 The source margins at that condition are below.
