@@ -27,6 +27,7 @@ sim: netlists extracted
 netlists:
 	mkdir -p build/netlists
 	$(PYTHON) tools/qset_netlist.py --out build/netlists/busq_qset.spice
+	$(PYTHON) tools/qset_netlist.py --diff --out build/netlists/busq_fd_qset.spice
 
 gmid:
 	$(PYTHON) tools/gmid.py
