@@ -484,6 +484,44 @@ def impulse_response(t, y, t_impulse):
     }
 
 
+def decay(t, y, t_impulse):
+    """First peak and late excursion of a response that need not ring.
+
+    The DC level is the mean of y before t_impulse. The first peak is the
+    crest of the first rise that reaches FIRST_LOBE of the largest excursion,
+    so a small feedthrough ahead of it is passed over. decay is the largest
+    excursion from DECAY_START to RING_START after the impulse over that peak,
+    the same window as impulse_response takes.
+    """
+    t, y = _trace(t, y, minimum=3)
+    t_impulse = _finite(t_impulse, "t_impulse")
+
+    before = t < t_impulse
+    if not np.any(before):
+        raise ValueError("no samples before the impulse to set the DC level")
+    if t[-1] < t_impulse + RING_START:
+        raise ValueError(f"record ends {t[-1] - t_impulse:.4g} s after the impulse, "
+                         f"before {RING_START:.4g} s")
+    x = y - _time_mean(t[before], y[before])
+    start = int(np.flatnonzero(~before)[0])
+
+    largest = _largest_in_window(t, x, t_impulse, t[-1])
+    if largest == 0:
+        raise ValueError("no response after the impulse")
+
+    # first crest above FIRST_LOBE of the largest
+    first = start + int(np.flatnonzero(np.abs(x[start:]) >= FIRST_LOBE * largest)[0])
+    crest = first
+    while (crest + 1 < len(x) and x[crest + 1] * x[first] > 0
+           and abs(x[crest + 1]) >= abs(x[crest])):
+        crest += 1
+    low = max(first - 1, start)
+    peak_time, peak = _largest(t, x, np.arange(low, min(crest + 2, len(x))), t[low], t[-1])
+
+    late = _largest_in_window(t, x, t_impulse + DECAY_START, t_impulse + RING_START)
+    return {"peak": float(peak), "peak_time": float(peak_time), "decay": float(late / peak)}
+
+
 # -----------------------------------------------------------------------------
 # Noise
 # -----------------------------------------------------------------------------

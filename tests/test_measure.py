@@ -375,6 +375,92 @@ def test_impulse_rejects_bad_input():
 
 
 # -----------------------------------------------------------------------------
+# Decay without ringing
+# -----------------------------------------------------------------------------
+
+TAU_SLOW = 60e-9
+TAU_FAST = 5e-9
+
+
+def two_poles(t, height=1.0):
+    """height*(exp(-t/TAU_SLOW) - exp(-t/TAU_FAST)) from T_PULSE, zero before it."""
+    since = np.clip(t - T_PULSE, 0, None)
+    return height * (np.exp(-since / TAU_SLOW) - np.exp(-since / TAU_FAST))
+
+
+def two_poles_peak():
+    crest = math.log(TAU_SLOW / TAU_FAST) * TAU_SLOW * TAU_FAST / (TAU_SLOW - TAU_FAST)
+    return math.exp(-crest / TAU_SLOW) - math.exp(-crest / TAU_FAST), crest
+
+
+@pytest.mark.parametrize("height", [2e-6, -2e-6])
+def test_decay_of_two_real_poles(height):
+    t = uneven_time(1e-6, 0.1e-9)
+    peak, crest = two_poles_peak()
+    late = math.exp(-300e-9 / TAU_SLOW) - math.exp(-300e-9 / TAU_FAST)
+
+    found = measure.decay(t, 0.3e-6 + two_poles(t, height), T_PULSE)
+    assert found["peak"]      == pytest.approx(abs(height) * peak, rel=0.002)
+    assert found["peak_time"] == pytest.approx(T_PULSE + crest, abs=0.2e-9)
+    assert found["decay"]     == pytest.approx(late / peak, rel=0.01)
+
+
+def test_decay_of_exponential():
+    t     = uneven_time(1e-6, 0.1e-9)
+    since = np.clip(t - T_PULSE, 0, None)
+    y     = np.where(t >= T_PULSE, 5.0 * np.exp(-since / TAU_SLOW), 0.0)
+
+    found = measure.decay(t, y, T_PULSE)
+    assert found["peak"]  == pytest.approx(5.0, rel=0.005)
+    assert found["decay"] == pytest.approx(math.exp(-300e-9 / TAU_SLOW), rel=0.01)
+
+
+def test_decay_of_damped_sine_matches_impulse():
+    t = uneven_time(1e-6, 0.1e-9)
+    y = damped_sine(t, F0, 8)
+    assert measure.decay(t, y, T_PULSE)["decay"] == pytest.approx(
+        measure.impulse_response(t, y, T_PULSE)["decay"], rel=1e-6)
+
+
+def test_decay_skips_feedthrough():
+    t    = uneven_time(1e-6, 0.1e-9)
+    peak = two_poles_peak()[0]
+    y    = two_poles(t) - bump(t, T_PULSE - 0.5e-9, 0.05 * peak)
+
+    found = measure.decay(t, y, T_PULSE - 3e-9)
+    assert found["peak"] == pytest.approx(peak, rel=0.002)
+
+
+@pytest.mark.parametrize("bumps", [(0.2, 0.1), (0.1, 0.2)])
+def test_decay_takes_largest_late_excursion(bumps):
+    t    = uneven_time(1e-6, 0.1e-9)
+    peak = two_poles_peak()[0]
+    y    = (two_poles(t) + bump(t, T_PULSE + 325e-9, peak * bumps[0])
+            - bump(t, T_PULSE + 375e-9, peak * bumps[1]))
+
+    # the slow pole still adds to the positive bump and takes from the negative one
+    base = {centre: two_poles(np.array([T_PULSE + centre]))[0] / peak for centre in (325e-9, 375e-9)}
+    expected = max(bumps[0] + base[325e-9], bumps[1] - base[375e-9])
+    assert measure.decay(t, y, T_PULSE)["decay"] == pytest.approx(expected, rel=0.005)
+
+
+def test_decay_rejects_bad_input():
+    t = uneven_time(1e-6, 0.1e-9)
+    y = two_poles(t)
+
+    with pytest.raises(ValueError, match="before the impulse"):
+        measure.decay(t, y, t[0])
+    with pytest.raises(ValueError, match="record ends"):
+        measure.decay(t[t < 300e-9], y[t < 300e-9], T_PULSE)
+    with pytest.raises(ValueError, match="no response"):
+        measure.decay(t, np.zeros_like(t), T_PULSE)
+    with pytest.raises(ValueError):
+        measure.decay(t, np.where(t > 100e-9, np.nan, y), T_PULSE)
+    with pytest.raises(ValueError):
+        measure.decay(t[:2], y[:2], 0.5e-9)
+
+
+# -----------------------------------------------------------------------------
 # Integrated noise
 # -----------------------------------------------------------------------------
 
