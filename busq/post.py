@@ -5,6 +5,7 @@
 import math
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,12 @@ SELECT_SETTLE   = 600e-9          # s, about nine time constants at Q = 8
 SETTLE_BAND     = 1e-6            # A, output DC against its final value
 NODE_BAND       = 5e-3            # V, nodes A, B and C against their final value
 NODES           = ["v(xdut.xcore.na)", "v(xdut.xcore.nb)", "v(xdut.xcore.xb.nc)"]
+
+# busq_fd
+OUTPUTS_DIFF    = ["i(voutp)", "i(voutn)"]
+NODES_DIFF      = ["v(xdut.xcore.nap)", "v(xdut.xcore.nan)", "v(xdut.xcore.nbp)", "v(xdut.xcore.nbn)"]
+STARTUP_CODES   = (0, 15)         # reset and top A codes
+KICK_TIME       = 20e-9           # s, common-mode kick of the cm bench
 
 
 # -----------------------------------------------------------------------------
@@ -40,23 +47,43 @@ def largest_step_pct(values):
 
 
 # -----------------------------------------------------------------------------
+# Output current
+# -----------------------------------------------------------------------------
+
+def read_output(path, diff=False, columns=()):
+    """wrdata file with the output current under "out".
+
+    diff takes i_out = i(voutp) - i(voutn) of busq_fd, and also gives the
+    common-mode output (i(voutp) + i(voutn))/2 under "out_cm".
+    """
+    if diff:
+        data = measure.read_wrdata(path, OUTPUTS_DIFF + list(columns))
+        data["out"] = data["i(voutp)"] - data["i(voutn)"]
+        data["out_cm"] = (data["i(voutp)"] + data["i(voutn)"]) / 2
+    else:
+        data = measure.read_wrdata(path, ["i(vout)"] + list(columns))
+        data["out"] = data["i(vout)"]
+    return data
+
+
+# -----------------------------------------------------------------------------
 # Benches
 # -----------------------------------------------------------------------------
 
-def select(folder):
-    data = measure.read_wrdata(folder / "select.txt", ["i(vout)"])
-    reject = measure.rejection_db(data["time"], data["i(vout)"], 40e6, [20e6, 80e6], SELECT_SETTLE)
+def select(folder, diff=False):
+    data = read_output(folder / "select.txt", diff)
+    reject = measure.rejection_db(data["time"], data["out"], 40e6, [20e6, 80e6], SELECT_SETTLE)
     return {"reject_db": reject}
 
 
-def codes(folder):
+def codes(folder, diff=False):
     figures = {}
     q_values, f0_values = [], []
     for code in CODES:
-        sweep = measure.read_wrdata(folder / f"codes_a_{code}", ["i(vout)"])
-        q_values.append(measure.bandwidth_q(sweep["frequency"], sweep["i(vout)"]))
-        sweep = measure.read_wrdata(folder / f"codes_f_{code}", ["i(vout)"])
-        f0_values.append(measure.peak_frequency(sweep["frequency"], sweep["i(vout)"]))
+        sweep = read_output(folder / f"codes_a_{code}", diff)
+        q_values.append(measure.bandwidth_q(sweep["frequency"], sweep["out"]))
+        sweep = read_output(folder / f"codes_f_{code}", diff)
+        f0_values.append(measure.peak_frequency(sweep["frequency"], sweep["out"]))
     for code in CODES:
         figures[f"q_code{code}"] = q_values[code]
     for code in CODES:
@@ -69,7 +96,9 @@ def codes(folder):
     return figures
 
 
-def startup(folder):
+def startup(folder, diff=False):
+    if diff:
+        return startup_diff(folder)
     final = measure.read_wrdata(folder / "startup_op.txt", ["i(vout)"] + NODES)
     ramp = measure.read_wrdata(folder / "startup_tran.txt", ["i(vout)"] + NODES)
     t = ramp["time"]
@@ -84,6 +113,38 @@ def startup(folder):
     return {"settle_ns": settle * 1e9}
 
 
+def startup_diff(folder):
+    """Settling of i_out at the reset and top A codes, and node A's differential
+    voltage at the end of the ramp against the solved operating point."""
+    figures = {}
+    for code in STARTUP_CODES:
+        final = read_output(folder / f"startup_op_a{code}", True, NODES_DIFF)
+        ramp = read_output(folder / f"startup_tran_a{code}", True, NODES_DIFF)
+
+        for node in NODES_DIFF:
+            target, reached = float(final[node][0]), float(ramp[node][-1])
+            if abs(reached - target) > NODE_BAND:
+                raise ValueError(f"A code {code}: {node} ends at {reached:.4f} V, "
+                                 f"its operating point is {target:.4f} V")
+
+        dm_op = float(final[NODES_DIFF[0]][0] - final[NODES_DIFF[1]][0])
+        dm_end = float(ramp[NODES_DIFF[0]][-1] - ramp[NODES_DIFF[1]][-1])
+        settle = measure.settle_time(ramp["time"], ramp["out"], float(final["out"][0]), SETTLE_BAND)
+        figures[f"settle_a{code}_ns"] = settle * 1e9
+        figures[f"dm_a_op_a{code}_mv"] = dm_op * 1e3
+        figures[f"dm_a_end_a{code}_mv"] = dm_end * 1e3
+        figures[f"dm_a_error_a{code}_mv"] = abs(dm_end - dm_op) * 1e3
+    figures["settle_ns"] = max(figures[f"settle_a{code}_ns"] for code in STARTUP_CODES)
+    return figures
+
+
+def cm(folder):
+    """Common-mode impulse: first peak of (i(voutp) + i(voutn))/2 and its decay."""
+    data = read_output(folder / "cm.txt", True)
+    found = measure.decay(data["time"], data["out_cm"], KICK_TIME)
+    return {"cm_peak_ua": found["peak"] * 1e6, "cm_decay": found["decay"]}
+
+
 def core(folder):
     sweep = measure.read_wrdata(folder / "core_ac.txt", ["i(vout)"])
     return {"f0_mhz": measure.peak_frequency(sweep["frequency"], sweep["i(vout)"]) / 1e6,
@@ -91,16 +152,24 @@ def core(folder):
 
 
 BENCHES = {"select": select, "codes": codes, "startup": startup, "core": core}
+DIFF_BENCHES = {"select": partial(select, diff=True), "codes": partial(codes, diff=True),
+                "startup": partial(startup, diff=True), "cm": cm}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        sys.exit(f"usage: python3 -m busq.post {{{','.join(BENCHES)}}}")
+    arguments = argv[1:]
+    diff = "--diff" in arguments
+    arguments = [argument for argument in arguments if argument != "--diff"]
+    benches = DIFF_BENCHES if diff else BENCHES
+    if len(arguments) != 1 or arguments[0] not in benches:
+        sys.exit(f"usage: python3 -m busq.post {{{','.join(BENCHES)}}}, "
+                 f"or --diff {{{','.join(DIFF_BENCHES)}}}")
+    bench = arguments[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = BENCHES[argv[1]](folder)
+        figures = benches[bench](folder)
     except (OSError, ValueError) as error:
-        sys.exit(f"{argv[1]}: {error}")
+        sys.exit(f"{bench}: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
