@@ -307,3 +307,72 @@ and removes a fixed-name file in the temp folder while it loads, so two
 loads at once removed each other's file. tools/layout_core.py now gives the
 library a temp folder of its own before it loads, and the GDS is byte-stable
 from run to run.
+
+=======================
+busq_fd design failures
+=======================
+
+The entries below are from the first cut of busq_fd, on the schematic at the
+typical corner unless stated. Loss is the sum of the drains' gds on one node,
+in units of that side's Mnq1 gm (gm1).
+
+22. Start-up kick hidden by the ramp
+====================================
+
+The first startup deck drove a 2 uA differential pair into the inputs from
+40 to 60 ns, while the supply was still between 0.5 and 0.7 V. Node A's
+differential voltage moved by under 1 mV and i_out never left its 1 uA band,
+so settle_ns read 0 ns at both A codes and the bench showed nothing about a
+second state. The symmetric circuit keeps any state it starts in, so the
+kick must arrive once the nodes conduct. It is now 10 uA from 120 to 130 ns,
+and at A code 1111 i_out rings to 4 uA peak and settles in 941 ns.
+
+23. Drain loss on the diode nodes
+=================================
+
+Each node of busq_fd sits at one NMOS VGS: 0.34 V at fast_hot, 0.43 V at typ,
+0.52 V at slow_cold and 0.55 V at ss, 85 C, 1.08 V. A loop device on the qset
+finger saturates at 0.21 to 0.27 V, so a cascoded copy with 50 mV of margin
+on both devices needs about 0.5 V, which only the slow corners offer. The
+copies were therefore left without cascodes. Every drain then sits at a node
+voltage, so the copy ratios stay exact, but the loss misses its budget of
+0.05 gm1 by about three times. The loss is listed below.
+
+========================  ==========  ==========  ==========  ==============
+Figure                    typ         slow_cold   fast_hot    ss, 85 C
+========================  ==========  ==========  ==========  ==============
+NMOS gm/gds               35          42          26          32
+Loss on node A            0.134 gm1   0.115 gm1   0.182 gm1   0.163 gm1
+Loss on node B            0.141 gm1   0.123 gm1   0.188 gm1   0.178 gm1
+Q at codes 1000/1000      7.79        9.66        5.38        6.78
+========================  ==========  ==========  ==========  ==============
+
+Together the losses add 0.18 to 1/Q at typ, more than the 0.125 of Q = 8, so
+N0 = 34 puts A above 1 from A code 0110. Their spread over the corners is
+0.082 in 1/Q, about five A codes. No fix is in place. The loss must track
+the corner or shrink (a gds-tracking cancellation, or node voltages high
+enough for cascodes) before the A range can be set for the corners.
+
+24. Top A code oscillates at slow_cold
+======================================
+
+Because the loss of entry 23 is least at slow_cold, A code 1111 has an AC Q
+of -97 there at f0 code 1000, and code 1110 has 151. The startup ramp at the
+top code grows into a 40 MHz oscillation of 16 uA peak at 3 us, with node A
+31 mV below its operating point, so the startup bench fails at slow_cold. The
+top code gives Q = 58.5 at typ and 13.0 at fast_hot. A step of about 0.011 in
+1/Q instead of 0.016 would keep code 1111 stable at slow_cold but would leave
+fast_hot only two codes above the one it needs. The fix is left open until
+the spread of entry 23 is reduced.
+
+25. f0 step above 4%
+====================
+
+The codes bench gives a largest f0 step of 4.50% at typ (f0 codes 0000 to
+0001, 30.20 to 31.56 MHz), 4.55% at slow_cold and 4.48% at fast_hot, against
+4%. busq_bias adds 1/12 of the current at its bottom step. The loop devices
+run at gm/ID 9.2 (0.95 uA on a 0.15/1 um finger), where f0 follows the
+current as I^0.54, against I^0.47 in busq. A single device gives I^0.59 at
+L = 1 um and still I^0.55 at L = 2 um, so the unit's shape cannot fix it.
+The fix needs a finer bottom step in the bias block, which busq_fd shares
+with busq unchanged, and is left open.
