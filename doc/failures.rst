@@ -348,7 +348,7 @@ Q at codes 1000/1000      7.79        9.66        5.38        6.78
 ========================  ==========  ==========  ==========  ==============
 
 Together the losses add 0.18 to 1/Q at typ, more than the 0.125 of Q = 8, so
-N0 = 34 puts A above 1 from A code 0110. Their spread over the corners is
+N0 = 34 gives A = 1 at A code 0110 and more above it. Their spread over the corners is
 0.082 in 1/Q, about five A codes. No fix is in place. The loss must track
 the corner or shrink (a gds-tracking cancellation, or node voltages high
 enough for cascodes) before the A range can be set for the corners.
@@ -372,7 +372,7 @@ The codes bench gives a largest f0 step of 4.50% at typ (f0 codes 0000 to
 0001, 30.20 to 31.56 MHz), 4.55% at slow_cold and 4.48% at fast_hot, against
 4%. busq_bias adds 1/12 of the current at its bottom step. The loop devices
 run at gm/ID 9.2 (0.95 uA on a 0.15/1 um finger), where f0 follows the
-current as I^0.54, against I^0.47 in busq. A single device gives I^0.59 at
+current as I^0.55, against I^0.48 in busq. A single device gives I^0.59 at
 L = 1 um and still I^0.55 at L = 2 um, so the unit's shape cannot fix it.
 The fix needs a finer bottom step in the bias block, which busq_fd shares
 with busq unchanged, and is left open.

@@ -107,8 +107,8 @@ def netlist_diff(n0):
         f"* A = ({n0} + {DIFF_STEP}*trim_a)/{DIFF_MNQ1_UNITS}. Every Mnq2 unit has its gate on one side and",
         "* its drain on the other. A unit that is switched out is steered to vdd and",
         "* its vbp return finger is switched off with it, so node A's bias does not",
-        "* move with the code. A passes 1 from code 0110 up, because the crossed units",
-        "* also cancel the drains' conductance on nodes A and B.",
+        "* move with the code. A reaches 1 at code 0110 and exceeds it above, because",
+        "* the crossed units also cancel the drains' conductance on nodes A and B.",
         "",
         ".subckt busq_fd_qset vdd vss nap nan vbp trim_a3 trim_a2 trim_a1 trim_a0",
     ]
