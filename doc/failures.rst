@@ -348,8 +348,8 @@ Q at codes 1000/1000      7.79        9.66        5.38        6.78
 ========================  ==========  ==========  ==========  ==============
 
 Together the losses add 0.18 to 1/Q at typ, more than the 0.125 of Q = 8, so
-N0 = 34 gives A = 1 at A code 0110 and more above it. Their spread over the corners is
-0.082 in 1/Q, about five A codes. No fix is in place. The loss must track
+N0 = 34 gives A = 1 at A code 0110 and more above it. Their spread over the
+corners is 0.082 in 1/Q, about five A codes. No fix is in place. The loss must track
 the corner or shrink (a gds-tracking cancellation, or node voltages high
 enough for cascodes) before the A range can be set for the corners.
 
