@@ -96,6 +96,14 @@ def codes(folder, diff=False):
     return figures
 
 
+def check_nodes(final, ramp, nodes, label=""):
+    """Every node must end the ramp within NODE_BAND of its operating point."""
+    for node in nodes:
+        target, reached = float(final[node][0]), float(ramp[node][-1])
+        if abs(reached - target) > NODE_BAND:
+            raise ValueError(f"{label}{node} ends at {reached:.4f} V, its operating point is {target:.4f} V")
+
+
 def startup(folder, diff=False):
     if diff:
         return startup_diff(folder)
@@ -104,10 +112,7 @@ def startup(folder, diff=False):
     t = ramp["time"]
 
     # nodes A, B and C must reach the solved operating point
-    for node in NODES:
-        target, reached = float(final[node][0]), float(ramp[node][-1])
-        if abs(reached - target) > NODE_BAND:
-            raise ValueError(f"{node} ends at {reached:.4f} V, its operating point is {target:.4f} V")
+    check_nodes(final, ramp, NODES)
 
     settle = measure.settle_time(t, ramp["i(vout)"], float(final["i(vout)"][0]), SETTLE_BAND)
     return {"settle_ns": settle * 1e9}
@@ -120,12 +125,7 @@ def startup_diff(folder):
     for code in STARTUP_CODES:
         final = read_output(folder / f"startup_op_a{code}", True, NODES_DIFF)
         ramp = read_output(folder / f"startup_tran_a{code}", True, NODES_DIFF)
-
-        for node in NODES_DIFF:
-            target, reached = float(final[node][0]), float(ramp[node][-1])
-            if abs(reached - target) > NODE_BAND:
-                raise ValueError(f"A code {code}: {node} ends at {reached:.4f} V, "
-                                 f"its operating point is {target:.4f} V")
+        check_nodes(final, ramp, NODES_DIFF, f"A code {code}: ")
 
         dm_op = float(final[NODES_DIFF[0]][0] - final[NODES_DIFF[1]][0])
         dm_end = float(ramp[NODES_DIFF[0]][-1] - ramp[NODES_DIFF[1]][-1])
