@@ -114,7 +114,14 @@ SINGLE_ENDED = Variant(
 DIFFERENTIAL = Variant(
     fixture=FIXTURE_FD, inputs=(("p", "inp", ""), ("n", "inn", "-")), saved="i(voutp) i(voutn)",
     lets=("let iout = i(voutp) - i(voutn)",), output="iout",
-    sense=("Hsensep nout nsense Voutp 1", "Hsensen nsense 0 Voutn -1"), noise_source="isigp")
+    sense=("Hsensep nout nsense Voutp 1", "Hsensen nsense 0 Voutn -1"), noise_source="isigp",
+    current_sources={
+        "mpap": "xdut.xcore.xa.xmpap",
+        "mpbp": "xdut.xcore.xb.xmpbp",
+        "mptp": "xdut.xcore.xa.xmptp",
+        "mpcp": "xdut.xcore.xa.xmpcp",
+        "mpip": "xdut.xinp.xmpi",
+    })
 
 VARIANTS = {"se": SINGLE_ENDED, "fd": DIFFERENTIAL}
 
