@@ -15,7 +15,7 @@ Sekine, AP-ASIC 2002, Sections 2 and 3) from 3 V to 1.2 V.
 Every figure below names the run that made it and says whether it comes from
 the extracted core, the schematic or the model. "Extracted core" means that
 busq_core is simulated from its drawn layout (the merged netlist of section
-9, with every capacitor that Magic extracts), while the bias block, the input
+10, with every capacitor that Magic extracts), while the bias block, the input
 stage and the testbench load stay schematic.
 
 1. Block diagram
@@ -64,11 +64,14 @@ bit 3 first.
        above vss at ss, 85 C and 1.08 V
    * - in
      - input
-     - signal current, low impedance, DC near one VGS
+     - signal current, low impedance, DC near one VGS (0.33 to 0.41 V at
+       the trimmed codes). The trim assumes a driver that draws v(in) over
+       20 kOhm, 16.7 to 20.4 uA over the corners
    * - out
      - output
-     - signal current, high impedance, DC within 1.8 uA of balance at the
-       three corners and mid-scale codes; drives a busq_input
+     - signal current, high impedance, drives a busq_input. DC at the
+       trimmed codes -2.4, -0.5 and -1.6 uA at typ, slow_cold and fast_hot,
+       and -7.4 to +12.1 uA over the crossings
    * - trim_a[3:0]
      - input
      - A trim, static CMOS level, A = (1 + 3·code)/64. The reset code 0000 is
@@ -78,11 +81,16 @@ bit 3 first.
      - f0 trim, static CMOS level. trim_f[2:0] adds bias fingers to 12 fixed
        ones and trim_f3 multiplies the trimmed line by 47/28
 
-The part powers up with both trim registers at 0000 and is trimmed once at
-test. The trim procedure picks the f0 code whose AC peak lies nearest 40 MHz
-at A code 1000, then the A code whose AC Q lies nearest 8, then the f0 code
-again at that A code, and finally moves the A code by impulse transients
-until Q lies in 6.8 to 9.2 and one code above still decays (busq/trim.py).
+The part powers up with both trim registers at 0000. The trim procedure
+picks the f0 code whose AC peak lies nearest 40 MHz at A code 1000, then the
+A code whose AC Q lies nearest 8, then the f0 code again at that A code. It
+then moves the A code by impulse transients until Q lies in 6.8 to 9.2 and
+one code above still decays, and among the codes that fit keeps the one
+nearest Q = 8 in 1/Q (busq/trim.py). The trim must be done with the
+system's own driver on in, because f0 and Q follow the DC that the driver
+draws (section 8). The codes hold at the condition where they were chosen
+only, so the host must trim again when the temperature or the supply moves
+(section 8).
 
 3. Characteristics
 ==================
@@ -310,18 +318,73 @@ integrated from 1 to 200 MHz, on the extracted core.
 7. Crossings
 ============
 
-``make crossings`` ran the shortest benches, the trim search and the thd bench
-on the extracted core at the crossings of the specification's ranges (ss,
-85 C, 1.08 V, cap wcs; ff, -20 C, 1.32 V, cap bcs; ff, 85 C, 1.08 V; ss,
--20 C, 1.32 V; and each process with the opposite cap corner), each with iref
-at 0.9 and 1.1 of nominal (doc/records.rst, section 8). Every trim search and
-THD figure meets its limits there, with THD at -36.9 dBc at worst (ss, -20 C,
-1.08 V, cap bcs) and trimmed f0 within 39.48 to 40.56 MHz. The bottom f0 step
-reaches 4.15% of f0 at ss, -20 C, 1.08 V, cap bcs. Mid-scale A codes
-oscillate at ff, -20 C, 1.32 V, cap bcs, so a part there must power up at the
-reset code.
+``make crossings`` ran the shortest benches, the trim search, the thd bench
+and the startup bench on the extracted core at the crossings of the
+specification's ranges (ss, 85 C, 1.08 V, cap wcs; ff, -20 C, 1.32 V, cap
+bcs; ff, 85 C, 1.08 V; ss, -20 C, 1.32 V; and each process with the opposite
+cap corner), the trim search with iref at 0.9 and 1.1 of nominal as well
+(doc/records.rst, sections 8 and 13). Every trim search and THD figure meets
+its limits there. Start-up settles at the reset code in 220 to 332 ns and at
+the trimmed codes in 406 to 539 ns at every crossing. The bottom f0 step
+reaches 4.16% of f0 at ss, -20 C, 1.08 V, cap bcs. Mid-scale A codes
+oscillate at ff, -20 C, 1.32 V, cap bcs (AC Q -13.2 at codes 1000, 1000),
+so a part there must power up at the reset code, and the startup bench at
+mid-scale codes fails there (a listed miss).
 
-8. Trim yield
+8. Trim over temperature, supply and driver
+===========================================
+
+The codes are chosen at one condition, and they hold there only.
+``make held-trim`` trimmed a typical part at 1.2 V and 27 C and held its
+codes (0111, 0101) while the supply or the temperature moved alone, on the
+extracted core (doc/records.rst, section 11). The table below gives the
+held figures, each from the AC peak and the impulse transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held at
+     - f0 (MHz)
+     - Impulse Q
+     - Decay
+   * - 1.2 V, 27 C (trim)
+     - 40.32
+     - 7.99
+     - 0.010
+   * - 1.08 V, 27 C
+     - 38.84
+     - 6.54
+     - 0.004
+   * - 1.32 V, 27 C
+     - 41.64
+     - 9.68
+     - 0.019
+   * - 1.2 V, -20 C
+     - 42.68
+     - 11.86
+     - 0.034
+   * - 1.2 V, 85 C
+     - 36.86
+     - 5.57
+     - 0.002
+
+A supply step of 0.12 V already moves f0 out of its window at 1.32 V and Q
+above 9.2, and temperature alone moves f0 by -7.8 to +6.7%. A fast part
+(ff, cap bcs, 1.32 V) trimmed at 27 C to codes 0011, 0010 gives 42.63 MHz
+and Q 11.2 at -20 C. No held condition oscillates, but at ff, -20 C and
+1.32 V every A code from 0101 up oscillates at f0 code 1000, so a warm trim
+that chose such a code would oscillate when cold. The host must therefore
+trim again over temperature and supply, with both codes chosen by the procedure of section 2.
+
+The trim also assumes the driver's DC draw from in. The benches drive in
+from 20 kOhm to ground, which draws 16.7 to 20.4 uA over the corners
+(``make source-coupling``, doc/records.rst, section 12). At ss, 85 C,
+1.08 V with cap wcs, an AC-coupled 20 kOhm source trims to the same codes
+(1101, 1011) and gives 40.11 MHz and Q 7.86 against 39.60 MHz and Q 7.44 with
+the DC-coupled source. Trim must therefore be done with the system's own
+driver.
+
+9. Trim yield
 =============
 
 The model bench reads the conductance and capacitance between the core's
@@ -357,8 +420,8 @@ drawn, because one part's f0 error is trimmed out with the f0 code.
      - 40.42 to 40.51
      - 7.62 to 8.05
 
-9. Layout
-=========
+10. Layout
+==========
 
 The core is drawn by tools/layout_core.py from the kit's PCells and passes
 KLayout DRC with the kit's deck and netgen LVS (``signoff run
@@ -390,7 +453,7 @@ writes the netlist that the benches simulate: each schematic device once, at
 its drawn size, with every capacitor that Magic extracts. The sign-off matches
 it against the schematic.
 
-10. Plots
+11. Plots
 =========
 
 The figures below are made by tools/plots.py (``make plots``), which names

@@ -5,8 +5,9 @@ busq design review findings
 The table below keeps the findings against the busq plan. R1 to R10 come
 from the first review of the plan, R11 and R12 from a second reading of
 the plan and the specification, R13 to R17 from a reading of the first
-transistor-level cut, and R18 to R25 from a reading of the drawn core, its
-benches and its model. Each names the failing case, its severity,
+transistor-level cut, R18 to R25 from a reading of the drawn core, its
+benches and its model, and R26 to R30 from a review of the fully
+differential variant busq_fd before its first cut. Each names the failing case, its severity,
 the fix or the reason for none, and the bench, test or run that covers it.
 A covering run that comes with later work is marked as later.
 
@@ -233,3 +234,53 @@ A covering run that comes with later work is marked as later.
      - The pin table gives the output DC at the trimmed codes over the
        corners and crossings.
      - startup bench at the trimmed codes in ``make crossings``, recorded.
+   * - R26
+     - busq_fd's Q budget had no drain conductance. With NMOS gm/gds of 33
+       to 40, uncascoded copies add about 0.1 gm1 of loss a node, so Q at
+       code 1000 falls to about 3 and rests on gds, which moves with the
+       corner.
+     - high
+     - A loss budget of at most 0.05 gm1 a node, by cascodes where
+       headroom allows, N0 from the first typical run, and a startup bench
+       at the reset and top A codes. The first cut misses the loss budget
+       (0.12 to 0.19 gm1 a node over the corners, design failures entry
+       23), because the nodes sit at 0.34 to 0.55 V and leave no room for a
+       cascode. N0 = 34 with a one-unit step of 1/40 absorbs the loss at
+       typ, and A code 1111 oscillates at slow_cold (entry 24).
+     - codes bench at every corner (Q per code); startup bench at A codes
+       0000 and 1111 (rows startup_reset_state, startup_top_state); the
+       headroom bench.
+   * - R27
+     - At L = 2 um the loop's copies lag 5 to 9 degrees, over the 3 degree
+       budget, and the drawn capacitors could not be twice their node's
+       parasitics on both nodes.
+     - medium
+     - Every loop device of busq_fd is built of one 0.15/1 um finger. One
+       copy lags 0.7 to 0.9 degrees at 40 MHz, so the loop's excess phase
+       is 1.4 to 1.8 degrees. CA = CB = 1.71 pF, about five times each
+       node's gates and estimated wiring.
+     - codes bench (Q per code at every corner); the loop phase of the
+       busq_fd model is later work.
+   * - R28
+     - The noise and power budgets of busq_fd assumed different currents.
+     - medium
+     - About 57 uA a node on node B and 38 uA on Mnq1, 352 uA a side, 1.13 mW
+       at typ. The noise is counted device by device by the noise bench.
+     - power bench (row power); noise bench at ss, 85 C, 1.08 V (row noise)
+       with its largest contributions.
+   * - R29
+     - The published C3 and Mn5 branch turns integrator B into an all-pass
+       for the common mode in a differential core, so the common-mode loop
+       rings.
+     - medium
+     - Node B's loss is cancelled by a crossed copy of MnB (MnBx), whose
+       common-mode conductance is 2 gmB. The C3 branch is not used.
+     - cm bench, an in-phase impulse that must decay at every corner (row
+       cm_decay).
+   * - R30
+     - The area budget of 150 x 150 um repeats a figure that the drawn
+       single-ended core missed by 2.7 times.
+     - low
+     - The area of busq_fd is a printed figure, budgeted from busq_core's
+       row density, once its core is drawn.
+     - later: the drawn busq_fd core's LVS area figure.
