@@ -1,5 +1,5 @@
 # ==============================================================================
-# model.py                  small-signal model, trim search, Monte Carlo
+# model.py                  node-equation model, trim search, Monte Carlo
 # ==============================================================================
 
 import argparse
@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from busq import measure
-from busq.trim import CODES, MID_CODE, F0_TARGET, Q_TARGET, TrimError, pick_nearest
+from busq.trim import (CODES, DECAY_LIMIT, F0_TARGET, F0_WINDOW, MID_CODE, Q_TARGET, Q_WINDOW, TrimError,
+                       first_a_code, pick_nearest, settle_a)
 
 
 # -----------------------------------------------------------------------------
@@ -47,6 +48,7 @@ COARSE_POINTS  = 97                   # log grid over the peak range
 FINE_POINTS    = 17                   # between the neighbours of the coarse peak
 BISECTIONS     = 30                   # per -3 dB crossing
 CHUNK          = 2000                 # responses solved at once
+SINGULAR       = 1e12                 # condition number of C above which poles are not used
 
 PROBLEMS = {
     1: "the response is not finite, or is zero somewhere in the range",
@@ -60,20 +62,21 @@ class ModelError(ValueError):
 
 
 # -----------------------------------------------------------------------------
-# Parameters
+# Loop parameters
 # -----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Params:
-    """Small-signal values of one part. Every field may also be an array, and
-    the arrays broadcast against each other and against the frequency."""
+    """Named small-signal values of the Q-enhancement loop. Every field may
+    also be an array, and the arrays broadcast against each other and against
+    the frequency."""
 
     gm1:   float                      # S, Mnq1, node A's diode
     gmA2:  float                      # S, MnA2 into node B
     gmB:   float                      # S, MnB, node B's diode
-    gmB2:  float                      # S, MnB2 into np
+    gmB2:  float                      # S, MnB2 into npl
     gmB3:  float                      # S, MnB3 into the Mpc mirror
-    gm5:   float                      # S, Mn5 into np
+    gm5:   float                      # S, Mn5 into npl
     CA:    float                      # F, total at node A
     CB:    float                      # F, total at node B
     C3:    float                      # F, total at node C
@@ -82,8 +85,8 @@ class Params:
     gC:    float                      # S, loss at node C
     A:     float                      # Mnq2 over Mnq1
     wp:    float = math.inf           # rad/s, np mirror pole
+    wl:    float = math.inf           # rad/s, npl cascode node pole
     wc:    float = math.inf           # rad/s, Mpc mirror pole
-    tau_a: float = 0.0                # s, excess delay of the np mirror
     k:     float = K_TAP
     copy:  float = COPY
 
@@ -94,12 +97,12 @@ class Params:
                 raise ModelError(f"{item.name} must be real numbers, got {value!r}")
             if np.any(np.isnan(value)):
                 raise ModelError(f"{item.name} is not a number")
-            if item.name in ("wp", "wc"):
+            if item.name in ("wp", "wl", "wc"):
                 if np.any(value <= 0):
                     raise ModelError(f"{item.name} must be positive (inf for no pole)")
             elif not np.all(np.isfinite(value)):
                 raise ModelError(f"{item.name} is not finite")
-            elif item.name in ("gA", "gB", "gC", "tau_a", "A"):
+            elif item.name in ("gA", "gB", "gC", "A"):
                 if np.any(value < 0):
                     raise ModelError(f"{item.name} must not be negative")
             elif np.any(value <= 0):
@@ -121,13 +124,13 @@ def _rows(flat, index):
 
 
 # -----------------------------------------------------------------------------
-# Node equations
+# Loop equations
 # -----------------------------------------------------------------------------
 # Each row sums the currents that leave a node, and vc is the voltage of xb.nc.
 #   node A  (s CA + gA + gm1) va - M (A gm1 va + gmB2 vb + gm5 vc) = injected at A
 #   node B  gmA2 va + (s CB + gB + gmB) vb                           = injected at B
 #   node C  -Mc gmB3 vb + (s C3 + gC) vc                             = injected at C
-# with M = exp(-s tau_a) / (1 + s/wp) and Mc = 1 / (1 + s/wc). The output tap
+# with M = 1 / ((1 + s/wl) (1 + s/wp)) and Mc = 1 / (1 + s/wc). The output tap
 # sinks k gm1 va at out, and the input copy sinks copy i_in from node A.
 
 NODES = ("a", "b", "c", "np", "npc", "out")
@@ -135,7 +138,7 @@ NODES = ("a", "b", "c", "np", "npc", "out")
 
 def mirrors(params, freq):
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    np_mirror = np.exp(-s * params.tau_a) / (1 + s / params.wp)
+    np_mirror = 1 / ((1 + s / params.wl) * (1 + s / params.wp))
     npc_mirror = 1 / (1 + s / params.wc)
     return np_mirror, npc_mirror
 
@@ -176,7 +179,8 @@ def transfer(params, freq, node):
 
     drive = np.zeros(y.shape[:-1], dtype=complex)
     if node == "np":
-        drive[..., 0] = -mirrors(params, freq)[0]
+        s = 2j * np.pi * np.asarray(freq, dtype=float)
+        drive[..., 0] = -1 / (1 + s / params.wp)
     elif node == "npc":
         drive[..., 2] = -mirrors(params, freq)[1]
     else:
@@ -217,15 +221,18 @@ def capacitance_ratio(q):
 # Peak and Q
 # -----------------------------------------------------------------------------
 
-def _peaks_of(rows, f_low, f_high):
-    """Peak frequency, Q and problem number for each row of a Params batch."""
+def _peaks_of(respond, count, f_low, f_high):
+    """Peak frequency, Q and problem number of count responses.
+
+    respond(freq) takes frequencies of shape (count, points) and returns the
+    responses in the same shape.
+    """
     grid = np.geomspace(f_low, f_high, COARSE_POINTS)
-    count = np.shape(rows.gm1)[0]
     f_peak = np.full(count, math.nan)
     q = np.full(count, math.nan)
 
     # coarse grid
-    coarse = response(rows, grid)
+    coarse = respond(np.broadcast_to(grid, (count, COARSE_POINTS)))
     magnitude = np.abs(coarse)
     problem = np.where(np.all(np.isfinite(coarse), axis=1) & np.all(magnitude > 0, axis=1), 0, 1)
     magnitude = np.where(problem[:, None] == 0, magnitude, 0)
@@ -235,7 +242,7 @@ def _peaks_of(rows, f_low, f_high):
     # fine grid between the neighbours, then a parabola in log-log
     middle = np.clip(top, 1, COARSE_POINTS - 2)
     fine = np.exp(np.linspace(np.log(grid[middle - 1]), np.log(grid[middle + 1]), FINE_POINTS, axis=1))
-    fine_response = response(rows, fine)
+    fine_response = respond(fine)
     fine_magnitude = np.abs(fine_response)
     problem[(problem == 0) & ~np.all(np.isfinite(fine_response), axis=1)] = 1
     fine_magnitude = np.where(problem[:, None] == 0, fine_magnitude, 1)
@@ -249,7 +256,7 @@ def _peaks_of(rows, f_low, f_high):
     centre = np.exp(x[:, 1] + np.clip(shift, -step, step))
 
     # -3 dB edges, bracketed on the coarse grid and bisected
-    edge = np.abs(response(rows, centre[:, None]))[:, 0] / math.sqrt(2)
+    edge = np.abs(respond(centre[:, None]))[:, 0] / math.sqrt(2)
     below = magnitude < edge[:, None]
     index = np.arange(COARSE_POINTS)
     left = below & (index < top[:, None])
@@ -261,7 +268,7 @@ def _peaks_of(rows, f_low, f_high):
     inner = np.stack([centre, centre], axis=1)
     for _ in range(BISECTIONS):
         middle_f = np.sqrt(outer * inner)
-        outside = np.abs(response(rows, middle_f)) < edge[:, None]
+        outside = np.abs(respond(middle_f)) < edge[:, None]
         outer = np.where(outside, middle_f, outer)
         inner = np.where(outside, inner, middle_f)
     crossing = np.sqrt(outer * inner)
@@ -276,14 +283,18 @@ def _peaks_of(rows, f_low, f_high):
     return f_peak, q, problem
 
 
+def _check_range(f_low, f_high):
+    if not (math.isfinite(f_low) and math.isfinite(f_high) and 0 < f_low < f_high):
+        raise ModelError(f"peak range {f_low} to {f_high} Hz is not an increasing pair of positive frequencies")
+
+
 def peaks(params, f_low=PEAK_RANGE[0], f_high=PEAK_RANGE[1]):
     """Peak frequency (Hz) and Q over a batch of parts, NaN where either has none.
 
     Returns arrays in the broadcast shape of params and the problem numbers
     (0 for none, else a key of PROBLEMS).
     """
-    if not (math.isfinite(f_low) and math.isfinite(f_high) and 0 < f_low < f_high):
-        raise ModelError(f"peak range {f_low} to {f_high} Hz is not an increasing pair of positive frequencies")
+    _check_range(f_low, f_high)
     flat, shape = _flat(params)
     count = flat["gm1"].size
     f_peak = np.empty(count)
@@ -293,19 +304,24 @@ def peaks(params, f_low=PEAK_RANGE[0], f_high=PEAK_RANGE[1]):
     with np.errstate(all="ignore"):
         for start in range(0, count, CHUNK):
             index = np.arange(start, min(start + CHUNK, count))
-            f_peak[index], q[index], problem[index] = _peaks_of(_rows(flat, index), f_low, f_high)
+            rows = _rows(flat, index)
+            f_peak[index], q[index], problem[index] = _peaks_of(lambda freq: response(rows, freq),
+                                                                len(index), f_low, f_high)
     return f_peak.reshape(shape), q.reshape(shape), problem.reshape(shape)
+
+
+def _single(f_peak, q, problem, f_low, f_high):
+    if np.shape(f_peak) != ():
+        raise ModelError("peak takes one part, peaks takes a batch")
+    if problem:
+        raise ModelError(f"{PROBLEMS[int(problem)]} ({f_low:.4g} to {f_high:.4g} Hz)")
+    return float(f_peak), float(q)
 
 
 def peak(params, f_low=PEAK_RANGE[0], f_high=PEAK_RANGE[1]):
     """Peak frequency (Hz) of one part's response and its Q from the -3 dB
     width. Q is negative for a pair in the right half plane."""
-    f_peak, q, problem = peaks(params, f_low, f_high)
-    if f_peak.shape != ():
-        raise ModelError("peak takes one part, peaks takes a batch")
-    if problem:
-        raise ModelError(f"{PROBLEMS[int(problem)]} ({f_low:.4g} to {f_high:.4g} Hz)")
-    return float(f_peak), float(q)
+    return _single(*peaks(params, f_low, f_high), f_low, f_high)
 
 
 # -----------------------------------------------------------------------------
@@ -341,19 +357,17 @@ def noise_sum(contributions, freq, band=NOISE_BAND):
 
 
 # -----------------------------------------------------------------------------
-# Node equations of the drawn core
+# Node networks
 # -----------------------------------------------------------------------------
-# The model bench reads G and C between the core's signal nodes from the
-# extracted core, column by driven node. The filter is then (G + sC) v = i,
-# with the input stage, the bias diode and the load stage as admittances to
-# ground at in, vbp and out. Its peak is the model's f0, and the loop
-# parameters above are read from the same matrices.
+# The filter is (G + sC) v = i over named nodes, with a current injected at
+# the drive node. Admittances outside the core (a load, a source) add to the
+# diagonal, and the output current is the output node's outside admittance
+# times its voltage. G and C may carry leading batch axes.
 
 @dataclass
 class Network:
-    """Node equations (G + sC) v = i between the core's signal nodes."""
     nodes: list
-    conductance: np.ndarray          # S, [row, column]: current into row per volt at column
+    conductance: np.ndarray          # S, [..., row, column]: current into row per volt at column
     capacitance: np.ndarray          # F, same layout
     outside: dict = field(default_factory=dict)   # node -> (G, C) to ground outside the core
     drive: str = "in"
@@ -361,73 +375,117 @@ class Network:
 
     def __post_init__(self):
         size = len(self.nodes)
+        if len(set(self.nodes)) != size:
+            raise ModelError("the network names a node twice")
         self.conductance = np.asarray(self.conductance, dtype=float)
         self.capacitance = np.asarray(self.capacitance, dtype=float)
         for name, matrix in (("conductance", self.conductance), ("capacitance", self.capacitance)):
-            if matrix.shape != (size, size):
-                raise ValueError(f"{name} is {matrix.shape}, the network has {size} nodes")
+            if matrix.ndim < 2 or matrix.shape[-2:] != (size, size):
+                raise ModelError(f"{name} is {matrix.shape}, the network has {size} nodes")
             if not np.all(np.isfinite(matrix)):
-                raise ValueError(f"{name} holds a value that is not finite")
+                raise ModelError(f"{name} holds a value that is not finite")
+        if self.conductance.shape != self.capacitance.shape:
+            raise ModelError(f"conductance {self.conductance.shape} and capacitance "
+                             f"{self.capacitance.shape} differ in shape")
         for node in [self.drive, self.output, *self.outside]:
             if node not in self.nodes:
-                raise ValueError(f"{node} is not a node of the network")
+                raise ModelError(f"{node} is not a node of the network")
         if self.output not in self.outside:
-            raise ValueError(f"the output {self.output} has no load outside the core")
+            raise ModelError(f"the output {self.output} has no load outside the core")
+        for node, pair in self.outside.items():
+            values = [np.asarray(value, dtype=float) for value in pair]
+            if len(values) != 2 or not all(np.all(np.isfinite(value)) for value in values):
+                raise ModelError(f"outside admittance at {node} must be a finite (G, C) pair")
 
-    def matrix(self, s):
-        y = self.conductance + s * self.capacitance
-        for node, (g, c) in self.outside.items():
+    @property
+    def shape(self):
+        return self.conductance.shape[:-2]
+
+    def totals(self):
+        """G and C with the outside admittances on the diagonal."""
+        g, c = self.conductance.copy(), self.capacitance.copy()
+        for node, (g_out, c_out) in self.outside.items():
             index = self.nodes.index(node)
-            y[index, index] += g + s * c
-        return y
+            g[..., index, index] += g_out
+            c[..., index, index] += c_out
+        return g, c
+
+    def rows(self, index):
+        """The batch rows index of a flattened network."""
+        flat = lambda value: np.broadcast_to(np.asarray(value, dtype=float), self.shape).reshape(-1)[index]
+        size = len(self.nodes)
+        return Network(self.nodes, self.conductance.reshape(-1, size, size)[index],
+                       self.capacitance.reshape(-1, size, size)[index],
+                       {node: (flat(g), flat(c)) for node, (g, c) in self.outside.items()},
+                       self.drive, self.output)
+
+
+def _responder(network):
+    """Response function of a flat batch of networks, taking freq (rows, points).
+
+    With every C invertible the response is a sum over the poles, which costs
+    little per frequency. Otherwise each frequency is solved directly.
+    """
+    g, c = network.totals()
+    drive = network.nodes.index(network.drive)
+    output = network.nodes.index(network.output)
+    g_load, c_load = (np.asarray(value, dtype=float)[..., None] for value in network.outside[network.output])
+
+    if np.all(np.linalg.cond(c) < SINGULAR):
+        lam, vectors = np.linalg.eig(np.linalg.solve(c, g))
+        inject = np.linalg.solve(c, np.eye(len(network.nodes))[drive])
+        weight = np.linalg.solve(vectors, inject.astype(complex)[..., None])[..., 0]
+        residue = vectors[..., output, :] * weight
+
+        def respond(freq):
+            s = 2j * np.pi * np.asarray(freq, dtype=float)
+            voltage = np.sum(residue[:, None, :] / (s[..., None] + lam[:, None, :]), axis=-1)
+            return voltage * (g_load + s * c_load)
+        return respond
+
+    def respond(freq):
+        s = 2j * np.pi * np.asarray(freq, dtype=float)
+        y = g[:, None] + s[..., None, None] * c[:, None]
+        current = np.zeros(y.shape[:-1], dtype=complex)
+        current[..., drive] = 1
+        voltage = np.linalg.solve(y, current[..., None])[..., 0]
+        return voltage[..., output] * (g_load + s * c_load)
+    return respond
 
 
 def network_response(network, freq):
-    """Current into the output load per ampere into the drive node."""
-    drive, output = network.nodes.index(network.drive), network.nodes.index(network.output)
-    g_load, c_load = network.outside[network.output]
-    response = []
-    for f in np.atleast_1d(np.asarray(freq, dtype=float)):
-        s = 2j * math.pi * f
-        current = np.zeros(len(network.nodes), complex)
-        current[drive] = 1.0
-        v = np.linalg.solve(network.matrix(s), current)
-        response.append(v[output] * (g_load + s * c_load))
-    return np.array(response)
+    """Current into the output load per ampere into the drive node, over the
+    batch axes of network and then freq."""
+    freq = np.atleast_1d(np.asarray(freq, dtype=float))
+    flat = network.rows(slice(None))
+    count = flat.conductance.shape[0]
+    with np.errstate(all="ignore"):
+        values = _responder(flat)(np.broadcast_to(freq.reshape(-1), (count, freq.size)))
+    return values.reshape(network.shape + freq.shape)
 
 
-def network_peak(network, f_low=10e6, f_high=160e6, points=2000):
-    """Peak frequency of the network's response and its Q from the -3 dB band."""
-    freq = np.geomspace(f_low, f_high, points)
-    magnitude = np.abs(network_response(network, freq))
-    if not np.all(np.isfinite(magnitude)):
-        raise ValueError("the response is not finite")
-    index = int(np.argmax(magnitude))
-    if index in (0, len(freq) - 1):
-        raise ValueError(f"no peak between {f_low:g} and {f_high:g} Hz")
-    fine = np.linspace(freq[index - 1], freq[index + 1], 2001)
-    fine_magnitude = np.abs(network_response(network, fine))
-    f_peak = float(fine[int(np.argmax(fine_magnitude))])
-    around = np.linspace(f_peak / 2, min(f_peak * 1.5, f_high), 6001)
-    above = around[np.abs(network_response(network, around)) >= fine_magnitude.max() / math.sqrt(2)]
-    if above[0] == around[0] or above[-1] == around[-1]:
-        raise ValueError("the response does not fall 3 dB on both sides of its peak")
-    return f_peak, f_peak / float(above[-1] - above[0])
+def network_peaks(network, f_low=PEAK_RANGE[0], f_high=PEAK_RANGE[1]):
+    """Peak frequency (Hz), Q and problem number over the batch of a network."""
+    _check_range(f_low, f_high)
+    count = int(np.prod(network.shape, dtype=int))
+    f_peak = np.empty(count)
+    q = np.empty(count)
+    problem = np.empty(count, dtype=int)
+    with np.errstate(all="ignore"):
+        for start in range(0, count, CHUNK):
+            index = np.arange(start, min(start + CHUNK, count))
+            try:
+                respond = _responder(network.rows(index))
+            except np.linalg.LinAlgError:
+                problem[index], f_peak[index], q[index] = 1, math.nan, math.nan
+                continue
+            f_peak[index], q[index], problem[index] = _peaks_of(respond, len(index), f_low, f_high)
+    return f_peak.reshape(network.shape), q.reshape(network.shape), problem.reshape(network.shape)
 
 
-def loop_of(network, gm1, gm_b, a):
-    """Loop parameters read from the node equations. gm1 and gm_b are Mnq1's
-    and MnB's own gm, so the rest of each diagonal is loss, and a is A."""
-    g, c = network.conductance, network.capacitance
-    at = network.nodes.index
-    na, nb, nc, npl = at("na"), at("nb"), at("xb.nc"), at("npl")
-    return Params(
-        gm1=gm1, gmA2=g[nb, na], gmB=gm_b, gmB2=g[npl, nb], gmB3=g[at("xb.npc"), nb], gm5=g[npl, nc],
-        CA=c[na, na], CB=c[nb, nb], C3=c[nc, nc],
-        gA=max(g[na, na] - gm1, 0.0), gB=max(g[nb, nb] - gm_b, 0.0), gC=max(g[nc, nc], 0.0), A=a,
-        wp=g[at("np"), at("np")] / c[at("np"), at("np")],
-        wc=g[at("xb.npc"), at("xb.npc")] / c[at("xb.npc"), at("xb.npc")],
-        tau_a=max(c[npl, npl] / g[npl, npl], 0.0), k=g[at("out"), na] / gm1)
+def network_peak(network, f_low=PEAK_RANGE[0], f_high=PEAK_RANGE[1]):
+    """Peak frequency of one network's response and its Q from the -3 dB band."""
+    return _single(*network_peaks(network, f_low, f_high), f_low, f_high)
 
 
 # -----------------------------------------------------------------------------
@@ -446,88 +504,214 @@ def bias_current(code):
 CURRENT_SCALE = np.array([bias_current(code) / bias_current(MID_CODE) for code in range(CODES)])
 
 
+# -----------------------------------------------------------------------------
+# Corner model
+# -----------------------------------------------------------------------------
+# The node bench gives G and C between the filter's nets with every net held
+# at its operating point, at three f0 codes and the reset A code 0000, which
+# no comparison uses. Each entry follows the f0 code as a quadratic in the
+# logarithm of the bias DAC's design current through those three codes. The
+# qset bench gives the columns of the Q-setting pair's ports at every A code
+# (f0 code 1000), and an A code adds its change from code 0000 to those
+# columns, its conductances scaled with Mnq1's gm at the f0 code. Ten
+# mismatch samples give their own sets at f0 code 1000, each at its own
+# operating point.
+
 @dataclass(frozen=True)
-class Spread:
-    """Relative sigmas of one part's mismatch."""
+class Anchor:
+    code_f:      int
+    gm1:         float               # S, Mnq1's 64 units
+    conductance: np.ndarray          # S, [row, column], A code 0000
+    capacitance: np.ndarray          # F
+    load:        tuple               # (G, C) of the load stage at out
 
-    a_unit: float                     # one Mnq2 unit against one Mnq1 unit
-    gm:     float                     # each transconductance alone
-    cap:    float                     # each node capacitance alone
 
-    def __post_init__(self):
-        for item in fields(self):
-            value = getattr(self, item.name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value) or value < 0:
-                raise ModelError(f"spread {item.name} must be a finite number, not negative, got {value!r}")
+@dataclass(frozen=True)
+class Sample:
+    seed:        int
+    gm1:         float
+    conductance: np.ndarray          # at f0 code 1000 and A code 0000
+    capacitance: np.ndarray
+    load:        tuple
+    qset_conductance: np.ndarray     # [A code, row, port]
+    qset_capacitance: np.ndarray
 
 
 @dataclass(frozen=True)
 class Corner:
-    """A corner's values at codes f 1000, A 1000, and how gm follows the f0 code."""
-
-    name:     str
-    params:   Params
-    spread:   Spread
-    gm_scale: tuple                   # gm over its code 1000 value, by f0 code
+    name:       str
+    nodes:      tuple
+    drive:      str
+    output:     str
+    qset_ports: tuple
+    anchors:    tuple                # Anchor at three f0 codes, one of them MID_CODE
+    qset_conductance: np.ndarray     # [A code, row, port], nominal, f0 code MID_CODE
+    qset_capacitance: np.ndarray
+    samples:    tuple = ()
 
     def __post_init__(self):
-        scale = np.asarray(self.gm_scale, dtype=float)
-        if scale.shape != (CODES,) or not np.all(np.isfinite(scale)) or np.any(scale <= 0):
-            raise ModelError(f"{self.name}: gm_scale must hold {CODES} positive numbers")
-        if abs(scale[MID_CODE] - 1) > 1e-3:
-            raise ModelError(f"{self.name}: gm_scale at code {MID_CODE:04b} must be 1, got {scale[MID_CODE]:.4g}")
-        if any(np.ndim(getattr(self.params, item.name)) for item in fields(Params)):
-            raise ModelError(f"{self.name}: a corner holds one part, not a batch")
+        size, ports = len(self.nodes), len(self.qset_ports)
+        where = f"corner {self.name}"
+        if len(set(self.nodes)) != size or any(not isinstance(node, str) for node in self.nodes):
+            raise ModelError(f"{where}: nodes must be distinct names")
+        for node in (self.drive, self.output, *self.qset_ports):
+            if node not in self.nodes:
+                raise ModelError(f"{where}: {node} is not a node")
+        codes = [anchor.code_f for anchor in self.anchors]
+        if len(codes) != 3 or len(set(codes)) != 3 or MID_CODE not in codes \
+                or any(code not in range(CODES) for code in codes):
+            raise ModelError(f"{where}: three anchors at distinct f0 codes, one of them {MID_CODE}, "
+                             f"are needed, got {codes}")
+        for anchor in self.anchors:
+            _check_set(f"{where}, anchor {anchor.code_f}", anchor, size)
+        _check_qset(where, self.qset_conductance, self.qset_capacitance, size, ports)
+        seeds = [sample.seed for sample in self.samples]
+        if len(set(seeds)) != len(seeds):
+            raise ModelError(f"{where}: a sample seed repeats")
+        if len(self.samples) == 1:
+            raise ModelError(f"{where}: one sample has no spread; give none or at least two")
+        for sample in self.samples:
+            _check_set(f"{where}, sample {sample.seed}", sample, size)
+            _check_qset(f"{where}, sample {sample.seed}", sample.qset_conductance,
+                        sample.qset_capacitance, size, ports)
+
+    @property
+    def reference(self):
+        return next(anchor for anchor in self.anchors if anchor.code_f == MID_CODE)
 
 
-def gm_scale_from_current(exponent):
-    """gm by f0 code for gm proportional to the bias current to a power."""
-    return tuple(CURRENT_SCALE ** exponent)
+def _check_set(where, item, size):
+    for name in ("conductance", "capacitance"):
+        value = np.asarray(getattr(item, name))
+        if value.shape != (size, size) or not np.all(np.isfinite(value)):
+            raise ModelError(f"{where}: {name} must be {size} x {size} finite numbers")
+    if not (math.isfinite(item.gm1) and item.gm1 > 0):
+        raise ModelError(f"{where}: gm1 must be positive")
+    if len(item.load) != 2 or not all(math.isfinite(value) for value in item.load):
+        raise ModelError(f"{where}: load must be a finite (G, C) pair")
 
 
-@dataclass(frozen=True)
-class Draw:
-    """Factors of one or more parts, with the part as the leading axis."""
-
-    gm:    np.ndarray                 # gm1, gmA2, gmB, gmB2, gmB3, gm5
-    cap:   np.ndarray                 # CA, CB, C3
-    units: np.ndarray                 # Mnq2 groups in Mnq1 units, as A_GROUPS
+def _check_qset(where, conductance, capacitance, size, ports):
+    for name, value in (("qset conductance", conductance), ("qset capacitance", capacitance)):
+        value = np.asarray(value)
+        if value.shape != (CODES, size, ports) or not np.all(np.isfinite(value)):
+            raise ModelError(f"{where}: {name} must be {CODES} x {size} x {ports} finite numbers")
 
 
-NOMINAL = Draw(gm=np.ones(6), cap=np.ones(3), units=np.array(A_GROUPS, dtype=float))
+def _weights(codes, code_f):
+    """Lagrange weights in log design current of three anchor codes."""
+    x = np.log(CURRENT_SCALE[list(codes)])
+    at = math.log(CURRENT_SCALE[code_f])
+    return np.array([np.prod([(at - x[k]) / (x[j] - x[k]) for k in range(3) if k != j]) for j in range(3)])
 
 
-def part_params(corner, code_f, code_a, draw=NOMINAL):
-    """Params at trim codes. Codes may be arrays whose shape matches the
-    leading axes of draw. Losses follow the bias current, and gm and the
-    mirror poles follow gm_scale."""
-    code_f = np.asarray(code_f, dtype=int)
-    code_a = np.asarray(code_a, dtype=int)
+def _columns(corner, conductance, capacitance):
+    """[A code, row, column] arrays with the qset ports' columns filled in."""
+    size = len(corner.nodes)
+    g = np.zeros((CODES, size, size))
+    c = np.zeros((CODES, size, size))
+    for port, node in enumerate(corner.qset_ports):
+        column = corner.nodes.index(node)
+        g[:, :, column] = conductance[:, :, port]
+        c[:, :, column] = capacitance[:, :, port]
+    return g, c
+
+
+@dataclass
+class Tables:
+    """Nominal G and C at every (f0 code, A code), and the samples' own sets."""
+    conductance: np.ndarray          # [code_f, code_a, row, column]
+    capacitance: np.ndarray
+    load:        np.ndarray          # [code_f, (G, C)]
+    gm1:         np.ndarray          # [code_f]
+    own_g:       np.ndarray          # [sample, code_a, row, column] at f0 code MID_CODE
+    own_c:       np.ndarray
+    own_load:    np.ndarray          # [sample, (G, C)]
+
+
+def tables(corner):
+    codes = [anchor.code_f for anchor in corner.anchors]
+    size = len(corner.nodes)
+    conductance = np.zeros((CODES, CODES, size, size))
+    capacitance = np.zeros((CODES, CODES, size, size))
+    load = np.zeros((CODES, 2))
+    gm1 = np.zeros(CODES)
+
+    # A code steps at f0 code 1000
+    step_g, step_c = _columns(corner, corner.qset_conductance - corner.qset_conductance[0],
+                              corner.qset_capacitance - corner.qset_capacitance[0])
+
+    for code_f in range(CODES):
+        weight = _weights(codes, code_f)
+        g = sum(w * anchor.conductance for w, anchor in zip(weight, corner.anchors))
+        c = sum(w * anchor.capacitance for w, anchor in zip(weight, corner.anchors))
+        load[code_f] = sum(w * np.array(anchor.load) for w, anchor in zip(weight, corner.anchors))
+        gm1[code_f] = math.exp(sum(w * math.log(anchor.gm1) for w, anchor in zip(weight, corner.anchors)))
+        conductance[code_f] = g + step_g * gm1[code_f] / corner.reference.gm1
+        capacitance[code_f] = c + step_c
+
+    # each sample's own set at f0 code 1000 and every A code
+    own_g = np.zeros((len(corner.samples), CODES, size, size))
+    own_c = np.zeros_like(own_g)
+    for index, sample in enumerate(corner.samples):
+        g, c = _columns(corner, sample.qset_conductance - sample.qset_conductance[0],
+                        sample.qset_capacitance - sample.qset_capacitance[0])
+        own_g[index] = sample.conductance + g
+        own_c[index] = sample.capacitance + c
+    own_load = np.array([sample.load for sample in corner.samples]).reshape(-1, 2)
+    return Tables(conductance, capacitance, load, gm1, own_g, own_c, own_load)
+
+
+def corner_network(corner, table, code_f, code_a, deviation=None):
+    """Networks at trim codes, over the broadcast shape of the codes.
+
+    deviation (G, C, load) is what a part adds to the nominal set at f0 code
+    1000, each with the codes' batch shape in front. Its conductances follow
+    Mnq1's gm with the f0 code.
+    """
+    code_f, code_a = np.broadcast_arrays(np.asarray(code_f, dtype=int), np.asarray(code_a, dtype=int))
     if np.any((code_f < 0) | (code_f >= CODES) | (code_a < 0) | (code_a >= CODES)):
         raise ModelError(f"codes must lie in 0 to {CODES - 1}")
-    p = corner.params
-    scale = np.asarray(corner.gm_scale)[code_f]
-    current = CURRENT_SCALE[code_f]
-    gm = np.moveaxis(np.asarray(draw.gm), -1, 0)
-    cap = np.moveaxis(np.asarray(draw.cap), -1, 0)
-
-    bits = (code_a[..., None] >> np.arange(4)) & 1
-    units = draw.units[..., 0] + np.sum(draw.units[..., 1:] * bits, axis=-1)
-
-    return Params(
-        gm1=p.gm1 * gm[0] * scale, gmA2=p.gmA2 * gm[1] * scale, gmB=p.gmB * gm[2] * scale,
-        gmB2=p.gmB2 * gm[3] * scale, gmB3=p.gmB3 * gm[4] * scale, gm5=p.gm5 * gm[5] * scale,
-        CA=p.CA * cap[0], CB=p.CB * cap[1], C3=p.C3 * cap[2],
-        gA=p.gA * current, gB=p.gB * current, gC=p.gC * current,
-        A=p.A * units / MID_A_UNITS,
-        wp=p.wp * scale, wc=p.wc * scale, tau_a=p.tau_a, k=p.k, copy=p.copy)
+    g = table.conductance[code_f, code_a].copy()
+    c = table.capacitance[code_f, code_a].copy()
+    load = table.load[code_f].copy()
+    if deviation is not None:
+        scale = (table.gm1[code_f] / table.gm1[MID_CODE])[..., None, None]
+        g = g + scale * deviation[0]
+        c = c + deviation[1]
+        load = load + deviation[2]
+    output = corner.nodes.index(corner.output)
+    g[..., output, output] -= load[..., 0]
+    c[..., output, output] -= load[..., 1]
+    return Network(list(corner.nodes), g, c, {corner.output: (load[..., 0], load[..., 1])},
+                   corner.drive, corner.output)
 
 
-def corner_figures(corner, draw=NOMINAL):
-    """(code_f, code_a) -> (f0 in Hz, Q) of one part of a corner."""
+def sample_deviation(table, index, code_a):
+    """Sample index's own set less the nominal one, at f0 code 1000."""
+    code_a = np.asarray(code_a, dtype=int)
+    return (table.own_g[index, code_a] - table.conductance[MID_CODE, code_a],
+            table.own_c[index, code_a] - table.capacitance[MID_CODE, code_a],
+            np.broadcast_to(table.own_load[index] - table.load[MID_CODE], code_a.shape + (2,)))
+
+
+def mixed_deviation(table, weights, code_a):
+    """Each part's weights times the samples' deviations from their own mean."""
+    mean_g, mean_c = table.own_g.mean(axis=0), table.own_c.mean(axis=0)
+    code_a = np.asarray(code_a, dtype=int)
+    return (np.einsum("bs,sbij->bij", weights, table.own_g[:, code_a] - mean_g[code_a]),
+            np.einsum("bs,sbij->bij", weights, table.own_c[:, code_a] - mean_c[code_a]),
+            weights @ (table.own_load - table.own_load.mean(axis=0)))
+
+
+def corner_figures(corner, sample=None):
+    """(code_f, code_a) -> (f0 in Hz, Q) of the nominal part of a corner, or
+    of the sample with that index."""
+    table = tables(corner)
+
     def figures(code_f, code_a):
-        return peak(part_params(corner, code_f, code_a, draw))
+        deviation = None if sample is None else sample_deviation(table, sample, code_a)
+        return network_peak(corner_network(corner, table, code_f, code_a, deviation))
     return figures
 
 
@@ -549,61 +733,73 @@ class Trim:
         return self.f0_ok and self.q_ok
 
 
-def windows(f_target=F0_TARGET, q_target=Q_TARGET):
-    return ((f_target * (1 - F0_TOLERANCE), f_target * (1 + F0_TOLERANCE)),
-            (q_target * (1 - Q_TOLERANCE), q_target * (1 + Q_TOLERANCE)))
+def windows():
+    return ((F0_WINDOW[0] * 1e6, F0_WINDOW[1] * 1e6), Q_WINDOW)
 
 
-def _search(f_target, q_target):
-    """The search of busq.trim on AC figures alone.
+def decay(f0, q):
+    """Impulse envelope from measure.DECAY_START on over the first crest, for
+    a pair at f0 (Hz) with Q, negative for a growing ring."""
+    if not (math.isfinite(f0) and f0 > 0) or math.isnan(q) or q == 0:
+        return math.nan
+    return math.exp(-math.pi * f0 * measure.DECAY_START / q)
+
+
+def _search():
+    """The search of busq.trim on the model's AC figures.
 
     Each yield asks for a list of (code_f, code_a) and takes back their f0
-    (Hz) and Q as two arrays. The transistor search also checks and moves
-    the A code by impulse transients, so it never starts at the top code.
-    The model leaves that step out.
+    (Hz) and Q as two arrays. The impulse checks of busq.trim (settle_a and
+    centre_a) run on the AC figures of the last A sweep, with the Q of each
+    code and the envelope decay of a pair with that Q.
     """
-    f_window, q_window = windows(f_target, q_target)
-    f_mhz = (f_window[0] / 1e6, f_window[1] / 1e6)
-
     def f0_code(f0):
-        return pick_nearest(np.asarray(f0) / 1e6, f_target / 1e6, "f0 code", window=f_mhz)
+        return pick_nearest(np.asarray(f0) / 1e6, F0_TARGET / 1e6, "f0 code", window=F0_WINDOW)
 
     def a_code(q):
-        return pick_nearest(q, q_target, "A code", fail_off_range=False)
+        return first_a_code(list(q))
 
     f0, _ = yield [(code, MID_CODE) for code in range(CODES)]
     code_f = f0_code(f0)
-    _, q = yield [(code_f, code) for code in range(CODES)]
-    code_a = a_code(q)
+    f0_row, q_row = yield [(code_f, code) for code in range(CODES)]
+    code_a = a_code(q_row)
 
     if code_a != MID_CODE:
         f0, _ = yield [(code, code_a) for code in range(CODES)]
         moved = f0_code(f0)
         if moved != code_f:
             code_f = moved
-            _, q = yield [(code_f, code) for code in range(CODES)]
-            code_a = a_code(q)
+            f0_row, q_row = yield [(code_f, code) for code in range(CODES)]
+            code_a = a_code(q_row)
 
-    (f0,), (q,) = yield [(code_f, code_a)]
-    if not (math.isfinite(f0) and math.isfinite(q)):
-        raise TrimError(f"no peak at the chosen codes f {code_f}, A {code_a}")
-    return Trim(code_f=code_f, code_a=code_a, f0=float(f0), q=float(q),
+    def impulses(codes):
+        found = {}
+        for code in codes:
+            q = float(q_row[code])
+            found[code] = {"q": math.inf if q < 0 else q, "decay": decay(float(f0_row[code]), q)}
+        return found
+
+    code_a, _, _ = settle_a(code_a, impulses)
+    f0, q = float(f0_row[code_a]), float(q_row[code_a])
+    f_window, q_window = windows()
+    return Trim(code_f=code_f, code_a=code_a, f0=f0, q=q,
                 f0_ok=bool(f_window[0] <= f0 <= f_window[1]), q_ok=bool(q_window[0] <= q <= q_window[1]))
 
 
-def _table_figures(tables):
-    f0_table, q_table = (np.asarray(table, dtype=float) for table in tables)
+def _table_figures(tables_):
+    f0_table, q_table = (np.asarray(table, dtype=float) for table in tables_)
     if f0_table.shape != (CODES, CODES) or q_table.shape != (CODES, CODES):
         raise ModelError(f"f0 and Q tables must be {CODES} x {CODES}, indexed [code_f, code_a]")
     return lambda code_f, code_a: (f0_table[code_f, code_a], q_table[code_f, code_a])
 
 
-def trim_search(figures, f_target=F0_TARGET, q_target=Q_TARGET):
+def trim_search(figures):
     """Trim codes of one part and its f0 and Q there.
 
     figures is a callable (code_f, code_a) -> (f0 in Hz, Q), or a pair of
     tables (f0, Q), each indexed [code_f, code_a]. Raises TrimError when a
-    code range runs out or a figure the search needs is missing.
+    code range runs out, no A code fits or a figure the search needs is
+    missing.
     """
     if not callable(figures):
         figures = _table_figures(figures)
@@ -618,7 +814,7 @@ def trim_search(figures, f_target=F0_TARGET, q_target=Q_TARGET):
         f0, q = zip(*found)
         return np.array(f0, dtype=float), np.array(q, dtype=float)
 
-    search = _search(f_target, q_target)
+    search = _search()
     points = next(search)
     while True:
         try:
@@ -648,40 +844,38 @@ class MonteCarlo:
         return self.passed / self.parts
 
 
-def draw_parts(spread, parts, rng):
-    """Factors of parts drawn log-normal, so a wide spread never turns a gm
-    or a capacitance negative."""
-    gm = np.exp(spread.gm * rng.standard_normal((parts, 6)))
-    cap = np.exp(spread.cap * rng.standard_normal((parts, 3)))
-
-    # Each Mnq2 group and Mnq1 average their own units' draws.
-    groups = np.array(A_GROUPS, dtype=float)
-    units = groups * np.exp(spread.a_unit * rng.standard_normal((parts, len(groups))) / np.sqrt(groups))
-    mnq1 = np.exp(spread.a_unit * rng.standard_normal(parts) / math.sqrt(MNQ1_UNITS))
-    return Draw(gm=gm, cap=cap, units=units / mnq1[:, None])
+def draw_weights(corner, parts, rng):
+    """Each part mixes the samples' deviations with independent normal
+    weights of variance 1/(samples - 1), so the parts carry the samples'
+    covariance about the nominal part."""
+    count = len(corner.samples)
+    if count < 2:
+        raise ModelError(f"corner {corner.name}: the Monte Carlo needs at least two samples, has {count}")
+    return rng.standard_normal((parts, count)) / math.sqrt(count - 1)
 
 
 def _cause(error):
     text = str(error)
-    if "runs out" in text:
-        return "f0 code range runs out"
+    for words in ("f0 code range runs out", "A code range runs out", "no A code fits", "more than"):
+        if words in text:
+            return "A search took too many moves" if words == "more than" else words
     if "not finite" in text or "no peak" in text:
         return "no peak in range at a code the search needs"
     return text
 
 
-def monte_carlo(corner, parts=10000, seed=1, spread=None, f_target=F0_TARGET, q_target=Q_TARGET):
-    """Trim search on each of parts drawn with the corner's spread.
+def monte_carlo(corner, parts=10000, seed=1):
+    """Trim search on each of parts drawn from the corner's samples.
 
     The searches run side by side, so each round's AC figures for every part
     are solved in one batch.
     """
-    if not isinstance(parts, int) or parts < 1:
+    if not isinstance(parts, int) or isinstance(parts, bool) or parts < 1:
         raise ModelError(f"parts must be a positive whole number, got {parts!r}")
-    spread = corner.spread if spread is None else spread
-    draw = draw_parts(spread, parts, np.random.default_rng(seed))
+    table = tables(corner)
+    weights = draw_weights(corner, parts, np.random.default_rng(seed))
 
-    searches = {part: _search(f_target, q_target) for part in range(parts)}
+    searches = {part: _search() for part in range(parts)}
     asked = {part: next(search) for part, search in searches.items()}
     trims = {}
     failed = Counter()
@@ -689,8 +883,13 @@ def monte_carlo(corner, parts=10000, seed=1, spread=None, f_target=F0_TARGET, q_
     while asked:
         which = np.array([part for part, points in asked.items() for _ in points])
         codes = np.array([point for points in asked.values() for point in points])
-        batch = Draw(gm=draw.gm[which], cap=draw.cap[which], units=draw.units[which])
-        f0, q, _ = peaks(part_params(corner, codes[:, 0], codes[:, 1], batch))
+        f0 = np.empty(len(which))
+        q = np.empty(len(which))
+        for first in range(0, len(which), CHUNK):
+            rows = slice(first, first + CHUNK)
+            deviation = mixed_deviation(table, weights[which[rows]], codes[rows, 1])
+            network = corner_network(corner, table, codes[rows, 0], codes[rows, 1], deviation)
+            f0[rows], q[rows], _ = network_peaks(network)
 
         start = 0
         for part, points in list(asked.items()):
@@ -725,25 +924,56 @@ def monte_carlo(corner, parts=10000, seed=1, spread=None, f_target=F0_TARGET, q_
 # Corner files
 # -----------------------------------------------------------------------------
 
-PARAMS_REQUIRED = ("gm1", "gmA2", "gmB", "gmB2", "gmB3", "gm5", "CA", "CB", "C3",
-                   "gA", "gB", "gC", "A", "wp", "wc")
+TOP_KEYS    = {"name", "nodes", "drive", "output", "qset_ports", "anchor", "qset", "sample"}
+ANCHOR_KEYS = {"code_f", "gm1", "load", "conductance", "capacitance"}
+QSET_KEYS   = {"conductance", "capacitance"}
+SAMPLE_KEYS = {"seed", "gm1", "load", "conductance", "capacitance", "qset_conductance", "qset_capacitance"}
 
 
 def _number(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ModelError(f"{where} must be a number, got {value!r}")
+    if not math.isfinite(value):
+        raise ModelError(f"{where} is not finite")
     return float(value)
 
 
-def _table(document, name, path):
-    table = document.get(name)
+def _array(value, shape, where):
+    """Nested lists of numbers of exactly shape, as an array."""
+    def walk(item, depth, path):
+        if depth == len(shape):
+            return _number(item, f"{where}{path}")
+        if not isinstance(item, list) or len(item) != shape[depth]:
+            raise ModelError(f"{where}{path} must be a list of {shape[depth]}")
+        return [walk(inner, depth + 1, f"{path}[{index}]") for index, inner in enumerate(item)]
+    return np.array(walk(value, 0, ""), dtype=float)
+
+
+def _keys(table, expected, where):
     if not isinstance(table, dict):
-        raise ModelError(f"{path}: no [{name}] table")
-    return table
+        raise ModelError(f"{where} must be a table")
+    unknown = set(table) - expected
+    missing = expected - set(table)
+    if unknown:
+        raise ModelError(f"{where} has unknown keys {', '.join(sorted(unknown))}")
+    if missing:
+        raise ModelError(f"{where} lacks {', '.join(sorted(missing))}")
+
+
+def _code(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value not in range(CODES):
+        raise ModelError(f"{where} must be a code from 0 to {CODES - 1}, got {value!r}")
+    return value
+
+
+def _names(value, where):
+    if not isinstance(value, list) or not value or not all(isinstance(item, str) and item for item in value):
+        raise ModelError(f"{where} must be a list of names")
+    return tuple(value)
 
 
 def read_corner(path):
-    """Corner from a TOML file with [params], [codes] and [spread] tables."""
+    """Corner from the TOML file that the model bench writes."""
     path = Path(path)
     try:
         document = tomllib.loads(path.read_text())
@@ -754,44 +984,94 @@ def read_corner(path):
     except tomllib.TOMLDecodeError as error:
         raise ModelError(f"{path}: not TOML ({error})") from None
 
-    unknown = set(document) - {"name", "params", "codes", "spread"}
-    if unknown:
-        raise ModelError(f"{path}: unknown entries {', '.join(sorted(unknown))}")
-    name = document.get("name", path.stem)
+    # samples are optional, so a corner without them cannot run the Monte Carlo
+    _keys(document, TOP_KEYS if "sample" in document else TOP_KEYS - {"sample"}, str(path))
+    name = document["name"]
     if not isinstance(name, str) or not name:
         raise ModelError(f"{path}: name must be a string")
+    nodes = _names(document["nodes"], f"{path}: nodes")
+    ports = _names(document["qset_ports"], f"{path}: qset_ports")
+    for key in ("drive", "output"):
+        if not isinstance(document[key], str):
+            raise ModelError(f"{path}: {key} must be a node name")
+    size = len(nodes)
 
-    # params
-    table = _table(document, "params", path)
-    known = {item.name for item in fields(Params)}
-    unknown = set(table) - known
-    missing = [key for key in PARAMS_REQUIRED if key not in table]
-    if unknown:
-        raise ModelError(f"{path}: [params] has unknown keys {', '.join(sorted(unknown))}")
-    if missing:
-        raise ModelError(f"{path}: [params] lacks {', '.join(missing)}")
-    params = Params(**{key: _number(value, f"{path}: params.{key}") for key, value in table.items()})
+    anchors = []
+    if not isinstance(document["anchor"], list):
+        raise ModelError(f"{path}: anchor must be an array of tables")
+    for number, table in enumerate(document["anchor"]):
+        where = f"{path}: anchor {number + 1}"
+        _keys(table, ANCHOR_KEYS, where)
+        anchors.append(Anchor(code_f=_code(table["code_f"], f"{where} code_f"),
+                              gm1=_number(table["gm1"], f"{where} gm1"),
+                              conductance=_array(table["conductance"], (size, size), f"{where} conductance"),
+                              capacitance=_array(table["capacitance"], (size, size), f"{where} capacitance"),
+                              load=tuple(_array(table["load"], (2,), f"{where} load"))))
 
-    # codes
-    table = _table(document, "codes", path)
-    if set(table) == {"gm_scale"}:
-        scale = table["gm_scale"]
-        if not isinstance(scale, list):
-            raise ModelError(f"{path}: codes.gm_scale must be a list of {CODES} numbers")
-        gm_scale = tuple(_number(value, f"{path}: codes.gm_scale") for value in scale)
-    elif set(table) == {"gm_exponent"}:
-        gm_scale = gm_scale_from_current(_number(table["gm_exponent"], f"{path}: codes.gm_exponent"))
-    else:
-        raise ModelError(f"{path}: [codes] must hold exactly one of gm_scale and gm_exponent")
+    table = document["qset"]
+    _keys(table, QSET_KEYS, f"{path}: qset")
+    qset = [_array(table[key], (CODES, size, len(ports)), f"{path}: qset {key}") for key in ("conductance", "capacitance")]
 
-    # spread
-    table = _table(document, "spread", path)
-    keys = [item.name for item in fields(Spread)]
-    if set(table) != set(keys):
-        raise ModelError(f"{path}: [spread] must hold exactly {', '.join(keys)}")
-    spread = Spread(**{key: _number(table[key], f"{path}: spread.{key}") for key in keys})
+    samples = []
+    listed = document.get("sample", [])
+    if not isinstance(listed, list):
+        raise ModelError(f"{path}: sample must be an array of tables")
+    for number, table in enumerate(listed):
+        where = f"{path}: sample {number + 1}"
+        _keys(table, SAMPLE_KEYS, where)
+        seed = table["seed"]
+        if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+            raise ModelError(f"{where} seed must be a positive whole number")
+        samples.append(Sample(
+            seed=seed, gm1=_number(table["gm1"], f"{where} gm1"),
+            conductance=_array(table["conductance"], (size, size), f"{where} conductance"),
+            capacitance=_array(table["capacitance"], (size, size), f"{where} capacitance"),
+            load=tuple(_array(table["load"], (2,), f"{where} load")),
+            qset_conductance=_array(table["qset_conductance"], (CODES, size, len(ports)), f"{where} qset_conductance"),
+            qset_capacitance=_array(table["qset_capacitance"], (CODES, size, len(ports)), f"{where} qset_capacitance")))
 
-    return Corner(name=name, params=params, spread=spread, gm_scale=gm_scale)
+    try:
+        return Corner(name=name, nodes=nodes, drive=document["drive"], output=document["output"],
+                      qset_ports=ports, anchors=tuple(anchors), qset_conductance=qset[0],
+                      qset_capacitance=qset[1], samples=tuple(samples))
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None
+
+
+def _toml(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    array = np.asarray(value)
+    if array.ndim == 0:
+        return str(int(array)) if np.issubdtype(array.dtype, np.integer) else f"{float(array):.9e}"
+    if array.dtype.kind in "US":
+        return "[" + ", ".join(_toml(str(item)) for item in array) + "]"
+    if array.ndim == 1:
+        return "[" + ", ".join(_toml(item) for item in array) + "]"
+    return "[\n" + "".join(f"  {_toml(item)},\n" for item in array) + "]"
+
+
+def write_corner(path, corner, title):
+    """Corner file that read_corner reads back; title is its first line."""
+    lines = [f"# {title}", "",
+             f"name       = {_toml(corner.name)}",
+             f"nodes      = {_toml(list(corner.nodes))}",
+             f"drive      = {_toml(corner.drive)}",
+             f"output     = {_toml(corner.output)}",
+             f"qset_ports = {_toml(list(corner.qset_ports))}"]
+    for anchor in corner.anchors:
+        lines += ["", "[[anchor]]", f"code_f = {anchor.code_f}", f"gm1 = {_toml(anchor.gm1)}",
+                  f"load = {_toml(anchor.load)}", f"conductance = {_toml(anchor.conductance)}",
+                  f"capacitance = {_toml(anchor.capacitance)}"]
+    lines += ["", "[qset]", f"conductance = {_toml(corner.qset_conductance)}",
+              f"capacitance = {_toml(corner.qset_capacitance)}"]
+    for sample in corner.samples:
+        lines += ["", "[[sample]]", f"seed = {sample.seed}", f"gm1 = {_toml(sample.gm1)}",
+                  f"load = {_toml(sample.load)}", f"conductance = {_toml(sample.conductance)}",
+                  f"capacitance = {_toml(sample.capacitance)}",
+                  f"qset_conductance = {_toml(sample.qset_conductance)}",
+                  f"qset_capacitance = {_toml(sample.qset_capacitance)}"]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # -----------------------------------------------------------------------------
@@ -800,10 +1080,9 @@ def read_corner(path):
 
 def report(corner, source, result, seed, nominal):
     f_window, q_window = windows()
-    spread = corner.spread
     lines = [
         f"corner {corner.name} ({source})",
-        f"spread a_unit {spread.a_unit:.4g}, gm {spread.gm:.4g}, cap {spread.cap:.4g}; "
+        f"parts drawn from {len(corner.samples)} mismatch samples' own sets, "
         f"{result.parts} parts, seed {seed}",
     ]
     if isinstance(nominal, Trim):
@@ -861,7 +1140,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     mc = commands.add_parser("mc", help="trim yield over Monte Carlo parts, per corner file")
     mc.add_argument("--corner-file", action="append", required=True,
-                    help="TOML file with [params], [codes] and [spread]; may repeat")
+                    help="corner file written by the model bench; may repeat")
     mc.add_argument("--parts", type=int, default=10000)
     mc.add_argument("--seed", type=int, default=1)
     mc.add_argument("--out", help="also write the report here")

@@ -2,229 +2,93 @@
 # ==============================================================================
 # model_bench.py            block benches that feed the model, f0 check
 # ==============================================================================
-# The node benches run the drawn core's devices, capacitors and wiring with
-# every core net held at its operating point by a voltage source. An AC volt
-# on one net then gives that node's capacitance and loss, and the currents
-# into the other sources give the transconductances between nodes, so the
-# model's parameters come from the extracted core at the same corner.
+# The node bench runs the whole filter deck with a voltage source on every
+# signal and bias net of the core, each at the net's own operating point. An
+# AC volt on one source then gives that net's capacitance and loss, and the
+# currents in the other sources give the transadmittances, so every entry of
+# the model's node equations is a measured block figure. The qset bench is the
+# same deck with the A code stepped and the Q-setting pair's ports driven.
+#
+# What the model takes from where:
+#   node figures        node bench at f0 codes 0000, 1000 and 1111, A code 0000
+#   other f0 codes      quadratic in the log of the bias DAC's design current
+#   A per code          qset bench at f0 code 1000, every A code, ports na, npl, vbp
+#   gm1                 operating point of Mnq1 at the three f0 codes
+#   mismatch            node and qset benches of ten fixed-seed samples at f0
+#                       code 1000, each at its own operating point
+# A code 0000 is the reset code, which no trim search picks, so no compared
+# code gives the model anything but its A step. No peak or Q of the filter
+# enters the model.
 
-import dataclasses
 import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
 
-from busq import measure, model
-from busq.trim import (CODES, FIXTURE, MID_CODE, TrimError, environment_of, measured, note, read,
-                        run_ngspice)
+from busq import measure, model, trim
+from busq.trim import CODES, MID_CODE, TrimError, measured, note, read, run_ngspice
 
-CODE_F, CODE_A = MID_CODE, 4     # compared codes, stable at every corner
-PROBE = 40e6                     # Hz, where node admittances are read
-AC_START, AC_STOP, AC_POINTS = 10e6, 160e6, 400
+# model node: the fixture's net
+HELD = {"in": "in", "out": "out", "vbp": "xdut.vbp", "vbq": "iref",
+        "na": "xdut.xcore.na", "nb": "xdut.xcore.nb", "np": "xdut.xcore.np", "npl": "xdut.xcore.npl",
+        "nc": "xdut.xcore.xb.nc", "npc": "xdut.xcore.xb.npc", "npcl": "xdut.xcore.xb.npcl",
+        "vcas": "xdut.xcore.xb.vcas"}
+NODES = tuple(HELD)
+QSET_PORTS = ("na", "npl", "vbp")
+ANCHOR_CODES = (0, MID_CODE, CODES - 1)
+RESET_CODE = 0
+PROBE = 40e6                     # Hz, where the node figures are read
+HOLD_LIMIT = 10e-9               # A, largest DC current in a hold source
 MISMATCH_SEEDS = range(1, 11)
-CORE = "busq_core"
-DUT = "xdut.xcore"
+CHECKED_A = range(0, MID_CODE + 1)
+DRAWN_PARTS = 10000
+DRAW_SEED = 1
 
-# the core's signal nodes, the unknowns of the model's node equations
-NODES = ["in", "na", "nb", "xb.nc", "np", "npl", "xb.npc", "vbp", "out"]
-
-# nets held by sources in the node benches; the rest (trim switch drains,
-# bias diodes inside the core) settle by themselves, so paths through them stay live
-HELD = set(NODES) | {"vdd", "vss", "vbq"}
-
-NORTON_R, NORTON_C = 20e3, 0.5e-12
-
-# operating-point figures, by fixture path: the loop diodes in the core, and
-# the input stage, bias diode and load stage outside it
-OUTSIDE = {"mq1_gm": "xdut.xcore.xq.xmq1_0[gm]", "mnb_gm": "xdut.xcore.xb.xmnb[gm]",
-           "in_gm": "xdut.xin.xmni[gm]", "in_gds": "xdut.xin.xmni[gds]", "in_cgg": "xdut.xin.xmni[cgg]",
-           "in_cdd": "xdut.xin.xmpi[cdd]",
-           "bias_gm": "xdut.xbias.xmpbp[gm]", "bias_gds": "xdut.xbias.xmnbp[gds]",
-           "bias_cgg": "xdut.xbias.xmpbp[cgg]", "bias_cdd": "xdut.xbias.xmnbp[cdd]",
-           "load_gm": "xld.xmni[gm]", "load_gds": "xld.xmpi[gds]", "load_cgg": "xld.xmni[cgg]",
-           "load_cdd": "xld.xmpi[cdd]"}
+# operating-point figures: instance, figure, units in parallel
+OP_FIGURES = {"gm1": ("xdut.xcore.xq.xmq1_0", "gm", model.MNQ1_UNITS),
+              "gmb": ("xdut.xcore.xb.xmnb", "gm", 1),
+              "gm5": ("xdut.xcore.xb.xmn5", "gm", 1)}
 
 
-def vector(path):
-    """ngspice vector of a kit MOS figure, from 'instance[figure]'."""
-    instance, figure = path[:-1].split("[")
+def vector(instance, figure):
+    """ngspice vector of a kit MOS figure."""
     kind = "sg13_lv_pmos" if instance.split(".")[-1].startswith("xmp") else "sg13_lv_nmos"
     return f"@n.{instance}.n{kind}[{figure}]"
 
 
 # -----------------------------------------------------------------------------
-# Netlist
+# Printed values
 # -----------------------------------------------------------------------------
-
-def core_body(path):
-    """Element lines of busq_core and its port list, from the simulated netlist."""
-    body, ports, inside = [], None, False
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or line.lstrip().startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and words[1].lower() == CORE:
-            ports, inside = [word.lower() for word in words[2:]], True
-        elif inside and words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            if words[0].startswith("+"):
-                body[-1] += " " + line.strip()[1:].strip()
-            else:
-                body.append(line.strip())
-    if ports is None:
-        raise TrimError(f"no .subckt {CORE} in {path}")
-    if not body:
-        raise TrimError(f".subckt {CORE} in {path} holds nothing")
-    return ports, body
-
-
-def nets_of(body):
-    """Every net of the core body, from its element lines."""
-    nets = set()
-    for line in body:
-        words = [word for word in line.split() if "=" not in word]
-        if words[0][0].lower() == "x":
-            nets.update(word.lower() for word in words[1:-1])
-        elif words[0][0].lower() == "c":
-            nets.update(word.lower() for word in words[1:3])
-    return sorted(nets)
-
-
-# -----------------------------------------------------------------------------
-# Runs
-# -----------------------------------------------------------------------------
-
-# the core's ports as the fixture names them; vss is the fixture's ground
-PORT_NETS = {"vdd": "vdd", "in": "in", "out": "out", "vbp": "xdut.vbp", "vbq": "iref"}
-
-
-def probe_of(net):
-    """The fixture's vector for a core net's voltage, or None for ground."""
-    if net == "vss":
-        return None
-    if net in PORT_NETS:
-        return f"v({PORT_NETS[net]})"
-    if net.startswith("trim_a"):
-        return f"v({net})"
-    return f"v({DUT}.{net})"
-
 
 def printed(text, names):
     """Values that ngspice printed as 'name = value', for every name asked."""
     found = {}
     for name in names:
-        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M | re.I)
-        if not match:
-            raise TrimError(f"ngspice printed no {name}")
+        values = printed_each(text, name, None)
+        found[name] = values[0]
+    return found
+
+
+def printed_each(text, name, count):
+    """Every value printed under name, in order; count of them if given."""
+    values = []
+    for match in re.finditer(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M | re.I):
         try:
-            found[name] = float(match[1])
+            value = float(match[1])
         except ValueError:
             raise TrimError(f"{name} = {match[1]!r} is not a number") from None
-        if not math.isfinite(found[name]):
-            raise TrimError(f"{name} is {found[name]}")
-    return found
-
-
-def filter_run(environment, nets):
-    """Whole filter at the compared codes: operating point and AC of i_out."""
-    lines = [f"* busq model: whole filter at f0 code {CODE_F}, A code {CODE_A}",
-             f".include {environment['header']}", f".include {environment['netlist']}",
-             f".param code_a = {CODE_A} code_f = {CODE_F} iref_scale = 1",
-             f".include {FIXTURE}", "", ".control", "set num_threads = 1", "set wr_singlescale",
-             "set wr_vecnames", "option noinit", "op"]
-    lines += [f"print {probe_of(net)}" for net in nets if probe_of(net)]
-    lines += [f"print {vector(path)}" for path in OUTSIDE.values()]
-    lines += ["save i(vout)", f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}", "wrdata model_ac.txt i(vout)",
-              "quit", ".endc", ".end", ""]
-    text = run_ngspice(environment["folder"], "model_filter", "\n".join(lines))
-    voltages = printed(text, [probe_of(net) for net in nets if probe_of(net)])
-    figures = printed(text, [vector(path) for path in OUTSIDE.values()])
-    ac = read(environment["folder"] / "model_ac.txt", ["i(vout)"])
-    return ({net: voltages[probe_of(net)] if probe_of(net) else 0.0 for net in nets},
-            {key: figures[vector(path)] for key, path in OUTSIDE.items()},
-            ac)
-
-
-def held_nets(nets):
-    """Nets that the node benches hold, in the order of their sources."""
-    return [net for net in nets if net in HELD or net.startswith("trim_a")]
-
-
-def node_deck(environment, header, body, nets, voltages, code_a, driven, title):
-    """The core's elements with every net held at its operating point."""
-    lines = [f"* busq model: {title}", f".include {header}", f".include {environment['netlist']}", ""]
-    lines += body
-    for index, net in enumerate(held_nets(nets)):
-        level = voltages[net]
-        if net.startswith("trim_a"):
-            bit = int(net[-1])
-            level = voltages["vdd"] if (code_a >> bit) & 1 else 0.0
-        ac = " ac 1" if net == driven else ""
-        lines.append(f"Vhold{index} {net} 0 dc {level:.6g}{ac}")
-    return lines
-
-
-def admittances(environment, body, nets, voltages, code_a, driven, header=None, name="node"):
-    """Currents into every held net per volt on driven, at PROBE: {net: complex}."""
-    header = header or environment["header"]
-    lines = node_deck(environment, header, body, nets, voltages, code_a, driven,
-                      f"admittances from {driven} at A code {code_a}")
-    lines += [".control", "set num_threads = 1", "option noinit", f"ac lin 1 {PROBE:g} {PROBE:g}"]
-    held = held_nets(nets)
-    for index, net in enumerate(held):
-        lines.append(f"print real(i(vhold{index})) imag(i(vhold{index}))")
-    lines += ["quit", ".endc", ".end", ""]
-    text = run_ngspice(environment["folder"], name, "\n".join(lines))
-    found = {}
-    for index, net in enumerate(held):
-        values = printed(text, [f"real(i(vhold{index}))", f"imag(i(vhold{index}))"])
-        # a source's current flows into its + node, so the core draws the negative
-        found[net] = -complex(values[f"real(i(vhold{index}))"], values[f"imag(i(vhold{index}))"])
-    return found
-
-
-# -----------------------------------------------------------------------------
-# Parameters
-# -----------------------------------------------------------------------------
-
-def node_matrices(environment, context, code_a=CODE_A, header=None, name="node"):
-    """G and C of the core between its signal nodes, column by driven node."""
-    nets, voltages, body = context
-    omega = 2 * math.pi * PROBE
-    size = len(NODES)
-    conductance, capacitance = np.zeros((size, size)), np.zeros((size, size))
-    for column, driven in enumerate(NODES):
-        found = admittances(environment, body, nets, voltages, code_a, driven, header=header,
-                            name=f"{name}_{column}")
-        for row, net in enumerate(NODES):
-            conductance[row, column] = found[net].real
-            capacitance[row, column] = found[net].imag / omega
-    return conductance, capacitance
-
-
-def outside(op):
-    """Admittance of what the core's ports see outside it: input stage and
-    Norton source at in, the bias diode at vbp, the load stage at out."""
-    return {"in": (1 / NORTON_R + op["in_gm"] + op["in_gds"], NORTON_C + op["in_cgg"] + op["in_cdd"]),
-            "vbp": (op["bias_gm"] + op["bias_gds"], op["bias_cgg"] + op["bias_cdd"]),
-            "out": (op["load_gm"] + op["load_gds"], op["load_cgg"] + op["load_cdd"])}
-
-
-def parameters(environment):
-    """The core's node network at this corner, the model's loop figures, and
-    the transistors' AC of the whole filter."""
-    _, body = core_body(environment["netlist"])
-    nets = nets_of(body)
-    voltages, op, ac = filter_run(environment, nets)
-    context = (nets, voltages, body)
-    conductance, capacitance = node_matrices(environment, context)
-    network = model.Network(NODES, conductance, capacitance, outside(op), drive="in", output="out")
-    return network, op, ac, context
+        if not math.isfinite(value):
+            raise TrimError(f"{name} is {value}")
+        values.append(value)
+    if not values:
+        raise TrimError(f"ngspice printed no {name}")
+    if count is not None and len(values) != count:
+        raise TrimError(f"ngspice printed {name} {len(values)} times, {count} were expected")
+    return values
 
 
 def mismatch_header(environment, seed):
@@ -243,113 +107,332 @@ def mismatch_header(environment, seed):
     return path
 
 
-def a_ratio(environment, context, gm1, code, header=None, name="a_code"):
-    """A at PROBE: the current that the Mnq2 units draw from npl per volt at
-    node A, over Mnq1's gm."""
-    nets, voltages, body = context
-    found = admittances(environment, body, nets, voltages, code, "na", header=header, name=name)
-    return found["npl"] / gm1
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+# Every deck is the transistor benches' own card set, so a mismatch sample
+# draws the same devices in each process. The hold sources come after it.
+
+def cards(environment, header, code_f, code_a):
+    return trim.netlist(environment | {"header": header, "code_f": code_f, "code_a": code_a})
+
+
+def operating_points(environment, header, points, name):
+    """Held nets' voltages and OP_FIGURES at each (code_f, code_a)."""
+    lines = [f"* busq model: operating points, {name}", cards(environment, header, *points[0]), "",
+             ".control", "set num_threads = 1", "set numdgt = 10", "option noinit"]
+    for code_f, code_a in points:
+        lines += [f"alterparam code_f = {code_f}", f"alterparam code_a = {code_a}", "reset", "op"]
+        lines += [f"print v({net})" for net in (*HELD.values(), "vdd")]
+        lines += [f"print {vector(instance, figure)}" for instance, figure, _ in OP_FIGURES.values()]
+    lines += ["quit", ".endc", ".end", ""]
+    text = run_ngspice(environment["folder"], name, "\n".join(lines))
+
+    count = len(points)
+    voltages = {node: printed_each(text, f"v({net})", count) for node, net in (*HELD.items(), ("vdd", "vdd"))}
+    figures = {key: [units * value for value in printed_each(text, vector(instance, figure), count)]
+               for key, (instance, figure, units) in OP_FIGURES.items()}
+    return [({node: values[index] for node, values in voltages.items()}, {key: figures[key][index] for key in figures})
+            for index in range(count)]
+
+
+def pin_levels(code_f, code_a, vdd):
+    """Trim pin voltages at the codes."""
+    levels = {f"trim_a{bit}": vdd * ((code_a >> bit) & 1) for bit in range(4)}
+    levels.update({f"trim_f{bit}": vdd * ((code_f >> bit) & 1) for bit in range(4)})
+    return levels
+
+
+def node_bench(environment, header, settings, name, qset=None):
+    """G and C between the held nets at PROBE, and the load at out.
+
+    settings lists (code_f, code_a, voltages), each driven at every held net.
+    qset (code_f, voltages) adds every A code at that f0 code with only the
+    qset ports driven. Returns {(code_f, code_a): (G, C, load)} and the qset
+    columns [code_a, row, port] of G and C.
+    """
+    folder = environment["folder"]
+    size = len(NODES)
+    source = {node: f"vhold{index}" for index, node in enumerate(NODES)}
+    currents = " ".join(f"i({source[node]})" for node in NODES) + " i(vout)"
+    first = settings[0]
+    vdd = first[2]["vdd"]
+
+    # The trim pins are held too, so the codes change by alter and need no
+    # reset, which costs more than the analyses themselves.
+    lines = [f"* busq model: node bench, {name}", cards(environment, header, first[0], first[1]), ""]
+    lines += [f"V{source[node][1:]} {net} 0 dc {first[2][node]:.10g} ac 0" for node, net in HELD.items()]
+    lines += [f"Vhold_{pin} {pin} 0 dc {level:.10g}" for pin, level in pin_levels(first[0], first[1], vdd).items()]
+    lines += ["", ".control", "set num_threads = 1", "set wr_singlescale", "set wr_vecnames", "option noinit",
+              "alter isig ac = 0"]
+
+    def hold(code_f, code_a, voltages, check=True):
+        block = [f"alter vhold_{pin} dc = {level:.10g}" for pin, level in pin_levels(code_f, code_a, vdd).items()]
+        block += [f"alter {source[node]} dc = {voltages[node]:.10g}" for node in NODES]
+        if check:
+            block += ["op"] + [f"print i({source[node]})" for node in NODES]
+        return block
+
+    def drive(node, output):
+        return [f"alter {source[node]} ac = 1", f"ac lin 1 {PROBE:g} {PROBE:g}",
+                f"wrdata {output} {currents}", f"alter {source[node]} ac = 0"]
+
+    outputs = {}
+    for code_f, code_a, voltages in settings:
+        lines += hold(code_f, code_a, voltages)
+        for node in NODES:
+            output = f"{name}_f{code_f}_a{code_a}_{node}.txt"
+            outputs[(code_f, code_a, node)] = output
+            lines += drive(node, output)
+    if qset:
+        code_f, voltages = qset
+        # Other A codes move the Mnq2 units' DC against their returns, which
+        # the npl source takes, so only code 0000 is held to the check.
+        for code_a in range(CODES):
+            lines += hold(code_f, code_a, voltages, check=code_a == RESET_CODE)
+            for node in QSET_PORTS:
+                output = f"{name}_qset_a{code_a}_{node}.txt"
+                outputs[("qset", code_a, node)] = output
+                lines += drive(node, output)
+    lines += ["quit", ".endc", ".end", ""]
+
+    for output in outputs.values():
+        (folder / output).unlink(missing_ok=True)
+    text = run_ngspice(folder, name, "\n".join(lines))
+
+    # every hold source must carry no DC, or the nets are not at their operating point
+    held = [abs(value) for node in NODES for value in printed_each(text, f"i({source[node]})", None)]
+    if max(held) > HOLD_LIMIT:
+        raise TrimError(f"{name}: a hold source carries {max(held):.3g} A of DC, so the held nets are "
+                        f"not at the deck's operating point")
+
+    def column(output):
+        data = read(folder / output, [f"i({source[node]})" for node in NODES] + ["i(vout)"])
+        if data["frequency"].size != 1:
+            raise TrimError(f"{output}: one frequency expected, found {data['frequency'].size}")
+        # a source's current flows into its + node, so the deck draws the negative
+        return np.array([-data[f"i({source[node]})"][0] for node in NODES]), data["i(vout)"][0]
+
+    omega = 2 * math.pi * PROBE
+    found = {}
+    for code_f, code_a, _ in settings:
+        y = np.zeros((size, size), dtype=complex)
+        load = 0j
+        for index, node in enumerate(NODES):
+            y[:, index], out_current = column(outputs[(code_f, code_a, node)])
+            if node == "out":
+                load = out_current
+        found[(code_f, code_a)] = (y.real, y.imag / omega, (load.real, load.imag / omega))
+
+    columns = None
+    if qset:
+        y = np.zeros((CODES, size, len(QSET_PORTS)), dtype=complex)
+        for code_a in range(CODES):
+            for port, node in enumerate(QSET_PORTS):
+                y[code_a, :, port] = column(outputs[("qset", code_a, node)])[0]
+        columns = (y.real, y.imag / omega)
+    return found, columns
 
 
 # -----------------------------------------------------------------------------
-# Bench
+# Model parameters
 # -----------------------------------------------------------------------------
 
-def gm1_at(environment, code_f):
-    """Mnq1's gm at an f0 code, from an operating point of the whole filter."""
-    lines = [f"* busq model: Mnq1 gm at f0 code {code_f}", f".include {environment['header']}",
-             f".include {environment['netlist']}", f".param code_a = {MID_CODE} code_f = {code_f} iref_scale = 1",
-             f".include {FIXTURE}", ".control", "set num_threads = 1", "option noinit", "op",
-             f"print {vector(OUTSIDE['mq1_gm'])}", "quit", ".endc", ".end", ""]
-    text = run_ngspice(environment["folder"], f"gm_code_{code_f}", "\n".join(lines))
-    return model.MNQ1_UNITS * printed(text, [vector(OUTSIDE["mq1_gm"])])[vector(OUTSIDE["mq1_gm"])]
+def nominal_sets(environment):
+    """Anchors and qset columns of the corner at no mismatch."""
+    header = environment["header"]
+    points = [(code, RESET_CODE) for code in ANCHOR_CODES]
+    ops = operating_points(environment, header, points, "model_op")
+    settings = [(code_f, code_a, voltages) for (code_f, code_a), (voltages, _) in zip(points, ops)]
+    reference = ops[ANCHOR_CODES.index(MID_CODE)][0]
+    found, columns = node_bench(environment, header, settings, "model_node", qset=(MID_CODE, reference))
+    anchors = tuple(model.Anchor(code_f=code_f, gm1=figures["gm1"], conductance=found[(code_f, RESET_CODE)][0],
+                                 capacitance=found[(code_f, RESET_CODE)][1], load=found[(code_f, RESET_CODE)][2])
+                    for (code_f, _), (_, figures) in zip(points, ops))
+    return anchors, columns, ops[ANCHOR_CODES.index(MID_CODE)][1]
 
 
-def fitted_loop(loop, network):
-    """The loop with CA and the loop's excess delay set so that its peak and Q
-    equal the node network's. The output load's Miller charge on node A and
-    the phase of the npl, np and Mpc nodes, which the loop lumps, end up in
-    these two."""
-    f_net, q_net = model.network_peak(network)
+def sample_set(environment, seed):
+    """One mismatch sample's own set at f0 code 1000, and the transistors'
+    AC at codes 1000/1000 with the same seed."""
+    header = mismatch_header(environment, seed)
+    (voltages, figures), = operating_points(environment, header, [(MID_CODE, RESET_CODE)], f"model_op_seed{seed}")
+    found, columns = node_bench(environment, header, [(MID_CODE, RESET_CODE, voltages)], f"model_node_seed{seed}",
+                                qset=(MID_CODE, voltages))
+    conductance, capacitance, load = found[(MID_CODE, RESET_CODE)]
+    sample = model.Sample(seed=seed, gm1=figures["gm1"], conductance=conductance, capacitance=capacitance,
+                          load=load, qset_conductance=columns[0], qset_capacitance=columns[1])
 
-    def trial(x):
-        return dataclasses.replace(loop, CA=loop.CA * x[0], tau_a=max(x[1], 0.0) * 1e-9)
+    sweeps = trim.ac_sweeps(f"model_ac_seed{seed}", [(MID_CODE, MID_CODE)], environment | {"header": header})
+    freq, response = sweeps[(MID_CODE, MID_CODE)]
+    f0 = measured(measure.peak_frequency, freq, response, what=f"AC peak of seed {seed}")
+    q = trim.bandwidth_q(freq, response)
+    return sample, f0, q
 
-    def miss(x):
-        f_loop, q_loop = model.peak(trial(x))
-        return [f_loop / f_net - 1, 1 / q_loop - 1 / q_net]
 
-    solution, _, found, message = optimize.fsolve(miss, [1.0, loop.tau_a * 1e9], full_output=True)
-    if found != 1 or max(abs(value) for value in miss(solution)) > 1e-3 or solution[1] < 0:
-        raise TrimError(f"the loop cannot be fitted to the node network: {message}")
-    return trial(solution)
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def worst_error(model_f0, transistor_f0):
+    """Largest absolute error in percent and the point where it lies, over
+    {point: Hz} of both."""
+    if set(model_f0) != set(transistor_f0) or not model_f0:
+        raise TrimError("the model and the transistors were not compared at the same codes")
+    errors = {point: abs(model_f0[point] / transistor_f0[point] - 1) * 100 for point in model_f0}
+    for point, error in errors.items():
+        if not math.isfinite(error):
+            raise TrimError(f"f0 error at codes f {point[0]}, A {point[1]} is {error}")
+    point = max(sorted(errors), key=lambda item: errors[item])
+    return errors[point], point
+
+
+def q_decomposition(corner, table, code_f, code_a, f0, q):
+    """Q0, A and the loop phase's equivalent A at trim codes.
+
+    q0 is node A's own Q at the model's peak, 2 pi f0 CA / gm1, so that
+    Q = q0 / (1 - A - A_phase) defines A_phase, the equivalent A of
+    everything else in the loop (the mirrors' phase net of the node losses).
+    A is the magnitude of the qset bench's ratio at the code.
+    """
+    at = corner.nodes.index
+    gm1 = table.gm1[code_f]
+    ca = table.capacitance[code_f, code_a, at("na"), at("na")]
+    ratio = complex(table.conductance[code_f, code_a, at("npl"), at("na")],
+                    2 * math.pi * PROBE * table.capacitance[code_f, code_a, at("npl"), at("na")]) / gm1
+    q0 = 2 * math.pi * f0 * ca / gm1
+    a = abs(ratio)
+    a_phase = 1 - a - q0 / q
+    return q0, a, a_phase, a_phase / (a + a_phase)
+
+
+def inverse_q_spread(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values == 0):
+        raise TrimError(f"Q values {values} give no spread of 1/Q")
+    return float(np.std(1 / values, ddof=1))
 
 
 def bench(environment):
-    network, op, ac, context = parameters(environment)
-    f_transistors = measured(measure.peak_frequency, ac["frequency"], ac["i(vout)"],
-                             what="transistor AC peak") / 1e6
+    start = time.monotonic()
+
+    # node and qset benches, nominal and ten samples
+    anchors, columns, op = nominal_sets(environment)
+    samples, sample_f0, sample_q = [], [], []
+    for seed in MISMATCH_SEEDS:
+        sample, f0, q = sample_set(environment, seed)
+        samples.append(sample)
+        sample_f0.append(f0)
+        sample_q.append(q)
+    name = os.environ.get("SIGNOFF_CORNER", "corner")
+    corner = model.Corner(name=name, nodes=NODES, drive="in", output="out", qset_ports=QSET_PORTS,
+                          anchors=anchors, qset_conductance=columns[0], qset_capacitance=columns[1],
+                          samples=tuple(samples))
+    model.write_corner(environment["folder"] / "model_corner.toml", corner,
+                       f"generated by busq/model_bench.py: node and qset benches of busq at {name}")
+    table = model.tables(corner)
+    nominal = model.corner_figures(corner)
+
+    # the transistors at every f0 code at A code 1000, and the search's codes
+    found = trim.search(environment)
+    code_f, code_a = found["code_f"], found["code_a"]
+    transistor_f0 = {(code, MID_CODE): peak * 1e6 for code, peak in
+                     enumerate(trim.f_peaks("model_ac_f", MID_CODE, environment))}
+    transistor_f0[(code_f, code_a)] = found["f0_mhz"] * 1e6
+    sweeps, transistor_q = trim.a_sweeps("model_ac_a", code_f, environment)
+
     try:
-        f_model, q_model = model.network_peak(network)
-    except ValueError as error:
-        raise TrimError(f"model peak: {error}") from None
-    f_model /= 1e6
-    note("node capacitance in fF: " + ", ".join(f"{node} {network.capacitance[index, index] * 1e15:.0f}"
-                                                 for index, node in enumerate(NODES)))
-    note(f"peak: model {f_model:.3f} MHz, transistors {f_transistors:.3f} MHz")
+        model_f0, model_q = {}, {}
+        for point in sorted(transistor_f0):
+            model_f0[point], model_q[point] = nominal(*point)
+        checked = {code: nominal(code_f, code) for code in CHECKED_A}
+        sample_model_q = [model.corner_figures(corner, sample=index)(MID_CODE, MID_CODE)[1]
+                          for index in range(len(samples))]
+    except model.ModelError as error:
+        raise TrimError(f"model: {error}") from None
+    error_pct, worst = worst_error(model_f0, transistor_f0)
+    for code in range(CODES):
+        point = (code, MID_CODE)
+        note(f"f0 code {code:04b} at A code 1000: model {model_f0[point] / 1e6:.3f} MHz, "
+             f"transistors {transistor_f0[point] / 1e6:.3f} MHz")
+    note(f"chosen codes f {code_f:04b}, A {code_a:04b}: model {model_f0[(code_f, code_a)] / 1e6:.3f} MHz, "
+         f"transistors {transistor_f0[(code_f, code_a)] / 1e6:.3f} MHz")
 
-    # A per code, and its spread over fixed-seed mismatch samples at mid-scale
-    gm1 = model.MNQ1_UNITS * op["mq1_gm"]
-    ratios = [a_ratio(environment, context, gm1, code, name=f"a_code_{code}") for code in range(CODES)]
-    note("A by code: " + " ".join(f"{abs(ratio):.4f}/{math.degrees(np.angle(ratio)):.1f}deg"
-                                  for ratio in ratios))
-    spread = [abs(a_ratio(environment, context, gm1, MID_CODE, header=mismatch_header(environment, seed),
-                          name=f"a_seed_{seed}")) for seed in MISMATCH_SEEDS]
-    sigma_a = float(np.std(spread, ddof=1))
-    note(f"A at code {MID_CODE} over seeds {MISMATCH_SEEDS[0]} to {MISMATCH_SEEDS[-1]}: "
-         + " ".join(f"{value:.4f}" for value in spread))
+    # 1/Q over the lower A codes at the chosen f0 code
+    inverse_errors = {code: 1 / checked[code][1] - 1 / transistor_q[code] for code in CHECKED_A}
+    note(f"1/Q error (model - transistors) by A code at f0 code {code_f:04b}: "
+         + " ".join(f"{code:04b} {error:+.4f}" for code, error in inverse_errors.items()))
+    inverse_worst = max(CHECKED_A, key=lambda code: abs(inverse_errors[code]))
 
-    # the loop of the Q-enhancement equation, fitted to the network at the compared codes
+    # Q-enhancement at the chosen codes
+    q0, a_chosen, a_phase, share = q_decomposition(corner, table, code_f, code_a, model_f0[(code_f, code_a)],
+                                                   model_q[(code_f, code_a)])
+
+    # spread of 1/Q at codes 1000/1000
+    weights = model.draw_weights(corner, DRAWN_PARTS, np.random.default_rng(DRAW_SEED))
+    codes = np.full(DRAWN_PARTS, MID_CODE)
+    drawn = model.corner_network(corner, table, codes, codes, model.mixed_deviation(table, weights, codes))
+    _, drawn_q, problem = model.network_peaks(drawn)
+    if np.any(problem):
+        raise TrimError(f"{int(np.count_nonzero(problem))} drawn parts have no peak at codes 1000/1000")
+    note("Q at codes 1000/1000 by seed, transistors: " + " ".join(f"{q:.2f}" for q in sample_q))
+    note("Q at codes 1000/1000 by seed, model:       " + " ".join(f"{q:.2f}" for q in sample_model_q))
+
+    # the node network at the chosen codes, a check of the node bench alone
+    (voltages, _), = operating_points(environment, environment["header"], [(code_f, code_a)], "model_op_chosen")
+    check, _ = node_bench(environment, environment["header"], [(code_f, code_a, voltages)], "model_node_chosen")
+    g, c, load = check[(code_f, code_a)]
+    out = NODES.index("out")
+    g[out, out] -= load[0]
+    c[out, out] -= load[1]
     try:
-        loop = fitted_loop(model.loop_of(network, gm1, op["mnb_gm"], abs(ratios[CODE_A])), network)
-    except ValueError as error:
-        raise TrimError(f"loop: {error}") from None
-    exponent = math.log(gm1_at(environment, 15) / gm1_at(environment, 0)) / \
-        math.log(model.bias_current(15) / model.bias_current(0))
-    mid = dataclasses.replace(loop, A=abs(ratios[MID_CODE]))
-    a_unit = sigma_a / abs(ratios[MID_CODE]) / math.sqrt(1 / model.MID_A_UNITS + 1 / model.MNQ1_UNITS)
-    write_corner(environment["folder"] / "model_corner.toml", os.environ.get("SIGNOFF_CORNER", "corner"),
-                 mid, exponent, a_unit)
-    f_loop, q_loop = model.peak(mid)
-    return [("f0_model_mhz", f_model), ("f0_transistors_mhz", f_transistors),
-            ("f0_err_pct", abs(f_model / f_transistors - 1) * 100), ("q_model", q_model),
-            ("ca_pf", loop.CA * 1e12), ("cb_pf", loop.CB * 1e12), ("c3_pf", loop.C3 * 1e12),
-            ("gm1_ms", loop.gm1 * 1e3), ("gmb_ms", loop.gmB * 1e3), ("a_mid", abs(ratios[MID_CODE])),
-            ("a_step", (abs(ratios[-1]) - abs(ratios[0])) / (len(ratios) - 1)),
-            ("a_phase_mid_deg", math.degrees(np.angle(ratios[MID_CODE]))), ("sigma_a", sigma_a),
-            ("tau_ns", loop.tau_a * 1e9), ("gm_exponent", exponent), ("f0_mid_mhz", f_loop / 1e6),
-            ("q_mid", q_loop)]
+        f_network, _ = model.network_peak(model.Network(list(NODES), g, c, {"out": load}, "in", "out"))
+    except model.ModelError as error:
+        raise TrimError(f"node network: {error}") from None
 
+    # named figures at the reference codes
+    at = NODES.index
+    reference = table.conductance[MID_CODE, RESET_CODE], table.capacitance[MID_CODE, RESET_CODE]
 
-def write_corner(path, name, loop, exponent, a_unit):
-    """The corner file that python3 -m busq.model mc reads."""
-    lines = ["# generated by busq/model_bench.py; the model's corner at codes f 1000, A 1000",
-             f'name = "{name}"', "", "[params]"]
-    lines += [f"{item.name:<6}= {getattr(loop, item.name):.6e}" for item in dataclasses.fields(loop)]
-    lines += ["", "[codes]", f"gm_exponent = {exponent:.4f}", "",
-              "# A's mismatch only; gm and capacitance spreads are not drawn",
-              "[spread]", f"a_unit = {a_unit:.4e}", "gm     = 0.0", "cap    = 0.0", ""]
-    path.write_text("\n".join(lines))
+    def pole(node):
+        return reference[0][at(node), at(node)] / (2 * math.pi * reference[1][at(node), at(node)]) / 1e6
+
+    ratio = complex(table.conductance[MID_CODE, MID_CODE, at("npl"), at("na")],
+                    2 * math.pi * PROBE * table.capacitance[MID_CODE, MID_CODE, at("npl"), at("na")]) / op["gm1"]
+    chosen = (code_f, code_a)
+    return [
+        ("f0_err_pct", error_pct), ("f0_err_code_f", worst[0]), ("f0_err_code_a", worst[1]),
+        ("code_f", code_f), ("code_a", code_a),
+        ("f0_model_mhz", model_f0[chosen] / 1e6), ("f0_transistors_mhz", transistor_f0[chosen] / 1e6),
+        ("q_model", model_q[chosen]), ("q_transistors", transistor_q[code_a]),
+        ("inv_q_err_max", inverse_errors[inverse_worst]), ("inv_q_err_code_a", inverse_worst),
+        ("q0", q0), ("a_chosen", a_chosen), ("a_phase_equivalent", a_phase), ("phase_share", share),
+        ("sigma_inv_q_transistors", inverse_q_spread(sample_q)),
+        ("sigma_inv_q_model_samples", inverse_q_spread(sample_model_q)),
+        ("sigma_inv_q_model_drawn", inverse_q_spread(drawn_q)),
+        ("f0_network_mhz", f_network / 1e6),
+        ("f0_network_err_pct", abs(f_network / transistor_f0[chosen] - 1) * 100),
+        ("ca_pf", reference[1][at("na"), at("na")] * 1e12), ("cb_pf", reference[1][at("nb"), at("nb")] * 1e12),
+        ("c3_pf", reference[1][at("nc"), at("nc")] * 1e12),
+        ("ga_us", (reference[0][at("na"), at("na")] - op["gm1"]) * 1e6),
+        ("gb_us", (reference[0][at("nb"), at("nb")] - op["gmb"]) * 1e6),
+        ("gc_us", reference[0][at("nc"), at("nc")] * 1e6),
+        ("gm1_ms", op["gm1"] * 1e3), ("gmb_ms", op["gmb"] * 1e3), ("gm5_ms", op["gm5"] * 1e3),
+        ("pole_np_mhz", pole("np")), ("pole_npl_mhz", pole("npl")), ("pole_npc_mhz", pole("npc")),
+        ("pole_npcl_mhz", pole("npcl")),
+        ("a_mid", abs(ratio)), ("a_mid_phase_deg", math.degrees(np.angle(ratio))),
+        ("bench_s", time.monotonic() - start),
+    ]
 
 
 def main():
     try:
-        figures = bench(environment_of(os.environ))
+        figures = bench(trim.environment_of(os.environ))
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 
