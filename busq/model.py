@@ -515,7 +515,10 @@ CURRENT_SCALE = np.array([bias_current(code) / bias_current(MID_CODE) for code i
 # (f0 code 1000), and an A code adds its change from code 0000 to those
 # columns, its conductances scaled with Mnq1's gm at the f0 code. Ten
 # mismatch samples give their own sets at f0 code 1000, each at its own
-# operating point.
+# operating point. Every entry between the held nets is kept, not only the
+# loop's named ones, because the wiring between the two mirror gates, the
+# cascode bias vcas and the bias line vbp each move 1/Q by 0.01 to 0.03 at A
+# code 1000.
 
 @dataclass(frozen=True)
 class Anchor:
@@ -535,6 +538,8 @@ class Sample:
     load:        tuple
     qset_conductance: np.ndarray     # [A code, row, port]
     qset_capacitance: np.ndarray
+    qset_dc:     np.ndarray = field(default_factory=lambda: np.zeros(CODES))
+    sink_current: float = 1.0
 
 
 @dataclass(frozen=True)
@@ -548,6 +553,10 @@ class Corner:
     qset_conductance: np.ndarray     # [A code, row, port], nominal, f0 code MID_CODE
     qset_capacitance: np.ndarray
     samples:    tuple = ()
+    qset_dc:    np.ndarray = field(default_factory=lambda: np.zeros(CODES))  # A, into the ports
+    sink:       tuple = ()           # (row, column) of the device that takes that DC
+    sink_current: float = 1.0        # A, its current at A code 0000
+    sink_exponent: float = 0.0       # its gm against its current, log slope
 
     def __post_init__(self):
         size, ports = len(self.nodes), len(self.qset_ports)
@@ -565,6 +574,11 @@ class Corner:
         for anchor in self.anchors:
             _check_set(f"{where}, anchor {anchor.code_f}", anchor, size)
         _check_qset(where, self.qset_conductance, self.qset_capacitance, size, ports)
+        _check_sink(where, self, self)
+        if self.sink and any(node not in self.nodes for node in self.sink):
+            raise ModelError(f"{where}: sink {self.sink} names a node that is not one")
+        if len(self.sink) not in (0, 2) or not math.isfinite(self.sink_exponent):
+            raise ModelError(f"{where}: sink must be a (row, column) pair with a finite exponent")
         seeds = [sample.seed for sample in self.samples]
         if len(set(seeds)) != len(seeds):
             raise ModelError(f"{where}: a sample seed repeats")
@@ -574,6 +588,7 @@ class Corner:
             _check_set(f"{where}, sample {sample.seed}", sample, size)
             _check_qset(f"{where}, sample {sample.seed}", sample.qset_conductance,
                         sample.qset_capacitance, size, ports)
+            _check_sink(f"{where}, sample {sample.seed}", sample, self)
 
     @property
     def reference(self):
@@ -596,6 +611,24 @@ def _check_qset(where, conductance, capacitance, size, ports):
         value = np.asarray(value)
         if value.shape != (CODES, size, ports) or not np.all(np.isfinite(value)):
             raise ModelError(f"{where}: {name} must be {CODES} x {size} x {ports} finite numbers")
+
+
+def _check_sink(where, item, corner):
+    dc = np.asarray(item.qset_dc, dtype=float)
+    if dc.shape != (CODES,) or not np.all(np.isfinite(dc)):
+        raise ModelError(f"{where}: qset dc must be {CODES} finite numbers")
+    if not (math.isfinite(item.sink_current) and item.sink_current > 0):
+        raise ModelError(f"{where}: sink current must be positive")
+    if corner.sink and np.any(item.sink_current - (dc - dc[0]) <= 0):
+        raise ModelError(f"{where}: an A code's DC exceeds the sink's current")
+
+
+def _sink_factor(corner, item):
+    """Gain of the sink's entry by A code. An A code's Mnq2 units draw DC
+    against their returns, and since node C integrates any DC error, the sink
+    (Mn5) gives up exactly that current, so its gm moves with the code."""
+    dc = np.asarray(item.qset_dc, dtype=float)
+    return ((item.sink_current - (dc - dc[0])) / item.sink_current) ** corner.sink_exponent
 
 
 def _weights(codes, code_f):
@@ -646,9 +679,10 @@ def tables(corner):
         g = sum(w * anchor.conductance for w, anchor in zip(weight, corner.anchors))
         c = sum(w * anchor.capacitance for w, anchor in zip(weight, corner.anchors))
         load[code_f] = sum(w * np.array(anchor.load) for w, anchor in zip(weight, corner.anchors))
-        gm1[code_f] = math.exp(sum(w * math.log(anchor.gm1) for w, anchor in zip(weight, corner.anchors)))
+        gm1[code_f] = sum(w * anchor.gm1 for w, anchor in zip(weight, corner.anchors))
         conductance[code_f] = g + step_g * gm1[code_f] / corner.reference.gm1
         capacitance[code_f] = c + step_c
+    _apply_sink(corner, corner, conductance, capacitance)
 
     # each sample's own set at f0 code 1000 and every A code
     own_g = np.zeros((len(corner.samples), CODES, size, size))
@@ -658,8 +692,19 @@ def tables(corner):
                         sample.qset_capacitance - sample.qset_capacitance[0])
         own_g[index] = sample.conductance + g
         own_c[index] = sample.capacitance + c
+        _apply_sink(corner, sample, own_g[index], own_c[index])
     own_load = np.array([sample.load for sample in corner.samples]).reshape(-1, 2)
     return Tables(conductance, capacitance, load, gm1, own_g, own_c, own_load)
+
+
+def _apply_sink(corner, item, conductance, capacitance):
+    """Scales the sink's entry of [..., code_a, row, column] arrays in place."""
+    if not corner.sink:
+        return
+    row, column = (corner.nodes.index(node) for node in corner.sink)
+    factor = _sink_factor(corner, item)
+    conductance[..., row, column] *= factor
+    capacitance[..., row, column] *= factor
 
 
 def corner_network(corner, table, code_f, code_a, deviation=None):
@@ -786,8 +831,8 @@ def _search():
                 f0_ok=bool(f_window[0] <= f0 <= f_window[1]), q_ok=bool(q_window[0] <= q <= q_window[1]))
 
 
-def _table_figures(tables_):
-    f0_table, q_table = (np.asarray(table, dtype=float) for table in tables_)
+def _table_figures(pair):
+    f0_table, q_table = (np.asarray(table, dtype=float) for table in pair)
     if f0_table.shape != (CODES, CODES) or q_table.shape != (CODES, CODES):
         raise ModelError(f"f0 and Q tables must be {CODES} x {CODES}, indexed [code_f, code_a]")
     return lambda code_f, code_a: (f0_table[code_f, code_a], q_table[code_f, code_a])
@@ -924,10 +969,12 @@ def monte_carlo(corner, parts=10000, seed=1):
 # Corner files
 # -----------------------------------------------------------------------------
 
-TOP_KEYS    = {"name", "nodes", "drive", "output", "qset_ports", "anchor", "qset", "sample"}
+TOP_KEYS    = {"name", "nodes", "drive", "output", "qset_ports", "sink", "sink_current", "sink_exponent",
+               "anchor", "qset", "sample"}
 ANCHOR_KEYS = {"code_f", "gm1", "load", "conductance", "capacitance"}
-QSET_KEYS   = {"conductance", "capacitance"}
-SAMPLE_KEYS = {"seed", "gm1", "load", "conductance", "capacitance", "qset_conductance", "qset_capacitance"}
+QSET_KEYS   = {"conductance", "capacitance", "dc"}
+SAMPLE_KEYS = {"seed", "gm1", "load", "conductance", "capacitance", "qset_conductance", "qset_capacitance",
+               "qset_dc", "sink_current"}
 
 
 def _number(value, where):
@@ -1011,6 +1058,10 @@ def read_corner(path):
     table = document["qset"]
     _keys(table, QSET_KEYS, f"{path}: qset")
     qset = [_array(table[key], (CODES, size, len(ports)), f"{path}: qset {key}") for key in ("conductance", "capacitance")]
+    qset_dc = _array(table["dc"], (CODES,), f"{path}: qset dc")
+    sink = document["sink"]
+    if sink != []:
+        sink = _names(sink, f"{path}: sink")
 
     samples = []
     listed = document.get("sample", [])
@@ -1028,12 +1079,16 @@ def read_corner(path):
             capacitance=_array(table["capacitance"], (size, size), f"{where} capacitance"),
             load=tuple(_array(table["load"], (2,), f"{where} load")),
             qset_conductance=_array(table["qset_conductance"], (CODES, size, len(ports)), f"{where} qset_conductance"),
-            qset_capacitance=_array(table["qset_capacitance"], (CODES, size, len(ports)), f"{where} qset_capacitance")))
+            qset_capacitance=_array(table["qset_capacitance"], (CODES, size, len(ports)), f"{where} qset_capacitance"),
+            qset_dc=_array(table["qset_dc"], (CODES,), f"{where} qset_dc"),
+            sink_current=_number(table["sink_current"], f"{where} sink_current")))
 
     try:
         return Corner(name=name, nodes=nodes, drive=document["drive"], output=document["output"],
                       qset_ports=ports, anchors=tuple(anchors), qset_conductance=qset[0],
-                      qset_capacitance=qset[1], samples=tuple(samples))
+                      qset_capacitance=qset[1], samples=tuple(samples), qset_dc=qset_dc, sink=tuple(sink),
+                      sink_current=_number(document["sink_current"], f"{path}: sink_current"),
+                      sink_exponent=_number(document["sink_exponent"], f"{path}: sink_exponent"))
     except ModelError as error:
         raise ModelError(f"{path}: {error}") from None
 
@@ -1054,23 +1109,27 @@ def _toml(value):
 def write_corner(path, corner, title):
     """Corner file that read_corner reads back; title is its first line."""
     lines = [f"# {title}", "",
-             f"name       = {_toml(corner.name)}",
-             f"nodes      = {_toml(list(corner.nodes))}",
-             f"drive      = {_toml(corner.drive)}",
-             f"output     = {_toml(corner.output)}",
-             f"qset_ports = {_toml(list(corner.qset_ports))}"]
+             f"name          = {_toml(corner.name)}",
+             f"nodes         = {_toml(list(corner.nodes))}",
+             f"drive         = {_toml(corner.drive)}",
+             f"output        = {_toml(corner.output)}",
+             f"qset_ports    = {_toml(list(corner.qset_ports))}",
+             f"sink          = {_toml(list(corner.sink)) if corner.sink else '[]'}",
+             f"sink_current  = {_toml(corner.sink_current)}",
+             f"sink_exponent = {_toml(corner.sink_exponent)}"]
     for anchor in corner.anchors:
         lines += ["", "[[anchor]]", f"code_f = {anchor.code_f}", f"gm1 = {_toml(anchor.gm1)}",
                   f"load = {_toml(anchor.load)}", f"conductance = {_toml(anchor.conductance)}",
                   f"capacitance = {_toml(anchor.capacitance)}"]
     lines += ["", "[qset]", f"conductance = {_toml(corner.qset_conductance)}",
-              f"capacitance = {_toml(corner.qset_capacitance)}"]
+              f"capacitance = {_toml(corner.qset_capacitance)}", f"dc = {_toml(corner.qset_dc)}"]
     for sample in corner.samples:
         lines += ["", "[[sample]]", f"seed = {sample.seed}", f"gm1 = {_toml(sample.gm1)}",
                   f"load = {_toml(sample.load)}", f"conductance = {_toml(sample.conductance)}",
                   f"capacitance = {_toml(sample.capacitance)}",
                   f"qset_conductance = {_toml(sample.qset_conductance)}",
-                  f"qset_capacitance = {_toml(sample.qset_capacitance)}"]
+                  f"qset_capacitance = {_toml(sample.qset_capacitance)}",
+                  f"qset_dc = {_toml(sample.qset_dc)}", f"sink_current = {_toml(sample.sink_current)}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -12,8 +12,10 @@
 # What the model takes from where:
 #   node figures        node bench at f0 codes 0000, 1000 and 1111, A code 0000
 #   other f0 codes      quadratic in the log of the bias DAC's design current
-#   A per code          qset bench at f0 code 1000, every A code, ports na, npl, vbp
+#   A per code          qset bench at f0 code 1000, every A code, ports na, np, npl, vbp
 #   gm1                 operating point of Mnq1 at the three f0 codes
+#   Mn5 by A code       DC that the qset bench's npl source takes at each A
+#                       code, Mn5's current and its gm against current
 #   mismatch            node and qset benches of ten fixed-seed samples at f0
 #                       code 1000, each at its own operating point
 # A code 0000 is the reset code, which no trim search picks, so no compared
@@ -38,20 +40,24 @@ HELD = {"in": "in", "out": "out", "vbp": "xdut.vbp", "vbq": "iref",
         "nc": "xdut.xcore.xb.nc", "npc": "xdut.xcore.xb.npc", "npcl": "xdut.xcore.xb.npcl",
         "vcas": "xdut.xcore.xb.vcas"}
 NODES = tuple(HELD)
-QSET_PORTS = ("na", "npl", "vbp")
+QSET_PORTS = ("na", "np", "npl", "vbp")
+SINK = ("npl", "nc")             # Mn5, which takes the A codes' DC error
 ANCHOR_CODES = (0, MID_CODE, CODES - 1)
 RESET_CODE = 0
 PROBE = 40e6                     # Hz, where the node figures are read
 HOLD_LIMIT = 10e-9               # A, largest DC current in a hold source
 MISMATCH_SEEDS = range(1, 11)
 CHECKED_A = range(0, MID_CODE + 1)
+NODESET = "nodeset"              # key of every node's voltage beside the held nets
+SWEEP_POINTS = 1000              # per decade, so a -3 dB edge at Q = 40 lies within 0.3%
 DRAWN_PARTS = 10000
 DRAW_SEED = 1
 
 # operating-point figures: instance, figure, units in parallel
 OP_FIGURES = {"gm1": ("xdut.xcore.xq.xmq1_0", "gm", model.MNQ1_UNITS),
               "gmb": ("xdut.xcore.xb.xmnb", "gm", 1),
-              "gm5": ("xdut.xcore.xb.xmn5", "gm", 1)}
+              "gm5": ("xdut.xcore.xb.xmn5", "gm", 1),
+              "i5":  ("xdut.xcore.xb.xmn5", "ids", 1)}
 
 
 def vector(instance, figure):
@@ -68,27 +74,16 @@ def printed(text, names):
     """Values that ngspice printed as 'name = value', for every name asked."""
     found = {}
     for name in names:
-        values = printed_each(text, name, None)
-        found[name] = values[0]
-    return found
-
-
-def printed_each(text, name, count):
-    """Every value printed under name, in order; count of them if given."""
-    values = []
-    for match in re.finditer(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M | re.I):
+        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+        if not match:
+            raise TrimError(f"ngspice printed no {name}")
         try:
-            value = float(match[1])
+            found[name] = float(match[1])
         except ValueError:
             raise TrimError(f"{name} = {match[1]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise TrimError(f"{name} is {value}")
-        values.append(value)
-    if not values:
-        raise TrimError(f"ngspice printed no {name}")
-    if count is not None and len(values) != count:
-        raise TrimError(f"ngspice printed {name} {len(values)} times, {count} were expected")
-    return values
+        if not math.isfinite(found[name]):
+            raise TrimError(f"{name} is {found[name]}")
+    return found
 
 
 def mismatch_header(environment, seed):
@@ -117,23 +112,61 @@ def cards(environment, header, code_f, code_a):
     return trim.netlist(environment | {"header": header, "code_f": code_f, "code_a": code_a})
 
 
+def printed_file(path, names):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TrimError(f"ngspice wrote no {Path(path).name}: {error}") from None
+    return printed(text, names)
+
+
 def operating_points(environment, header, points, name):
     """Held nets' voltages and OP_FIGURES at each (code_f, code_a)."""
+    folder = environment["folder"]
+    nets = {**HELD, "vdd": "vdd"}
+    vectors = [f"v({net})" for net in nets.values()]
+    vectors += [vector(instance, figure) for instance, figure, _ in OP_FIGURES.values()]
+
+    # Prints go to files, because ngspice's notes can break into its log's lines.
     lines = [f"* busq model: operating points, {name}", cards(environment, header, *points[0]), "",
              ".control", "set num_threads = 1", "set numdgt = 10", "option noinit"]
-    for code_f, code_a in points:
-        lines += [f"alterparam code_f = {code_f}", f"alterparam code_a = {code_a}", "reset", "op"]
-        lines += [f"print v({net})" for net in (*HELD.values(), "vdd")]
-        lines += [f"print {vector(instance, figure)}" for instance, figure, _ in OP_FIGURES.values()]
+    outputs = []
+    for index, (code_f, code_a) in enumerate(points):
+        outputs.append((folder / f"{name}_{index}.txt", folder / f"{name}_{index}_all.txt"))
+        for output in outputs[-1]:
+            output.unlink(missing_ok=True)
+        lines += [f"alterparam code_f = {code_f}", f"alterparam code_a = {code_a}", "reset", "op",
+                  f"print {' '.join(vectors)} > {outputs[-1][0].name}", f"print all > {outputs[-1][1].name}"]
     lines += ["quit", ".endc", ".end", ""]
-    text = run_ngspice(environment["folder"], name, "\n".join(lines))
+    run_ngspice(folder, name, "\n".join(lines))
 
-    count = len(points)
-    voltages = {node: printed_each(text, f"v({net})", count) for node, net in (*HELD.items(), ("vdd", "vdd"))}
-    figures = {key: [units * value for value in printed_each(text, vector(instance, figure), count)]
-               for key, (instance, figure, units) in OP_FIGURES.items()}
-    return [({node: values[index] for node, values in voltages.items()}, {key: figures[key][index] for key in figures})
-            for index in range(count)]
+    found = []
+    for output, every in outputs:
+        values = printed_file(output, vectors)
+        voltages = {node: values[f"v({net})"] for node, net in nets.items()}
+        figures = {key: units * values[vector(instance, figure)]
+                   for key, (instance, figure, units) in OP_FIGURES.items()}
+        found.append((voltages | {NODESET: node_voltages(every)}, figures))
+    return found
+
+
+def node_voltages(path):
+    """Every node voltage of an operating point that 'print all' wrote."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TrimError(f"ngspice wrote no {Path(path).name}: {error}") from None
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and not words[0].startswith("@"):
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise TrimError(f"{Path(path).name}: {line.strip()!r} holds no voltage") from None
+    if not found:
+        raise TrimError(f"{Path(path).name} holds no node voltages")
+    return found
 
 
 def pin_levels(code_f, code_a, vdd):
@@ -163,15 +196,21 @@ def node_bench(environment, header, settings, name, qset=None):
     lines = [f"* busq model: node bench, {name}", cards(environment, header, first[0], first[1]), ""]
     lines += [f"V{source[node][1:]} {net} 0 dc {first[2][node]:.10g} ac 0" for node, net in HELD.items()]
     lines += [f"Vhold_{pin} {pin} 0 dc {level:.10g}" for pin, level in pin_levels(first[0], first[1], vdd).items()]
+
+    # Every AC analysis solves its operating point again. From the first
+    # setting's node voltages it needs no gmin stepping, which at slow_cold
+    # otherwise takes most of the bench's time.
+    lines += [f".nodeset v({node})={value:.10g}" for node, value in first[2][NODESET].items()]
     lines += ["", ".control", "set num_threads = 1", "set wr_singlescale", "set wr_vecnames", "option noinit",
               "alter isig ac = 0"]
 
-    def hold(code_f, code_a, voltages, check=True):
+    checks = {}
+
+    def hold(code_f, code_a, voltages, key):
         block = [f"alter vhold_{pin} dc = {level:.10g}" for pin, level in pin_levels(code_f, code_a, vdd).items()]
         block += [f"alter {source[node]} dc = {voltages[node]:.10g}" for node in NODES]
-        if check:
-            block += ["op"] + [f"print i({source[node]})" for node in NODES]
-        return block
+        checks[key] = folder / f"{name}_hold{len(checks)}.txt"
+        return block + ["op", f"print {' '.join(f'i({source[node]})' for node in NODES)} > {checks[key].name}"]
 
     def drive(node, output):
         return [f"alter {source[node]} ac = 1", f"ac lin 1 {PROBE:g} {PROBE:g}",
@@ -179,29 +218,31 @@ def node_bench(environment, header, settings, name, qset=None):
 
     outputs = {}
     for code_f, code_a, voltages in settings:
-        lines += hold(code_f, code_a, voltages)
+        lines += hold(code_f, code_a, voltages, (code_f, code_a))
         for node in NODES:
             output = f"{name}_f{code_f}_a{code_a}_{node}.txt"
             outputs[(code_f, code_a, node)] = output
             lines += drive(node, output)
     if qset:
         code_f, voltages = qset
-        # Other A codes move the Mnq2 units' DC against their returns, which
-        # the npl source takes, so only code 0000 is held to the check.
         for code_a in range(CODES):
-            lines += hold(code_f, code_a, voltages, check=code_a == RESET_CODE)
+            lines += hold(code_f, code_a, voltages, ("qset", code_a))
             for node in QSET_PORTS:
                 output = f"{name}_qset_a{code_a}_{node}.txt"
                 outputs[("qset", code_a, node)] = output
                 lines += drive(node, output)
     lines += ["quit", ".endc", ".end", ""]
 
-    for output in outputs.values():
+    for output in [*outputs.values(), *checks.values()]:
         (folder / output).unlink(missing_ok=True)
-    text = run_ngspice(folder, name, "\n".join(lines))
+    run_ngspice(folder, name, "\n".join(lines))
 
-    # every hold source must carry no DC, or the nets are not at their operating point
-    held = [abs(value) for node in NODES for value in printed_each(text, f"i({source[node]})", None)]
+    # Every hold source must carry no DC, or the nets are not at their
+    # operating point. Other A codes move the Mnq2 units' DC against their
+    # returns, which the npl source takes, so those are kept instead.
+    dc = {key: printed_file(path, [f"i({source[node]})" for node in NODES]) for key, path in checks.items()}
+    held = [abs(value) for key, values in dc.items() if key[0] != "qset" or key[1] == RESET_CODE
+            for value in values.values()]
     if max(held) > HOLD_LIMIT:
         raise TrimError(f"{name}: a hold source carries {max(held):.3g} A of DC, so the held nets are "
                         f"not at the deck's operating point")
@@ -230,8 +271,33 @@ def node_bench(environment, header, settings, name, qset=None):
         for code_a in range(CODES):
             for port, node in enumerate(QSET_PORTS):
                 y[code_a, :, port] = column(outputs[("qset", code_a, node)])[0]
-        columns = (y.real, y.imag / omega)
+        into_sink = np.array([-dc[("qset", code_a)][f"i({source[SINK[0]]})"] for code_a in range(CODES)])
+        columns = (y.real, y.imag / omega, into_sink)
     return found, columns
+
+
+def transistor_sweeps(environment, points, name):
+    """The whole filter's AC of i(vout) at each (code_f, code_a), in one process.
+
+    The grid is five times the trim search's, because its -3 dB level comes
+    from the largest swept point, which at Q = 20 and 200 points a decade
+    can sit 3% under the true peak and widen the band.
+    """
+    runs, outputs = [], []
+    for code_f, code_a in points:
+        outputs.append(f"{name}_f{code_f}_a{code_a}.txt")
+        runs.append(({"code_f": code_f, "code_a": code_a},
+                     [f"ac dec {SWEEP_POINTS} {trim.AC_START:g} {trim.AC_STOP:g}", f"wrdata {outputs[-1]} i(vout)"]))
+    paths = trim.simulate(name, runs, outputs, environment)
+
+    found = {}
+    for point, path in zip(points, paths):
+        data = read(path, ["i(vout)"])
+        what = f"AC at codes f {point[0]}, A {point[1]}"
+        f0 = measured(measure.peak_frequency, data["frequency"], data["i(vout)"], what=what)
+        q = measured(measure.bandwidth_q, data["frequency"], data["i(vout)"], what=what)
+        found[point] = (f0, q)
+    return found
 
 
 # -----------------------------------------------------------------------------
@@ -249,7 +315,11 @@ def nominal_sets(environment):
     anchors = tuple(model.Anchor(code_f=code_f, gm1=figures["gm1"], conductance=found[(code_f, RESET_CODE)][0],
                                  capacitance=found[(code_f, RESET_CODE)][1], load=found[(code_f, RESET_CODE)][2])
                     for (code_f, _), (_, figures) in zip(points, ops))
-    return anchors, columns, ops[ANCHOR_CODES.index(MID_CODE)][1]
+
+    # Mn5's gm against its current, between the bottom and top f0 codes
+    low, high = ops[0][1], ops[-1][1]
+    exponent = math.log(high["gm5"] / low["gm5"]) / math.log(high["i5"] / low["i5"])
+    return anchors, columns, ops[ANCHOR_CODES.index(MID_CODE)][1], exponent
 
 
 def sample_set(environment, seed):
@@ -261,12 +331,11 @@ def sample_set(environment, seed):
                                 qset=(MID_CODE, voltages))
     conductance, capacitance, load = found[(MID_CODE, RESET_CODE)]
     sample = model.Sample(seed=seed, gm1=figures["gm1"], conductance=conductance, capacitance=capacitance,
-                          load=load, qset_conductance=columns[0], qset_capacitance=columns[1])
+                          load=load, qset_conductance=columns[0], qset_capacitance=columns[1],
+                          qset_dc=columns[2], sink_current=figures["i5"])
 
-    sweeps = trim.ac_sweeps(f"model_ac_seed{seed}", [(MID_CODE, MID_CODE)], environment | {"header": header})
-    freq, response = sweeps[(MID_CODE, MID_CODE)]
-    f0 = measured(measure.peak_frequency, freq, response, what=f"AC peak of seed {seed}")
-    q = trim.bandwidth_q(freq, response)
+    f0, q = transistor_sweeps(environment | {"header": header}, [(MID_CODE, MID_CODE)],
+                              f"model_ac_seed{seed}")[(MID_CODE, MID_CODE)]
     return sample, f0, q
 
 
@@ -285,6 +354,14 @@ def worst_error(model_f0, transistor_f0):
             raise TrimError(f"f0 error at codes f {point[0]}, A {point[1]} is {error}")
     point = max(sorted(errors), key=lambda item: errors[item])
     return errors[point], point
+
+
+def largest_error(errors):
+    """(key, error) of the largest magnitude in {key: error}."""
+    if not errors or not all(math.isfinite(value) for value in errors.values()):
+        raise TrimError(f"errors undecided: {errors}")
+    key = max(sorted(errors), key=lambda item: abs(errors[item]))
+    return key, errors[key]
 
 
 def q_decomposition(corner, table, code_f, code_a, f0, q):
@@ -317,7 +394,7 @@ def bench(environment):
     start = time.monotonic()
 
     # node and qset benches, nominal and ten samples
-    anchors, columns, op = nominal_sets(environment)
+    anchors, columns, op, exponent = nominal_sets(environment)
     samples, sample_f0, sample_q = [], [], []
     for seed in MISMATCH_SEEDS:
         sample, f0, q = sample_set(environment, seed)
@@ -327,7 +404,8 @@ def bench(environment):
     name = os.environ.get("SIGNOFF_CORNER", "corner")
     corner = model.Corner(name=name, nodes=NODES, drive="in", output="out", qset_ports=QSET_PORTS,
                           anchors=anchors, qset_conductance=columns[0], qset_capacitance=columns[1],
-                          samples=tuple(samples))
+                          samples=tuple(samples), qset_dc=columns[2], sink=SINK, sink_current=op["i5"],
+                          sink_exponent=exponent)
     model.write_corner(environment["folder"] / "model_corner.toml", corner,
                        f"generated by busq/model_bench.py: node and qset benches of busq at {name}")
     table = model.tables(corner)
@@ -336,10 +414,11 @@ def bench(environment):
     # the transistors at every f0 code at A code 1000, and the search's codes
     found = trim.search(environment)
     code_f, code_a = found["code_f"], found["code_a"]
-    transistor_f0 = {(code, MID_CODE): peak * 1e6 for code, peak in
-                     enumerate(trim.f_peaks("model_ac_f", MID_CODE, environment))}
-    transistor_f0[(code_f, code_a)] = found["f0_mhz"] * 1e6
-    sweeps, transistor_q = trim.a_sweeps("model_ac_a", code_f, environment)
+    swept = transistor_sweeps(environment, [(code, MID_CODE) for code in range(CODES)] +
+                              [(code_f, code) for code in range(CODES) if code != MID_CODE], "model_ac")
+    transistor_f0 = {(code, MID_CODE): swept[(code, MID_CODE)][0] for code in range(CODES)}
+    transistor_f0[(code_f, code_a)] = swept[(code_f, code_a)][0]
+    transistor_q = [swept[(code_f, code)][1] for code in range(CODES)]
 
     try:
         model_f0, model_q = {}, {}
@@ -362,7 +441,7 @@ def bench(environment):
     inverse_errors = {code: 1 / checked[code][1] - 1 / transistor_q[code] for code in CHECKED_A}
     note(f"1/Q error (model - transistors) by A code at f0 code {code_f:04b}: "
          + " ".join(f"{code:04b} {error:+.4f}" for code, error in inverse_errors.items()))
-    inverse_worst = max(CHECKED_A, key=lambda code: abs(inverse_errors[code]))
+    inverse_worst, inverse_error = largest_error(inverse_errors)
 
     # Q-enhancement at the chosen codes
     q0, a_chosen, a_phase, share = q_decomposition(corner, table, code_f, code_a, model_f0[(code_f, code_a)],
@@ -405,7 +484,7 @@ def bench(environment):
         ("code_f", code_f), ("code_a", code_a),
         ("f0_model_mhz", model_f0[chosen] / 1e6), ("f0_transistors_mhz", transistor_f0[chosen] / 1e6),
         ("q_model", model_q[chosen]), ("q_transistors", transistor_q[code_a]),
-        ("inv_q_err_max", inverse_errors[inverse_worst]), ("inv_q_err_code_a", inverse_worst),
+        ("inv_q_err_max", inverse_error), ("inv_q_err_code_a", inverse_worst),
         ("q0", q0), ("a_chosen", a_chosen), ("a_phase_equivalent", a_phase), ("phase_share", share),
         ("sigma_inv_q_transistors", inverse_q_spread(sample_q)),
         ("sigma_inv_q_model_samples", inverse_q_spread(sample_model_q)),

@@ -1,28 +1,24 @@
 # ==============================================================================
-# text_value.toml           model corner with a unit written into a value
+# text_value.toml           model corner with a unit typed into a number
 # ==============================================================================
 
-[params]
-gm1   = "0.56 mS"
-gmA2  = 0.56e-3
-gmB   = 0.42e-3
-gmB2  = 0.42e-3
-gmB3  = 0.42e-3
-gm5   = 0.43e-3
-CA    = 2.40e-12
-CB    = 0.80e-12
-C3    = 0.82e-12
-gA    = 6e-6
-gB    = 18e-6
-gC    = 8e-6
-A     = 0.390625
-wp    = 9.80e8
-wc    = 1.46e9
+name          = "text_value"
+nodes         = ["in", "na", "out"]
+drive         = "in"
+output        = "out"
+qset_ports    = ["na"]
+sink          = []
+sink_current  = 1.0
+sink_exponent = 0.0
 
-[codes]
-gm_exponent = 0.75
+[[anchor]]
+code_f      = 8
+gm1         = "0.56 mS"
+load        = [1e-3, 0.0]
+conductance = [[1e-3, 0, 0], [1.4e-4, 5.6e-4, 0], [0, 1.96e-3, 1e-3]]
+capacitance = [[1e-15, 0, 0], [0, 2.2e-12, 0], [0, 0, 1e-15]]
 
-[spread]
-a_unit = 0.04
-gm     = 0.01
-cap    = 0.01
+[qset]
+conductance = []
+capacitance = []
+dc          = []

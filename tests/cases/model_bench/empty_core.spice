@@ -1,3 +1,0 @@
-* empty core
-.subckt busq_core vdd vss
-.ends busq_core
