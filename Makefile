@@ -83,16 +83,27 @@ tap-sweep: netlists
 crossings: netlists extracted
 	$(PYTHON) tools/crossings.py
 
-# The model bench runs at each corner and writes its corner file, then the
-# model's trim search runs 10,000 parts a corner from those files.
+# The model bench runs at the three corners side by side, each in its own run
+# folder, and its corner file is kept. The model's trim search then runs
+# 10,000 parts a corner from those files.
 MODEL_CORNERS ?= typ slow_cold fast_hot
 
 model-corners: netlists extracted
 	mkdir -p build/model
-	@for corner in $(MODEL_CORNERS); do \
-	    $(SIGNOFF) sim signoff/busq.toml model --corner $$corner --samples 0 || exit 1; \
-	    cp build/signoff/busq.sim.model/spec/model/$$corner/model_corner.toml build/model/$$corner.toml || exit 1; \
-	done
+	@pids=""; \
+	for corner in $(MODEL_CORNERS); do \
+	    rm -f build/model/$$corner.toml; \
+	    $(SIGNOFF) sim signoff/busq.toml model --corner $$corner --samples 0 --out build/model/run_$$corner \
+	        > build/model/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(MODEL_CORNERS); do \
+	    tail -3 build/model/$$corner.log; \
+	    grep -q "f0_err_pct=" build/model/$$corner.log || { echo "model bench at $$corner gave no figures"; status=1; }; \
+	    cp build/model/run_$$corner/spec/model/$$corner/model_corner.toml build/model/$$corner.toml || status=1; \
+	done; \
+	exit $$status
 
 model-mc: model-corners
 	$(PYTHON) -m busq.model mc $(foreach corner,$(MODEL_CORNERS),--corner-file build/model/$(corner).toml) \

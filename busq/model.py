@@ -515,7 +515,9 @@ CURRENT_SCALE = np.array([bias_current(code) / bias_current(MID_CODE) for code i
 # (f0 code 1000), and an A code adds its change from code 0000 to those
 # columns, its conductances scaled with Mnq1's gm at the f0 code. Ten
 # mismatch samples give their own sets at f0 code 1000, each at its own
-# operating point. Every entry between the held nets is kept, not only the
+# operating point. An A code's Mnq2 units also draw DC against their
+# returns, which Mn5 gives up, so Mn5's entry follows the qset bench's DC at
+# each code. Every entry between the held nets is kept, not only the
 # loop's named ones, because the wiring between the two mirror gates, the
 # cascode bias vcas and the bias line vbp each move 1/Q by 0.01 to 0.03 at A
 # code 1000.

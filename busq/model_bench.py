@@ -18,9 +18,9 @@
 #                       code, Mn5's current and its gm against current
 #   mismatch            node and qset benches of ten fixed-seed samples at f0
 #                       code 1000, each at its own operating point
-# A code 0000 is the reset code, which no trim search picks, so no compared
-# code gives the model anything but its A step. No peak or Q of the filter
-# enters the model.
+# A code 0000 is the reset code, whose Q of about 3 no trim search keeps, so
+# no compared code gives the model anything but its A step. No peak or Q of
+# the filter enters the model.
 
 import math
 import os
@@ -324,7 +324,7 @@ def nominal_sets(environment):
 
 def sample_set(environment, seed):
     """One mismatch sample's own set at f0 code 1000, and the transistors'
-    AC at codes 1000/1000 with the same seed."""
+    AC Q at codes 1000/1000 with the same seed."""
     header = mismatch_header(environment, seed)
     (voltages, figures), = operating_points(environment, header, [(MID_CODE, RESET_CODE)], f"model_op_seed{seed}")
     found, columns = node_bench(environment, header, [(MID_CODE, RESET_CODE, voltages)], f"model_node_seed{seed}",
@@ -334,9 +334,9 @@ def sample_set(environment, seed):
                           load=load, qset_conductance=columns[0], qset_capacitance=columns[1],
                           qset_dc=columns[2], sink_current=figures["i5"])
 
-    f0, q = transistor_sweeps(environment | {"header": header}, [(MID_CODE, MID_CODE)],
-                              f"model_ac_seed{seed}")[(MID_CODE, MID_CODE)]
-    return sample, f0, q
+    _, q = transistor_sweeps(environment | {"header": header}, [(MID_CODE, MID_CODE)],
+                             f"model_ac_seed{seed}")[(MID_CODE, MID_CODE)]
+    return sample, q
 
 
 # -----------------------------------------------------------------------------
@@ -395,11 +395,10 @@ def bench(environment):
 
     # node and qset benches, nominal and ten samples
     anchors, columns, op, exponent = nominal_sets(environment)
-    samples, sample_f0, sample_q = [], [], []
+    samples, sample_q = [], []
     for seed in MISMATCH_SEEDS:
-        sample, f0, q = sample_set(environment, seed)
+        sample, q = sample_set(environment, seed)
         samples.append(sample)
-        sample_f0.append(f0)
         sample_q.append(q)
     name = os.environ.get("SIGNOFF_CORNER", "corner")
     corner = model.Corner(name=name, nodes=NODES, drive="in", output="out", qset_ports=QSET_PORTS,
