@@ -151,12 +151,10 @@ def test_the_mirror_poles_raise_q_by_their_phase():
 
 def test_a_swapped_mirror_sign_breaks_the_loop():
     p = loop_params()
-    right = model.network_peak(loop_network(p))
-    try:
-        wrong = model.network_peak(loop_network(p, mirror_sign=-1))
-    except ValueError:
-        return
-    assert wrong[0] != pytest.approx(right[0], rel=0.1) or wrong[1] != pytest.approx(right[1], rel=0.5)
+    _, q_right = model.network_peak(loop_network(p))
+    _, q_wrong = model.network_peak(loop_network(p, mirror_sign=-1))
+    assert q_right == pytest.approx(model.peak(p)[1], rel=1e-3)
+    assert abs(q_wrong) < q_right / 4
 
 
 def test_poles_and_direct_solve_give_the_same_response():
