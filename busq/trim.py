@@ -66,6 +66,7 @@ THD_TOLERANCE   = 0.05
 HARMONICS       = 5
 DR_THD          = -35.0           # dBc
 DR_RANGE        = (2e-6, 100e-6)  # A peak at out
+DR_RANGE_FD     = (2e-6, 400e-6)  # the pair clips near its taps' DC before THD reaches -35 dBc
 DR_RUNS         = 6
 
 NOISE_BAND      = (1e6, 200e6)    # Hz
@@ -104,6 +105,7 @@ class Variant:
     sense:           tuple
     noise_source:    str
     current_sources: dict = field(default_factory=dict)
+    dr_range:        tuple = DR_RANGE
 
 
 SINGLE_ENDED = Variant(
@@ -121,7 +123,8 @@ DIFFERENTIAL = Variant(
         "mptp": "xdut.xcore.xa.xmptp",
         "mpcp": "xdut.xcore.xa.xmpcp",
         "mpip": "xdut.xinp.xmpi",
-    })
+    },
+    dr_range=DR_RANGE_FD)
 
 VARIANTS = {"se": SINGLE_ENDED, "fd": DIFFERENTIAL}
 
@@ -762,7 +765,7 @@ def bench_dr(environment):
              f"thd {points[-1][2]:.2f} dBc")
         return points[-1][2]
 
-    low, high = DR_RANGE
+    low, high = variant_of(environment).dr_range
     if run(low) >= DR_THD or run(high) < DR_THD:
         raise TrimError(f"THD {DR_THD} dBc is not bracketed from {low * 1e6:.3g} to {high * 1e6:.3g} uA: "
                         f"{_thd_table([(out, level) for _, out, level in points])}")

@@ -376,3 +376,15 @@ current as I^0.55, against I^0.48 in busq. A single device gives I^0.59 at
 L = 1 um and still I^0.55 at L = 2 um, so the unit's shape cannot fix it.
 The fix needs a finer bottom step in the bias block, which busq_fd shares
 with busq unchanged, and is left open.
+
+26. busq_fd f0 over the supply with held codes
+==============================================
+
+The held bench trims busq_fd at typ to codes 1000, 1000 (40.43 MHz, Q 7.87)
+and holds them. At 27 C the supply moves f0 from 39.22 MHz at 1.08 V to
+41.52 MHz at 1.32 V, +3.79% against the +-3% of the held-trim row, while Q
+stays at 7.72 to 7.98 because it rests on device ratios. The single-ended
+core moves the same way (38.84 to 41.64 MHz in the held-trim record), so the
+shared bias block and the PMOS sources' output conductance are the likely
+cause, and the f0 trim's own step adds 1.1% at typ. The cause has not been
+traced device by device, and no fix is in place.
