@@ -34,45 +34,59 @@ loads.
 ## 2 Results
 
 The table below gives the figures of the last full sign-off run
-(`signoff run signoff/busq.toml`, 2026-12-24). The core is simulated from its
-extraction (the merged netlist of section 5, with every capacitor that Magic
+(`signoff run signoff/busq.toml`, 2026-12-24, after the drawn junction areas and the centred A trim). The core is simulated from its
+extraction (the merged netlist of section 6, with every capacitor that Magic
 extracts), and the bias block, the input stage and the testbench load from
 their schematics with junction areas and estimated wire loads. The sign-off
 labels such a run "schematic", because part of it is. The model's row
-compares the model's peak with the transistors' (section 8 of
-`doc/datasheet.rst` describes the model). The rows marked "ten samples" give the range over ten fixed-seed
+compares the model's peak with the transistors' at every f0 code and at
+the trimmed codes (section 9 of `doc/datasheet.rst` describes the model). The rows marked "ten samples" give the range over ten fixed-seed
 mismatch samples. The others are nominal. The column "ss, 85 C" is the noise
 row's condition (ss, 85 C, 1.08 V, cap wcs). The last column names the bench
 that printed the figure.
 
 | Figure | Limit | typ | slow_cold | fast_hot | ss, 85 C | Run |
 |--------|-------|-----|-----------|----------|----------|-----|
-| Rejection at mid-scale codes | at least 18 dB | 25.0 dB | | | | select |
-| Rejection after trim | at least 18 dB | 21.2 dB | 21.3 dB | 22.2 dB | | trim |
-| f0 after trim | 38.8 to 41.2 MHz | 40.40 | 39.58 | 40.43 | 39.52 | trim |
-| Q after trim, ten samples | 6.8 to 9.2 | 7.29 to 8.50 | 7.06 to 8.73 | 7.08 to 9.18 | 7.27 to 8.77 | trim |
-| Ringing after 400 ns | at most 1% | 0.16% | 0.19% | 0.38% | | trim |
-| Decay at the chosen A code, ten samples | at most 0.5 | 0.013 | 0.015 | 0.018 | | trim |
-| Decay one A code above, ten samples | at most 0.5 | 0.034 | 0.048 | 0.051 | 0.046 | trim |
-| Codes f, A chosen | | 0111, 0101 | 1000, 1000 | 1000, 0101 | 1101, 1100 | trim |
-| f0 at code 1000, untrimmed | printed | 41.10 MHz | 39.58 MHz | 39.71 MHz | | trim |
-| Q at code 1000, untrimmed | printed | 18.3 | 7.9 | 28.7 | | trim |
-| THD at 10 uA peak output | at most -35 dBc | -40.0 dBc | -38.3 dBc | -45.9 dBc | | thd |
-| Start-up, output within 1 uA | at most 2000 ns | 951 ns | 521 ns | 1192 ns | | startup |
+| Rejection at mid-scale codes | at least 18 dB | 25.5 dB | | | | select |
+| Rejection after trim | at least 18 dB | 21.5 dB | 21.4 dB | 19.6 dB | | trim |
+| f0 after trim | 38.8 to 41.2 MHz | 40.32 | 39.50 | 40.70 | 39.60 | trim |
+| Q after trim, ten samples | 6.8 to 9.2 | 7.45 to 8.64 | 7.22 to 8.97 | 7.19 to 8.94 | 7.30 to 8.78 | trim |
+| Ringing after 400 ns | at most 1% | 0.20% | 0.22% | 0.05% | | trim |
+| Decay at the chosen A code, ten samples, worst | at most 0.5 | 0.016 | | | | trim |
+| Decay one A code above, ten samples, worst | at most 0.5 | 0.056 | | | 0.051 | trim |
+| Codes f, A chosen | | 0111, 0101 | 1000, 1000 | 1000, 0100 | 1101, 1011 | trim |
+| f0 at code 1000, untrimmed | printed | 41.02 MHz | 39.50 MHz | 39.64 MHz | | trim |
+| Q at code 1000, untrimmed | printed | 19.2 | 8.1 | 30.8 | | trim |
+| THD at 10 uA peak output | at most -35 dBc | -40.0 dBc | -38.2 dBc | -46.4 dBc | | thd |
+| Start-up, output within 1 uA | at most 2000 ns | 991 ns | 524 ns | 1258 ns | | startup |
 | Power at 1.2 V | at most 1.5 mW | 1.03 mW | | | | power |
-| Output noise, 1 to 200 MHz | at most 200 nA | | | | 968 nA, open | noise |
-| Dynamic range (stretch) | at least 40 dB | 24.5 dB | | | | dr |
-| Q at the reset code 0000 (own row) | 1 to 100 | 2.96 | 2.41 | 3.23 | | codes |
+| Output noise, 1 to 200 MHz | at most 200 nA | | | | 882 nA, open | noise |
+| Dynamic range (stretch) | at least 40 dB | 24.4 dB | | | | dr |
+| Q at the reset code 0000 (own row) | 1 to 100 | 2.99 | 2.43 | 3.26 | | codes |
 | Q rises with the A code (own row) | 1 | 1 | | | | codes |
 | f0 rises with the f0 code (own row) | 1 | 1 | | | | codes |
 | Largest f0 step (own row) | at most 4% | 3.92% | | | | codes |
-| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 40.00, 40.03 | 40.58, 40.00 | 40.10, 39.94 | 39.69, 39.99 | trim_iref_low, trim_iref_high |
+| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 39.92, 39.95 | 40.49, 39.91 | 40.37, 40.46 | 39.77, 39.92 | trim_iref_low, trim_iref_high |
 | Least saturation margin at codes 1111, 1111 (printed) | | | | | -101 mV (Mpcr, cascode bias) | headroom |
-| Core alone, peak at A code 0011 (own row, busq_core.toml) | 30 to 50 MHz | 41.0 MHz | | | | core |
-| Model peak against transistors | at most 3% | 0.08% | 0.08% | 0.00% | | model |
+| Core alone, peak at A code 0011 (own row, busq_core.toml) | 30 to 50 MHz | 42.4 MHz | 42.0 MHz | 40.2 MHz | | core |
+| Model peak against transistors, worst of 16 f0 codes and the trimmed codes | at most 3% | 0.95% | 0.67% | 1.05% | | model |
+| Model 1/Q error over A codes 0000 to 1000, worst (printed) | | -0.0021 | -0.0029 | -0.0026 | | model |
+| Q0 (2 pi f0 CA/gm1) at the trimmed codes (printed) | | 1.03 | 0.98 | 1.05 | | model |
+| A of the Mnq2 units, and the loop phase's equivalent A (printed) | | 0.25, 0.62 | 0.38, 0.50 | 0.20, 0.64 | | model |
+| Loop phase's share of the enhancement (printed) | | 71% | 56% | 76% | | model |
+| sigma(1/Q) at codes 1000, 1000: ten transistor samples, model (printed) | | 0.0128, 0.0126 | 0.0169, 0.0166 | 0.0097, 0.0094 | | model |
+
+Most of this core's Q comes from loop phase rather than from the Mnq2
+units. The model bench writes Q = Q0/(1 - A - A_phase), with Q0 = 2 pi f0
+CA/gm1 near 1, A the Mnq2 units' ratio and A_phase the equivalent that the
+phase of the np and Mpc mirrors (wide PMOS gates at L = 0.5 um) adds, net
+of the node losses. The phase supplies 56 to 76% of the enhancement, and it
+moves with the corner, which is why Q at code 1000 before trim runs from 8
+to 31. The model reads every loop parameter from node and qset benches at
+codes that no comparison uses, with nothing fitted to a peak or a Q.
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
-prints. The output noise misses its row by a factor of about 4.8. The
+prints. The output noise misses its row by a factor of about 4.4. The
 dynamic range budget (`doc/dynamic_range.rst`) shows why this single-ended
 core cannot reach 200 nA within the power row, after three recorded design
 attempts on the schematic (best 628 nA, in an attempt that misses the THD
@@ -84,7 +98,71 @@ and that case stands in the pending list. The datasheet (`doc/datasheet.rst`) ga
 the operating points, the noise by device, the crossings, the model's trim
 yield, the layout and the plots.
 
-## 3 Pins
+## 3 busq_fd, the fully differential variant
+
+busq_fd builds each signal node of the same two-integrator loop as a pair,
+and its signal is i_out = i(outp) - i(outn). Every sign inversion is a
+crossing of wires, so the two inverting PMOS mirrors of busq and their phase
+lag disappear, and HD2 cancels between the halves. The Mnq2 units have their
+gate on one side and their drain on the other, so A enhances the
+differential mode and degenerates the common mode. Integrator B is made
+lossless by a crossed copy of MnB (MnBx), which leaves node B a common-mode
+conductance of 2 gmB. CA = CB = 1.71 pF (cap_cmim), about five times each
+node's gates and estimated wiring, and every loop device is built of one
+0.15/1 um finger at 0.95 uA. busq_bias and busq_input are reused, one input
+stage a side. busq_fd is a first cut on the schematic, with junction areas
+and estimated wire loads, and is not drawn yet.
+
+```
+  iref --> busq_bias --vbp (trim_f[3:0])-------------------------+
+               +--vbq--+                                         |
+  inp --> busq_input --+--> busq_fd_intg_a -- nap/nan --> busq_fd_intg_b -- nbp/nbn
+  inn --> busq_input --+        ^    |    ^                      |
+                                |    |    +--- MnB2 copies, crossed, into nan/nap
+                                |    +--> output taps --> outp, outn
+                                +-- busq_fd_qset (Mnq1 at nap and nan, Mnq2 units crossed, trim_a[3:0])
+```
+
+The pins are those of busq with the signal pairs inp, inn and outp, outn in
+place of in and out. The A trim is A = (34 + code)/40, one unit a step, and
+the f0 trim is busq's. The table below gives the figures of the sign-off
+run `signoff run signoff/busq_fd.toml` of 2026-12-24, all from the
+schematic. Each input is driven from its own Norton source of 20 kOhm and
+0.5 pF in antiphase, and each output is loaded by a busq_input. The column
+"ss, 85 C" is ss at 85 C and 1.08 V with cap wcs.
+
+| Figure | Limit | typ | slow_cold | fast_hot | ss, 85 C | Run |
+|--------|-------|-----|-----------|----------|----------|-----|
+| Rejection at mid-scale codes | at least 18 dB | 21.2 dB | | | | select |
+| Rejection after trim | at least 18 dB | 21.2 dB | 21.5 dB | 21.5 dB | | trim |
+| f0 after trim | 38.8 to 41.2 MHz | 40.43 | 40.07 | 40.35 | 40.28 | trim |
+| Q after trim, ten samples | 6.8 to 9.2 | 7.58 to 8.43 | 7.61 to 8.35 | 7.51 to 8.49 | 7.73 to 8.48 | trim |
+| Decay one A code above, ten samples | at most 0.5 | 0.023 | 0.018 | 0.016 | 0.024 | trim |
+| Codes f, A chosen | | 1000, 1000 | 1011, 0111 | 0110, 1100 | 1110, 1011 | trim |
+| f0 and Q at codes 1000, 1000 before trim | printed | 40.43 MHz, 7.87 | 35.56 MHz, 9.73 | 43.60 MHz, 5.46 | | trim |
+| Q at A codes 0000 and 1111, f0 code 1000 (AC) | | 3.93, 58.5 | 4.31, oscillates | 3.24, 13.0 | | codes |
+| THD at 10 uA peak of i_out | at most -35 dBc | -65.2 dBc | -65.9 dBc | -66.0 dBc | | thd |
+| Power at 1.2 V | at most 1.5 mW | 1.13 mW | | | | power |
+| Output noise, 1 to 200 MHz | at most 200 nA | | | | 150 nA | noise |
+| Dynamic range (stretch) | at least 40 dB | 49.7 dB | | | | dr |
+| Start-up at A codes 0000 and 1111 | at most 2000 ns | 197, 941 ns | fails at 1111, open | 168, 291 ns | | startup |
+| Common-mode impulse decay (own row) | at most 0.5 | 6e-8 | 1e-7 | 3e-8 | | cm |
+| Largest f0 step (own row) | at most 4% | 4.50%, open | | | | codes |
+| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 40.06, 39.48 | 40.62, 40.50 | 39.45, 39.71 | 39.43, 39.70 | trim_iref_low, trim_iref_high |
+| f0 with codes held from typ, 1.08 and 1.32 V, 27 C (own row) | within 3% of 40 MHz | 39.22, 41.52 MHz (+3.79%), open | | | | held |
+| Q with codes held from typ, 1.08 and 1.32 V, 27 C (own rows) | 6.8 to 9.2 | 7.72, 7.98 | | | | held |
+
+The output noise is 150 nA against busq's 882 nA at the same condition,
+and the three largest contributions are the node B sources Mpb, the node A
+sources Mpa and the output tap returns Mpt. The open rows are listed in
+`signoff/pending`. The drains on nodes A and B lose 0.12 to 0.19 gm1 a node
+over the corners against a budget of 0.05, because the nodes sit at 0.34 to
+0.55 V and leave no room for cascodes. That loss moves 1/Q by 0.08 over the
+corners, so A code 1111 oscillates at slow_cold and the startup bench fails
+there at that code. The f0 trim's bottom step is 4.5%, and held codes move f0
+by +3.8% at 1.32 V (design failures, entries 23 to 26).
+
+## 4 Pins
 
 The top cell `busq` (`cells/busq.spice`) has the pins below. Codes are binary,
 bit 3 first, and code 1000 is the design centre at the typical corner.
@@ -99,7 +177,7 @@ bit 3 first, and code 1000 is the design centre at the typical corner.
 | trim_a[3:0] | input     | A trim, static CMOS level, A = (1 + 3·code)/64; reset code 0000 is stable at every corner |
 | trim_f[3:0] | input     | f0 trim, static CMOS level; trim_f[2:0] adds bias fingers to 12 fixed ones and trim_f3 multiplies the trimmed line by 47/28 |
 
-## 4 Changes from the published design
+## 5 Changes from the published design
 
 The published circuit runs at 3 V with a 1.2 um process. busq keeps its
 topology and changes the items below.
@@ -125,7 +203,7 @@ attempts in `doc/dynamic_range.rst`. The review findings against the plan and th
 covers each are in `doc/design_review.rst`, and the runs recorded outside CI
 are in `doc/records.rst`.
 
-## 5 Layout
+## 6 Layout
 
 The core is drawn by one gdstk script, `tools/layout_core.py` (`make
 layout`), from the kit's PCells, made one at a time by KLayout. Each device
@@ -150,15 +228,17 @@ The figure is made by `make layout-png` from the GDS of the current
 |--------|-------|
 | Area (LVS figure busq_core.area_um2) | 61,835 um^2 (296.7 x 208.1 um) |
 | Drawn MIM capacitance | 0.63 pF (CA 48 fF, C3 0.58 pF) |
-| Conventional design for the same f0 and Q | 1.73 pF (drawn / 0.364) |
+| Node totals of nodes A, B and C at typ (model bench) | 2.23, 0.85 and 1.01 pF |
 | Extracted wiring on nodes A, B and C | 412 fF, 133 fF, 127 fF |
 | DRC (KLayout, kit deck), LVS (netgen) | zero errors, match |
 | LU.b and wide-metal spacing (`make layout-rules`) | pass, N+ at most 16.0 um from a tie |
 
-The conventional figure applies the capacitance ratio 3Q/(Q^2 + 2), 36.4% at
-Q = 8, of "A CMOS Current-Mode Band-Pass Filter with Small Chip Area"
-(Section 3.3) to the drawn capacitance. Most of each node's capacitance is
-gate capacitance, which the ratio does not cover.
+The node totals hold gates, junctions, wiring and the drawn capacitors. The
+capacitance ratio 3Q/(Q^2 + 2) of "A CMOS Current-Mode Band-Pass Filter with
+Small Chip Area" (Section 3.3) compares equal capacitors in a loop with
+Q0 = 1 whose Q comes from A alone. It does not apply to this core, whose
+node totals are unequal and whose Q comes mostly from the mirrors' phase,
+so no conventional-design figure is given.
 
 Magic writes each drawn finger as a device, which makes the core about seven
 times slower to simulate. `tools/merge_extracted.py` therefore writes the
@@ -168,7 +248,7 @@ extracts. It refuses to write when the drawn widths of a device differ from
 the schematic's by more than 1%, and the sign-off matches it against the
 schematic (`extracted` in `signoff/busq_core.toml`).
 
-## 6 Use
+## 7 Use
 
 Two commands set up a fresh machine and run everything:
 
@@ -209,7 +289,7 @@ are devices carrying under 10 nA. The table goes to the run's `command.log`:
 
     signoff sim signoff/busq.toml headroom --corner slow_cold --at temp=85
 
-## 7 Sign-off
+## 8 Sign-off
 
 The project needs the machine's `signoff` command, which holds every figure
 to the specification's limits (`signoff/busq.limits.toml`, a copy of the
@@ -226,7 +306,7 @@ the 24 units of trim_a[3] switched by the complement of the bit (fails
 function_typ and a_monotonic), C3 drawn at half its area, which moves the
 model's C3 and fails function_typ, and the layout fault above.
 
-## 8 Files
+## 9 Files
 
 | Path | Content |
 |------|---------|
