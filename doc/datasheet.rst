@@ -96,7 +96,8 @@ only, so the host must trim again when the temperature or the supply moves
 ==================
 
 The table below gives the figures of the sign-off run of 2026-12-24
-(``signoff run signoff/busq.toml``) on the extracted core. The rows marked
+(``signoff run signoff/busq.toml``, after the drawn junction areas and the
+centred A trim) on the extracted core. The rows marked
 "ten samples" give the range over ten fixed-seed mismatch samples. The column
 "ss, 85 C" is ss at 85 C and 1.08 V with cap wcs.
 
@@ -111,63 +112,63 @@ The table below gives the figures of the sign-off run of 2026-12-24
      - ss, 85 C
    * - Rejection at mid-scale codes (select)
      - at least 18 dB
-     - 25.0 dB
+     - 25.5 dB
      -
      -
      -
    * - Rejection after trim
      - at least 18 dB
-     - 21.2 dB
-     - 21.3 dB
-     - 22.2 dB
+     - 21.5 dB
+     - 21.4 dB
+     - 19.6 dB
      -
    * - f0 after trim
      - 38.8 to 41.2 MHz
-     - 40.40
-     - 39.58
-     - 40.43
-     - 39.52
+     - 40.32
+     - 39.50
+     - 40.70
+     - 39.60
    * - Q after trim, ten samples
      - 6.8 to 9.2
-     - 7.29 to 8.50
-     - 7.06 to 8.73
-     - 7.08 to 9.18
-     - 7.27 to 8.77
+     - 7.45 to 8.64
+     - 7.22 to 8.97
+     - 7.19 to 8.94
+     - 7.30 to 8.78
    * - Ringing after 400 ns
      - at most 1%
-     - 0.16%
-     - 0.19%
-     - 0.38%
+     - 0.20%
+     - 0.22%
+     - 0.05%
      -
-   * - Decay one A code above the chosen one, ten samples
+   * - Decay one A code above the chosen one, ten samples, worst
      - at most 0.5
-     - 0.034
-     - 0.048
-     - 0.051
-     - 0.046
-   * - Codes f, A chosen
+     - 0.056
      -
+     -
+     - 0.051
+   * - Codes f, A chosen
+     - 
      - 0111, 0101
      - 1000, 1000
-     - 1000, 0101
-     - 1101, 1100
+     - 1000, 0100
+     - 1101, 1011
    * - f0 and Q at code 1000, 1000 before trim
      - printed
-     - 41.1 MHz, 18.3
-     - 39.6 MHz, 7.9
-     - 39.7 MHz, 28.7
+     - 41.0 MHz, 19.2
+     - 39.5 MHz, 8.1
+     - 39.6 MHz, 30.8
      -
    * - THD at f0, 10 uA peak output
      - at most -35 dBc
      - -40.0 dBc
-     - -38.3 dBc
-     - -45.9 dBc
+     - -38.2 dBc
+     - -46.4 dBc
      -
    * - Start-up, output within 1 uA
      - at most 2000 ns
-     - 951 ns
-     - 521 ns
-     - 1192 ns
+     - 991 ns
+     - 524 ns
+     - 1258 ns
      -
    * - Power at 1.2 V, including bias
      - at most 1.5 mW
@@ -180,38 +181,58 @@ The table below gives the figures of the sign-off run of 2026-12-24
      -
      -
      -
-     - 968 nA (not met)
+     - 882 nA (not met)
    * - Dynamic range from -35 dBc to the noise
      - at least 40 dB (stretch)
-     - 24.5 dB
+     - 24.4 dB
      -
      -
      -
    * - f0 after trim with iref 10% low, high
      - 38.8 to 41.2 MHz
-     - 40.00, 40.03
-     - 40.58, 40.00
-     - 40.10, 39.94
-     - 39.69, 39.99
+     - 39.92, 39.95
+     - 40.49, 39.91
+     - 40.37, 40.46
+     - 39.77, 39.92
    * - Largest f0 step
      - at most 4%
      - 3.92%
      -
      -
      -
-   * - Model peak against the transistors
+   * - Model peak against the transistors, worst of the 16 f0 codes and the trimmed codes
      - at most 3%
-     - 0.08%
-     - 0.08%
-     - 0.00%
+     - 0.95%
+     - 0.67%
+     - 1.05%
+     -
+   * - Q0 = 2 pi f0 CA/gm1 at the trimmed codes (model bench)
+     - printed
+     - 1.03
+     - 0.98
+     - 1.05
+     -
+   * - A of the Mnq2 units, and the equivalent A of the loop phase (model bench)
+     - printed
+     - 0.25, 0.62
+     - 0.38, 0.50
+     - 0.20, 0.64
      -
 
-The output noise misses its row by a factor of about 4.8. With THD holding
+The output noise misses its row by a factor of about 4.4. With THD holding
 the tap's DC current, the output noise of this single-ended core falls only
 as the square root of the core current, so 200 nA would need about 22 times
 the current at equal density, far above the power row (doc/dynamic_range.rst
 holds the budget and doc/failures.rst the three design attempts). The fully
 differential variant cancels HD2 and is the remedy.
+
+Most of the Q of this core comes from loop phase. The model bench writes
+Q = Q0/(1 - A - A_phase), where A is the Mnq2 units' ratio and A_phase the
+equivalent A that the phase of the np and Mpc mirrors adds, net of the node
+losses. The phase supplies 71, 56 and 76% of the enhancement at typ,
+slow_cold and fast_hot. Because the mirror poles move with the corner, Q at
+code 1000 before trim runs from 8.1 to 30.8, and the formula of the first
+paragraph, with A alone, does not describe the part.
 
 4. Changes from the published design
 ====================================
@@ -272,7 +293,7 @@ condition (1101, 1100) stay below the top codes.
 ==================
 
 The noise bench of the sign-off run (ss, 85 C, 1.08 V, cap wcs, codes 1101,
-1100 after trim) lists the ten largest contributions to the output noise,
+1011 after trim) lists the ten largest contributions to the output noise,
 integrated from 1 to 200 MHz, on the extracted core.
 
 .. list-table::
@@ -283,37 +304,37 @@ integrated from 1 to 200 MHz, on the extracted core.
      - Output noise (nA rms)
    * - Mpc2
      - C (mirror output)
-     - 373
+     - 340
    * - Mpc1
      - C (mirror input)
-     - 364
+     - 332
    * - Mpb
      - B (source)
-     - 351
+     - 320
    * - Mpsd
      - C (sink fold)
-     - 217
+     - 199
    * - MnA2
      - B (from node A)
-     - 212
-   * - Mnsc
-     - C (sink)
-     - 208
+     - 193
    * - Mpp2
      - A (np mirror output)
-     - 208
+     - 190
+   * - Mnsc
+     - C (sink)
+     - 190
    * - Mpp1
      - A (np mirror input)
-     - 207
+     - 189
    * - Mpr
      - npl (return)
-     - 204
+     - 187
    * - MnB3
      - C (copy of MnB)
-     - 199
+     - 182
    * - Total
      -
-     - 968
+     - 882
 
 7. Crossings
 ============
@@ -384,41 +405,54 @@ from 20 kOhm to ground, which draws 16.7 to 20.4 uA over the corners
 the DC-coupled source. Trim must therefore be done with the system's own
 driver.
 
-9. Trim yield
-=============
+9. Model and trim yield
+=======================
 
-The model bench reads the conductance and capacitance between the core's
-signal nodes from the extracted core at each corner and solves the node
-equations. Its peak lies within 0.08% of the transistors' at every corner
-(table in section 3). The loop of the Q-enhancement equation is fitted to the
-same network, and its trim search (the transistor search's order of picks)
-ran over 10,000 parts a corner with A's unit mismatch from ten fixed-seed
-samples (``make model-mc``, seed 1). gm and capacitance spreads are not
-drawn, because one part's f0 error is trimmed out with the f0 code.
+The model (busq/model.py) solves the core's node equations between its
+signal nodes with every parameter read from block benches at the same
+corner (busq/model_bench.py). The node bench holds each signal net of the
+extracted core at its operating point and reads the conductance and
+capacitance between them at 40 MHz, at f0 codes 0000, 1000 and 1111 with A
+code 0000. Other f0 codes follow the bias DAC's design currents. The qset
+bench reads A at every code as a complex ratio at f0 code 1000. Nothing is
+fitted to a peak or a Q. The row model_f0 compares the model's peak with the
+whole filter's AC peak at all 16 f0 codes at A code 1000 and at the codes
+that the transistor trim search chose, which gave the model nothing. The
+table below gives the model bench's figures of the sign-off run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Trim yield
-     - Codes f, A
-     - f0 after trim (MHz)
-     - Q after trim
-   * - typ
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Worst peak error (row model_f0, at most 3%)
+     - 0.95%
+     - 0.67%
+     - 1.05%
+   * - Worst 1/Q error over A codes 0000 to 1000
+     - -0.0021
+     - -0.0029
+     - -0.0026
+   * - sigma(1/Q) at codes 1000, 1000, ten transistor samples
+     - 0.0128
+     - 0.0169
+     - 0.0097
+   * - sigma(1/Q) at codes 1000, 1000, model of the same ten samples
+     - 0.0127
+     - 0.0167
+     - 0.0095
+   * - Trim yield over 10,000 parts (``make model-mc``, seed 1)
+     - 99.26%
      - 100%
-     - 0111, 0110
-     - 40.39 to 40.51
-     - 7.47 to 8.05
-   * - slow_cold
-     - 100%
-     - 1000 or 1001, 1000 or 1001
-     - 39.20 to 41.15
-     - 7.09 to 8.49
-   * - fast_hot
-     - 100%
-     - 1000, 0101
-     - 40.42 to 40.51
-     - 7.62 to 8.05
+     - 99.62%
+
+The Monte Carlo draws each part from the ten fixed-seed samples' own
+parameter sets, each read at that sample's own operating point, and runs
+the trim search's rules on the model. The parts it loses (74 at typ and 38
+at fast_hot) find no A code inside the Q window, because one A step moves
+1/Q by about as much as the window is wide.
 
 10. Layout
 ==========
@@ -443,14 +477,21 @@ figure and Magic's extraction.
      - 61,835 um^2 (296.7 x 208.1 um)
    * - Drawn MIM capacitance
      - 0.63 pF (CA 48 fF, C3 0.58 pF)
-   * - Conventional design for the same f0 and Q
-     - 1.73 pF, the drawn capacitance over 3Q/(Q^2 + 2) = 0.364 at Q = 8
+   * - Node totals
+     - 2.23, 0.85 and 1.01 pF on nodes A, B and C at typ (model bench),
+       gates, junctions, wiring and the drawn capacitors
    * - Wiring on nodes A, B and C
      - 412, 133 and 127 fF
 
+The capacitance ratio 3Q/(Q^2 + 2) of the published design compares equal
+capacitors in a loop whose Q comes from A alone. It does not apply to this
+core, whose node totals are unequal and whose Q comes mostly from the
+mirrors' phase (section 3), so no conventional-design figure is given.
+
 Magic writes every drawn finger as a device, so tools/merge_extracted.py
 writes the netlist that the benches simulate: each schematic device once, at
-its drawn size, with every capacitor that Magic extracts. The sign-off matches
+its drawn size and with the junction areas and perimeters of its drawn
+fingers, with every capacitor that Magic extracts. The sign-off matches
 it against the schematic.
 
 11. Plots
@@ -458,7 +499,10 @@ it against the schematic.
 
 The figures below are made by tools/plots.py (``make plots``), which names
 each run and its corner in doc/figures/captions.txt. Every one simulates the
-extracted core.
+extracted core. They were drawn before the merged netlist took the drawn
+junction areas and before the A trim was centred in the Q window, so their
+figures differ slightly from the tables above. ``make plots`` was not run
+again.
 
 .. image:: figures/ac_a_codes.png
 
@@ -483,4 +527,4 @@ THD at 40 MHz against the output's peak amplitude at typ after trim. It is
 .. image:: figures/noise_density.png
 
 The output noise density at ss, 85 C, 1.08 V after trim, which integrates to
-968 nA from 1 to 200 MHz.
+968 nA from 1 to 200 MHz in the plot's run.
