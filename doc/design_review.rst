@@ -161,19 +161,22 @@ A covering run that comes with later work is marked as later.
        sg13_lv mirrors from the bench's PTAT current.
      - every bench through the fixture; the crossings.
    * - R18
-     - Q comes mostly from loop phase, not from Q-enhancement. The loop's
-       Q0 is about 1.5, the Mnq2 units give A of about 0.25 at the chosen
-       code, and the phase of the np and Mpc mirrors (wide PMOS gates at
-       L = 0.5 um) adds the equivalent of about 0.55. The capacitance
-       ratio 3Q/(Q^2 + 2) does not apply to such a core.
+     - Q comes mostly from loop phase, not from Q-enhancement. The Mnq2
+       units give A of about 0.25 at the chosen code, and the phase of the
+       np and Mpc mirrors (wide PMOS gates at L = 0.5 um) adds the
+       equivalent of about 0.55. The capacitance ratio 3Q/(Q^2 + 2) does
+       not apply to such a core.
      - high
      - The datasheet and README state Q0, A and the loop phase's share of
        Q at each corner, and the node totals of nodes A, B and C replace
        the conventional-design row. The fully differential variant removes
-       both inverting mirrors.
+       both inverting mirrors. The sign-off run gives Q0 = 1.03, 0.98 and
+       1.05, A = 0.25, 0.38 and 0.20 and a phase share of 71, 56 and 76% at
+       typ, slow_cold and fast_hot, and node totals of 2.23, 0.85 and
+       1.01 pF at typ.
      - model bench at every corner (q0, a_chosen, a_phase_equivalent,
-       phase_share, printed); the datasheet's characteristics and layout
-       tables.
+       phase_share, ca_pf, cb_pf, c3_pf, printed); the datasheet's
+       characteristics and layout tables.
    * - R19
      - A trim holds at one corner only. Codes trimmed at typ and held move
        f0 and Q far outside their windows at 85 C and 1.08 V and at -20 C
@@ -202,7 +205,10 @@ A covering run that comes with later work is marked as later.
        corner with nothing fitted to a peak or a Q. model_f0 compares the
        loop's peak with the whole filter's at all 16 f0 codes and at the
        trimmed codes, and the Monte Carlo draws from the ten samples' own
-       parameter sets.
+       parameter sets. The sign-off run gives 0.95, 0.67 and 1.05% at typ,
+       slow_cold and fast_hot, 1/Q within 0.003 over A codes 0000 to 1000,
+       and sigma(1/Q) of 0.0127, 0.0167 and 0.0095 against the samples'
+       0.0128, 0.0169 and 0.0097.
      - model bench at every corner (row model_f0, with the 1/Q errors and
        both spreads printed); tests/test_model*.py.
    * - R22
