@@ -257,9 +257,9 @@ Two commands set up a fresh machine and run everything:
 
 `.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
 `signoff` command, and installs numpy, scipy, pytest, gdstk and klayout from PyPI. A
-CI run on a clean clone, with an empty HOME, takes about ten minutes on 8
-cores (623 s measured for `make check` on 2026-12-24, with the drawn core and
-the model bench).
+CI run on a clean clone, with an empty HOME, runs the sign-off of busq_core,
+busq and busq_fd one after another (CI_TIME measured for `make check` on
+2026-12-24 on 8 cores).
 
 Other targets: `make layout` (the core's GDS in `build/gds/`), `make
 extracted` (Magic's extraction and the merged netlist that the benches
@@ -268,7 +268,13 @@ simulate, in `build/extracted/`), `make layout-png` (the layout picture in
 tables in `gmid/`), `make trim-ends` and `make tap-sweep`
 (records outside CI), and `make crossings` (the benches at the corner
 crossings, also with iref 10% low and high, outside CI, into
-`build/crossings/crossings.rst`). `make model-corners` runs the model bench
+`build/crossings/crossings.rst`, with the startup bench at the reset and
+the trimmed codes). `make held-trim` trims at typ, and a fast part at 27 C,
+and holds the codes over supply and temperature (the held mode of the trim
+search, `python3 -m busq.trim held`), `make source-coupling` compares the
+DC-coupled Norton source with an AC-coupled one, and `make trimmed-startup`
+runs the startup bench at the trimmed codes of the three corners, all
+outside CI into `build/records/`. `make model-corners` runs the model bench
 at the three corners and writes each corner's loop parameters to
 `build/model/`, and `make model-mc` then runs the model's trim search over
 10,000 parts a corner into `build/model/mc.txt`. `make plots` runs the benches behind the
@@ -300,6 +306,13 @@ A code 0011 with bench bias, `benches/core.sp`), and its planted layout fault
 (`tests/faults/layout_trim_a2_gate.patch`), which LVS refuses. Only a last
 line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`,
 the verdict is `SIGNOFF OPEN`.
+
+`signoff/busq_fd.toml` holds the first cut of busq_fd on its own copy of
+the locked limits (`signoff/busq_fd.limits.toml`). Its benches are the same
+code as busq's with the differential option (`--filter fd` of the trim
+search and the headroom bench, `--diff` of the deck figures), and its own
+rows add the common-mode impulse, the start-up state at A codes 0000 and
+1111 and the held trim over the supply.
 
 Three planted faults are patches in `tests/faults/`, each applied to a copy:
 the 24 units of trim_a[3] switched by the complement of the bit (fails
