@@ -258,7 +258,8 @@ Two commands set up a fresh machine and run everything:
 `.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
 `signoff` command, and installs numpy, scipy, pytest, gdstk and klayout from PyPI. A
 CI run on a clean clone, with an empty HOME, runs the sign-off of busq_core,
-busq and busq_fd one after another (CI_TIME measured for `make check` on
+busq and busq_fd one after another (1667 s, about 28 minutes, measured for
+`.ci/run` on
 2026-12-24 on 8 cores).
 
 Other targets: `make layout` (the core's GDS in `build/gds/`), `make
