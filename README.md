@@ -259,8 +259,7 @@ Two commands set up a fresh machine and run everything:
 `signoff` command, and installs numpy, scipy, pytest, gdstk and klayout from PyPI. A
 CI run on a clean clone, with an empty HOME, runs the sign-off of busq_core,
 busq and busq_fd one after another (1667 s, about 28 minutes, measured for
-`.ci/run` on
-2026-12-24 on 8 cores).
+`.ci/run` on 2026-12-24 on 8 cores).
 
 Other targets: `make layout` (the core's GDS in `build/gds/`), `make
 extracted` (Magic's extraction and the merged netlist that the benches
