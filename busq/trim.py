@@ -239,19 +239,23 @@ def settle_a(start, impulses, highest=CODES - 1, max_moves=MAX_MOVES):
                             f"(visited {visited}, {_impulse_table(known)})")
         visited.append(code)
 
-        wanted = [c for c in (code, code + 1) if c not in known]
-        if wanted:
-            found = impulses(wanted)
-            missing = [c for c in wanted if c not in found]
-            if missing:
-                raise TrimError(f"no impulse result for A codes {missing}")
-            known.update({c: found[c] for c in wanted})
-
+        fetch((code, code + 1), known, impulses)
         step = a_move(known[code]["q"], known[code + 1]["decay"])
         if step == 0:
             code = centre_a(code, known, impulses, highest)
             return code, known[code], known[code + 1]
         code += step
+
+
+def fetch(codes, known, impulses):
+    """Impulse results of the codes not yet known, asked in one call, into known."""
+    wanted = [c for c in codes if c not in known]
+    if wanted:
+        found = impulses(wanted)
+        missing = [c for c in wanted if c not in found]
+        if missing:
+            raise TrimError(f"no impulse result for A codes {missing}")
+        known.update({c: found[c] for c in wanted})
 
 
 def in_window(q, window=Q_WINDOW):
@@ -267,21 +271,11 @@ def centre_a(code, known, impulses, highest=CODES - 1, window=Q_WINDOW, limit=DE
     filled in with whatever impulses the neighbours need.
     """
     fitting = [code]
-
-    def ask(codes):
-        wanted = [c for c in codes if c not in known]
-        if wanted:
-            found = impulses(wanted)
-            missing = [c for c in wanted if c not in found]
-            if missing:
-                raise TrimError(f"no impulse result for A codes {missing}")
-            known.update({c: found[c] for c in wanted})
-
     low, high = code, code
     while True:
         down = low - 1 if low > 0 else None
         up = high + 1 if high + 2 <= highest and in_window(float(known[high + 1]["q"]), window) else None
-        ask([c for c in (down, None if up is None else up + 1) if c is not None])
+        fetch([c for c in (down, None if up is None else up + 1) if c is not None], known, impulses)
         grew = False
         if down is not None and in_window(float(known[down]["q"]), window):
             a_move(known[down]["q"], known[low]["decay"], window, limit)

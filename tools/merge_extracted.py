@@ -79,6 +79,11 @@ def number(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
+def device_key(model, values, drain, gate, source):
+    """Devices with the same key are one schematic device or its equal units."""
+    return (model, round(number(values["l"]) * 1e9), gate, tuple(sorted((drain, source))))
+
+
 def totals(devices, rename=lambda net: net):
     """Width per (model, length, gate, drain and source) of every device that is not shorted."""
     summed = defaultdict(float)
@@ -87,7 +92,7 @@ def totals(devices, rename=lambda net: net):
         if drain == gate == source:
             continue
         values = dict(param.lower().split("=") for param in params)
-        key = (model, round(number(values["l"]) * 1e9), gate, tuple(sorted((drain, source))))
+        key = device_key(model, values, drain, gate, source)
         summed[key] += number(values["w"])
     return summed
 
@@ -100,7 +105,7 @@ def junctions(devices, rename=lambda net: net):
         if drain == gate == source:
             continue
         values = dict(param.lower().split("=") for param in params)
-        key = (model, round(number(values["l"]) * 1e9), gate, tuple(sorted((drain, source))))
+        key = device_key(model, values, drain, gate, source)
         for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
             summed[key, net][0] += number(values.get(area, "0"))
             summed[key, net][1] += number(values.get(perimeter, "0"))
@@ -115,7 +120,7 @@ def drawn_params(nets, model, params, drawn, widths):
     """
     values = dict(param.lower().split("=") for param in params)
     drain, gate, source = nets[:3]
-    key = (model, round(number(values["l"]) * 1e9), gate, tuple(sorted((drain, source))))
+    key = device_key(model, values, drain, gate, source)
     share = number(values["w"]) / widths[key]
     if drain == source:
         share /= 2
