@@ -15,10 +15,12 @@ RETURN_W, RETURN_L = 0.5, 2.0
 END_DIFFUSION, SHARED_DIFFUSION = 0.34, 0.38
 
 # busq_fd
-DIFF_MNQ1_UNITS = 40
+DIFF_MNQ1_UNITS = 64
 DIFF_N0 = 34
 DIFF_STEP = 1
-DIFF_UNIT_W, DIFF_UNIT_L = 0.15, 1.0
+DIFF_UNIT_W, DIFF_UNIT_L = 0.15, 2.0
+DIFF_FIXED_L = 1.0
+DIFF_RETURN_L = 3.25
 
 
 def junctions(width, fingers):
@@ -104,11 +106,17 @@ def netlist_diff(n0):
         bar,
         f"* {'busq_fd_qset.spice':<26}differential Q-setting pair with A trim",
         bar,
-        f"* A = ({n0} + {DIFF_STEP}*trim_a)/{DIFF_MNQ1_UNITS}. Every Mnq2 unit has its gate on one side and",
-        "* its drain on the other. A unit that is switched out is steered to vdd and",
-        "* its vbp return finger is switched off with it, so node A's bias does not",
-        "* move with the code. A reaches 1 at code 0110 and exceeds it above, because",
-        "* the crossed units also cancel the drains' conductance on nodes A and B.",
+        f"* A = ({n0} r + {DIFF_STEP}*trim_a)/{DIFF_MNQ1_UNITS} with r near 1.76. Every Mnq2 unit has its gate on",
+        "* one side and its drain on the other. A unit that is switched out is",
+        "* steered to vdd and its return finger is switched off with it, so node A's",
+        "* bias does not move with the code.",
+        "*",
+        "* Mnq1 and the trim units are 0.15/2 um at about 0.6 uA, so one trim unit is",
+        "* 0.009 of 1/Q, and each trim return is a vbp finger at L = 3.25 um (0.63 of",
+        "* a finger). The fixed units are 0.15/1 um, one vbp finger each. At equal VGS",
+        "* a 1 um unit carries r times a 2 um unit, and r rises with temperature and",
+        "* toward the fast corner by about as much as the drains' loss on nodes A and",
+        "* B, so the A code that Q = 8 needs stays within a few codes everywhere.",
         "",
         ".subckt busq_fd_qset vdd vss nap nan vbp trim_a3 trim_a2 trim_a1 trim_a0",
     ]
@@ -121,7 +129,7 @@ def netlist_diff(n0):
 
     for side, node, gate in sides:
         lines += rule(f"Mnq2 fixed part into {node}, {n0} units")
-        lines += [mos(f"mq2{side}_{i}", node, gate, "vss", "vss", "n", *units)
+        lines += [mos(f"mq2{side}_{i}", node, gate, "vss", "vss", "n", DIFF_UNIT_W, DIFF_FIXED_L)
                   for i in range(n0)]
         lines.append(mos(f"mqr{side}", node, "vbp", "vdd", "vdd", "p", n0 * RETURN_W, RETURN_L, n0))
 
@@ -139,7 +147,7 @@ def netlist_diff(n0):
                       for i in range(size)]
             lines.append(mos(f"msw{bit}{side}", drain, f"trim_a{bit}", node, "vss", "n", switch, 0.13, switch))
             lines.append(mos(f"mst{bit}{side}", drain, inverted, "vdd", "vss", "n", switch, 0.13, switch))
-            lines.append(mos(f"mqr{bit}{side}", back, "vbp", "vdd", "vdd", "p", size * RETURN_W, RETURN_L, size))
+            lines.append(mos(f"mqr{bit}{side}", back, "vbp", "vdd", "vdd", "p", size * RETURN_W, DIFF_RETURN_L, size))
             lines.append(mos(f"msr{bit}{side}", back, inverted, node, "vdd", "p", switch, 0.13, switch))
 
     lines += ["", ".ends busq_fd_qset", ""]
