@@ -60,6 +60,7 @@ class Device:
     path:   str                   # instance path in the deck, xdut.xcore.xb.xmpb
     model:  str
     length: float                 # m
+    nets:   tuple = ()            # drain, gate, source and body as deck nets, xdut.xcore.nap
 
     @property
     def switch(self):
@@ -67,6 +68,15 @@ class Device:
 
     def probe(self, value):
         return f"@n.{self.path}.n{self.model}[{value}]"
+
+
+@dataclass(frozen=True)
+class Element:
+    """A card below the top that is no MOS device: a kit device such as
+    cap_cmim by its model, or a C or R card by its letter."""
+    path:   str
+    kind:   str
+    nets:   tuple
 
 
 @dataclass(frozen=True)
@@ -122,62 +132,88 @@ def cards(path):
 
 
 def subcircuits(paths):
-    """Instances of every subcircuit in the files, as (name, model, parameters)."""
+    """Every subcircuit in the files as (ports, instances, cards): instances
+    as (name, nodes, model, parameters), other cards as (name, nodes)."""
     cells = {}
     for path in paths:
         current = None
         for number, line in cards(path):
             fields = re.sub(r"\s*=\s*", "=", line).split()
             where = f"{path}:{number}"
+            nodes = [field for field in fields[1:] if "=" not in field]
             if fields[0] == ".subckt":
                 if current is not None:
                     raise TrimError(f"{where}: .subckt inside {current}")
-                if len(fields) < 2:
+                if not nodes:
                     raise TrimError(f"{where}: .subckt without a name")
-                current = fields[1]
+                current = nodes[0]
                 if current in cells:
                     raise TrimError(f"{where}: {current} is defined twice")
-                cells[current] = []
+                cells[current] = (nodes[1:], [], [])
             elif fields[0] == ".ends":
                 if current is None:
                     raise TrimError(f"{where}: .ends outside a subcircuit")
                 current = None
-            elif fields[0].startswith("x") and current is not None:
-                nodes = [field for field in fields[1:] if "=" not in field]
+            elif current is None or fields[0].startswith("."):
+                continue
+            elif fields[0].startswith("x"):
                 if not nodes:
                     raise TrimError(f"{where}: {fields[0]} names no subcircuit")
                 parameters = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
-                cells[current].append((fields[0], nodes[-1], parameters))
+                cells[current][1].append((fields[0], nodes[:-1], nodes[-1], parameters))
+            else:
+                cells[current][2].append((fields[0], nodes[:2] if fields[0][0] in "rcl" else nodes))
         if current is not None:
             raise TrimError(f"{path}: {current} has no .ends")
     return cells
 
 
-def devices(paths, top=TOP, prefix=DUT):
-    """Every MOS instance below top, by its path in the deck."""
+def flatten(paths, top=TOP, prefix=DUT):
+    """MOS devices and other cards below top, with their nets as the deck
+    names them. The top's ports keep their own names, such as vdd and vss."""
     cells = subcircuits(paths)
     if top not in cells:
         raise TrimError(f"no subcircuit {top} in {', '.join(str(path) for path in paths)}")
 
-    found = []
+    found, others = [], []
 
-    def walk(cell, path, above):
-        for name, model, parameters in cells[cell]:
+    def walk(cell, path, ports, above):
+        def net(node):
+            return ports.get(node, node if node == "0" else f"{path}.{node}")
+
+        _, instances, elements = cells[cell]
+        for name, nodes, model, parameters in instances:
             here = f"{path}.{name}"
             if model in MOS_MODELS:
+                if len(nodes) != 4:
+                    raise TrimError(f"{here}: {len(nodes)} nodes, a MOS device has 4")
                 if "l" not in parameters:
                     raise TrimError(f"{here}: no length")
-                found.append(Device(here, model, spice_number(parameters["l"], f"{here} length")))
+                found.append(Device(here, model, spice_number(parameters["l"], f"{here} length"),
+                                    tuple(net(node) for node in nodes)))
             elif model in cells:
                 if model in above:
                     raise TrimError(f"{here}: {model} contains itself")
-                walk(model, here, above | {model})
+                inner = cells[model][0]
+                if len(nodes) != len(inner):
+                    raise TrimError(f"{here}: {len(nodes)} nodes for the {len(inner)} ports of {model}")
+                walk(model, here, dict(zip(inner, (net(node) for node in nodes))), above | {model})
 
             # Other undefined models are kit devices such as cap_cmim.
             elif model.startswith(f"{top}_"):
                 raise TrimError(f"{here}: no file defines {model}, so its devices would be missed")
+            else:
+                others.append(Element(here, model, tuple(net(node) for node in nodes)))
+        for name, nodes in elements:
+            others.append(Element(f"{path}.{name}", name[0], tuple(net(node) for node in nodes)))
 
-    walk(top, prefix, {top})
+    walk(top, prefix, {port: port for port in cells[top][0]}, {top})
+    return found, others
+
+
+def devices(paths, top=TOP, prefix=DUT):
+    """Every MOS instance below top, by its path in the deck."""
+    found, _ = flatten(paths, top, prefix)
     if not found:
         raise TrimError(f"no {' or '.join(MOS_MODELS)} device below {top}")
     return found
@@ -216,31 +252,45 @@ def values(path, names):
 # Simulation
 # -----------------------------------------------------------------------------
 
+def probes(found, names, stem):
+    """let and wrdata lines that read each value of every device after op,
+    and the files they write with their columns, value_index."""
+    commands, outputs = [], {}
+    for start in range(0, len(found), PER_FILE):
+        columns = []
+        for index in range(start, min(start + PER_FILE, len(found))):
+            for value in names:
+                commands.append(f"let {value}_{index} = {found[index].probe(value)}")
+                columns.append(f"{value}_{index}")
+        output = f"{stem}_{start // PER_FILE}.txt"
+        commands.append(f"wrdata {output} {' '.join(columns)}")
+        outputs[output] = columns
+    return commands, outputs
+
+
+def read_all(paths, outputs):
+    """Every column of the files that probes listed, as {column: number}."""
+    read = {}
+    for path, columns in zip(paths, outputs.values()):
+        read |= values(path, columns)
+    return read
+
+
 def operating_points(environment):
     kind = FILTERS[environment.get("variant", "se")]
     netlists = [environment["netlist"], kind.top_cell]
     found = devices(netlists, top=kind.top)
 
     # probes, one wrdata file a group of devices
-    commands = ["op", *kind.lets, f"let na_v = v({kind.node_a})",
-                "wrdata headroom_nodes.txt out_dc na_v"]
-    outputs = {"headroom_nodes.txt": ["out_dc", "na_v"]}
-    for start in range(0, len(found), PER_FILE):
-        names = []
-        for index in range(start, min(start + PER_FILE, len(found))):
-            for value in VALUES:
-                commands.append(f"let {value}_{index} = {found[index].probe(value)}")
-                names.append(f"{value}_{index}")
-        output = f"headroom_{start // PER_FILE}.txt"
-        commands.append(f"wrdata {output} {' '.join(names)}")
-        outputs[output] = names
+    commands, outputs = probes(found, VALUES, "headroom")
+    commands = ["op", *kind.lets, f"let na_v = v({kind.node_a})", "wrdata headroom_nodes.txt out_dc na_v",
+                *commands]
+    outputs = {"headroom_nodes.txt": ["out_dc", "na_v"]} | outputs
 
     parameters = {"code_f": environment["code_f"], "code_a": environment["code_a"]}
     paths = trim.simulate("headroom", [(parameters, commands)], list(outputs), environment)
 
-    read = {}
-    for path, names in zip(paths, outputs.values()):
-        read |= values(path, names)
+    read = read_all(paths, outputs)
     points = [Point(device, *(read[f"{value}_{index}"] for value in VALUES))
               for index, device in enumerate(found)]
     return points, read["out_dc"], read["na_v"]
