@@ -81,8 +81,14 @@ trim-ends: netlists extracted
 tap-sweep: netlists
 	$(PYTHON) tools/tap_sweep.py
 
+# busq's sweep on the extracted core, then busq_fd's on its schematic. Each
+# sweep goes on when the other fails, and the target fails after both.
 crossings: netlists extracted
-	$(PYTHON) tools/crossings.py
+	@status=0; \
+	$(PYTHON) tools/crossings.py || status=1; \
+	$(PYTHON) tools/crossings.py --config sweeps/crossings_fd.toml --points reset,trimmed,top \
+	    --out build/crossings_fd || status=1; \
+	exit $$status
 
 # Each run goes on when the other fails, and the target fails after both.
 held-trim: netlists extracted

@@ -118,24 +118,36 @@ def startup(folder, diff=False):
     return {"settle_ns": settle * 1e9}
 
 
+def startup_pair(folder, suffix, label):
+    """Settling of i_out from startup_op_SUFFIX and startup_tran_SUFFIX, and
+    node A's differential voltage at the end of the ramp against the solved
+    operating point."""
+    final = read_output(folder / f"startup_op_{suffix}", True, NODES_DIFF)
+    ramp = read_output(folder / f"startup_tran_{suffix}", True, NODES_DIFF)
+    check_nodes(final, ramp, NODES_DIFF, label)
+
+    dm_op = float(final[NODES_DIFF[0]][0] - final[NODES_DIFF[1]][0])
+    dm_end = float(ramp[NODES_DIFF[0]][-1] - ramp[NODES_DIFF[1]][-1])
+    settle = measure.settle_time(ramp["time"], ramp["out"], float(final["out"][0]), SETTLE_BAND)
+    return {"settle_ns": settle * 1e9, "dm_a_op_mv": dm_op * 1e3, "dm_a_end_mv": dm_end * 1e3,
+            "dm_a_error_mv": abs(dm_end - dm_op) * 1e3}
+
+
 def startup_diff(folder):
-    """Settling of i_out at the reset and top A codes, and node A's differential
-    voltage at the end of the ramp against the solved operating point."""
+    """startup_pair at the reset and top A codes, named by code, and the slower settling."""
     figures = {}
     for code in STARTUP_CODES:
-        final = read_output(folder / f"startup_op_a{code}", True, NODES_DIFF)
-        ramp = read_output(folder / f"startup_tran_a{code}", True, NODES_DIFF)
-        check_nodes(final, ramp, NODES_DIFF, f"A code {code}: ")
-
-        dm_op = float(final[NODES_DIFF[0]][0] - final[NODES_DIFF[1]][0])
-        dm_end = float(ramp[NODES_DIFF[0]][-1] - ramp[NODES_DIFF[1]][-1])
-        settle = measure.settle_time(ramp["time"], ramp["out"], float(final["out"][0]), SETTLE_BAND)
-        figures[f"settle_a{code}_ns"] = settle * 1e9
-        figures[f"dm_a_op_a{code}_mv"] = dm_op * 1e3
-        figures[f"dm_a_end_a{code}_mv"] = dm_end * 1e3
-        figures[f"dm_a_error_a{code}_mv"] = abs(dm_end - dm_op) * 1e3
+        point = startup_pair(folder, f"a{code}", f"A code {code}: ")
+        figures[f"settle_a{code}_ns"] = point["settle_ns"]
+        for kind in ("op", "end", "error"):
+            figures[f"dm_a_{kind}_a{code}_mv"] = point[f"dm_a_{kind}_mv"]
     figures["settle_ns"] = max(figures[f"settle_a{code}_ns"] for code in STARTUP_CODES)
     return figures
+
+
+def startup_at(folder):
+    """startup_pair at the codes that the deck was given."""
+    return startup_pair(folder, "at", "")
 
 
 def cm(folder):
@@ -153,7 +165,7 @@ def core(folder):
 
 BENCHES = {"select": select, "codes": codes, "startup": startup, "core": core}
 DIFF_BENCHES = {"select": partial(select, diff=True), "codes": partial(codes, diff=True),
-                "startup": partial(startup, diff=True), "cm": cm}
+                "startup": partial(startup, diff=True), "startup_at": startup_at, "cm": cm}
 
 
 def main(argv):

@@ -310,3 +310,79 @@ def test_run_sets_the_codes_by_at(monkeypatch, tmp_path):
     crossings.run("ss_hot_low", ["select", "trim"], tmp_path)
     assert "--at" not in asked[1]
     assert asked[1][asked[1].index("--out") + 1] == str(tmp_path / "ss_hot_low")
+
+
+# -----------------------------------------------------------------------------
+# busq_fd's sweep: the top A code point and the loss bench
+# -----------------------------------------------------------------------------
+
+def test_points_parse():
+    assert crossings.parse_points("reset,trimmed,top") == ("reset", "trimmed", "top")
+    assert crossings.parse_points("top,reset") == ("top", "reset")
+    for text in ("", "reset,reset", "reset,middle", ","):
+        with pytest.raises(CrossingsError, match="--points"):
+            crossings.parse_points(text)
+
+
+def test_point_codes():
+    trimmed = {"code_f": 5, "code_a": 7}
+    assert crossings.point_codes("reset") == {"code_f": 8, "code_a": 0}
+    assert crossings.point_codes("trimmed", trimmed) == {"code_f": 5, "code_a": 7}
+    assert crossings.point_codes("top", trimmed) == {"code_f": 5, "code_a": 15}
+    assert crossings.point_codes("top", {"code_f": 12, "code_a": 3}) == {"code_f": 12, "code_a": 15}
+
+
+def test_startup_rows_with_the_top_point(tmp_path):
+    for name in ("ss_hot_low", "ff_cold_high", "ss_hot_low.reset", "ff_cold_high.reset", "ff_cold_high.trimmed",
+                 "ff_cold_high.top"):
+        shutil.copytree(CASES / name, tmp_path / name)
+    outcomes = {name: crossings.collect(tmp_path / name, name, BENCHES) for name in ("ss_hot_low", "ff_cold_high")}
+    rows = crossings.startup_rows(outcomes, tmp_path, points=("reset", "trimmed", "top"))
+    assert [(crossing, bench) for crossing, bench, _ in rows] == [
+        ("ss_hot_low", "startup at the reset code (f 1000, A 0000)"),
+        ("ss_hot_low", "startup at the trimmed codes"),
+        ("ss_hot_low", "startup at the top A code"),
+        ("ff_cold_high", "startup at the reset code (f 1000, A 0000)"),
+        ("ff_cold_high", "startup at the trimmed codes (f 0101, A 0111)"),
+        ("ff_cold_high", "startup at the top A code (f 0101, A 1111)")]
+    assert rows[2][2].startswith("failed: not run, the trim search failed")
+    assert rows[5][2] == "settle_ns=412.5, dm_a_op_mv=0.0012, dm_a_end_mv=0.0015, dm_a_error_mv=0.0003"
+
+
+def test_top_point_run_at_other_codes_fails(tmp_path):
+    shutil.copytree(CASES / "ff_cold_high.top", tmp_path / "ff_cold_high.top")
+    with pytest.raises(CrossingsError, match="ran at code_f=5.0 code_a=15.0"):
+        crossings.collect_point(tmp_path / "ff_cold_high.top", "ff_cold_high", {"code_f": 5, "code_a": 7})
+
+
+def test_sweep_runs_each_point_at_its_codes(monkeypatch, tmp_path):
+    asked = []
+    monkeypatch.setattr(crossings, "run", lambda corner, benches, out, config, codes=None, folder=None:
+                        asked.append((corner, tuple(benches), codes, folder and Path(folder).name)) or 0)
+    monkeypatch.setattr(crossings, "collect", lambda folder, corner, benches:
+                        {"trim": crossings.Outcome([("code_f", "5"), ("code_a", "7")])})
+    crossings.sweep("sweeps/crossings_fd.toml", ["ff_cold_high"], ["trim", "startup", "loss"], tmp_path,
+                    ("reset", "trimmed", "top"))
+    points = sorted((entry for entry in asked if entry[1] == ("startup",)), key=lambda entry: entry[3])
+    assert points == [("ff_cold_high", ("startup",), {"code_f": 8, "code_a": 0}, "ff_cold_high.reset"),
+                      ("ff_cold_high", ("startup",), {"code_f": 5, "code_a": 15}, "ff_cold_high.top"),
+                      ("ff_cold_high", ("startup",), {"code_f": 5, "code_a": 7}, "ff_cold_high.trimmed")]
+    assert ("ff_cold_high", ("trim", "startup", "loss"), None, None) in asked
+
+
+def test_sweep_without_the_top_point_keeps_busq_runs(monkeypatch, tmp_path):
+    asked = []
+    monkeypatch.setattr(crossings, "run", lambda corner, benches, out, config, codes=None, folder=None:
+                        asked.append(folder and Path(folder).name) or 0)
+    monkeypatch.setattr(crossings, "collect", lambda folder, corner, benches:
+                        {"trim": crossings.Outcome([("code_f", "5"), ("code_a", "7")])})
+    crossings.sweep("sweeps/crossings.toml", ["ss_hot_low"], ["trim", "startup"], tmp_path)
+    assert sorted(name for name in asked if name) == ["ss_hot_low.reset", "ss_hot_low.trimmed"]
+
+
+def test_fd_sweep_file_matches_busq_crossings():
+    corners, benches = crossings.read_config(REPO / "sweeps" / "crossings.toml")
+    fd_corners, fd_benches = crossings.read_config(REPO / "sweeps" / "crossings_fd.toml")
+    assert fd_corners == corners
+    for bench in ("trim", "trim_iref_low", "trim_iref_high", "thd", "startup", "loss"):
+        assert bench in fd_benches

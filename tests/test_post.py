@@ -233,16 +233,18 @@ FD_FINAL = {"v(xdut.xcore.nap)": 0.42, "v(xdut.xcore.nan)": 0.42,
             "v(xdut.xcore.nbp)": 0.43, "v(xdut.xcore.nbn)": 0.43}
 
 
-def write_startup_diff(folder, code, tau, nodes_end=None):
+def write_startup_diff(folder, code, tau, nodes_end=None, suffix=None):
+    """Records of A code code, or of the single-point deck under suffix."""
+    suffix = suffix or f"a{code}"
     end = dict(FD_FINAL, **(nodes_end or {}))
     columns = [(name, np.array([value])) for name, value in FD_FINAL.items()]
-    write_pair(folder / f"startup_op_a{code}", ("time", np.array([0.0])),
+    write_pair(folder / f"startup_op_{suffix}", ("time", np.array([0.0])),
                np.array([0.5e-6]), np.array([1e-6]), columns)
     t = np.arange(0, 3000e-9, 0.5e-9)
     dm = 0.5e-6 + 20e-6 * np.exp(-t / tau) * np.cos(2 * np.pi * 40e6 * t)
     cm = 1e-6 + 30e-6 * np.exp(-t / 30e-9)
     columns = [(name, np.full_like(t, value)) for name, value in end.items()]
-    write_pair(folder / f"startup_tran_a{code}", ("time", t), dm, cm, columns)
+    write_pair(folder / f"startup_tran_{suffix}", ("time", t), dm, cm, columns)
 
 
 def expected_settle(tau):
@@ -284,6 +286,26 @@ def test_startup_diff_missing_code(tmp_path):
     write_startup_diff(tmp_path, 0, 50e-9)
     with pytest.raises(OSError):
         post.startup(tmp_path, diff=True)
+
+
+@pytest.mark.parametrize("tau, shift", [(50e-9, (2e-3, -1e-3)), (200e-9, (-1e-3, 2e-3))])
+def test_startup_at_one_point(tmp_path, tau, shift):
+    write_startup_diff(tmp_path, None, tau, {"v(xdut.xcore.nap)": 0.42 + shift[0],
+                                             "v(xdut.xcore.nan)": 0.42 + shift[1]}, suffix="at")
+    figures = post.DIFF_BENCHES["startup_at"](tmp_path)
+    assert list(figures) == ["settle_ns", "dm_a_op_mv", "dm_a_end_mv", "dm_a_error_mv"]
+    assert figures["settle_ns"] == pytest.approx(expected_settle(tau), abs=0.6)
+    assert figures["dm_a_end_mv"] == pytest.approx(1e3 * (shift[0] - shift[1]), rel=1e-6)
+    assert figures["dm_a_error_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_startup_at_needs_its_own_records(tmp_path):
+    write_startup_diff(tmp_path, 0, 50e-9)
+    with pytest.raises(OSError):
+        post.startup_at(tmp_path)
+    write_startup_diff(tmp_path, None, 50e-9, {"v(xdut.xcore.nbp)": 0.50}, suffix="at")
+    with pytest.raises(ValueError, match="nbp"):
+        post.startup_at(tmp_path)
 
 
 # -----------------------------------------------------------------------------

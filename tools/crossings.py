@@ -30,12 +30,17 @@ SHORT_MOST    = 160
 
 # The startup bench runs again at fixed codes, given by --at after the deck's
 # own .param lines, so they override its mid-scale codes. The reset code is
-# A 0000 with f0 code 1000, as in the reset_code_q row.
+# A 0000 with f0 code 1000, as in the reset_code_q row. The trimmed and top
+# points take the trim search's f0 code, the top point with A code 1111.
 STARTUP       = "startup"
 TRIM          = "trim"
 RESET_CODES   = {"code_f": 8, "code_a": 0}
 CODE_NAMES    = ("code_f", "code_a")
 CODE_RANGE    = range(16)
+POINTS        = {"reset":   "startup at the reset code",
+                 "trimmed": "startup at the trimmed codes",
+                 "top":     "startup at the top A code"}
+DEFAULT_POINTS = ("reset", "trimmed")
 
 
 class CrossingsError(Exception):
@@ -319,24 +324,43 @@ def codes_text(codes):
     return f"f {codes['code_f']:04b}, A {codes['code_a']:04b}"
 
 
-def startup_rows(outcomes, out, trimmed=True):
-    """(crossing, bench, result) rows of the startup bench at the reset and the trimmed codes.
+def point_codes(kind, trimmed=None):
+    """Codes of one startup point; all but the reset code need the trim search's."""
+    if kind == "reset":
+        return dict(RESET_CODES)
+    if kind == "trimmed":
+        return dict(trimmed)
+    return {"code_f": trimmed["code_f"], "code_a": CODE_RANGE[-1]}
 
-    Where the trim search gave no codes, the trimmed row says why and fails.
+
+def parse_points(text):
+    """Startup points of --points, each of POINTS once."""
+    names = [name for name in text.split(",") if name]
+    if not names or len(set(names)) != len(names) or any(name not in POINTS for name in names):
+        raise CrossingsError(f"--points {text!r} must name some of {', '.join(POINTS)}, each once")
+    return tuple(names)
+
+
+def startup_rows(outcomes, out, trimmed=True, points=DEFAULT_POINTS):
+    """(crossing, bench, result) rows of the startup bench at each point.
+
+    Where the trim search gave no codes, the rows that need them say why and fail.
     """
     rows = []
     for corner, benches in outcomes.items():
-        rows.append((corner, f"startup at the reset code ({codes_text(RESET_CODES)})",
-                     collect_point(ROOT / point_folder(out, corner, "reset"), corner, RESET_CODES).result))
-        if not trimmed:
-            continue
-        try:
-            codes = trimmed_codes(benches[TRIM])
-        except CrossingsError as error:
-            rows.append((corner, "startup at the trimmed codes", f"failed: not run, {error}"))
-            continue
-        rows.append((corner, f"startup at the trimmed codes ({codes_text(codes)})",
-                     collect_point(ROOT / point_folder(out, corner, "trimmed"), corner, codes).result))
+        for kind in points:
+            if kind == "reset":
+                codes = point_codes(kind)
+            elif not trimmed:
+                continue
+            else:
+                try:
+                    codes = point_codes(kind, trimmed_codes(benches[TRIM]))
+                except CrossingsError as error:
+                    rows.append((corner, POINTS[kind], f"failed: not run, {error}"))
+                    continue
+            rows.append((corner, f"{POINTS[kind]} ({codes_text(codes)})",
+                         collect_point(ROOT / point_folder(out, corner, kind), corner, codes).result))
     return rows
 
 
@@ -413,50 +437,55 @@ def chosen(benches, wanted):
     return names
 
 
-def sweep(config, corners, benches, out):
-    """Every bench at every crossing, then the startup bench at the reset and the trimmed codes.
+def sweep(config, corners, benches, out, points=DEFAULT_POINTS):
+    """Every bench at every crossing, then the startup bench at each point.
 
-    A trimmed run waits for its crossing's trim search, so at most AT_ONCE
-    runs (and ngspice processes) are under way at any time.
+    A point that needs the trim search's codes waits for its crossing's
+    search, so at most AT_ONCE runs (and ngspice processes) are under way at
+    any time.
     """
-    points = STARTUP in benches
+    points = points if STARTUP in benches else ()
     with concurrent.futures.ThreadPoolExecutor(max_workers=AT_ONCE) as pool:
         mains = {pool.submit(run, corner, benches, out, config): corner for corner in corners}
         waiting = [pool.submit(run, corner, [STARTUP], out, config, RESET_CODES, point_folder(out, corner, "reset"))
-                   for corner in corners if points]
+                   for corner in corners if "reset" in points]
+        trimmed = [kind for kind in points if kind != "reset"]
         for future in concurrent.futures.as_completed(mains):
             future.result()
             corner = mains[future]
-            if not (points and TRIM in benches):
+            if not (trimmed and TRIM in benches):
                 continue
             try:
                 codes = trimmed_codes(collect(ROOT / out / corner, corner, benches)[TRIM])
             except CrossingsError as error:
-                note(f"{corner}: no startup at trimmed codes: {error}")
+                note(f"{corner}: no startup at the trimmed codes: {error}")
                 continue
-            waiting.append(pool.submit(run, corner, [STARTUP], out, config, codes,
-                                       point_folder(out, corner, "trimmed")))
+            waiting += [pool.submit(run, corner, [STARTUP], out, config, point_codes(kind, codes),
+                                    point_folder(out, corner, kind)) for kind in trimmed]
         for future in waiting:
             future.result()
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="the crossings sweep of sweeps/crossings.toml")
+    parser = argparse.ArgumentParser(description="the crossings sweep of sweeps/crossings.toml or another sweep file")
     parser.add_argument("--table", action="store_true", help="remake the table from the last run, simulating nothing")
     parser.add_argument("--config", default=CONFIG, help="a sweep configuration of the project")
     parser.add_argument("--benches", help="these benches of it, with commas between them")
     parser.add_argument("--out", type=Path, default=OUT, help="folder of the runs and the table")
+    parser.add_argument("--points", default=",".join(DEFAULT_POINTS),
+                        help=f"startup points with commas between them, of {', '.join(POINTS)}")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
+        points = parse_points(args.points)
         corners, benches = read_config(ROOT / args.config)
         benches = chosen(benches, args.benches)
         if not args.table:
-            sweep(args.config, corners, benches, args.out)
+            sweep(args.config, corners, benches, args.out, points)
         outcomes = {corner: collect(ROOT / args.out / corner, corner, benches) for corner in corners}
         rows = results_of(outcomes)
         if STARTUP in benches:
-            rows += startup_rows(outcomes, args.out, TRIM in benches)
+            rows += startup_rows(outcomes, args.out, TRIM in benches, points)
         text = table(rows)
     except CrossingsError as error:
         print(f"crossings: error: {error}", file=sys.stderr)
