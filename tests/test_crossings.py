@@ -351,7 +351,7 @@ def test_startup_rows_with_the_top_point(tmp_path):
 
 def test_top_point_run_at_other_codes_fails(tmp_path):
     shutil.copytree(CASES / "ff_cold_high.top", tmp_path / "ff_cold_high.top")
-    with pytest.raises(CrossingsError, match="ran at code_f=5.0 code_a=15.0"):
+    with pytest.raises(CrossingsError, match="ran at code_a=15.0 code_f=5.0"):
         crossings.collect_point(tmp_path / "ff_cold_high.top", "ff_cold_high", {"code_f": 5, "code_a": 7})
 
 
