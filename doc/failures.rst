@@ -349,9 +349,8 @@ Q at codes 1000/1000      7.79        9.66        5.38        6.78
 
 Together the losses add 0.18 to 1/Q at typ, more than the 0.125 of Q = 8, so
 N0 = 34 gives A = 1 at A code 0110 and more above it. Their spread over the
-corners is 0.082 in 1/Q, about five A codes. No fix is in place. The loss must track
-the corner or shrink (a gds-tracking cancellation, or node voltages high
-enough for cascodes) before the A range can be set for the corners.
+corners is 0.082 in 1/Q, about five A codes. Entries 27 to 29 record the
+attempts to shrink the loss or make A follow it.
 
 24. Top A code oscillates at slow_cold
 ======================================
@@ -362,8 +361,9 @@ top code grows into a 40 MHz oscillation of 16 uA peak at 3 us, with node A
 31 mV below its operating point, so the startup bench fails at slow_cold. The
 top code gives Q = 58.5 at typ and 13.0 at fast_hot. A step of about 0.011 in
 1/Q instead of 0.016 would keep code 1111 stable at slow_cold but would leave
-fast_hot only two codes above the one it needs. The fix is left open until
-the spread of entry 23 is reduced.
+fast_hot only two codes above the one it needs. Entry 29 fixed it: the codes
+that the corners need now lie within three codes of each other, and the top
+code decays at slow_cold.
 
 25. f0 step above 4%
 ====================
@@ -388,3 +388,53 @@ core moves the same way (38.84 to 41.64 MHz in the held-trim record), so the
 shared bias block and the PMOS sources' output conductance are the likely
 cause, and the f0 trim's own step adds 1.1% at typ. The cause has not been
 traced device by device, and no fix is in place.
+
+27. Drain loss, attempt 1: 2 um units off the loop
+==================================================
+
+Cascodes on the copies were ruled out first. Every drain on a diode node sits
+at one VGS, 0.35 V at fast_hot, and a 0.15/1 um copy needs about 0.25 V
+before its gm/gds passes 12, so a cascode would have about 0.1 V, where its
+own gain is 3 to 5. The slow corners have room, but a cascode that works only
+there widens the spread. The devices off the A to B path were made longer
+instead. Mnq1 became 64 units of 0.15/2 um at about 0.6 uA, which sits at
+the same VGS as a 0.15/1 um unit at 0.95 uA, so MnA2 and MnB2 keep L = 1 um
+and their phase. Every Mnq2 unit moved to 0.15/2 um with its return at
+L = 3.25 um, MnB and MnBx to 96 units of 0.15/2 um and the taps to 38 units.
+One A unit is then 0.009 of 1/Q (0.0167 before), and CA = CB went to 1.3 pF
+to hold f0 with the added gates.
+
+The loss at f0 code 1000 and A code 1000 was 0.125 and 0.128 gm1 on nodes A
+and B at typ, 0.101 and 0.105 at slow_cold, 0.174 and 0.178 at fast_hot and
+0.139 and 0.144 at ss, 85 C, 1.08 V (operating point and AC over the A codes
+in a deck run outside the sign-off). In 1/Q the spread fell from 0.089 to
+0.061, because gm1 fell with the unit current while the copies' share
+(MnA2 and MnB2, 0.048 each at typ) stayed. The A codes that Q = 8 needed
+spanned 4.5 (ss, -20 C, 1.32 V) to 12.4 (ff, 85 C, 1.08 V), and held at
+typ's code, Q went from 8.2 to 6.2 at 85 C. The attempt was not kept.
+
+28. Drain loss, attempt 2: 2 um input copy
+==========================================
+
+The input copy Mncp went to 10/2 um on top of attempt 1. At equal VGS it
+carried 22 uA against the 17 uA of its vbq return, so Mnq1 lost 4 uA, node A
+fell by 12 mV, MnB2 rose to 61 uA and node A's loss went up to 0.132 gm1 at
+typ. The copy stays at 5/1 um.
+
+29. Drain loss, attempt 3: 1 um fixed units that track the loss (kept)
+======================================================================
+
+The loss of attempt 1 rises with temperature and toward the fast corner
+because the drains' gm/gds falls there. At equal VGS a 0.15/1 um unit carries
+1.66 times a 0.15/2 um unit at ss, -20 C, 1.76 at typ and 1.85 at ff, 85 C,
+since the short device's threshold and output conductance move the same way.
+The fixed part of Mnq2 is now 34 units of 0.15/1 um, one vbp finger each,
+worth about 60 of the trim units, so A follows the loss while the trim units
+keep the 0.009 step. The loss itself is unchanged and still misses its
+budget of 0.03 gm1 a node in spread (the loss bench at the trimmed codes
+gives 0.106 to 0.194 gm1 on node A and 0.107 to 0.175 on node B over the three
+corners and ss, 85 C, 1.08 V). The A codes that the trim chose are 0101 to
+1000 over those conditions, and the AC over the A codes puts the codes for
+Q = 8 at 7.0 to 10.7 over the corners and crossings (with N0 = 33). Codes
+trimmed at typ give Q 7.79 at -20 C and 8.07 at 85 C (held bench, typ).
+
