@@ -53,6 +53,7 @@ KICK_START      = 20e-9           # s
 KICK_WIDTH      = 2e-9
 KICK_CHARGE     = 20e-15          # C
 IMPULSE_STOP    = 600e-9
+SEARCH_STOP     = 440e-9          # 20 ns past the decay window
 FIRST_PEAK      = 0.5             # of the largest excursion, least first peak
 
 TONES           = (20e6, 40e6, 80e6)
@@ -73,6 +74,14 @@ NOISE_BAND      = (1e6, 200e6)    # Hz
 NOISE_POINTS    = 400             # linear, so the sweep ends on 200 MHz
 NOISE_LISTED    = 10
 NOISE_CLOSURE   = 0.01            # device sum against the total, relative
+
+# A reset reloads the kit and costs more than an AC sweep, so codes change
+# between the runs of one process by current overlays on the trim pins.
+TRIM_PINS       = ("a3", "a2", "a1", "a0", "f3", "f2", "f1", "f0")
+TRIM_R          = 1e3             # Ohm, the fixture's trim pin resistors
+PIN_MATCH       = 1e-3            # V, overlaid pin against its level
+CODE_PARAMETERS = ("code_a", "code_f")
+OVERLAY_VECTORS = (*(f"level_{pin}" for pin in TRIM_PINS), "level_vdd")
 
 # PMOS current sources that feed nodes, on vbp and vbq
 CURRENT_SOURCES = {
@@ -218,11 +227,12 @@ def a_move(q, decay_above, window=Q_WINDOW, limit=DECAY_LIMIT):
     return 0
 
 
-def settle_a(start, impulses, highest=CODES - 1, max_moves=MAX_MOVES):
+def settle_a(start, impulses, highest=CODES - 1, max_moves=MAX_MOVES, rising=False):
     """A code after the impulse checks, from the code that the AC chose.
 
     impulses(codes) returns {code: impulse result} for the codes asked. Returns
-    the code and the results at it and at the code above.
+    the code and the results at it and at the code above. rising says that
+    the AC Q rises with the A code, so centring may walk (see walk_a).
     """
     known = {}
     visited = []
@@ -242,7 +252,7 @@ def settle_a(start, impulses, highest=CODES - 1, max_moves=MAX_MOVES):
         fetch((code, code + 1), known, impulses)
         step = a_move(known[code]["q"], known[code + 1]["decay"])
         if step == 0:
-            code = centre_a(code, known, impulses, highest)
+            code = centre_a(code, known, impulses, highest, rising=rising)
             return code, known[code], known[code + 1]
         code += step
 
@@ -262,14 +272,19 @@ def in_window(q, window=Q_WINDOW):
     return window[0] <= q <= window[1]
 
 
-def centre_a(code, known, impulses, highest=CODES - 1, window=Q_WINDOW, limit=DECAY_LIMIT):
+def centre_a(code, known, impulses, highest=CODES - 1, window=Q_WINDOW, limit=DECAY_LIMIT, rising=False):
     """Code nearest Q_TARGET in 1/Q among the fitting codes around code.
 
     One A step spans most of the Q window, so a first fitting code often sits
     at an edge while its neighbour lies nearer the middle. A code fits when
     its impulse Q lies in the window and the code above it decays. known is
-    filled in with whatever impulses the neighbours need.
+    filled in with whatever impulses the neighbours need. Where Q rises with
+    the code, walk_a finds the same code with fewer impulses.
     """
+    if rising:
+        walked = walk_a(code, known, impulses, highest, window, limit)
+        if walked is not None:
+            return walked
     fitting = [code]
     low, high = code, code
     while True:
@@ -287,6 +302,54 @@ def centre_a(code, known, impulses, highest=CODES - 1, window=Q_WINDOW, limit=DE
         if not grew:
             break
     return min(sorted(fitting), key=lambda c: abs(1 / float(known[c]["q"]) - 1 / Q_TARGET))
+
+
+def walk_a(code, known, impulses, highest=CODES - 1, window=Q_WINDOW, limit=DECAY_LIMIT):
+    """centre_a's code, walked to from code one fitting step at a time.
+
+    Where 1/Q falls with the code, its distance from 1/Q_TARGET falls and
+    then rises, so the nearest fitting code is the last step that comes
+    nearer, and no code beyond it or behind the start can be nearer. The
+    walk asks one impulse a step instead of both neighbours of every fitting
+    code. Returns None where two impulses show Q not rising, so the caller
+    grows the whole fitting range instead.
+    """
+    def distance(c):
+        return abs(1 / float(known[c]["q"]) - 1 / Q_TARGET)
+
+    while True:
+        q = float(known[code]["q"])
+        if q < Q_TARGET:
+            up = code + 1
+            q_up = float(known[up]["q"])
+            if not q_up > q:
+                return None
+            if up + 1 > highest or not in_window(q_up, window) or not distance(up) < distance(code):
+                return code
+            fetch([up + 1], known, impulses)
+            if a_move(q_up, known[up + 1]["decay"], window, limit) != 0:
+                return code
+            code = up
+        elif q > Q_TARGET:
+            if code == 0:
+                return code
+            down = code - 1
+            fetch([down], known, impulses)
+            q_down = float(known[down]["q"])
+            if not q_down < q:
+                return None
+            if not in_window(q_down, window) or distance(down) > distance(code):
+                return code
+            a_move(q_down, known[code]["decay"], window, limit)
+            code = down
+        else:
+            return code
+
+
+def rises(qs):
+    """True where 1/Q falls at every step of the code, through 0 beyond oscillation."""
+    inverse = [1 / float(q) for q in qs]
+    return all(upper < lower for lower, upper in zip(inverse, inverse[1:]))
 
 
 def _impulse_table(known):
@@ -359,40 +422,105 @@ def netlist(settings):
             f"Ikick{suffix}  0 {node} pwl(0 0 {KICK_START:.6g} 0 {KICK_START + KICK_WIDTH / 2:.6g} {{{sign}kick}} "
             f"{KICK_START + KICK_WIDTH:.6g} 0)",
         ]
+    lines += ["", "* Trim overlays, off in the cards", *(f"Gtrim_{pin} 0 trim_{pin} vdd 0 0" for pin in TRIM_PINS)]
     return "\n".join(lines)
 
 
 def deck(title, runs, environment):
     """A deck whose control block runs each (parameters, commands) in turn.
 
-    Parameters that differ from the cards are set by alterparam and reset.
+    Codes that differ from the cards are set by the trim overlays. Other
+    parameters are set by alterparam and reset, after which every overlay
+    is set again. A deck that uses the overlays first sets every pin to its
+    other level and writes the pins, for overlay_check.
     """
     first = dict(runs[0][0])
+    cards = card_codes(environment | first)
     lines = [f"* busq trim: {title}", netlist(environment | first), "", ".control",
              "set num_threads = 1", "set wr_singlescale", "set wr_vecnames", "option noinit"]
+    codes = run_codes(runs, environment)
+    if any(code != cards for code in codes):
+        flipped = {pin: 1 - 2 * level for pin, level in pin_levels(cards).items()}
+        lines += overlay_lines(flipped) + ["op", *(f"let level_{pin} = v(trim_{pin})" for pin in TRIM_PINS),
+                                           "let level_vdd = v(vdd)",
+                                           f"wrdata {title}_overlay.txt {' '.join(OVERLAY_VECTORS)}"]
+        lines += overlay_lines(dict.fromkeys(TRIM_PINS, 0))
     current = dict(first)
-    for number, (parameters, commands) in enumerate(runs):
-        changed = {name: value for name, value in parameters.items() if current.get(name) != value}
+    overlay = dict.fromkeys(TRIM_PINS, 0)
+    for number, ((parameters, commands), code) in enumerate(zip(runs, codes)):
+        changed = {name: value for name, value in parameters.items()
+                   if name not in CODE_PARAMETERS and current.get(name) != value}
         if number and changed:
             lines += [f"alterparam {name} = {value:.6g}" for name, value in changed.items()]
             lines.append("reset")
-        current.update(parameters)
+            overlay = {}
+        current.update(changed)
+        wanted = {pin: level - pin_levels(cards)[pin] for pin, level in pin_levels(code).items()}
+        lines += overlay_lines({pin: step for pin, step in wanted.items() if overlay.get(pin) != step})
+        overlay = wanted
         lines += commands
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def card_codes(settings):
+    return {name: int(settings.get(name, MID_CODE)) for name in CODE_PARAMETERS}
+
+
+def run_codes(runs, environment):
+    """Codes of each run. A run that names no code keeps the one before."""
+    codes = card_codes(environment | dict(runs[0][0]))
+    found = []
+    for parameters, _ in runs:
+        codes = codes | {name: int(parameters[name]) for name in CODE_PARAMETERS if name in parameters}
+        found.append(codes)
+    return found
+
+
+def pin_levels(codes):
+    """Logic level of each trim pin at codes {"code_a": ..., "code_f": ...}."""
+    return {pin: (codes[f"code_{pin[0]}"] >> int(pin[1])) & 1 for pin in TRIM_PINS}
+
+
+def overlay_lines(steps):
+    """alter lines that move each pin by steps[pin] levels from its card."""
+    return [f"alter gtrim_{pin} gain = {step / TRIM_R:.6g}" for pin, step in steps.items()]
+
+
+def overlay_check(path, cards):
+    """Every pin at the level opposite its card, read with all overlays on.
+
+    A pin resistor other than TRIM_R or an overlay that did not take moves a
+    pin off its level, so the deck's codes would be wrong.
+    """
+    data = read(path, list(OVERLAY_VECTORS))
+    if len(data["level_vdd"]) != 1:
+        raise TrimError(f"{path}: {len(data['level_vdd'])} rows, an operating point has one")
+    vdd = float(data["level_vdd"][0])
+    levels = pin_levels(cards)
+    wrong = {pin: float(data[f"level_{pin}"][0]) for pin in TRIM_PINS
+             if not abs(float(data[f"level_{pin}"][0]) - (1 - levels[pin]) * vdd) <= PIN_MATCH}
+    if not vdd > 0 or wrong:
+        raise TrimError(f"{path}: the trim overlays leave pins off their levels at vdd {vdd:.4g} V: "
+                        + ", ".join(f"trim_{pin} {value:.4g} V" for pin, value in wrong.items()))
+
+
 def simulate(name, runs, outputs, environment):
     """Run one deck in the run folder and return the paths of its outputs."""
     folder = environment["folder"]
+    cards = card_codes(environment | dict(runs[0][0]))
+    overlaid = any(code != cards for code in run_codes(runs, environment))
     paths = [folder / output for output in outputs]
-    for path in paths:
+    check = folder / f"{name}_overlay.txt"
+    for path in [*paths, check]:
         path.unlink(missing_ok=True)
     run_ngspice(folder, name, deck(name, runs, environment))
 
-    missing = [path.name for path in paths if not path.exists()]
+    missing = [path.name for path in paths + [check] * overlaid if not path.exists()]
     if missing:
         raise TrimError(f"ngspice wrote no {', '.join(missing)}; see {folder / f'{name}.log'}")
+    if overlaid:
+        overlay_check(check, cards)
     return paths
 
 
@@ -460,12 +588,12 @@ def ac_sweeps(name, points, environment):
     return sweeps
 
 
-def transients(name, runs, stop, environment):
-    """Output current of one transient per parameter set, in one process."""
+def transients(name, runs, stops, environment):
+    """Output current of one transient per parameter set and stop time, in one process."""
     variant = variant_of(environment)
     deck_runs = []
     outputs = []
-    for number, parameters in enumerate(runs):
+    for number, (parameters, stop) in enumerate(zip(runs, stops, strict=True)):
         output = f"{name}_{number}.txt"
         deck_runs.append((parameters, [f"save {variant.saved}", f"tran {MAX_STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
                                        *write_output(output, variant)]))
@@ -473,7 +601,7 @@ def transients(name, runs, stop, environment):
     paths = simulate(name, deck_runs, outputs, environment)
 
     traces = []
-    for path in paths:
+    for path, stop in zip(paths, stops):
         data = read(path, [variant.output])
         if data["time"][-1] < stop * (1 - 1e-6):
             raise TrimError(f"{path}: the transient ends at {data['time'][-1]:.4g} s, before {stop:.4g} s")
@@ -481,10 +609,17 @@ def transients(name, runs, stop, environment):
     return traces
 
 
-def impulses(points, environment):
-    """Impulse figures at each (code_f, code_a)."""
+def impulses(points, environment, whole=()):
+    """Impulse figures at each (code_f, code_a).
+
+    A decaying ring is largest in its first period after the decay window,
+    so the search's records end at SEARCH_STOP with the same figures up to
+    a Q of about 12. Points in whole, whose Q may be higher, run to
+    IMPULSE_STOP.
+    """
     runs = [{"code_f": f, "code_a": a, "kick": 2 * KICK_CHARGE / KICK_WIDTH} for f, a in points]
-    traces = transients("impulse_" + "_".join(f"f{f}a{a}" for f, a in points), runs, IMPULSE_STOP, environment)
+    stops = [IMPULSE_STOP if point in whole else SEARCH_STOP for point in points]
+    traces = transients("impulse_" + "_".join(f"f{f}a{a}" for f, a in points), runs, stops, environment)
 
     results = {}
     for point, (time, current) in zip(points, traces):
@@ -511,7 +646,7 @@ def check_first_peak(result, what):
 
 
 def tone_runs(name, runs, environment):
-    return transients(name, runs, TONE_STOP, environment)
+    return transients(name, runs, [TONE_STOP] * len(runs), environment)
 
 
 def fundamental(time, current):
@@ -655,22 +790,23 @@ def search(environment, raw=False):
 
     # impulse checks, with the mid-scale impulse in the first process
     known = {}
-    waiting = [(MID_CODE, MID_CODE)] if raw else []
+    middle = [(MID_CODE, MID_CODE)] if raw else []
+    waiting = list(middle)
 
     def impulses_at(codes):
         points = [(code_f, code) for code in codes]
         points += [point for point in waiting if point not in points]
         waiting.clear()
-        known.update(impulses(points, environment))
+        known.update(impulses(points, environment, whole=middle))
         return {code: known[(code_f, code)] for code in codes}
 
     try:
-        code_a, chosen, above = settle_a(code_a, impulses_at)
+        code_a, chosen, above = settle_a(code_a, impulses_at, rising=rises(qs))
     except TrimError as error:
         raise TrimError(f"{error}; AC q by code_a: {' '.join(f'{q:.2f}' for q in qs)}") from None
     if raw:
         if (MID_CODE, MID_CODE) not in known:
-            known.update(impulses([(MID_CODE, MID_CODE)], environment))
+            known.update(impulses(middle, environment, whole=middle))
         result["q_raw"] = known[(MID_CODE, MID_CODE)]["q"]
 
     response = sweeps[(code_f, code_a)]

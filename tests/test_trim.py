@@ -13,7 +13,7 @@ REPO  = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(REPO))
 
-from busq import trim  # noqa: E402
+from busq import measure, trim  # noqa: E402
 from busq.trim import TrimError  # noqa: E402
 
 
@@ -193,45 +193,50 @@ def test_settle_moves_down_when_the_code_above_rings_on():
     assert code == 4 and above["decay"] == 0.02
 
 
-def test_settle_centres_on_the_nearer_neighbour_both_orders():
+@pytest.mark.parametrize("rising", [False, True])
+def test_settle_centres_on_the_nearer_neighbour_both_orders(rising):
     # 1/Q: 6.9 is 0.0199 off 1/8, 8.6 is 0.0087 off, so code 3 wins from either start
     qs = [4.0, 5.0, 6.9, 8.6, 10.0] + [12.0] * 11
     for start in (2, 3):
-        code, chosen, _ = trim.settle_a(start, Impulses(impulse_table(qs, STABLE)))
+        code, chosen, _ = trim.settle_a(start, Impulses(impulse_table(qs, STABLE)), rising=rising)
         assert code == 3 and chosen["q"] == 8.6
     # 7.7 is 0.0049 off, 9.1 is 0.0151 off, so code 2 wins from either start
     qs = [4.0, 5.0, 7.7, 9.1, 10.0] + [12.0] * 11
     for start in (2, 3):
-        code, chosen, _ = trim.settle_a(start, Impulses(impulse_table(qs, STABLE)))
+        code, chosen, _ = trim.settle_a(start, Impulses(impulse_table(qs, STABLE)), rising=rising)
         assert code == 2 and chosen["q"] == 7.7
 
 
-def test_settle_centres_in_1_over_q():
+@pytest.mark.parametrize("rising", [False, True])
+def test_settle_centres_in_1_over_q(rising):
     # 7.0 and 9.05 lie 1.0 and 1.05 from 8, but 0.0179 and 0.0145 from 1/8
     qs = [4.0, 5.0, 7.0, 9.05, 10.0] + [12.0] * 11
-    code, _, _ = trim.settle_a(2, Impulses(impulse_table(qs, STABLE)))
+    code, _, _ = trim.settle_a(2, Impulses(impulse_table(qs, STABLE)), rising=rising)
     assert code == 3
 
 
-def test_settle_keeps_the_edge_code_when_the_neighbour_rings_above():
+@pytest.mark.parametrize("rising", [False, True])
+def test_settle_keeps_the_edge_code_when_the_neighbour_rings_above(rising):
     qs = [4.0, 5.0, 6.9, 8.1, 10.0] + [12.0] * 11
     decays = [0.02] * 4 + [0.7] * 12                           # code 4 rings on
-    code, chosen, above = trim.settle_a(2, Impulses(impulse_table(qs, decays)))
+    code, chosen, above = trim.settle_a(2, Impulses(impulse_table(qs, decays)), rising=rising)
     assert code == 2 and chosen["q"] == 6.9 and above["decay"] == 0.02
 
 
-def test_settle_fails_when_the_code_below_is_low():
+@pytest.mark.parametrize("rising", [False, True])
+def test_settle_fails_when_the_code_below_is_low(rising):
     decays = [0.02] * 5 + [0.7] * 11                            # code 3 has q 6.4
     with pytest.raises(TrimError, match="no A code fits"):
-        trim.settle_a(4, Impulses(impulse_table(Q_RISING, decays)))
+        trim.settle_a(4, Impulses(impulse_table(Q_RISING, decays)), rising=rising)
 
 
-def test_settle_fails_between_two_codes():
+@pytest.mark.parametrize("rising", [False, True])
+def test_settle_fails_between_two_codes(rising):
     qs = [6.0, 6.5, 9.5, 10.5] + [12.0] * 12                    # the window falls between codes 1 and 2
     with pytest.raises(TrimError, match="no A code fits"):
-        trim.settle_a(1, Impulses(impulse_table(qs, STABLE)))
+        trim.settle_a(1, Impulses(impulse_table(qs, STABLE)), rising=rising)
     with pytest.raises(TrimError, match="no A code fits"):
-        trim.settle_a(2, Impulses(impulse_table(qs, STABLE)))
+        trim.settle_a(2, Impulses(impulse_table(qs, STABLE)), rising=rising)
 
 
 def test_settle_runs_off_the_top():
@@ -266,6 +271,179 @@ def test_settle_refuses_an_undecided_q():
     qs[5] = math.nan
     with pytest.raises(TrimError, match="undecided"):
         trim.settle_a(5, Impulses(impulse_table(qs, STABLE)))
+
+
+# -----------------------------------------------------------------------------
+# Walk to the nearest code
+# -----------------------------------------------------------------------------
+
+# Impulse Q of busq_fd at typ, codes 6 to 10 (f0 code 1000)
+Q_FD_TYP = [3.9, 4.2, 4.5, 4.8, 5.2, 5.7, 6.32, 7.02, 7.87, 8.99, 10.46, 12.4, 15.4, 19.8, 27.8, 43.0]
+
+
+def test_walk_asks_only_the_code_and_the_one_above():
+    whole, walked = Impulses(impulse_table(Q_FD_TYP, STABLE)), Impulses(impulse_table(Q_FD_TYP, STABLE))
+    assert trim.settle_a(8, whole)[0] == trim.settle_a(8, walked, rising=True)[0] == 8
+    assert whole.asked == [[8, 9], [7, 10], [6]]
+    assert walked.asked == [[8, 9]]
+
+
+@pytest.mark.parametrize("start, code, asked", [
+    (6, 8, [[6, 7], [8], [9]]),                                 # up from the window's low edge
+    (9, 8, [[9, 10], [8]]),                                     # down from above the target
+])
+def test_walk_moves_toward_the_target_both_ways(start, code, asked):
+    qs = list(Q_FD_TYP)
+    qs[6] = 6.9                                                 # code 6 fits, so the walk starts there
+    impulses = Impulses(impulse_table(qs, STABLE))
+    assert trim.settle_a(start, impulses, rising=True)[0] == code
+    assert impulses.asked == asked
+
+
+def test_walk_falls_back_where_impulse_q_falls():
+    qs = list(Q_FD_TYP)
+    qs[9] = 7.5                                                 # below code 8's 7.87
+    whole, walked = Impulses(impulse_table(qs, STABLE)), Impulses(impulse_table(qs, STABLE))
+    assert trim.settle_a(8, walked, rising=True)[0] == trim.settle_a(8, whole)[0] == 8
+    assert walked.asked == whole.asked
+
+
+def test_walk_agrees_with_the_whole_range():
+    rng = np.random.default_rng(7)
+    for _ in range(3000):
+        inverse = np.sort(rng.uniform(-0.05, 0.3, 16))[::-1]
+        inverse[np.abs(inverse) < 1e-3] = 1e-3
+        qs = list(1 / inverse)
+        decays = list(np.where(rng.random(16) < 0.15, 0.7, 0.02))
+        start = int(rng.integers(0, 15))
+        results = []
+        for rising in (False, True):
+            impulses = Impulses(impulse_table(qs, decays))
+            try:
+                results.append(trim.settle_a(start, impulses, rising=rising)[0])
+            except TrimError as error:
+                results.append(str(error).split(":")[0])
+            results.append(sum(len(asked) for asked in impulses.asked))
+        assert results[0] == results[2], (qs, decays, start)
+        assert results[3] <= results[1]
+
+
+def test_rises():
+    assert trim.rises(Q_FD_TYP)
+    assert not trim.rises(Q_FD_TYP[::-1])
+    assert trim.rises([20.1, 44.0, -34.3, -20.9])               # through oscillation
+    assert not trim.rises([7.0, 8.0, 8.0, 9.0])
+    assert not trim.rises([7.0, 9.0, 8.5, 10.0])
+
+
+# -----------------------------------------------------------------------------
+# Impulse records
+# -----------------------------------------------------------------------------
+
+def ring(q=8.0, f0=40e6, stop=trim.SEARCH_STOP):
+    time = np.arange(0, stop + trim.MAX_STEP / 2, trim.MAX_STEP)
+    alpha = math.pi * f0 / q
+    after = np.clip(time - trim.KICK_START, 0, None)
+    current = 1e-6 * np.exp(-alpha * after) * np.sin(2 * math.pi * f0 * math.sqrt(1 - 1 / (4 * q * q)) * after)
+    return time, current
+
+
+def test_impulses_end_early_except_the_whole_points(monkeypatch):
+    asked = []
+
+    def transients(name, runs, stops, environment):
+        asked.append(list(stops))
+        return [ring(stop=stop) for stop in stops]
+
+    monkeypatch.setattr(trim, "transients", transients)
+    found = trim.impulses([(8, 7), (8, 8), (8, 9)], {}, whole=[(8, 8)])
+    assert asked == [[trim.SEARCH_STOP, trim.IMPULSE_STOP, trim.SEARCH_STOP]]
+    assert found[(8, 7)]["q"] == pytest.approx(8.0, rel=0.01)
+    assert found[(8, 8)]["q"] == pytest.approx(found[(8, 7)]["q"], rel=1e-3)
+
+
+def test_search_stop_keeps_the_windows():
+    assert trim.SEARCH_STOP >= trim.KICK_START + measure.RING_START + 0.5 / trim.F0_TARGET
+
+
+# -----------------------------------------------------------------------------
+# Trim overlays
+# -----------------------------------------------------------------------------
+
+DECK_ENVIRONMENT = {"header": "header.spice", "netlist": "cells.spice", "folder": Path("run")}
+
+
+def control(runs):
+    text = trim.deck("ac_x", runs, DECK_ENVIRONMENT)
+    return text.split(".control\n")[1].splitlines()
+
+
+def test_pin_levels():
+    assert trim.pin_levels({"code_a": 8, "code_f": 3}) == {
+        "a3": 1, "a2": 0, "a1": 0, "a0": 0, "f3": 0, "f2": 0, "f1": 1, "f0": 1}
+    assert trim.pin_levels({"code_a": 3, "code_f": 8}) == {
+        "a3": 0, "a2": 0, "a1": 1, "a0": 1, "f3": 1, "f2": 0, "f1": 0, "f0": 0}
+
+
+def test_cards_carry_overlays_that_are_off():
+    lines = trim.netlist(DECK_ENVIRONMENT).splitlines()
+    for pin in trim.TRIM_PINS:
+        assert f"Gtrim_{pin} 0 trim_{pin} vdd 0 0" in lines
+
+
+def test_one_run_needs_no_overlay():
+    lines = control([({"code_f": 8, "code_a": 8}, ["ac dec 200 2e+07 8e+07"])])
+    assert not any(line.startswith("alter") or line == "op" for line in lines)
+
+
+@pytest.mark.parametrize("first, second, moved", [
+    ((8, 8), (3, 12), {"a2": 1, "f3": -1, "f1": 1, "f0": 1}),
+    ((3, 12), (8, 8), {"a2": -1, "f3": 1, "f1": -1, "f0": -1}),
+])
+def test_codes_move_by_overlays_both_ways(first, second, moved):
+    runs = [({"code_f": f, "code_a": a}, [f"ac dec 200 2e+07 8e+07 * f{f} a{a}"]) for f, a in (first, second)]
+    lines = control(runs)
+    assert not any(line.startswith(("alterparam", "reset")) for line in lines)
+
+    # every pin flipped for the check, then all off for the first run
+    check = lines.index("op")
+    flipped = trim.pin_levels({"code_f": first[0], "code_a": first[1]})
+    assert lines[check - 8:check] == [f"alter gtrim_{pin} gain = {(1 - 2 * level) / 1000:g}"
+                                      for pin, level in flipped.items()]
+    assert lines[check + 11:check + 19] == [f"alter gtrim_{pin} gain = 0" for pin in trim.TRIM_PINS]
+
+    # the second run moves only the pins that change
+    between = lines[lines.index(runs[0][1][0]) + 1:lines.index(runs[1][1][0])]
+    assert between == [f"alter gtrim_{pin} gain = {step / 1000:g}" for pin, step in moved.items()]
+
+
+def test_reset_clears_the_overlays():
+    runs = [({"code_f": 8, "code_a": 8, "kick": 1e-5}, ["tran one"]),
+            ({"code_f": 8, "code_a": 9, "kick": 1e-5}, ["tran two"]),
+            ({"code_f": 8, "code_a": 9, "kick": 2e-5}, ["tran three"])]
+    lines = control(runs)
+    assert lines[lines.index("tran one") + 1:lines.index("tran two")] == ["alter gtrim_a0 gain = 0.001"]
+    after_reset = lines[lines.index("tran two") + 1:lines.index("tran three")]
+    assert after_reset[:2] == ["alterparam kick = 2e-05", "reset"]
+    assert after_reset[2:] == [f"alter gtrim_{pin} gain = {0.001 if pin == 'a0' else 0:g}" for pin in trim.TRIM_PINS]
+
+
+def test_overlay_check_passes_the_levels():
+    trim.overlay_check(CASES / "trim_overlay.txt", {"code_f": 8, "code_a": 0})
+
+
+@pytest.mark.parametrize("case, cards, message", [
+    ("trim_overlay.txt", {"code_f": 7, "code_a": 0}, "trim_f3 .*trim_f2 .*trim_f1 .*trim_f0"),
+    ("trim_overlay.txt", {"code_f": 8, "code_a": 15}, "trim_a3"),
+    ("trim_overlay_pin_off.txt", {"code_f": 8, "code_a": 0}, "trim_f1 2.4 V"),
+    ("trim_overlay_two_rows.txt", {"code_f": 8, "code_a": 0}, "2 rows"),
+    ("trim_overlay_no_pin.txt", {"code_f": 8, "code_a": 0}, "level_f0"),
+    ("trim_overlay_garbled.txt", {"code_f": 8, "code_a": 0}, "not a number"),
+    ("trim_overlay_missing.txt", {"code_f": 8, "code_a": 0}, "No such file"),
+])
+def test_overlay_check_refuses_wrong_levels(case, cards, message):
+    with pytest.raises(TrimError, match=message):
+        trim.overlay_check(CASES / case, cards)
 
 
 # -----------------------------------------------------------------------------
