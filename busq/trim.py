@@ -73,6 +73,7 @@ DR_RUNS         = 6
 NOISE_BAND      = (1e6, 200e6)    # Hz
 NOISE_POINTS    = 400             # linear, so the sweep ends on 200 MHz
 NOISE_LISTED    = 10
+NOISE_ROLES     = 24
 NOISE_CLOSURE   = 0.01            # device sum against the total, relative
 
 # A reset reloads the kit and costs more than an AC sweep, so codes change
@@ -738,6 +739,67 @@ def device_label(name):
     return re.sub(r"\W", "_", name)
 
 
+# Devices inside the core are grouped by role, every other block as a whole.
+CORE_PATH       = ("xdut", "xcore")
+SIDES           = {"p": "n", "n": "p"}
+
+
+def instance_path(name):
+    """Instance path of a noise source without its unit index.
+
+    n.xdut.xcore.xq.xmq1p_3.nsg13_lv_nmos gives (xdut, xcore, xq, xmq1p). The
+    device letter that ngspice puts ahead of a subcircuit path is dropped.
+    """
+    name = re.sub(r"^[a-z]\.", "", name)
+    name = re.sub(r"\.nsg13_\w+$", "", name)
+    return tuple(re.sub(r"_\d+$", "", part) for part in name.split("."))
+
+
+def device_roles(names):
+    """Role of each noise source, as a dotted path.
+
+    A p or n that ends a path part is a side where the same path with the
+    other letter exists, and is dropped, so both halves share a role. Inside
+    the core the role is the device, elsewhere the block under the top level
+    (the bias block, the input stages, each load), and a device at the top
+    level is its own role.
+    """
+    paths = {name: instance_path(name) for name in names}
+    present = set(paths.values())
+    roles = {}
+    for name, path in paths.items():
+        parts = list(path)
+        for index, part in enumerate(path):
+            if part[-1:] in SIDES and path[:index] + (part[:-1] + SIDES[part[-1]],) + path[index + 1:] in present:
+                parts[index] = part[:-1]
+        if tuple(parts[:len(CORE_PATH)]) != CORE_PATH:
+            parts = parts[:2] if parts[0] == CORE_PATH[0] else parts[:1]
+        roles[name] = ".".join(parts)
+    return roles
+
+
+def role_noise(devices):
+    """RMS output noise of each role, its devices added in power."""
+    roles = device_roles(devices)
+    power = {}
+    for name, value in devices.items():
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise TrimError(f"noise of {name} is {value!r}, not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise TrimError(f"noise of {name} is {value}, not a noise figure")
+        power[roles[name]] = power.get(roles[name], 0.0) + value ** 2
+    if not power:
+        raise TrimError("no device noise to group")
+    return {role: math.sqrt(total) for role, total in power.items()}
+
+
+def largest(values, count):
+    """The count largest (name, value) pairs, ties in name order."""
+    return sorted(values.items(), key=lambda item: (-item[1], item[0]))[:count]
+
+
 # -----------------------------------------------------------------------------
 # Search
 # -----------------------------------------------------------------------------
@@ -875,8 +937,9 @@ def bench_noise(environment):
 
     figures = [("out_na", rms * 1e9), ("code_f", found["code_f"]), ("code_a", found["code_a"])]
     figures += [(f"margin_{short}_mv", margin * 1e3) for short, margin in margins.items()]
-    largest = sorted(devices.items(), key=lambda item: -item[1])[:NOISE_LISTED]
-    figures += [(f"noise_{device_label(name)}_na", value * 1e9) for name, value in largest]
+    figures += [(f"noise_role_{device_label(role)}_na", value * 1e9)
+                for role, value in largest(role_noise(devices), NOISE_ROLES)]
+    figures += [(f"noise_{device_label(name)}_na", value * 1e9) for name, value in largest(devices, NOISE_LISTED)]
     return figures
 
 

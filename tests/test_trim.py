@@ -541,6 +541,71 @@ def test_device_label():
     assert trim.device_label("rs") == "rs"
 
 
+# Roles of trim_noise_roles.txt, in nA: the halves and units add in power
+NOISE_ROLES = {
+    "xdut.xcore.xb.xmpb":      5.0,                                # 3 and 4
+    "xdut.xcore.xq.xmq1":      2.0,                                # four units of 1
+    "xdut.xcore.xq.xmq2":      13.0,                               # fixed units, 5 and 12
+    "xdut.xcore.xq.xmq2t3":    10.0,                               # trim units, 6 and 8
+    "xdut.xcore.xa.xmpcn":     7.0,                                # no p twin, so no side
+    "xdut.xcore.xa.xca.r1":    math.hypot(2.0, 2.1),
+    "xdut.xin":                5.0,                                # input stages, 3 and 4
+    "xdut.xbias":              10.0,                               # bias block, 6 and 8
+    "xld":                     15.0,                               # loads, 9 and 12
+    "rs":                      13.0,                               # Norton resistors, 5 and 12
+    "xmrefd":                  1.0,
+}
+
+
+def test_noise_roles_group_both_halves():
+    roles = trim.role_noise(trim.device_noise(CASES / "trim_noise_roles.txt"))
+    assert roles.keys() == NOISE_ROLES.keys()
+    for role, value in NOISE_ROLES.items():
+        assert roles[role] == pytest.approx(value * 1e-9, rel=1e-9), role
+
+
+def test_noise_roles_either_order():
+    devices = trim.device_noise(CASES / "trim_noise_roles.txt")
+    backward = dict(reversed(list(devices.items())))
+    assert trim.role_noise(backward) == pytest.approx(trim.role_noise(devices), rel=1e-12)
+    assert trim.largest(trim.role_noise(backward), 3) == trim.largest(trim.role_noise(devices), 3)
+    assert [role for role, _ in trim.largest(trim.role_noise(devices), 3)] == ["xld", "rs", "xdut.xcore.xq.xmq2"]
+
+
+def test_noise_roles_keep_the_total():
+    devices = trim.device_noise(CASES / "trim_noise_roles.txt")
+    roles = trim.role_noise(devices)
+    assert math.hypot(*roles.values()) == pytest.approx(math.hypot(*devices.values()), rel=1e-12)
+
+
+def test_device_roles():
+    names = ["n.xdut.xcore.xq.xmq2t3p_7.nsg13_lv_nmos", "n.xdut.xcore.xq.xmq2t3n_0.nsg13_lv_nmos",
+             "n.xdut.xcore.xq.xmip3.nsg13_lv_pmos", "n.xdut.xcore.xq.xmin3.nsg13_lv_nmos",
+             "n.xdut.xbias.xmnbp.nsg13_lv_nmos", "n.xlb.xmpref.nsg13_lv_pmos", "rta3"]
+    assert list(trim.device_roles(names).values()) == [
+        "xdut.xcore.xq.xmq2t3", "xdut.xcore.xq.xmq2t3", "xdut.xcore.xq.xmip3", "xdut.xcore.xq.xmin3",
+        "xdut.xbias", "xlb", "rta3"]
+    assert trim.device_label("xdut.xcore.xq.xmq2t3") == "xdut_xcore_xq_xmq2t3"
+
+
+@pytest.mark.parametrize("devices", [
+    {"rsp": math.nan, "rsn": 1e-9},
+    {"rsp": -1e-9, "rsn": 1e-9},
+    {"rsp": "1e-9", "rsn": None},
+    {},
+])
+def test_noise_roles_refuse_bad_figures(devices):
+    with pytest.raises(TrimError):
+        trim.role_noise(devices)
+
+
+def test_noise_roles_need_a_device_file():
+    with pytest.raises(TrimError, match="No such file"):
+        trim.role_noise(trim.device_noise(CASES / "trim_noise_missing.txt"))
+    with pytest.raises(TrimError, match="no noise figure"):
+        trim.role_noise(trim.device_noise(CASES / "trim_noise_garbled.txt"))
+
+
 # -----------------------------------------------------------------------------
 # ngspice logs
 # -----------------------------------------------------------------------------
