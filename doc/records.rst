@@ -828,3 +828,124 @@ At ff, -20 C, 1.32 V, cap bcs the codes 1000, 1000 oscillate (AC Q -13.2),
 so the startup bench at those codes ends with node A at 0.336 V against its
 operating point of 0.368 V and fails. That case is a known miss and stays
 on the pending list. The trimmed codes there settle in 498 ns.
+
+14. Trim search cost
+====================
+
+The trim search sets the CPU time of CI, because the trim bench alone runs it
+44 times in each configuration (ten mismatch samples and the nominal part at
+typ, slow_cold, fast_hot and slow_cold at 85 C). Three changes cut its cost
+and keep its decisions.
+
+* A reset after alterparam reloads the kit and takes about 0.5 s, where an
+  AC sweep at one code takes about 0.1 s. The codes now change between the
+  runs of one ngspice process through current overlays on the trim pins,
+  which are off in the cards. Each process that uses them first sets every
+  pin to its other level and checks the pins' voltages. With the overlay
+  cards in the deck, one mismatch sample's operating point agrees with the
+  deck without them in every printed digit, so the samples draw the same
+  devices.
+* The search's impulse transients end at 440 ns instead of 600 ns. The decay
+  window ends at 420 ns, and a decaying ring is largest in its first period
+  after it. The recorded traces of both filters cut at 430 ns give the same
+  Q, ring, decay and ringing frequency in every printed digit up to a Q of
+  about 12. The mid-scale impulse, whose Q reaches 31, keeps 600 ns.
+* Where the AC Q rises with the A code at every step, the centring walks
+  from the first fitting code toward Q = 8 and stops at the first step that
+  comes no nearer in 1/Q. It asks one impulse a step, where the search asked
+  both neighbours of every fitting code. Where two impulses show Q not
+  rising, the whole fitting range is grown as before. Over 3000 random
+  rising tables both ways give the same code (tests/test_trim.py).
+
+The table below gives the user CPU time of ``signoff sim CONFIG trim
+--corner CORNER --samples 0`` before and after the changes, measured on
+2026-12-24 one run at a time while other work shared the machine. Each run holds
+the corner and the corner at 85 C. busq_fd runs on the schematic and busq on
+the extracted core. The runs with two mismatch samples (``--samples 2``)
+hold the nominal part and two samples at the corner and at 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before (s)
+     - After (s)
+   * - busq_fd, typ
+     - 164
+     - 68
+   * - busq_fd, slow_cold
+     - 135
+     - 85
+   * - busq_fd, fast_hot
+     - 148
+     - 78
+   * - busq_fd, slow_cold, two samples
+     - 481
+     - 274
+   * - busq, typ
+     - 101
+     - 63
+   * - busq, slow_cold
+     - 94
+     - 65
+   * - busq, fast_hot
+     - 112
+     - 67
+   * - busq, typ, two samples
+     - 346
+     - 186
+
+Every figure of these runs and of the thd, noise, dr, trim_iref_low, held
+and model benches at typ and slow_cold is the same before and after in every
+printed digit, with four exceptions. On busq at slow_cold and 85 C, q_raw
+moves from 5.0662 to 5.0663 and decay_above from 0.017665 to 0.017666. On
+busq's trim_iref_low at typ and 85 C, decay_above moves from 0.056745 to
+0.056746. Over busq's two samples at typ, decay_above spans 0.016513 to
+0.017853 instead of 0.016512 to 0.017852. The overlaid pins differ from the
+cards' pins in their last digits, and ngspice settles each step only to
+reltol = 1e-4. These moves of a few parts in 10^5 lie far inside the
+search's own resolution, since halving the time step moves Q by 0.08% and
+the decay by 1%.
+
+The table below estimates the user CPU time of the benches that CI runs,
+from the runs above and the same runs of the other benches. Each bench runs
+at every corner that a row needs, and rows with ten samples run eleven
+points. In the estimate of trim_iref_low and trim_iref_high the run at typ
+and 85 C stands for fast_hot, and trim_iref_high is taken equal to
+trim_iref_low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Benches
+     - Before (min)
+     - After (min)
+   * - busq_fd trim
+     - 54.1
+     - 29.5
+   * - busq_fd thd, noise, dr, trim_iref_low, trim_iref_high, held
+     - 18.6
+     - 9.0
+   * - busq_fd decks (select, codes, power, startup, cm, headroom)
+     - 3.9
+     - 3.9
+   * - busq trim
+     - 37.5
+     - 24.5
+   * - busq thd, noise, dr, trim_iref_low, trim_iref_high, model
+     - 19.0
+     - 12.8
+   * - busq decks and planted faults
+     - 4.2
+     - 4.2
+   * - Total
+     - 137.4
+     - 83.9
+
+The benches thus save about 53 minutes. CI's user time of 192 minutes
+holds about 55 minutes that this estimate leaves out (busq_core's layout
+checks and extraction, the tests, the builds, and the slower cores of a
+machine running eight simulations at once). Taken as fixed, that part gives
+about 139 minutes after the changes against the budget of 150. Scaled with
+the benches instead, it gives about 117 minutes. No CI run has measured it
+yet.

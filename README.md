@@ -154,7 +154,12 @@ schematic. Each input is driven from its own Norton source of 20 kOhm and
 
 The output noise is 150 nA against busq's 882 nA at the same condition,
 and the three largest contributions are the node B sources Mpb, the node A
-sources Mpa and the output tap returns Mpt. The open rows are listed in
+sources Mpa and the output tap returns Mpt. The noise bench groups its table
+by device role over both halves, the devices of a role added in power. At
+ss, 85 C and 1.08 V it gives Mpb 77 nA, Mpa 57 nA, Mpt 46 nA, the Mnq2
+returns 33 nA, Mnq1 30 nA and Mnq2's fixed units 28 nA (`signoff sim
+signoff/busq_fd.toml noise --corner slow_cold --at temp=85 --samples 0` of
+2026-12-24, schematic). The open rows are listed in
 `signoff/pending`. The drains on nodes A and B lose 0.12 to 0.19 gm1 a node
 over the corners against a budget of 0.05, because the nodes sit at 0.34 to
 0.55 V and leave no room for cascodes. That loss moves 1/Q by 0.08 over the
@@ -259,7 +264,9 @@ Two commands set up a fresh machine and run everything:
 `signoff` command, and installs numpy, scipy, pytest, gdstk and klayout from PyPI. A
 CI run on a clean clone, with an empty HOME, runs the sign-off of busq_core,
 busq and busq_fd one after another (1667 s, about 28 minutes, measured for
-`.ci/run` on 2026-12-24 on 8 cores).
+`.ci/run` on 2026-12-24 on 8 cores, before the trim search's cost was cut).
+The trim search's CPU time and an estimate of the benches' user time in CI
+are in busq recorded runs, section 14.
 
 Other targets: `make layout` (the core's GDS in `build/gds/`), `make
 extracted` (Magic's extraction and the merged netlist that the benches
