@@ -508,19 +508,21 @@ CURRENT_SCALE = np.array([bias_current(code) / bias_current(MID_CODE) for code i
 # Corner model
 # -----------------------------------------------------------------------------
 # The node bench gives G and C between the filter's nets with every net held
-# at its operating point, at three f0 codes and the reset A code 0000, which
-# no comparison uses. Each entry follows the f0 code as a quadratic in the
-# logarithm of the bias DAC's design current through those three codes. The
-# qset bench gives the columns of the Q-setting pair's ports at every A code
-# (f0 code 1000), and an A code adds its change from code 0000 to those
-# columns, its conductances scaled with Mnq1's gm at the f0 code. Ten
-# mismatch samples give their own sets at f0 code 1000, each at its own
-# operating point. An A code's Mnq2 units also draw DC against their
+# at its operating point, read at 40 MHz at f0 codes 0000, 1000 and 1111 with
+# A code 0000. Each entry follows the bias current as a quadratic in its
+# logarithm through those three codes, so another f0 code, or iref off its
+# nominal value, lands between them. The qset bench gives the columns of the
+# Q-setting pair's ports at every A code at f0 code 1000, with every net held
+# at the operating point of A code 0000, and an A code adds its change from
+# code 0000 to those columns, its conductances scaled with Mnq1's gm at the
+# f0 code. Ten mismatch samples give their own sets at f0 code 1000, each at
+# its own operating point. An A code's Mnq2 units also draw DC against their
 # returns, which Mn5 gives up, so Mn5's entry follows the qset bench's DC at
-# each code. Every entry between the held nets is kept, not only the
-# loop's named ones, because the wiring between the two mirror gates, the
-# cascode bias vcas and the bias line vbp each move 1/Q by 0.01 to 0.03 at A
-# code 1000.
+# each code. Every entry between the held nets is kept, not only the loop's
+# named ones, because the wiring between the two mirror gates, the cascode
+# bias vcas and the bias line vbp each move 1/Q by 0.01 to 0.03 at A code
+# 1000. The model is thus the core linearised at 40 MHz, and at f0 codes
+# 0000, 1000 and 1111 it repeats what it read.
 
 @dataclass(frozen=True)
 class Anchor:
@@ -633,10 +635,11 @@ def _sink_factor(corner, item):
     return ((item.sink_current - (dc - dc[0])) / item.sink_current) ** corner.sink_exponent
 
 
-def _weights(codes, code_f):
-    """Lagrange weights in log design current of three anchor codes."""
+def _weights(codes, code_f, iref_scale=1.0):
+    """Lagrange weights in log design current of three anchor codes, at an
+    f0 code with iref scaled by iref_scale."""
     x = np.log(CURRENT_SCALE[list(codes)])
-    at = math.log(CURRENT_SCALE[code_f])
+    at = math.log(CURRENT_SCALE[code_f] * iref_scale)
     return np.array([np.prod([(at - x[k]) / (x[j] - x[k]) for k in range(3) if k != j]) for j in range(3)])
 
 
@@ -664,7 +667,13 @@ class Tables:
     own_load:    np.ndarray          # [sample, (G, C)]
 
 
-def tables(corner):
+def tables(corner, iref_scale=1.0):
+    """Tables of a corner with every f0 code's bias current scaled by
+    iref_scale. The anchors all carry the nominal iref in the bias diode, so
+    its own entries follow the f0 code's current, not iref."""
+    if isinstance(iref_scale, bool) or not isinstance(iref_scale, (int, float)) \
+            or not (math.isfinite(iref_scale) and iref_scale > 0):
+        raise ModelError(f"iref scale must be a positive number, got {iref_scale!r}")
     codes = [anchor.code_f for anchor in corner.anchors]
     size = len(corner.nodes)
     conductance = np.zeros((CODES, CODES, size, size))
@@ -677,7 +686,7 @@ def tables(corner):
                               corner.qset_capacitance - corner.qset_capacitance[0])
 
     for code_f in range(CODES):
-        weight = _weights(codes, code_f)
+        weight = _weights(codes, code_f, iref_scale)
         g = sum(w * anchor.conductance for w, anchor in zip(weight, corner.anchors))
         c = sum(w * anchor.capacitance for w, anchor in zip(weight, corner.anchors))
         load[code_f] = sum(w * np.array(anchor.load) for w, anchor in zip(weight, corner.anchors))
@@ -751,10 +760,10 @@ def mixed_deviation(table, weights, code_a):
             weights @ (table.own_load - table.own_load.mean(axis=0)))
 
 
-def corner_figures(corner, sample=None):
+def corner_figures(corner, sample=None, iref_scale=1.0):
     """(code_f, code_a) -> (f0 in Hz, Q) of the nominal part of a corner, or
-    of the sample with that index."""
-    table = tables(corner)
+    of the sample with that index, with iref scaled by iref_scale."""
+    table = tables(corner, iref_scale)
 
     def figures(code_f, code_a):
         deviation = None if sample is None else sample_deviation(table, sample, code_a)
@@ -893,8 +902,9 @@ class MonteCarlo:
 
 def draw_weights(corner, parts, rng):
     """Each part mixes the samples' deviations with independent normal
-    weights of variance 1/(samples - 1), so the parts carry the samples'
-    covariance about the nominal part."""
+    weights of variance 1/(samples - 1), so the parts are a Gaussian about
+    the nominal part with the samples' own covariance, of rank at most
+    samples - 1. Their spread repeats the samples' by construction."""
     count = len(corner.samples)
     if count < 2:
         raise ModelError(f"corner {corner.name}: the Monte Carlo needs at least two samples, has {count}")

@@ -341,6 +341,19 @@ def test_known_corner_gives_its_f0_and_q_without_fitting(code_f, code_a):
     assert q == pytest.approx(want_q, rel=2e-3)
 
 
+@pytest.mark.parametrize("code_f, scale", [(7, 0.9), (8, 0.9), (0, 1.1), (15, 0.9)])
+def test_iref_scale_moves_f0_with_the_bias_current_and_leaves_q(code_f, scale):
+    f0, q = model.corner_figures(biquad_corner(), iref_scale=scale)(code_f, 5)
+    assert f0 == pytest.approx(F0 * (1 + 0.5 * math.log(model.CURRENT_SCALE[code_f] * scale)), rel=1e-3)
+    assert q == pytest.approx(expected(code_f, 5)[1], rel=2e-3)
+
+
+@pytest.mark.parametrize("scale", [0.0, -0.9, math.nan, math.inf, "0.9", True])
+def test_iref_scale_must_be_a_positive_number(scale):
+    with pytest.raises(ValueError, match="iref scale"):
+        model.tables(biquad_corner(), iref_scale=scale)
+
+
 def test_anchors_in_any_order_give_the_same_corner():
     first = biquad_corner(codes=(0, 8, 15))
     again = biquad_corner(codes=(15, 8, 0))
