@@ -12,15 +12,20 @@
 # What the model takes from where:
 #   node figures        node bench at f0 codes 0000, 1000 and 1111, A code 0000
 #   other f0 codes      quadratic in the log of the bias DAC's design current
-#   A per code          qset bench at f0 code 1000, every A code, ports na, np, npl, vbp
+#   A per code          qset bench at f0 code 1000, every A code, ports na, np,
+#                       npl, vbp, every net held at A code 0000's operating point
 #   gm1                 operating point of Mnq1 at the three f0 codes
 #   Mn5 by A code       DC that the qset bench's npl source takes at each A
 #                       code, Mn5's current and its gm against current
 #   mismatch            node and qset benches of ten fixed-seed samples at f0
 #                       code 1000, each at its own operating point
-# A code 0000 is the reset code, whose Q of about 3 no trim search keeps, so
-# no compared code gives the model anything but its A step. No peak or Q of
-# the filter enters the model.
+# No peak or Q of the filter enters the model, but the model is the core
+# linearised at 40 MHz, so a comparison at a code that a bench read compares
+# the filter with its own linearisation. The row model_f0 meets such codes at
+# f0 codes 0000, 1000 and 1111, and at the trimmed codes wherever the trimmed
+# f0 code is 1000. The bench therefore also prints the model against the
+# transistors at A codes 1001 to 1111 at the trimmed f0 code, and at the
+# trimmed codes with iref 10% low, a bias current that no bench read.
 
 import math
 import os
@@ -48,6 +53,8 @@ PROBE = 40e6                     # Hz, where the node figures are read
 HOLD_LIMIT = 10e-9               # A, largest DC current in a hold source
 MISMATCH_SEEDS = range(1, 11)
 CHECKED_A = range(0, MID_CODE + 1)
+UPPER_A = range(MID_CODE + 1, CODES)   # A codes the printed out-of-sample figures cover
+IREF_LOW = 0.9
 NODESET = "nodeset"              # key of every node's voltage beside the held nets
 SWEEP_POINTS = 1000              # per decade, so a -3 dB edge at Q = 40 lies within 0.3%
 DRAWN_PARTS = 10000
@@ -276,7 +283,7 @@ def node_bench(environment, header, settings, name, qset=None):
     return found, columns
 
 
-def transistor_sweeps(environment, points, name):
+def transistor_sweeps(environment, points, name, iref_scale=1.0):
     """The whole filter's AC of i(vout) at each (code_f, code_a), in one process.
 
     The grid is five times the trim search's, because its -3 dB level comes
@@ -286,7 +293,7 @@ def transistor_sweeps(environment, points, name):
     runs, outputs = [], []
     for code_f, code_a in points:
         outputs.append(f"{name}_f{code_f}_a{code_a}.txt")
-        runs.append(({"code_f": code_f, "code_a": code_a},
+        runs.append(({"code_f": code_f, "code_a": code_a, "iref_scale": iref_scale},
                      [f"ac dec {SWEEP_POINTS} {trim.AC_START:g} {trim.AC_STOP:g}", f"wrdata {outputs[-1]} i(vout)"]))
     paths = trim.simulate(name, runs, outputs, environment)
 
@@ -354,6 +361,21 @@ def worst_error(model_f0, transistor_f0):
             raise TrimError(f"f0 error at codes f {point[0]}, A {point[1]} is {error}")
     point = max(sorted(errors), key=lambda item: errors[item])
     return errors[point], point
+
+
+def inverse_q_errors(model_q, transistor_q):
+    """{point: 1/Q of the model less the transistors'} over {point: Q} of
+    both. Q is negative for a pair in the right half plane, so 1/Q runs on
+    through zero where a code starts to oscillate."""
+    if set(model_q) != set(transistor_q) or not model_q:
+        raise TrimError("the model and the transistors were not compared at the same codes")
+    errors = {}
+    for point in sorted(model_q):
+        pair = (model_q[point], transistor_q[point])
+        if not all(math.isfinite(q) and q != 0 for q in pair):
+            raise TrimError(f"Q of the model and the transistors at {point} are {pair}, which give no 1/Q")
+        errors[point] = 1 / pair[0] - 1 / pair[1]
+    return errors
 
 
 def largest_error(errors):
@@ -424,6 +446,8 @@ def bench(environment):
         for point in sorted(transistor_f0):
             model_f0[point], model_q[point] = nominal(*point)
         checked = {code: nominal(code_f, code) for code in CHECKED_A}
+        upper = {(code_f, code): nominal(code_f, code) for code in UPPER_A}
+        low_iref = model.corner_figures(corner, iref_scale=IREF_LOW)(code_f, code_a)
         sample_model_q = [model.corner_figures(corner, sample=index)(MID_CODE, MID_CODE)[1]
                           for index in range(len(samples))]
     except model.ModelError as error:
@@ -437,10 +461,28 @@ def bench(environment):
          f"transistors {transistor_f0[(code_f, code_a)] / 1e6:.3f} MHz")
 
     # 1/Q over the lower A codes at the chosen f0 code
-    inverse_errors = {code: 1 / checked[code][1] - 1 / transistor_q[code] for code in CHECKED_A}
+    inverse_errors = inverse_q_errors({code: checked[code][1] for code in CHECKED_A},
+                                      {code: transistor_q[code] for code in CHECKED_A})
     note(f"1/Q error (model - transistors) by A code at f0 code {code_f:04b}: "
          + " ".join(f"{code:04b} {error:+.4f}" for code, error in inverse_errors.items()))
     inverse_worst, inverse_error = largest_error(inverse_errors)
+
+    # out of sample: A codes above 1000 at the chosen f0 code
+    upper_f0_pct, upper_f0_worst = worst_error({point: f0 for point, (f0, _) in upper.items()},
+                                               {point: swept[point][0] for point in upper})
+    upper_q_worst, upper_q_error = largest_error(inverse_q_errors({point: q for point, (_, q) in upper.items()},
+                                                                  {point: swept[point][1] for point in upper}))
+    for point, (f0, q) in upper.items():
+        note(f"A code {point[1]:04b} at f0 code {code_f:04b}: model {f0 / 1e6:.3f} MHz, Q {q:.2f}, "
+             f"transistors {swept[point][0] / 1e6:.3f} MHz, Q {swept[point][1]:.2f}")
+
+    # out of sample: iref low at the chosen codes
+    chosen = (code_f, code_a)
+    low_f0, low_q = transistor_sweeps(environment, [chosen], "model_ac_iref_low", IREF_LOW)[chosen]
+    low_f0_pct, _ = worst_error({chosen: low_iref[0]}, {chosen: low_f0})
+    low_q_error = inverse_q_errors({chosen: low_iref[1]}, {chosen: low_q})[chosen]
+    note(f"iref x {IREF_LOW:g} at codes f {code_f:04b}, A {code_a:04b}: model {low_iref[0] / 1e6:.3f} MHz, "
+         f"Q {low_iref[1]:.2f}, transistors {low_f0 / 1e6:.3f} MHz, Q {low_q:.2f}")
 
     # Q-enhancement at the chosen codes
     q0, a_chosen, a_phase, share = q_decomposition(corner, table, code_f, code_a, model_f0[(code_f, code_a)],
@@ -477,13 +519,15 @@ def bench(environment):
 
     ratio = complex(table.conductance[MID_CODE, MID_CODE, at("npl"), at("na")],
                     2 * math.pi * PROBE * table.capacitance[MID_CODE, MID_CODE, at("npl"), at("na")]) / op["gm1"]
-    chosen = (code_f, code_a)
     return [
         ("f0_err_pct", error_pct), ("f0_err_code_f", worst[0]), ("f0_err_code_a", worst[1]),
         ("code_f", code_f), ("code_a", code_a),
         ("f0_model_mhz", model_f0[chosen] / 1e6), ("f0_transistors_mhz", transistor_f0[chosen] / 1e6),
         ("q_model", model_q[chosen]), ("q_transistors", transistor_q[code_a]),
         ("inv_q_err_max", inverse_error), ("inv_q_err_code_a", inverse_worst),
+        ("oos_f0_err_pct_max", upper_f0_pct), ("oos_f0_err_code_a", upper_f0_worst[1]),
+        ("oos_inv_q_err_max", upper_q_error), ("oos_inv_q_err_code_a", upper_q_worst[1]),
+        ("iref_low_f0_err_pct", low_f0_pct), ("iref_low_inv_q_err", low_q_error),
         ("q0", q0), ("a_chosen", a_chosen), ("a_phase_equivalent", a_phase), ("phase_share", share),
         ("sigma_inv_q_transistors", inverse_q_spread(sample_q)),
         ("sigma_inv_q_model_samples", inverse_q_spread(sample_model_q)),

@@ -91,6 +91,34 @@ def test_largest_error_keeps_its_sign_in_both_orders():
         bench.largest_error({0: math.nan})
 
 
+def test_inverse_q_errors_subtract_the_transistors_in_both_orders():
+    model_q = {(7, 9): 8.0, (7, 10): -20.0, (7, 11): 40.0}
+    transistor_q = {(7, 9): 10.0, (7, 10): -25.0, (7, 11): 40.0}
+    errors = bench.inverse_q_errors(model_q, transistor_q)
+    assert errors == {(7, 9): pytest.approx(0.025), (7, 10): pytest.approx(-0.01), (7, 11): pytest.approx(0.0)}
+    reordered = bench.inverse_q_errors(dict(reversed(list(model_q.items()))),
+                                       dict(reversed(list(transistor_q.items()))))
+    assert bench.largest_error(reordered) == ((7, 9), pytest.approx(0.025))
+    assert bench.inverse_q_errors(transistor_q, model_q)[(7, 9)] == pytest.approx(-0.025)
+
+
+def test_inverse_q_errors_across_oscillation_run_through_zero():
+    errors = bench.inverse_q_errors({(7, 10): -50.0}, {(7, 10): 50.0})
+    assert errors[(7, 10)] == pytest.approx(-0.04)
+
+
+@pytest.mark.parametrize("model_q, transistor_q, message", [
+    ({(7, 9): 8.0}, {(7, 10): 8.0}, "same codes"),
+    ({}, {}, "same codes"),
+    ({(7, 9): math.nan}, {(7, 9): 8.0}, "no 1/Q"),
+    ({(7, 9): 8.0}, {(7, 9): 0.0}, "no 1/Q"),
+    ({(7, 9): 8.0}, {(7, 9): math.inf}, "no 1/Q"),
+])
+def test_inverse_q_errors_refuse_unmatched_or_garbled_figures(model_q, transistor_q, message):
+    with pytest.raises(TrimError, match=message):
+        bench.inverse_q_errors(model_q, transistor_q)
+
+
 def test_q_decomposition_of_a_known_loop():
     nodes = ("na", "npl")
     gm1, f0 = 1e-3, 40e6
