@@ -408,17 +408,27 @@ driver.
 9. Model and trim yield
 =======================
 
-The model (busq/model.py) solves the core's node equations between its
-signal nodes with every parameter read from block benches at the same
-corner (busq/model_bench.py). The node bench holds each signal net of the
+The model (busq/model.py) is the extracted core linearised at 40 MHz. The
+model bench (busq/model_bench.py) holds each signal and bias net of the
 extracted core at its operating point and reads the conductance and
 capacitance between them at 40 MHz, at f0 codes 0000, 1000 and 1111 with A
-code 0000. Other f0 codes follow the bias DAC's design currents. The qset
-bench reads A at every code as a complex ratio at f0 code 1000. Nothing is
-fitted to a peak or a Q. The row model_f0 compares the model's peak with the
-whole filter's AC peak at all 16 f0 codes at A code 1000 and at the codes
-that the transistor trim search chose, which gave the model nothing. The
-table below gives the model bench's figures of the sign-off run.
+code 0000. Each entry follows the bias current as a quadratic in its
+logarithm through those three codes, which gives the other f0 codes and
+iref off its nominal value. The qset bench reads the Q-setting pair's
+columns at every A code at f0 code 1000, with every net held at the
+operating point of A code 0000, and each A code adds its step from code
+0000, scaled with Mnq1's gm at the other f0 codes. No peak or Q of the
+filter enters the model.
+
+The row model_f0 compares the model's peak with the whole filter's AC peak
+at all 16 f0 codes at A code 1000 and at the codes that the transistor trim
+search chose. At f0 codes 0000, 1000 and 1111 the model repeats figures
+read at that code, so that part of the comparison is in-sample, and so are
+the trimmed codes at slow_cold and fast_hot, whose f0 code is 1000. The
+worst error lies at f0 code 0111, which the model interpolates. The 1/Q
+errors over A codes 0000 to 1000 are taken at the trimmed f0 code, so they
+too are in-sample at slow_cold and fast_hot. The table below gives the
+model bench's figures of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -448,11 +458,66 @@ table below gives the model bench's figures of the sign-off run.
      - 100%
      - 99.62%
 
-The Monte Carlo draws each part from the ten fixed-seed samples' own
-parameter sets, each read at that sample's own operating point, and runs
-the trim search's rules on the model. The parts it loses (74 at typ and 38
-at fast_hot) find no A code inside the Q window, because one A step moves
-1/Q by about as much as the window is wide.
+The model bench also prints the model against the transistors at A codes
+1001 to 1111 at the trimmed f0 code and at the trimmed codes with iref 10%
+low (rows model_upper_a_f0, model_upper_a_inv_q, model_iref_low_f0 and
+model_iref_low_inv_q, printed only). At typ the trimmed f0 code 0111 was
+read by no bench, so both comparisons are out of sample there. At slow_cold
+and fast_hot the trimmed f0 code is 1000, where the qset bench read the
+Q-setting pair's columns at every A code, so at A codes 1001 to 1111 only
+the operating point and the other columns are out of sample. iref 10% low
+is a bias current that no bench read at any corner. The f0 errors are
+absolute, and the 1/Q errors are the model's less the transistors'. From
+the A code where the pole pair crosses into the right half plane Q is
+negative, and 1/Q runs on through zero. The table below gives the figures
+of the runs ``signoff sim signoff/busq.toml model --corner C --samples 0``
+at typ, slow_cold and fast_hot, from the model against the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Trimmed codes f, A
+     - 0111, 0101
+     - 1000, 1000
+     - 1000, 0100
+   * - Worst peak error, A codes 1001 to 1111 (A code)
+     - 0.86% (1001)
+     - 0.05% (1111)
+     - 0.12% (1111)
+   * - Worst 1/Q error, A codes 1001 to 1111 (A code)
+     - +0.0020 (1110)
+     - +0.0014 (1110)
+     - +0.0027 (1001)
+   * - Peak, model and transistors, iref 10% low (MHz)
+     - 38.71, 38.47
+     - 37.51, 37.57
+     - 38.89, 39.02
+   * - Peak error, iref 10% low
+     - 0.64%
+     - 0.15%
+     - 0.34%
+   * - Q, model and transistors, iref 10% low
+     - 8.23, 8.21
+     - 8.26, 8.30
+     - 7.19, 7.14
+   * - 1/Q error, iref 10% low
+     - -0.0002
+     - +0.0006
+     - -0.0010
+
+The Monte Carlo draws each part as a Gaussian about the nominal part with
+the covariance of the ten fixed-seed samples' deviations from their mean,
+which has rank nine at most, and runs the trim search's rules on the model.
+Its sigma(1/Q) therefore repeats the samples' by construction. The model of
+the ten samples reads each sample's own set at f0 code 1000, so its spread
+at codes 1000, 1000 is in-sample too, and neither spread is a check of the
+model. The parts the Monte Carlo loses (74 at typ and 38 at fast_hot) find
+no A code inside the Q window, because one A step moves 1/Q by about as
+much as the window is wide.
 
 10. Layout
 ==========

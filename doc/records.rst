@@ -381,13 +381,26 @@ cap bcs with iref 10% high (42.1 MHz at code 0000).
 9. Model and trim yield
 =======================
 
-The model bench (``signoff sim signoff/busq.toml model --corner C``, run by
-``make model-corners``) reads the conductance and capacitance between the
-core's signal nodes from the extracted core, with every net held at its
-operating point, and solves the node equations with the input stage, the
-bias diode and the load stage outside the core. The table below compares the
-model's peak with the transistors' AC at codes 1000, 0100, and gives the loop
-figures fitted to the same network.
+The model bench (``signoff sim signoff/busq.toml model --corner C``, run at
+typ, slow_cold and fast_hot by ``make model-corners``) holds every signal
+and bias net of the extracted core at its operating point and reads the
+conductance and capacitance between them at 40 MHz, at f0 codes 0000, 1000
+and 1111 with A code 0000. The qset bench reads the Q-setting pair's
+columns (na, np, npl and vbp) at every A code at f0 code 1000, with every
+net held at the operating point of A code 0000, and the DC that each A code
+draws from Mn5. The model interpolates every entry in the logarithm of the
+bias current through the three f0 codes, adds each A code's step scaled
+with Mnq1's gm, scales Mn5's entry by the A code's DC, and solves the node
+equations over the held nets with the load stage at the output. Ten
+fixed-seed mismatch samples give their own sets at f0 code 1000, each at
+its own operating point. No peak or Q of the filter enters the model and
+no loop parameter is fitted. The model is the core linearised at 40 MHz,
+so it repeats what it read at f0 codes 0000, 1000 and 1111.
+
+The table below compares the model's peak with the transistors' AC at f0
+code 1000, which the model read, at f0 code 0111, which it interpolates,
+and at the trimmed codes, each from the runs ``signoff sim
+signoff/busq.toml model --corner C --samples 0`` on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -396,46 +409,61 @@ figures fitted to the same network.
      - typ
      - slow_cold
      - fast_hot
-   * - Peak, model and transistors (MHz)
-     - 42.29, 42.26
-     - 40.80, 40.77
-     - 40.77, 40.77
-   * - Difference (row model_f0, at most 3%)
-     - 0.08%
-     - 0.08%
-     - 0.00%
-   * - CA, CB, C3 of the loop (pF)
-     - 2.53, 0.85, 1.01
-     - 2.63, 0.82, 1.05
-     - 2.60, 0.89, 0.97
-   * - gm of Mnq1 and MnB (mS)
-     - 0.57, 0.41
-     - 0.55, 0.41
-     - 0.56, 0.40
-   * - A at code 1000, and its sigma over ten seeds
-     - 0.393, 0.0027
-     - 0.389, 0.0034
-     - 0.394, 0.0021
-   * - Loop excess delay (ns)
-     - 1.37
-     - 1.25
-     - 1.47
-   * - Loop at codes 1000, 1000: f0 (MHz), Q
-     - 40.9, 14.3
-     - 39.5, 6.9
-     - 39.5, 20.2
+   * - Codes 1000, 1000: model, transistors (MHz)
+     - 41.00, 41.02 (-0.03%)
+     - 39.51, 39.50 (+0.02%)
+     - 39.63, 39.64 (-0.04%)
+   * - Codes 0111, 1000: model, transistors (MHz)
+     - 39.89, 39.55 (+0.87%)
+     - 38.39, 38.14 (+0.67%)
+     - 38.64, 38.24 (+1.05%)
+   * - Trimmed codes f, A
+     - 0111, 0101
+     - 1000, 1000
+     - 1000, 0100
+   * - Trimmed codes: model, transistors (MHz)
+     - 40.70, 40.32 (+0.95%)
+     - 39.51, 39.50 (+0.02%)
+     - 40.72, 40.70 (+0.04%)
+   * - Trimmed codes: Q, model and transistors
+     - 7.95, 7.93
+     - 8.06, 8.07
+     - 6.83, 6.80
+   * - Worst peak error, A codes 1001 to 1111 at the trimmed f0 code
+     - 0.86%
+     - 0.05%
+     - 0.12%
+   * - Worst 1/Q error, A codes 1001 to 1111 at the trimmed f0 code
+     - +0.0020
+     - +0.0014
+     - +0.0027
+   * - Peak and 1/Q error at the trimmed codes, iref 10% low
+     - 0.64%, -0.0002
+     - 0.15%, +0.0006
+     - 0.34%, -0.0010
+   * - sigma(1/Q) at codes 1000, 1000: ten samples, model of them, drawn parts
+     - 0.0128, 0.0127, 0.0126
+     - 0.0169, 0.0167, 0.0166
+     - 0.0097, 0.0095, 0.0094
 
-A node network that leaves the output node out, or holds it, puts the peak
-about 3% high, because the load stage turns the output tap's gate-drain
-capacitance into about 0.3 pF of Miller charge on node A. The loop of the
-Q-enhancement equation lumps that charge into CA and the phase of the np,
-npl and Mpc nodes into one excess delay, fitted so that its peak and Q equal
-the network's.
+At the codes it read the model meets the transistors within 0.04%, and at
+the trimmed codes of slow_cold and fast_hot, whose f0 code is 1000, the
+comparison is in-sample. At f0 code 0111 it is 0.7 to 1.1% high. With iref
+10% low at f0 code 1000, a bias current between the same anchors, the
+error is 0.15% at slow_cold and 0.34% at fast_hot, so most of the
+interpolated codes' error comes with the f0 codes below 1000, not with the
+current itself. At A codes 1001 to 1111 at f0 code 1000 the qset bench read
+the pair's columns at the code, so those figures test only the held
+operating point and the other columns. The three spreads of 1/Q agree
+because the model of the samples reads each sample's own set and the drawn
+parts are a Gaussian with the ten samples' covariance, so the agreement is
+no check of the model.
 
-``make model-mc`` then runs the model's trim search (the same order of picks
-as the transistor search, without the impulse checks) over 10,000 parts a
-corner with seed 1, drawing A's unit mismatch from the sigma above. gm and
-capacitance spreads are not drawn.
+``make model-mc`` then runs the model's trim search (the same order of
+picks as the transistor search, with the impulse checks taken from the AC
+Q) over 10,000 parts a corner with seed 1, drawn as above. The table below
+gives its result (``python3 -m busq.model mc`` on the corner files of the
+three runs above), with the two most frequent codes.
 
 .. list-table::
    :header-rows: 1
@@ -447,23 +475,28 @@ capacitance spreads are not drawn.
      - f0 after trim (MHz)
      - Q after trim
    * - typ
-     - 100% (10,000)
-     - 0111 (all)
-     - 0110 (all)
-     - 40.39 to 40.51
-     - 7.47 to 8.05
+     - 99.26% (9,926)
+     - 0110 (5,718), 0111 (3,636)
+     - 0101 (5,375), 0110 (2,991)
+     - 39.45 to 40.64
+     - 6.80 to 9.20
    * - slow_cold
      - 100% (10,000)
-     - 1001 (6,676), 1000 (3,324)
-     - 1000 (6,958), 1001 (3,042)
-     - 39.20 to 41.15
-     - 7.09 to 8.49
+     - 1000 (6,237), 1001 (2,980)
+     - 1000 (6,759), 0111 (1,780)
+     - 38.92 to 40.78
+     - 6.84 to 9.20
    * - fast_hot
-     - 100% (10,000)
-     - 1000 (all)
-     - 0101 (all)
-     - 40.42 to 40.51
-     - 7.62 to 8.05
+     - 99.62% (9,962)
+     - 0111 (5,243), 1000 (4,688)
+     - 0100 (5,407), 0101 (4,437)
+     - 39.33 to 40.67
+     - 6.80 to 9.20
+
+Every part lost finds no A code inside the Q window. The model's nominal
+part trims to f0 code 0110 at typ and 0111 at fast_hot, one code below the
+transistors' 0111 and 1000, because the model's peak at the codes below
+1000 is 0.7 to 1.1% high.
 
 10. Core bench bias
 ===================

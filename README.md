@@ -40,7 +40,10 @@ extracts), and the bias block, the input stage and the testbench load from
 their schematics with junction areas and estimated wire loads. The sign-off
 labels such a run "schematic", because part of it is. The model's row
 compares the model's peak with the transistors' at every f0 code and at
-the trimmed codes (section 9 of `doc/datasheet.rst` describes the model). The rows marked "ten samples" give the range over ten fixed-seed
+the trimmed codes (the datasheet's section 9, "Model and trim yield",
+describes the model). The four rows marked "out of sample" come from the
+model bench alone (`signoff sim signoff/busq.toml model --corner C
+--samples 0`) on the same design, not from the sign-off run. The rows marked "ten samples" give the range over ten fixed-seed
 mismatch samples. The others are nominal. The column "ss, 85 C" is the noise
 row's condition (ss, 85 C, 1.08 V, cap wcs). The last column names the bench
 that printed the figure.
@@ -71,10 +74,14 @@ that printed the figure.
 | Core alone, peak at A code 0011 (own row, busq_core.toml) | 30 to 50 MHz | 42.4 MHz | 42.0 MHz | 40.2 MHz | | core |
 | Model peak against transistors, worst of 16 f0 codes and the trimmed codes | at most 3% | 0.95% | 0.67% | 1.05% | | model |
 | Model 1/Q error over A codes 0000 to 1000, worst (printed) | | -0.0021 | -0.0029 | -0.0026 | | model |
+| Model peak against transistors, A codes 1001 to 1111 at the trimmed f0 code, worst (printed, out of sample) | | 0.86% | 0.05% | 0.12% | | model |
+| Model 1/Q error, A codes 1001 to 1111 at the trimmed f0 code, worst (printed, out of sample) | | +0.0020 | +0.0014 | +0.0027 | | model |
+| Model peak against transistors, trimmed codes, iref 10% low (printed, out of sample) | | 0.64% | 0.15% | 0.34% | | model |
+| Model 1/Q error, trimmed codes, iref 10% low (printed, out of sample) | | -0.0002 | +0.0006 | -0.0010 | | model |
 | Q0 (2 pi f0 CA/gm1) at the trimmed codes (printed) | | 1.03 | 0.98 | 1.05 | | model |
 | A of the Mnq2 units, and the loop phase's equivalent A (printed) | | 0.25, 0.62 | 0.38, 0.50 | 0.20, 0.64 | | model |
 | Loop phase's share of the enhancement (printed) | | 71% | 56% | 76% | | model |
-| sigma(1/Q) at codes 1000, 1000: ten transistor samples, model (printed) | | 0.0128, 0.0126 | 0.0169, 0.0166 | 0.0097, 0.0094 | | model |
+| sigma(1/Q) at codes 1000, 1000: ten transistor samples, model parts drawn from them (printed, not independent) | | 0.0128, 0.0126 | 0.0169, 0.0166 | 0.0097, 0.0094 | | model |
 
 Most of this core's Q comes from loop phase rather than from the Mnq2
 units. The model bench writes Q = Q0/(1 - A - A_phase), with Q0 = 2 pi f0
@@ -82,8 +89,23 @@ CA/gm1 near 1, A the Mnq2 units' ratio and A_phase the equivalent that the
 phase of the np and Mpc mirrors (wide PMOS gates at L = 0.5 um) adds, net
 of the node losses. The phase supplies 56 to 76% of the enhancement, and it
 moves with the corner, which is why Q at code 1000 before trim runs from 8
-to 31. The model reads every loop parameter from node and qset benches at
-codes that no comparison uses, with nothing fitted to a peak or a Q.
+to 31.
+
+The model is the extracted core linearised at 40 MHz. It reads the
+conductance and capacitance between the core's signal nodes at f0 codes
+0000, 1000 and 1111 with A code 0000, interpolates them in the bias
+current, and adds each A code's step from the qset bench at f0 code 1000.
+No peak or Q of the filter enters it, but at f0 codes 0000, 1000 and 1111
+the model's row compares the filter with figures read at that code, as it
+does at the trimmed codes of slow_cold and fast_hot, whose f0 code is 1000. At
+typ the trimmed f0 code 0111 was read by no bench, and the model holds
+there within 0.86% in f0 and 0.002 in 1/Q over A codes 1001 to 1111, and
+within 0.64% and 0.0002 with iref 10% low. At slow_cold and fast_hot the
+qset bench read the Q-setting pair's columns at A codes 1001 to 1111 at f0
+code 1000, so only their operating point and the other columns are out of
+sample there. The model's Monte Carlo draws a Gaussian fitted to the ten
+samples' deviations, so its sigma(1/Q) repeats theirs by construction and
+checks nothing.
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
 prints. The output noise misses its row by a factor of about 4.4. The
