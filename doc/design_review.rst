@@ -1,6 +1,6 @@
-==========================
+===========================
 busq design review findings
-==========================
+===========================
 
 The table below keeps the findings against the busq plan. R1 to R10 come
 from the first review of the plan, R11 and R12 from a second reading of
@@ -290,3 +290,24 @@ A covering run that comes with later work is marked as later.
      - The area of busq_fd is a printed figure, budgeted from busq_core's
        row density, once its core is drawn.
      - later: the drawn busq_fd core's LVS area figure.
+   * - R34
+     - busq's model is the extracted core's G and C at 40 MHz, read at f0
+       codes 0000, 1000 and 1111, so the row model_f0 is in-sample there
+       and at the trimmed f0 code 1000 of slow_cold and fast_hot. Its
+       Monte Carlo draws a Gaussian fitted to the ten samples' deviations,
+       so its sigma(1/Q) repeats theirs. The README said that the model
+       reads codes no comparison uses.
+     - medium
+     - busq's documents describe the model as it is. The model bench
+       prints the model against the transistors at A codes 1001 to 1111 at
+       the trimmed f0 code and at the trimmed codes with iref 10% low. At
+       typ, whose trimmed f0 code 0111 no bench read, it holds f0 within
+       0.86% and 1/Q within 0.0020, and with iref low within 0.64% and
+       0.0002. busq_fd's
+       model, written as its named equations and compared where it read
+       nothing, comes with later work.
+     - model bench at every corner (printed rows model_upper_a_f0,
+       model_upper_a_inv_q, model_iref_low_f0, model_iref_low_inv_q);
+       tests/test_model_bench.py (test_inverse_q_errors_*),
+       tests/test_model.py (test_iref_scale_*); later: busq_fd's model
+       bench.
