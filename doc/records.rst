@@ -982,3 +982,101 @@ machine running eight simulations at once). Taken as fixed, that part gives
 about 139 minutes after the changes against the budget of 150. Scaled with
 the benches instead, it gives about 117 minutes. No CI run has measured it
 yet.
+
+15. busq_fd crossings
+=====================
+
+``make crossings`` runs busq_fd's sweep (``tools/crossings.py --config
+sweeps/crossings_fd.toml --points reset,trimmed,top``) after busq's. The
+table below gives the busq_fd half of the run of 2026-12-24 on the schematic
+with junction areas and estimated wire loads, with the Q-setting pair of
+2 um units and 1 um fixed units (design failures, entry 29) and the bias
+block before its cascoded mirror and two-ratio f0 trim. It took 756 s on
+three workers. Codes are f, A, and the loss is the loss bench's figure at the
+trimmed codes in units of gm1. Start-up times are for the reset code
+(f 1000, A 0000), the trimmed codes and the top A code (A 1111 at the trimmed
+f code), and every start-up ends within 0.2 uV of the operating point's
+differential state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Codes
+     - f0 (MHz)
+     - Q
+     - f0, iref 0.9 / 1.1 (MHz)
+     - A code, iref 0.9 / 1.1
+     - THD (dBc)
+     - Loss A / B (gm1)
+     - Start-up (ns)
+   * - ss, 85 C, 1.08 V, cap wcs
+     - 1011, 0110
+     - 39.92
+     - 7.92
+     - 40.47 / 40.30
+     - 0110 / 0110
+     - -72.5
+     - 0.158 / 0.158
+     - 210, 237, 403
+   * - ff, -20 C, 1.32 V, cap bcs
+     - 0010, 0111
+     - 40.69
+     - 8.17
+     - 40.09 / 39.19
+     - 0111 / 0111
+     - -61.1
+     - 0.126 / 0.115
+     - 205, 256, 433
+   * - ff, 85 C, 1.08 V, cap bcs
+     - 0101, 1001
+     - 39.43
+     - 8.16
+     - 39.79 / 40.00
+     - 1000 / 1001
+     - -64.5
+     - 0.197 / 0.179
+     - 186, 209, 264
+   * - ss, -20 C, 1.32 V, cap wcs
+     - 1000, 0110
+     - 40.11
+     - 8.14
+     - 39.73 / 40.33
+     - 0110 / 0110
+     - -69.5
+     - 0.102 / 0.100
+     - 213, 252, 531
+   * - ss, -20 C, 1.08 V, cap bcs
+     - 0110, 0111
+     - 39.95
+     - 8.01
+     - 40.58 / 40.68
+     - 0111 / 0111
+     - -65.4
+     - 0.102 / 0.099
+     - 230, 266, 482
+   * - ff, 85 C, 1.32 V, cap wcs
+     - 1000, 1000
+     - 39.88
+     - 7.89
+     - 39.55 / 39.95
+     - 1000 / 1000
+     - -70.5
+     - 0.197 / 0.182
+     - 187, 215, 281
+
+Every trim search, THD figure and start-up meets its limits at every
+crossing, the common-mode kick decays (at most 2.2e-7 of its first peak)
+and power stays at or under 1.17 mW except at ff, 85 C, 1.32 V with cap wcs,
+where it is 1.53 mW (the power row holds at typ and 1.2 V). The trimmed A
+codes span 0110 to 1001 over the crossings, with iref at either end of its
+tolerance, so the top code keeps six codes of room and the bottom six. The
+loss spans 0.099 to 0.197 gm1 over the crossings, against a spread budget of
+0.03 gm1 a node (pending row fd_loss_spread). Two figures are open. The
+rejection at mid-scale codes before trim falls to 6.4 dB at ff, -20 C, 1.32 V,
+where f0 at code 1000 is 50 MHz, and this is a printed case, because the
+function_typ row holds at typ only and the function row after trim holds
+everywhere. The largest f0 step of the codes bench reaches 4.46 to 4.81% over
+the crossings with the bias block of this run. At ff, -20 C, 1.32 V with iref
+10% high the f0 trim uses its bottom code 0000 and lands at 39.19 MHz, 1.0%
+inside the window.
