@@ -14,14 +14,26 @@ Vdd    sup   vdd 0
 Vddl   vddl  0 {vdd}
 
 * The PTAT currents reach iref and lref through sg13_lv mirrors, so the pins'
-* compliance is simulated. L = 4 um holds the copy within about 2% while iref
-* sits only about 0.34 V above ground at ss, 85 C and 1.08 V.
+* compliance is simulated. Each side of a mirror has a cascode whose gate an
+* amplifier of gain 100 drives, held between ground and its supply, so both
+* bottom drains sit at 0.15 V and the copy holds while iref sits only about
+* 0.34 V above ground at ss, 85 C and 1.08 V. The reference bench prints the
+* iref mirror's output resistance.
+Vreft  nreft  0 0.15
 Biref  0 nrefd I = {20u*iref_scale}*(temper + 273.15)/300.15*v(rampn)
-Xmrefd nrefd nrefd 0 0 sg13_lv_nmos w=10u l=4u ng=2 as=2.55p ad=1.7p ps=16.02u pd=10.68u
-Xmrefo iref  nrefd 0 0 sg13_lv_nmos w=10u l=4u ng=2 as=2.55p ad=1.7p ps=16.02u pd=10.68u
+Xmrefd nrefx  nrefd  0     0 sg13_lv_nmos w=10u l=4u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
+Xmrefc nrefd  nrefcg nrefx 0 sg13_lv_nmos w=10u l=1u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
+Brefc  nrefcg 0 V = min(max(100*(v(nreft) - v(nrefx)), 0), v(vdd))
+Xmrefo nrefy  nrefd  0     0 sg13_lv_nmos w=10u l=4u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
+Xmrefk iref   nrefkg nrefy 0 sg13_lv_nmos w=10u l=1u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
+Brefk  nrefkg 0 V = min(max(100*(v(nreft) - v(nrefy)), 0), v(vdd))
 Bilref 0 nlrefd I = 20u*(temper + 273.15)/300.15
-Xmlrfd nlrefd nlrefd 0 0 sg13_lv_nmos w=10u l=4u ng=2 as=2.55p ad=1.7p ps=16.02u pd=10.68u
-Xmlrfo lref   nlrefd 0 0 sg13_lv_nmos w=10u l=4u ng=2 as=2.55p ad=1.7p ps=16.02u pd=10.68u
+Xmlrfd nlrefx nlrefd  0      0 sg13_lv_nmos w=10u l=4u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
+Xmlrfc nlrefd nlrefcg nlrefx 0 sg13_lv_nmos w=10u l=1u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
+Blrfc  nlrefcg 0 V = min(max(100*(v(nreft) - v(nlrefx)), 0), v(vddl))
+Xmlrfo nlrefy nlrefd  0      0 sg13_lv_nmos w=10u l=4u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
+Xmlrfk lref   nlrefkg nlrefy 0 sg13_lv_nmos w=10u l=1u ng=20 as=2.05p ad=1.9p ps=19.2u pd=17.6u
+Blrfk  nlrefkg 0 V = min(max(100*(v(nreft) - v(nlrefy)), 0), v(vddl))
 
 * ------------------------------------------------------------------------------
 * Trim pins through 1 kOhm
