@@ -26,8 +26,10 @@ COPY           = 0.25                 # input copy
 MNQ1_UNITS     = 64
 A_GROUPS       = (1, 3, 6, 12, 24)    # Mnq2 units: fixed, trim_a0 to trim_a3
 MID_A_UNITS    = 1 + 3 * MID_CODE
-F_FIXED        = 12                   # vbq fingers on vbn
-F_RATIO        = 47 / 28              # trim_f3
+F_BITS         = ((59, 4),             # trim_f0: output fingers on vbp's NMOS copy, added
+                  (57, -7),            # trim_f1: vbn diode fingers, taken out
+                  (20, 6),             # trim_f2: vbq fingers on vbn, added
+                  (44, -18))           # trim_f3: vbp diode fingers, taken out
 
 
 # -----------------------------------------------------------------------------
@@ -497,8 +499,12 @@ def a_of_code(code):
 
 
 def bias_current(code):
-    """vbp current at an f0 code, in vbq fingers."""
-    return (F_FIXED + (code & 7)) * (F_RATIO if code & 8 else 1)
+    """Current of one vbp finger at an f0 code, in vbq fingers: each bit scales
+    its own side of the bias chain, output over diode."""
+    (out, out_bit), (diode, diode_bit), (line, line_bit), (vbp, vbp_bit) = F_BITS
+    bit = [code >> number & 1 for number in range(4)]
+    return ((line + line_bit * bit[2]) * (out + out_bit * bit[0])
+            / ((diode + diode_bit * bit[1]) * (vbp + vbp_bit * bit[3])))
 
 
 CURRENT_SCALE = np.array([bias_current(code) / bias_current(MID_CODE) for code in range(CODES)])

@@ -306,9 +306,12 @@ def test_noise_refuses_bad_input(contributions, grid):
 
 def test_bias_current_by_code():
     assert model.CURRENT_SCALE[model.MID_CODE] == 1.0
-    assert model.CURRENT_SCALE[0] == pytest.approx(28 / 47)
-    assert model.CURRENT_SCALE[7] == pytest.approx(19 * 28 / (12 * 47))
-    assert model.CURRENT_SCALE[15] == pytest.approx(19 / 12)
+    assert model.CURRENT_SCALE[0] == pytest.approx(26 / 44)
+    assert model.CURRENT_SCALE[1] == pytest.approx(26 / 44 * 63 / 59)
+    assert model.CURRENT_SCALE[2] == pytest.approx(26 / 44 * 57 / 50)
+    assert model.CURRENT_SCALE[4] == pytest.approx(26 / 44 * 26 / 20)
+    assert model.CURRENT_SCALE[15] == pytest.approx(63 / 59 * 57 / 50 * 26 / 20)
+    assert np.all(np.diff(model.CURRENT_SCALE) > 0)
 
 
 def test_a_by_code():
