@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from busq import measure
+from busq import bias_chain, measure
 
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -992,7 +992,32 @@ def worst_deviation_pct(values_mhz, target_mhz=F0_TARGET / 1e6):
     return max(deviations, key=abs)
 
 
-def held_figures(found, conditions, results):
+def held_temperature_ends(conditions, results, own):
+    """Impulse Q and f0 at the coldest held temperature below the own one and at
+    the hottest above it."""
+    temps = [condition for condition in conditions if condition["kind"] == "temp"]
+    colder = [condition for condition in temps if condition["temp"] < own["temp"]]
+    hotter = [condition for condition in temps if condition["temp"] > own["temp"]]
+    ends = []
+    if colder:
+        ends.append(("cold", min(colder, key=lambda condition: condition["temp"])))
+    if hotter:
+        ends.append(("hot", max(hotter, key=lambda condition: condition["temp"])))
+
+    figures = []
+    for end, condition in ends:
+        try:
+            result = results[condition["label"]]
+            q, f0 = float(result["q"]), float(result["f0_mhz"])
+        except (KeyError, TypeError, ValueError):
+            raise TrimError(f"held {end} end at {condition['label']} has no Q and f0") from None
+        if math.isnan(q) or q <= 0 or not (math.isfinite(f0) and f0 > 0):
+            raise TrimError(f"held {end} end at {condition['label']} undecided: Q {q}, f0 {f0} MHz")
+        figures += [(f"held_q_{end}", q), (f"held_f0_{end}_mhz", f0)]
+    return figures
+
+
+def held_figures(found, conditions, results, own):
     """Figures of the held bench: own trim, each condition, and the worst of them."""
     figures = [("code_f", found["code_f"]), ("code_a", found["code_a"]),
                ("f0_mhz", found["f0_mhz"]), ("q", found["q"])]
@@ -1011,16 +1036,51 @@ def held_figures(found, conditions, results):
             raise TrimError(f"held Q undecided at the supplies: {qs}")
         figures += [("held_f0_dev_supply_pct", worst_deviation_pct([result["f0_mhz"] for result in supply])),
                     ("held_q_supply_min", min(qs)), ("held_q_supply_max", max(qs))]
-    return figures
+    return figures + held_temperature_ends(conditions, results, own)
+
+
+def held_bias(found, own, supplies, environment):
+    """Operating point of the bias chain at the own supply and each held one, at
+    the own temperature, as note lines and figures."""
+    rows = measured(bias_chain.items, environment.get("variant", "se"), what="held bias chain")
+    runs = [(held_label("supply", vdd), vdd, own["temp"]) for vdd in sorted({own["vdd"], *map(float, supplies)})]
+    labels = [label for label, _, _ in runs]
+    if len(set(labels)) != len(labels):
+        raise TrimError(f"held bias chain supplies share a name: {labels}")
+
+    folder, probes = environment["folder"], "v(vdd) v(held_temp)"
+    paths = {label: folder / bias_chain.output(label) for label in labels}
+    for path in paths.values():
+        path.unlink(missing_ok=True)
+    run_ngspice(folder, "held_bias", "\n".join([
+        "* busq trim: held bias chain", netlist(environment | codes_of(found)), "",
+        "* Temperature probe",
+        "Bheld_temp held_temp 0 V = temper", "",
+        ".control", "set num_threads = 1", "set wr_singlescale", "set wr_vecnames", "option noinit",
+        *bias_chain.control(rows, runs, probes), "quit", ".endc", ".end", ""]))
+    if missing := [path.name for path in paths.values() if not path.exists()]:
+        raise TrimError(f"ngspice wrote no {', '.join(missing)}; see {folder / 'held_bias.log'}")
+
+    points = {}
+    for label, vdd, temp in runs:
+        data = read(paths[label], [*bias_chain.vectors(rows), "v(vdd)", "v(held_temp)"])
+        check_condition(data["v(vdd)"], data["v(held_temp)"], {"vdd": vdd, "temp": temp},
+                        f"held bias chain at {label}")
+        points[label] = measured(bias_chain.point, data, rows, paths[label].name, what="held bias chain")
+    own_label = held_label("supply", own["vdd"])
+    for line in measured(bias_chain.table, rows, points, runs, own_label, what="held bias chain"):
+        note(line)
+    return measured(bias_chain.figures, rows, points, runs, own_label, what="held bias chain")
 
 
 def bench_held(environment):
     own = own_condition(os.environ)
-    conditions = held_conditions(own, environment.get("hold_vdd", HELD_SUPPLIES),
-                                 environment.get("hold_temp", HELD_TEMPS))
+    supplies = environment.get("hold_vdd", HELD_SUPPLIES)
+    conditions = held_conditions(own, supplies, environment.get("hold_temp", HELD_TEMPS))
     found = search(environment)
     results = {condition["label"]: held_run(found, condition, own, environment) for condition in conditions}
-    return held_figures(found, conditions, results) + source_figures(found, environment)
+    return (held_figures(found, conditions, results, own) + held_bias(found, own, supplies, environment)
+            + source_figures(found, environment))
 
 
 BENCHES["held"] = bench_held

@@ -259,7 +259,7 @@ def test_held_figures():
     conditions = trim.held_conditions(OWN)
     results = results_of({"1v08": (38.0, 6.5, 6.4, 0.05), "1v32": (41.7, 9.6, 9.4, 0.02),
                           "m20c": (44.0, 16.0, 15.7, 0.1), "85c": (35.0, 4.8, 4.7, 0.01)})
-    figures = dict(trim.held_figures(FOUND, conditions, results))
+    figures = dict(trim.held_figures(FOUND, conditions, results, OWN))
     assert figures["code_f"] == 7 and figures["code_a"] == 5
     assert figures["held_f0_1v32_mhz"] == 41.7
     assert figures["held_q_ac_m20c"] == 16.0
@@ -272,7 +272,7 @@ def test_held_figures():
     # the other order of the supplies, and the hot end the smaller
     results = results_of({"1v08": (41.7, 9.6, 9.4, 0.02), "1v32": (38.0, 6.5, 6.4, 0.05),
                           "m20c": (44.4, 16.0, 15.7, 0.1), "85c": (36.0, 4.8, 4.7, 0.01)})
-    figures = dict(trim.held_figures(FOUND, conditions, results))
+    figures = dict(trim.held_figures(FOUND, conditions, results, OWN))
     assert figures["held_f0_dev_pct"] == pytest.approx(11.0)
     assert (figures["held_q_supply_min"], figures["held_q_supply_max"]) == (6.4, 9.4)
 
@@ -280,19 +280,126 @@ def test_held_figures():
 def test_held_figures_with_an_oscillating_supply():
     conditions = trim.held_conditions(OWN, (1.08, 1.32), ())
     results = results_of({"1v08": (38.0, 6.5, 6.4, 0.05), "1v32": (44.0, -50.0, math.inf, 3.0)})
-    figures = dict(trim.held_figures(FOUND, conditions, results))
+    figures = dict(trim.held_figures(FOUND, conditions, results, OWN))
     assert figures["held_q_supply_max"] == math.inf
     assert figures["held_q_supply_min"] == 6.4
     results["1v32"]["q"] = math.nan
     with pytest.raises(TrimError, match="undecided"):
-        trim.held_figures(FOUND, conditions, results)
+        trim.held_figures(FOUND, conditions, results, OWN)
 
 
 def test_held_figures_without_supplies():
     conditions = trim.held_conditions({"vdd": 1.32, "temp": 27.0}, (), (-20.0,))
-    figures = dict(trim.held_figures(FOUND, conditions, results_of({"m20c": (41.2, -164.0, math.inf, 2.5)})))
+    own = {"vdd": 1.32, "temp": 27.0}
+    figures = dict(trim.held_figures(FOUND, conditions, results_of({"m20c": (41.2, -164.0, math.inf, 2.5)}), own))
     assert figures["held_f0_dev_pct"] == pytest.approx(3.0)
     assert "held_q_supply_min" not in figures
+
+
+def test_held_figures_give_the_temperature_ends():
+    conditions = trim.held_conditions(OWN)
+    results = results_of({"1v08": (39.2, 7.6, 7.7, 0.01), "1v32": (41.5, 7.9, 8.0, 0.01),
+                          "m20c": (41.7, 9.1, 9.21, 0.02), "85c": (38.0, 6.3, 6.40, 0.004)})
+    figures = dict(trim.held_figures(FOUND, conditions, results, OWN))
+    assert (figures["held_q_cold"], figures["held_f0_cold_mhz"]) == (9.21, 41.7)
+    assert (figures["held_q_hot"], figures["held_f0_hot_mhz"]) == (6.40, 38.0)
+
+
+# -----------------------------------------------------------------------------
+# Temperature ends
+# -----------------------------------------------------------------------------
+
+def temp_conditions(*temps):
+    return [{"kind": "temp", "label": trim.held_label("temp", t), "vdd": 1.2, "temp": t} for t in temps]
+
+
+def test_temperature_ends_in_either_order():
+    results = results_of({"m20c": (41.7, 9.1, 9.21, 0.02), "85c": (38.0, 6.3, 6.40, 0.004),
+                          "0c": (40.9, 8.5, 8.6, 0.01), "60c": (38.8, 6.9, 6.95, 0.005)})
+    for conditions in (temp_conditions(-20.0, 0.0, 60.0, 85.0), temp_conditions(85.0, 60.0, 0.0, -20.0)):
+        ends = dict(trim.held_temperature_ends(conditions, results, OWN))
+        assert ends == {"held_q_cold": 9.21, "held_f0_cold_mhz": 41.7, "held_q_hot": 6.40, "held_f0_hot_mhz": 38.0}
+
+
+def test_temperature_ends_on_one_side_and_supplies_ignored():
+    conditions = trim.held_conditions(OWN, (1.08,), (-20.0,))
+    results = results_of({"1v08": (30.0, 2.0, 2.0, 0.1), "m20c": (41.7, -50.0, math.inf, 3.0)})
+    ends = dict(trim.held_temperature_ends(conditions, results, OWN))
+    assert ends == {"held_q_cold": math.inf, "held_f0_cold_mhz": 41.7}
+    assert trim.may_be_infinite("held_q_cold") and not trim.may_be_infinite("held_f0_cold_mhz")
+
+
+@pytest.mark.parametrize("result", [
+    {"f0_mhz": 41.7, "q": math.nan},
+    {"f0_mhz": 41.7, "q": "x"},
+    {"f0_mhz": math.inf, "q": 9.2},
+    {"f0_mhz": 41.7, "q": -9.2},
+    {"q": 9.2},
+])
+def test_temperature_ends_refuse_garbled_results(result):
+    with pytest.raises(TrimError):
+        trim.held_temperature_ends(temp_conditions(-20.0), {"m20c": result}, OWN)
+
+
+def test_temperature_ends_without_a_result_fail():
+    with pytest.raises(TrimError, match="no Q and f0"):
+        trim.held_temperature_ends(temp_conditions(-20.0, 85.0), results_of({"85c": (38.0, 6.3, 6.4, 0.004)}), OWN)
+
+
+# -----------------------------------------------------------------------------
+# Bias chain over the supply
+# -----------------------------------------------------------------------------
+
+def bias_ngspice(scales, wrong=None):
+    """Writes each supply's bias file; the currents scale with the supply's factor."""
+    rows = trim.bias_chain.items("fd")
+    raw = {"iref_v": 0.55, "iref_ua": 20e-6, "mpfix_ua": 23.65e-6, "mpfix_vds": 0.85, "mnbp_ua": 24.58e-6,
+           "mnbp_vds": 0.18, "vbp_v": 0.583, "source_finger_ua": 95e-6, "mnq1_ua": 0.949e-6}
+    decks = []
+
+    def run(folder, name, text):
+        decks.append(text)
+        lines = text.splitlines()
+        for number, line in enumerate(lines):
+            if line.startswith("wrdata held_bias_"):
+                vdd = float(lines[number - len(rows) - 4].split("=")[1])
+                temp = float(lines[number - len(rows) - 2].split("=")[1])
+                scale = scales[round(vdd, 2)]
+                values = [raw[row.key] * (scale if row.move else 1) for row in rows]
+                if wrong == round(vdd, 2):
+                    vdd += 0.01
+                one = np.array([0.0])
+                write(folder / line.split()[1], ("rampn", one + 1),
+                      [*((name, one + value) for name, value in zip(trim.bias_chain.vectors(rows), values)),
+                       ("v(vdd)", one + vdd), ("v(held_temp)", one + temp)])
+        return ""
+    return run, decks
+
+
+def test_held_bias_known_answer(monkeypatch, tmp_path):
+    run, decks = bias_ngspice({1.08: 0.99, 1.2: 1.0, 1.32: 1.02})
+    monkeypatch.setattr(trim, "run_ngspice", run)
+    environment = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "variant": "fd"}
+    figures = dict(trim.held_bias(FOUND, OWN, (1.08, 1.32), environment))
+    assert figures["bias_source_finger_ua_1v32"] == pytest.approx(0.95 * 1.02)
+    assert figures["bias_mnbp_move_pct"] == pytest.approx(2.0)
+    assert figures["bias_iref_v_1v08"] == pytest.approx(0.55)
+    assert ".param code_a = 5 code_f = 7 iref_scale = 1" in decks[0].splitlines()
+
+
+def test_held_bias_at_another_supply_fails(monkeypatch, tmp_path):
+    run, _ = bias_ngspice({1.08: 0.99, 1.2: 1.0, 1.32: 1.02}, wrong=1.32)
+    monkeypatch.setattr(trim, "run_ngspice", run)
+    environment = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "variant": "fd"}
+    with pytest.raises(TrimError, match="ran at 1.33 V"):
+        trim.held_bias(FOUND, OWN, (1.08, 1.32), environment)
+
+
+def test_held_bias_without_its_files_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(trim, "run_ngspice", lambda folder, name, text: "")
+    environment = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "variant": "fd"}
+    with pytest.raises(TrimError, match="wrote no held_bias_1v08.txt"):
+        trim.held_bias(FOUND, OWN, (1.08, 1.32), environment)
 
 
 def test_which_figures_may_be_infinite():
