@@ -61,7 +61,11 @@ bit 3 first.
      - input
      - 20 uA at 27 C within +-10%, proportional to absolute temperature,
        sunk from the pin by the host's reference, which sits about 0.35 V
-       above vss at ss, 85 C and 1.08 V
+       above vss at ss, 85 C and 1.08 V. busq and busq_fd share this pin
+       and its bias block. The pin moves from 0.43 to 0.67 V over 1.08 to
+       1.32 V at typ, and the held-trim rows assume a reference of 43 MOhm
+       output resistance there (22 to 85 MOhm over the corners, reference
+       bench of signoff/busq_fd.toml), which moves the current by 0.03%
    * - in
      - input
      - signal current, low impedance, DC near one VGS (0.33 to 0.41 V at
@@ -78,8 +82,10 @@ bit 3 first.
        stable at every corner (Q 2.4 to 3.2)
    * - trim_f[3:0]
      - input
-     - f0 trim, static CMOS level. trim_f[2:0] adds bias fingers to 12 fixed
-       ones and trim_f3 multiplies the trimmed line by 47/28
+     - f0 trim, static CMOS level. Each bit scales one side of the bias
+       chain, trim_f0 by 63/59, trim_f1 by 57/50, trim_f2 by 26/20 and
+       trim_f3 by 44/26, so the steps are near equal (6.5 to 6.9% of the
+       current at typ) over 2.68 times
 
 The part powers up with both trim registers at 0000. The trim procedure
 picks the f0 code whose AC peak lies nearest 40 MHz at A code 1000, then the

@@ -368,23 +368,82 @@ the spread of entry 23 is reduced.
 25. f0 step above 4%
 ====================
 
-The codes bench gives a largest f0 step of 4.50% at typ (f0 codes 0000 to
+The codes bench gave a largest f0 step of 4.50% at typ (f0 codes 0000 to
 0001, 30.20 to 31.56 MHz), 4.55% at slow_cold and 4.48% at fast_hot, against
-4%. busq_bias adds 1/12 of the current at its bottom step. The loop devices
+4%. busq_bias added 1/12 of the current at its bottom step. The loop devices
 run at gm/ID 9.2 (0.95 uA on a 0.15/1 um finger), where f0 follows the
-current as I^0.55, against I^0.48 in busq. A single device gives I^0.59 at
-L = 1 um and still I^0.55 at L = 2 um, so the unit's shape cannot fix it.
-The fix needs a finer bottom step in the bias block, which busq_fd shares
-with busq unchanged, and is left open.
+current as about I^0.55, against I^0.48 in busq. A single device gives I^0.59
+at L = 1 um and still I^0.55 at L = 2 um, so the unit's shape cannot fix it.
+
+A first fix kept two linear bits on a fixed base of 14 vbq fingers and two
+ratio bits of 1.30 and 1.69 on the vbn to vbp mirror. Every current step was
+then at most 7.16%, but the codes bench gave 4.12% at codes 0000 to 0001,
+because busq_fd's f0 follows the current as I^0.59 at the bottom of the range
+and as I^0.55 only at the top. A linear first step cannot be smaller than
+1/14 while the range spans 2.66 times.
+
+Each trim bit of busq_bias now scales its own side of the chain, so the four
+ratios multiply: trim_f0 adds 4 output fingers to 59 on vbp's NMOS copy,
+trim_f1 takes 7 of 57 vbn diode fingers out, trim_f2 adds 6 vbq fingers to
+20, and trim_f3 takes 18 of the 44 vbp diode fingers out. Every current step
+is 6.5 to 6.9% at typ and the range spans 2.68 times. The codes bench gives a
+largest f0 step of 3.98% for busq_fd (schematic, codes 0011 to 0100) and
+3.46% for busq (extracted core), and f0 rises with every code. At code 1000
+a vbp diode finger carries 0.946 uA in the busq_fd bench at typ against
+0.949 uA before. The range grew at its top only: with an ideal 20 uA
+reference, code 1111 carries 5.3% more current a vbp finger than before and
+code 0000 the same.
 
 26. busq_fd f0 over the supply with held codes
 ==============================================
 
-The held bench trims busq_fd at typ to codes 1000, 1000 (40.43 MHz, Q 7.87)
-and holds them. At 27 C the supply moves f0 from 39.22 MHz at 1.08 V to
+The held bench trimmed busq_fd at typ to codes 1000, 1000 (40.43 MHz, Q 7.87)
+and held them. At 27 C the supply moved f0 from 39.22 MHz at 1.08 V to
 41.52 MHz at 1.32 V, +3.79% against the +-3% of the held-trim row, while Q
-stays at 7.72 to 7.98 because it rests on device ratios. The single-ended
-core moves the same way (38.84 to 41.64 MHz in the held-trim record), so the
-shared bias block and the PMOS sources' output conductance are the likely
-cause, and the f0 trim's own step adds 1.1% at typ. The cause has not been
-traced device by device, and no fix is in place.
+stayed at 7.72 to 7.98 because it rests on device ratios.
+
+Traced device by device from 1.2 V to 1.08 and 1.32 V at 27 C, the bench
+reference mirror moved the iref current -2.3 and +2.1%, and busq_bias's Mnbp
+and Mnb3 moved the vbp current to -4.8 and +4.4%, because their drain vbp
+moves from 0.47 to 0.70 V while the diode Mnbn sits at 0.37 V. The core's PMOS
+sources add only a further 0.3%. The first reading of this note, which
+blamed the PMOS sources, was wrong.
+
+Both sides of the vbn to vbp mirror are now cascoded from vcn, a long diode
+fed by one vbq finger, so every bottom finger sits at the same drain voltage
+(0.16 to 0.18 V at typ) on vbn and on vbp. The bench reference is cascoded as
+well (entry 27). The held bench's operating-point table now gives, from
+1.2 V to 1.08 and 1.32 V at 27 C, iref -0.01 and +0.01%, Mnbp -0.49 and
++0.41%, a core source finger -0.82 and +0.68% and an Mnq1 unit -0.79 and
++0.67%. With codes 1000, 1000 held from 40.35 MHz, f0 runs from 40.14 to
+40.53 MHz, +1.33% from 40 MHz at worst (held bench, typ, schematic).
+
+The cascode costs headroom at the top code. At ss, 85 C and 1.08 V with
+codes 1111/1111 vbp sits at 0.30 V, and the output cascode Mncp is 61 mV
+below the model's saturation voltage (headroom bench), where Mnb3 had 58 mV
+of margin. The copy there falls about 0.7% short of the current that a
+higher vbp gives.
+
+27. Bench reference cascode
+===========================
+
+A plain cascode on the bench reference mirrors, its gates from a diode, held
+the iref current only to 2 to 4 MOhm, 0.5 to 1.5% over 0.34 to 0.70 V at
+fast_hot. The cascodes' DIBL moved the output's bottom drain by 10 to 60 mV,
+and where the bottom VGS is only 0.25 to 0.28 V the input cascode left
+saturation. Each side's cascode gate is now driven by an amplifier of gain
+100 that holds its bottom drain at 0.15 V. The reference bench gives 43 MOhm
+at typ and 22 to 85 MOhm at slow_cold, fast_hot and ss, 85 C, 1.08 V, and the
+current moves at most 0.07% from 0.34 to 0.70 V.
+
+28. Series switches in the trim lines
+=====================================
+
+The trim fingers of busq_bias were switched by 1/0.13 um PMOS devices in
+series with their drains, whose source sits near vbn, so their VSG was only
+0.4 to 0.7 V. They dropped 0.10 to 0.19 V at ss, 85 C and 1.08 V (headroom
+bench), and a drain switch tried on the vbp diode group dropped 0.26 V at
+slow_cold. The drop moved the switched fingers' current against the fixed
+ones, and with it the steps. Every PMOS group is now switched at its gate, by
+a pass gate to its line and a pull-up to vdd, and every NMOS group at its
+cascode gate, so no switch carries mirrored current.

@@ -159,8 +159,13 @@ sources Mpa and the output tap returns Mpt. The open rows are listed in
 over the corners against a budget of 0.05, because the nodes sit at 0.34 to
 0.55 V and leave no room for cascodes. That loss moves 1/Q by 0.08 over the
 corners, so A code 1111 oscillates at slow_cold and the startup bench fails
-there at that code. The f0 trim's bottom step is 4.5%, and held codes move f0
-by +3.8% at 1.32 V (design failures, entries 23 to 26).
+there at that code (design failures, entries 23 and 24). The table above is
+from before busq_bias was rebuilt, so that each f0 trim bit scales its own
+side of the bias chain and the vbn to vbp mirror is cascoded (entries 25 and
+26). On the rebuilt block the
+codes bench gives a largest f0 step of 3.98% at typ, and codes held from typ
+give 40.14 and 40.53 MHz at 1.08 and 1.32 V (+1.33%) and Q 9.28 at -20 C and
+6.40 at 85 C (held bench at typ, schematic, `signoff sim` of each bench).
 
 ## 4 Pins
 
@@ -175,7 +180,7 @@ bit 3 first, and code 1000 is the design centre at the typical corner.
 | in          | input     | signal current, low impedance, DC near one VGS |
 | out         | output    | signal current, high impedance, DC within 1.8 uA of balance at the three corners and mid-scale codes (startup bench, extracted core), drives a busq_input |
 | trim_a[3:0] | input     | A trim, static CMOS level, A = (1 + 3·code)/64; reset code 0000 is stable at every corner |
-| trim_f[3:0] | input     | f0 trim, static CMOS level; trim_f[2:0] adds bias fingers to 12 fixed ones and trim_f3 multiplies the trimmed line by 47/28 |
+| trim_f[3:0] | input     | f0 trim, static CMOS level; each bit scales one side of the bias chain, trim_f0 by 63/59, trim_f1 by 57/50, trim_f2 by 26/20 and trim_f3 by 44/26, so the steps are near equal over 2.68 times |
 
 ## 5 Changes from the published design
 
