@@ -6,8 +6,9 @@ The table below keeps the findings against the busq plan. R1 to R10 come
 from the first review of the plan, R11 and R12 from a second reading of
 the plan and the specification, R13 to R17 from a reading of the first
 transistor-level cut, R18 to R25 from a reading of the drawn core, its
-benches and its model, and R26 to R30 from a review of the fully
-differential variant busq_fd before its first cut. Each names the failing case, its severity,
+benches and its model, R26 to R30 from a review of the fully
+differential variant busq_fd before its first cut, and R31 to R36 from a
+reading of busq_fd's first cut and of busq's model. Each names the failing case, its severity,
 the fix or the reason for none, and the bench, test or run that covers it.
 A covering run that comes with later work is marked as later.
 
@@ -290,6 +291,43 @@ A covering run that comes with later work is marked as later.
      - The area of busq_fd is a printed figure, budgeted from busq_core's
        row density, once its core is drawn.
      - later: the drawn busq_fd core's LVS area figure.
+   * - R31
+     - Q of busq_fd rests on drain loss. The NMOS drains load each node
+       with 0.114 to 0.192 gm1 over five conditions, the corners need A
+       codes 6.7 to 11.6, codes 0000 to 0101 are never used, the top code
+       oscillates at slow_cold and codes trimmed at 27 C give Q 9.21 at
+       -20 C and 6.40 at 85 C.
+     - high
+     - Mnq1, the trim units, MnB and MnBx moved to 0.15/2 um fingers, so
+       one A unit is 0.009 of 1/Q. Cascodes were ruled out because the
+       nodes sit at one VGS, 0.35 V at fast_hot. The loss spread still
+       misses its 0.03 gm1 budget, so the fixed Mnq2 units are 0.15/1 um,
+       whose current ratio to the 2 um units follows the loss over
+       temperature and process (design failures, entries 27 to 29). The
+       trimmed A codes span 0101 to 1001 over the corners and samples, and
+       codes trimmed at typ hold Q within the window at -20 and 85 C.
+     - loss bench at every corner and at ss, 85 C, 1.08 V (rows loss_a,
+       loss_b and their hot_slow rows, printed); codes bench (Q per code);
+       startup bench at A code 1111 (row startup_top_state); held bench
+       (rows held_q_cold, held_q_hot); ``make crossings`` with the loss
+       bench at every crossing.
+   * - R32
+     - f0 with held codes follows the bias chain's drain voltages, -3.0 and
+       +2.7% at 1.08 and 1.32 V, because Mnbp and Mnb3 and the bench's
+       reference mirror copy at a drain voltage that follows the supply.
+     - high
+     - BIAS_FIX
+     - held bench at typ (row held_f0_supply and the bias chain's operating
+       points at 1.08, 1.2 and 1.32 V).
+   * - R33
+     - The f0 trim's top is short at ss, 85 C, 1.08 V with iref 10% low,
+       and the bottom f0 step is 4.50% against 4%.
+     - medium
+     - busq_fd's CA and CB went from 1.71 to 1.36 pF with the added gates,
+       so f0 at mid-scale codes rose about 6% at typ. STEP_FIX
+     - trim_iref_low at ss, 85 C, 1.08 V with ten samples (rows
+       f0_iref_low_hot_slow, q_iref_low_hot_slow); codes bench (row
+       f0_step).
    * - R34
      - busq's model is the extracted core's G and C at 40 MHz, read at f0
        codes 0000, 1000 and 1111, so the row model_f0 is in-sample there
@@ -311,3 +349,24 @@ A covering run that comes with later work is marked as later.
        tests/test_model_bench.py (test_inverse_q_errors_*),
        tests/test_model.py (test_iref_scale_*); later: busq_fd's model
        bench.
+   * - R35
+     - With codes held from 27 C, 1.2 V, busq_fd runs from 42.99 MHz and Q
+       9.33 to 37.00 MHz and Q 6.27 over the temperature and supply ends,
+       and a part trimmed at fast_hot and run at -20 C rings for 4.7% at
+       400 ns.
+     - medium
+     - Q by R31. f0 follows gm at a constant reference, and the datasheet
+       states that the host trims again over temperature. An on-chip
+       reference is a later mode.
+     - held bench (rows held_q_cold, held_q_hot, held_f0_supply; f0 at -20
+       and 85 C printed).
+   * - R36
+     - Comments disagree with the sizes (busq_bias Mpbp, busq_input Mpi),
+       and the noise table is per instance, which hides the Q-setting
+       array's share.
+     - low
+     - The comments give the measured currents. The noise bench groups
+       its table by device role over both halves, with the per-instance
+       table below it.
+     - noise bench at ss, 85 C, 1.08 V (noise_role_* figures); reading of
+       the cells.
