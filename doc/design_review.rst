@@ -316,7 +316,11 @@ A covering run that comes with later work is marked as later.
        +2.7% at 1.08 and 1.32 V, because Mnbp and Mnb3 and the bench's
        reference mirror copy at a drain voltage that follows the supply.
      - high
-     - BIAS_FIX
+     - Both sides of busq_bias's vbn to vbp mirror are cascoded from one
+       long diode, so vbp's current moves -0.49 and +0.41% over the supply,
+       and the bench reference is cascoded (43 MOhm at typ). Codes held from
+       typ move busq_fd's f0 by -1.5% at worst over 1.08 to 1.32 V
+       (design failures, entries 26 and 30).
      - held bench at typ (row held_f0_supply and the bias chain's operating
        points at 1.08, 1.2 and 1.32 V).
    * - R33
@@ -324,7 +328,10 @@ A covering run that comes with later work is marked as later.
        and the bottom f0 step is 4.50% against 4%.
      - medium
      - busq_fd's CA and CB went from 1.71 to 1.36 pF with the added gates,
-       so f0 at mid-scale codes rose about 6% at typ. STEP_FIX
+       so f0 at mid-scale codes rose about 6% at typ.  Each trim
+       bit of busq_bias scales its own side of the chain, so the steps are
+       6.5 to 6.9% of the current over 2.68 times. The largest f0 step is
+       4.06% on the closed core, still over 4%, and stays open (entry 25).
      - trim_iref_low at ss, 85 C, 1.08 V with ten samples (rows
        f0_iref_low_hot_slow, q_iref_low_hot_slow); codes bench (row
        f0_step).

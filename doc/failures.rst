@@ -394,6 +394,13 @@ a vbp diode finger carries 0.946 uA in the busq_fd bench at typ against
 reference, code 1111 carries 5.3% more current a vbp finger than before and
 code 0000 the same.
 
+On the Q-setting pair of entry 29 the same bias block gives 4.06% (codes
+0001 to 0010, codes bench at typ, schematic), because the lower codes put
+the 0.15/1 um copies further toward weak inversion, where f0 follows the
+current as about I^0.6. Equal steps of 6.8% in current are the finest that
+span 2.68 times in 15 steps, and busq's crossings need about 2.65 times, so
+the step is left open at 4.06%.
+
 26. busq_fd f0 over the supply with held codes
 ==============================================
 
