@@ -129,11 +129,17 @@ lag disappear, and HD2 cancels between the halves. The Mnq2 units have their
 gate on one side and their drain on the other, so A enhances the
 differential mode and degenerates the common mode. Integrator B is made
 lossless by a crossed copy of MnB (MnBx), which leaves node B a common-mode
-conductance of 2 gmB. CA = CB = 1.71 pF (cap_cmim), about five times each
-node's gates and estimated wiring, and every loop device is built of one
-0.15/1 um finger at 0.95 uA. busq_bias and busq_input are reused, one input
-stage a side. busq_fd is a first cut on the schematic, with junction areas
-and estimated wire loads, and is not drawn yet.
+conductance of 2 gmB. CA = CB = 1.36 pF (cap_cmim), over twice each
+node's gates and estimated wiring. MnA2 and MnB2, the loop's copies, are
+0.15/1 um fingers at 0.95 uA for their phase. Mnq1, the A trim units, MnB,
+MnBx and the taps are 0.15/2 um fingers at about 0.6 uA, so one A unit moves
+1/Q by 0.009. The fixed Mnq2 units are 0.15/1 um: at equal VGS their current
+ratio to the 2 um units rises with temperature and toward the fast corner as
+the drains' loss does, so the A code that Q = 8 needs stays within 0110 to
+1001 over every corner, crossing and mismatch sample. busq_bias and
+busq_input are reused, one input stage a side. busq_fd is simulated on the
+schematic, with junction areas and estimated wire loads, and is not drawn
+yet.
 
 ```
   iref --> busq_bias --vbp (trim_f[3:0])-------------------------+
@@ -146,8 +152,8 @@ and estimated wire loads, and is not drawn yet.
 ```
 
 The pins are those of busq with the signal pairs inp, inn and outp, outn in
-place of in and out. The A trim is A = (34 + code)/40, one unit a step, and
-the f0 trim is busq's. The table below gives the figures of the sign-off
+place of in and out. The A trim is A = (34 r + code)/64 with r near 1.76,
+one 2 um unit a step, and the f0 trim is busq's. The table below gives the figures of the sign-off
 run `signoff run signoff/busq_fd.toml` of 2026-12-24, all from the
 schematic. Each input is driven from its own Norton source of 20 kOhm and
 0.5 pF in antiphase, and each output is loaded by a busq_input. The column
@@ -155,44 +161,38 @@ schematic. Each input is driven from its own Norton source of 20 kOhm and
 
 | Figure | Limit | typ | slow_cold | fast_hot | ss, 85 C | Run |
 |--------|-------|-----|-----------|----------|----------|-----|
-| Rejection at mid-scale codes | at least 18 dB | 21.2 dB | | | | select |
-| Rejection after trim | at least 18 dB | 21.2 dB | 21.5 dB | 21.5 dB | | trim |
-| f0 after trim | 38.8 to 41.2 MHz | 40.43 | 40.07 | 40.35 | 40.28 | trim |
-| Q after trim, ten samples | 6.8 to 9.2 | 7.58 to 8.43 | 7.61 to 8.35 | 7.51 to 8.49 | 7.73 to 8.48 | trim |
-| Decay one A code above, ten samples | at most 0.5 | 0.023 | 0.018 | 0.016 | 0.024 | trim |
-| Codes f, A chosen | | 1000, 1000 | 1011, 0111 | 0110, 1100 | 1110, 1011 | trim |
-| f0 and Q at codes 1000, 1000 before trim | printed | 40.43 MHz, 7.87 | 35.56 MHz, 9.73 | 43.60 MHz, 5.46 | | trim |
-| Q at A codes 0000 and 1111, f0 code 1000 (AC) | | 3.93, 58.5 | 4.31, oscillates | 3.24, 13.0 | | codes |
-| THD at 10 uA peak of i_out | at most -35 dBc | -65.2 dBc | -65.9 dBc | -66.0 dBc | | thd |
-| Power at 1.2 V | at most 1.5 mW | 1.13 mW | | | | power |
-| Output noise, 1 to 200 MHz | at most 200 nA | | | | 150 nA | noise |
-| Dynamic range (stretch) | at least 40 dB | 49.7 dB | | | | dr |
-| Start-up at A codes 0000 and 1111 | at most 2000 ns | 197, 941 ns | fails at 1111, open | 168, 291 ns | | startup |
-| Common-mode impulse decay (own row) | at most 0.5 | 6e-8 | 1e-7 | 3e-8 | | cm |
-| Largest f0 step (own row) | at most 4% | 4.50%, open | | | | codes |
-| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 40.06, 39.48 | 40.62, 40.50 | 39.45, 39.71 | 39.43, 39.70 | trim_iref_low, trim_iref_high |
-| f0 with codes held from typ, 1.08 and 1.32 V, 27 C (own row) | within 3% of 40 MHz | 39.22, 41.52 MHz (+3.79%), open | | | | held |
-| Q with codes held from typ, 1.08 and 1.32 V, 27 C (own rows) | 6.8 to 9.2 | 7.72, 7.98 | | | | held |
+| Rejection at mid-scale codes | at least 18 dB | 18.8 dB | | | | select |
+| Rejection after trim | at least 18 dB | 20.8 dB | 21.0 dB | 21.0 dB | | trim |
+| f0 after trim | 38.8 to 41.2 MHz | 39.66 | 40.50 | 39.86 | 40.22 | trim |
+| Q after trim, ten samples | 6.8 to 9.2 | 7.74 to 8.27 | 7.79 to 8.35 | 7.76 to 8.28 | 7.75 to 8.28 | trim |
+| Decay one A code above, ten samples, worst | at most 0.5 | 0.018 over the corners | | | | trim |
+| Codes f, A chosen | | 0110, 0101 | 1001, 0110 | 0101, 1000 | 1010, 0110 | trim |
+| f0 and Q at codes 1000, 1000 before trim | printed | 42.66 MHz, 10.3 | 38.92 MHz, 9.0 | 44.59 MHz, 8.2 | | trim |
+| Q at the reset code 0000 (own row) | 1 to 100 | 5.73 | 5.10 | 5.15 | | codes |
+| THD at 10 uA peak of i_out | at most -35 dBc | -67.2 dBc | -68.5 dBc | -66.1 dBc | | thd |
+| Power at 1.2 V | at most 1.5 mW | 1.11 mW | | | | power |
+| Output noise, 1 to 200 MHz | at most 200 nA | | | | 127 nA | noise |
+| Dynamic range (stretch) | at least 40 dB | 49.3 dB | | | | dr |
+| Start-up at A codes 0000 and 1111 | at most 2000 ns | 497 ns | 470 ns | 291 ns | | startup |
+| Common-mode impulse decay (own row) | at most 0.5 | 1.8e-7 | 2.1e-7 | 2.4e-7 | | cm |
+| Largest f0 step (own row) | at most 4% | 4.06%, open | | | | codes |
+| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 40.27, 40.24 | 39.60, 39.45 | 40.54, 40.48 | 39.39 to 40.70 (ten samples), 39.41 | trim_iref_low, trim_iref_high |
+| Q after trim, iref 10% low, ten samples (own row) | 6.8 to 9.2 | | | | 7.76 to 8.28 | trim_iref_low |
+| f0 with codes held from typ, 1.08 and 1.32 V, 27 C (own row) | within 3% of 40 MHz | -1.55% worst | | | | held |
+| Q with codes held from typ, -20 and 85 C, 1.2 V (own rows) | 6.8 to 9.2 | 7.27, 7.56 | | | | held |
+| Loss on nodes A and B at the trimmed codes (printed) | | 0.132, 0.125 gm1 | 0.106, 0.106 gm1 | 0.192, 0.174 gm1 | 0.159, 0.159 gm1 | loss |
 
-The output noise is 150 nA against busq's 882 nA at the same condition,
-and the three largest contributions are the node B sources Mpb, the node A
-sources Mpa and the output tap returns Mpt. The noise bench groups its table
-by device role over both halves, the devices of a role added in power. At
-ss, 85 C and 1.08 V it gives Mpb 77 nA, Mpa 57 nA, Mpt 46 nA, the Mnq2
-returns 33 nA, Mnq1 30 nA and Mnq2's fixed units 28 nA (`signoff sim
-signoff/busq_fd.toml noise --corner slow_cold --at temp=85 --samples 0` of
-2026-12-24, schematic). The open rows are listed in
-`signoff/pending`. The drains on nodes A and B lose 0.12 to 0.19 gm1 a node
-over the corners against a budget of 0.05, because the nodes sit at 0.34 to
-0.55 V and leave no room for cascodes. That loss moves 1/Q by 0.08 over the
-corners, so A code 1111 oscillates at slow_cold and the startup bench fails
-there at that code (design failures, entries 23 and 24). The table above is
-from before busq_bias was rebuilt, so that each f0 trim bit scales its own
-side of the bias chain and the vbn to vbp mirror is cascoded (entries 25 and
-26). On the rebuilt block the
-codes bench gives a largest f0 step of 3.98% at typ, and codes held from typ
-give 40.14 and 40.53 MHz at 1.08 and 1.32 V (+1.33%) and Q 9.28 at -20 C and
-6.40 at 85 C (held bench at typ, schematic, `signoff sim` of each bench).
+The figures come from the sign-off run `signoff run signoff/busq_fd.toml`
+of 2026-12-24 in CI's clean-clone run, all from the schematic. The output
+noise is 127 nA against busq's 975 nA at the same condition. Grouped by
+device role over both halves it is led by the node B sources Mpb (64 nA),
+the node A sources Mpa (49 nA) and the tap returns Mpt (44 nA). The drains'
+loss still spreads by 0.087 gm1 on node A and 0.068 gm1 on node B over the
+corners against a budget of 0.03 (design failures, entries 27 to 29), but A
+now follows it, so the trimmed A codes span only 0101 to 1000 at the corners
+and 0110 to 1001 over the crossings (records, section 15). One A unit moves
+1/Q by 0.0096 near Q = 8 at typ. The open rows are listed in
+`signoff/pending`.
 
 ## 4 Pins
 
@@ -290,10 +290,12 @@ Two commands set up a fresh machine and run everything:
 `.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
 `signoff` command, and installs numpy, scipy, pytest, gdstk and klayout from PyPI. A
 CI run on a clean clone, with an empty HOME, runs the sign-off of busq_core,
-busq and busq_fd one after another (1667 s, about 28 minutes, measured for
-`.ci/run` on 2026-12-24 on 8 cores, before the trim search's cost was cut).
-The trim search's CPU time and an estimate of the benches' user time in CI
-are in busq recorded runs, section 14.
+busq and busq_fd one after another. The clean-clone run of 2026-12-24 took
+2528 s of wall time (42 minutes) and 272 minutes of user CPU time on 8
+cores, while a crossings sweep shared the machine for its first 16 minutes.
+That is over the budget of 150 minutes of user time that a two-core machine
+allows, so the budget stands open in `signoff/pending`. The trim search's CPU
+time per run is in the recorded runs, section 14.
 
 Other targets: `make layout` (the core's GDS in `build/gds/`), `make
 extracted` (Magic's extraction and the merged netlist that the benches
