@@ -359,21 +359,9 @@ def main(arguments):
     parser.add_argument("--filter", choices=sorted(FILTERS), default="se")
     options = parser.parse_args(arguments)
 
-    try:
-        environment = trim.environment_of(os.environ) | {
-            "code_f": options.code_f, "code_a": options.code_a, "iref_scale": options.iref,
-            "variant": options.filter}
-        figures = bench(environment)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise TrimError(f"{name} is {value}")
-    except TrimError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return trim.print_figures(lambda: bench(trim.environment_of(os.environ) | {
+        "code_f": options.code_f, "code_a": options.code_a, "iref_scale": options.iref,
+        "variant": options.filter}))
 
 
 if __name__ == "__main__":

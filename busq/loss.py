@@ -377,21 +377,10 @@ def main(arguments):
     if options.code_a is not None and options.code_f is None:
         parser.error("--code-a needs --code-f")
 
-    try:
-        given = {name: value for name, value in (("code_f", options.code_f), ("code_a", options.code_a))
-                 if value is not None}
-        environment = trim.environment_of(os.environ) | {"variant": options.filter, "iref_scale": options.iref} | given
-        found = bench(environment)
-        for name, value in found:
-            if not math.isfinite(value):
-                raise TrimError(f"{name} is {value}")
-    except TrimError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in found:
-        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    given = {name: value for name, value in (("code_f", options.code_f), ("code_a", options.code_a))
+             if value is not None}
+    return trim.print_figures(lambda: bench(trim.environment_of(os.environ)
+                                            | {"variant": options.filter, "iref_scale": options.iref} | given))
 
 
 if __name__ == "__main__":

@@ -1352,10 +1352,16 @@ def main(arguments):
     except TrimError as error:
         print(error, file=sys.stderr)
         return 2
+    return print_figures(lambda: BENCHES[mode](environment_of(os.environ) | options),
+                         lambda name, value: math.isfinite(value) or may_be_infinite(name) and value == math.inf)
+
+
+def print_figures(compute, allowed=lambda name, value: math.isfinite(value)):
+    """Runs a bench and prints its figures; exit code 1 on a bench error or a figure not allowed."""
     try:
-        figures = BENCHES[mode](environment_of(os.environ) | options)
+        figures = compute()
         for name, value in figures:
-            if not (math.isfinite(value) or may_be_infinite(name) and value == math.inf):
+            if not allowed(name, value):
                 raise TrimError(f"{name} is {value}")
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
