@@ -353,6 +353,25 @@ def rises(qs):
     return all(upper < lower for lower, upper in zip(inverse, inverse[1:]))
 
 
+def a_step(qs, code):
+    """Largest change of 1/Q from code to either neighbouring A code, by AC.
+
+    qs[code] is the AC Q at every A code. A pair past oscillation has a
+    negative Q, so 1/Q stays continuous through it.
+    """
+    try:
+        values = [float(q) for q in qs]
+        inverse = [1 / value for value in values]
+    except (TypeError, ValueError, ZeroDivisionError):
+        raise TrimError(f"A step: Q values are not finite non-zero numbers: {qs!r}") from None
+    if len(values) < 2 or not all(math.isfinite(value) for value in values):
+        raise TrimError(f"A step: needs at least 2 finite Q values: {qs!r}")
+    if not isinstance(code, int) or not 0 <= code < len(inverse):
+        raise TrimError(f"A step: code {code!r} lies outside 0 to {len(inverse) - 1}")
+    neighbours = [c for c in (code - 1, code + 1) if 0 <= c < len(inverse)]
+    return max(abs(inverse[code] - inverse[c]) for c in neighbours)
+
+
 def _impulse_table(known):
     return ", ".join(f"code {code}: q {known[code]['q']:.3g} decay {known[code]['decay']:.3g}"
                      for code in sorted(known))
@@ -881,6 +900,7 @@ def search(environment, raw=False):
         "ring_pct":     chosen["ring_pct"],
         "decay_chosen": chosen["decay"],
         "decay_above":  above["decay"],
+        "a_step":       a_step(qs, code_a),
     })
     note(f"chosen code_f {code_f}, code_a {code_a}")
     return result
@@ -906,8 +926,9 @@ def bench_trim(environment):
 
     return [("f0_mhz", found["f0_mhz"]), ("q", found["q"]), ("ring_pct", found["ring_pct"]),
             ("decay_chosen", found["decay_chosen"]), ("decay_above", found["decay_above"]),
-            ("reject_db", reject), ("f0_raw_mhz", found["f0_raw_mhz"]), ("q_raw", found["q_raw"]),
-            ("code_f", found["code_f"]), ("code_a", found["code_a"])] + source_figures(found, environment)
+            ("a_step", found["a_step"]), ("reject_db", reject), ("f0_raw_mhz", found["f0_raw_mhz"]),
+            ("q_raw", found["q_raw"]), ("code_f", found["code_f"]), ("code_a", found["code_a"])] \
+        + source_figures(found, environment)
 
 
 def bench_thd(environment):

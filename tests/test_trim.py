@@ -337,6 +337,55 @@ def test_rises():
 
 
 # -----------------------------------------------------------------------------
+# A step
+# -----------------------------------------------------------------------------
+
+INVERSE_EVEN = [0.2 - 0.03 * code for code in range(16)]      # 1/Q falls 0.03 a code
+
+
+def test_a_step_even_ladder():
+    qs = [1 / value for value in INVERSE_EVEN]
+    assert trim.a_step(qs, 5) == pytest.approx(0.03)
+    assert trim.a_step(qs, 0) == pytest.approx(0.03)
+    assert trim.a_step(qs, 15) == pytest.approx(0.03)
+
+
+def test_a_step_takes_the_wider_neighbour_both_orders():
+    inverse = [0.20, 0.15, 0.13]                                 # 0.05 below code 1, 0.02 above
+    assert trim.a_step([1 / value for value in inverse], 1) == pytest.approx(0.05)
+    assert trim.a_step([1 / value for value in inverse[::-1]], 1) == pytest.approx(0.05)
+    inverse = [0.20, 0.18, 0.10]
+    assert trim.a_step([1 / value for value in inverse], 1) == pytest.approx(0.08)
+    assert trim.a_step([1 / value for value in inverse[::-1]], 1) == pytest.approx(0.08)
+
+
+def test_a_step_through_oscillation():
+    assert trim.a_step([10.0, -20.0], 0) == pytest.approx(0.15)   # 0.1 to -0.05
+
+
+def test_a_step_ends_have_one_neighbour():
+    inverse = [0.20, 0.18, 0.10, 0.09]
+    qs = [1 / value for value in inverse]
+    assert trim.a_step(qs, 0) == pytest.approx(0.02)
+    assert trim.a_step(qs, 3) == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("qs, code", [
+    ([8.0], 0),
+    ([8.0, 0.0, 9.0], 1),
+    ([8.0, math.inf, 9.0], 1),
+    ([8.0, math.nan, 9.0], 0),
+    ([8.0, "x", 9.0], 0),
+    ([8.0, 9.0, 10.0], 3),
+    ([8.0, 9.0, 10.0], -1),
+    ([8.0, 9.0, 10.0], 1.0),
+])
+def test_a_step_refuses_bad_input(qs, code):
+    with pytest.raises(TrimError, match="A step"):
+        trim.a_step(qs, code)
+
+
+# -----------------------------------------------------------------------------
 # Impulse records
 # -----------------------------------------------------------------------------
 
