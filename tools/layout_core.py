@@ -48,6 +48,18 @@ TIE = 1.0                  # tie size, 1 um for NBL.a
 TAP_EVERY = 26.0           # ties along a row, so LU.a and LU.b hold
 ROW_GAP = 0.9
 ROW_WIDTH = 110.0
+LOCAL_GAP = 1.0            # between local tracks that share a channel line
+
+# Nets drawn inside one row, with no spine: the returns of a trim bit, whose
+# load switches onto npl with the bit
+LOCAL_NETS = {"nr0", "nr1", "nr2", "nr3"}
+
+# A trim bit's source net floats while the bit is off, so its coupling to a
+# signal net would change that net's load with the code. Rails and trim lines
+# are kept between them, in the channels and among the spines.
+SOURCE_NETS = ["ns0", "ns1", "ns2", "ns3"]
+RAILS = {"vss", "vdd"}
+FREE = "(free)"            # a spine track left empty
 
 
 # ------------------------------------------------------------------------------
@@ -246,21 +258,31 @@ def with_ties(row):
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
+class CentredRow(list):
+    """A row centred under the west spines, so that its tracks run both ways
+    and are about half as long."""
+
+
+# Source and drain of an array cell: Mnq1, the fixed Mnq2 unit, and otherwise
+# a trim unit, whose source is its bit's net
+CELL_COLUMNS = {"na": ["vss", "na"], "fixed": ["vss", "npl"]}
+
+
 def qset_array(devices):
     """Mnq1 and every Mnq2 unit in one common-centroid grid, dummies around."""
     rows, columns = 9, 13
     centre = (rows // 2, columns // 2)
     grid = {}
-    grid[centre] = "npl"
+    grid[centre] = "fixed"
     for row, column in ((0, 1), (-1, -1), (1, 0)):
-        grid[(centre[0] + row, centre[1] + column)] = "nd0"
+        grid[(centre[0] + row, centre[1] + column)] = "ns0"
     for row, column in ((0, -1), (1, 1), (-1, 0)):
         grid[(centre[0] + row, centre[1] + column)] = "dummy"
     pairs = sorted(((row, column) for row in range(rows) for column in range(columns)
                     if (row, column) not in grid and (row, column) < (rows - 1 - row, columns - 1 - column)),
                    key=lambda cell: (abs(cell[0] - centre[0]) + abs(cell[1] - centre[1]), cell))
     wanted = []
-    for net, units in (("nd1", 6), ("nd2", 12), ("nd3", 24), ("na", 64)):
+    for net, units in (("ns1", 6), ("ns2", 12), ("ns3", 24), ("na", 64)):
         wanted += [net] * (units // 2)
     wanted += ["dummy"] * (len(pairs) - len(wanted))
     spread = sorted(range(len(pairs)), key=lambda index: (index * 7919) % len(pairs))
@@ -276,11 +298,11 @@ def qset_array(devices):
             if net == "dummy":
                 line.append(dummy(line[0], "vss"))
             else:
-                line.append(Run("n", ["vss", net], "na", unit.finger_width, unit.length))
+                line.append(Run("n", CELL_COLUMNS.get(net, [net, "npl"]), "na", unit.finger_width, unit.length))
             if column in (3, columns - 5):
                 line.append(tie("n"))
         line.append(dummy(line[0], "vss"))
-        lines.append([tie("n")] + line + [tie("n")])
+        lines.append(CentredRow([tie("n")] + line + [tie("n")]))
     return lines
 
 
@@ -303,6 +325,10 @@ def abba_columns(first, second, rail, fingers):
     return columns
 
 
+def returns(devices, bit):
+    return runs_of(devices[f"msr{bit}"]) + runs_of(devices[f"mqr{bit}"])
+
+
 def floorplan(devices):
     """Rows west of the spines and rows east of them, bottom up.
 
@@ -319,7 +345,7 @@ def floorplan(devices):
     west += rows_of(interleave(d["mcas"], d["mcas2"], d["mcr1"]), "vss")
     switches = []
     for bit in range(4):
-        switches += runs_of(d[f"msw{bit}"]) + runs_of(d[f"mst{bit}"]) + runs_of(d[f"min{bit}"])
+        switches += runs_of(d[f"msw{bit}"]) + runs_of(d[f"min{bit}"])
     west += rows_of(switches, "vss")
 
     pairs = matched_pair(d["mpc1"], d["mpc2"], "vdd") + matched_pair(d["mpp1"], d["mpp2"], "vdd")
@@ -327,8 +353,10 @@ def floorplan(devices):
               if not (index and run.kind == "ntap" and pairs[index - 1].kind == "ntap")]]
     east += rows_of(runs_of(d["mpb"]), "vdd")
     east += rows_of(interleave(d["mpsd"], d["mpcr"]), "vdd")
-    east += rows_of(interleave(d["mqr"], d["mqr0"], d["mqr1"], d["mqr2"], d["mqr3"], d["mpr"]), "vdd")
-    east += rows_of([run for bit in range(4) for run in runs_of(d[f"msr{bit}"]) + runs_of(d[f"mip{bit}"])], "vdd")
+    east += rows_of(interleave(d["mqr"], d["mpr"]), "vdd")
+    # each bit's returns beside their switch, so nr stays inside its row
+    east += rows_of(returns(d, 3), "vdd") + rows_of(returns(d, 2) + returns(d, 1) + returns(d, 0), "vdd")
+    east += rows_of([run for bit in range(4) for run in runs_of(d[f"mip{bit}"])], "vdd")
     # Mpa's row sits between the halves of the tap rows, at their centroid
     taps = rows_of(runs_of(d["mpt"]), "vdd")
     east += taps[: len(taps) // 2] + rows_of(interleave(d["mpa"], d["mpc"]), "vdd") + taps[len(taps) // 2:]
@@ -338,11 +366,27 @@ def floorplan(devices):
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
+def placement(runs):
+    """Each run's x from the row's start, abutting runs sharing a column; and the row's length."""
+    placed, x, previous = [], 0.0, None
+    for run in runs:
+        shares = (previous is not None and run.kind in "np" and previous.kind == run.kind
+                  and previous.columns[-1] == run.columns[0]
+                  and previous.finger_width == run.finger_width)
+        if previous is not None:
+            x += -0.3 if shares else SEGMENT_GAP
+        placed.append((run, x))
+        x += run.width
+        previous = run
+    return placed, x
+
+
 class Drawing:
     def __init__(self):
         self.pcells = PCells()
         self.top = gdstk.Cell("busq_core")
         self.tracks = []           # (net, y, x, side)
+        self.local_rows = {}       # local net: rows that hold it
 
     def rect(self, layer, x0, y0, x1, y1):
         self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
@@ -389,26 +433,48 @@ class Drawing:
 
     def row(self, runs, y, anchor, side):
         """Draws one row and its two channels, ending at anchor on the west side and
-        starting there on the east side; returns the y above it."""
-        bottom_nets = sorted({net for run in runs for net in run.columns if not run.jumpered(net)})
+        starting there on the east side; returns the y above it.
+
+        A local net runs only between its own columns, and local nets whose
+        spans do not overlap share a track."""
+        placed, x = placement(runs)
+        if isinstance(runs, CentredRow):
+            shift = anchor - x / 2
+        else:
+            shift = anchor - x if side == "west" else anchor
+
+        spans = {}
+        for run, x in placed:
+            for offset, net in zip(run.column_x(), run.columns):
+                if net in LOCAL_NETS and not run.jumpered(net):
+                    low, high = spans.get(net, (x + shift + offset,) * 2)
+                    spans[net] = (min(low, x + shift + offset), max(high, x + shift + offset))
+        slots = []
+        for net in sorted(spans, key=lambda net: spans[net]):
+            for slot in slots:
+                if spans[slot[-1]][1] + 2 * END + LOCAL_GAP <= spans[net][0]:
+                    slot.append(net)
+                    break
+            else:
+                slots.append([net])
+            self.local_rows[net] = self.local_rows.get(net, 0) + 1
+
+        bottom_nets = sorted({net for run in runs for net in run.columns
+                              if not run.jumpered(net) and net not in LOCAL_NETS})
+        if set(bottom_nets) & set(SOURCE_NETS):
+            bottom_nets.sort(key=lambda net: (net in SOURCE_NETS, net in RAILS or net in SOURCE_NETS, net))
         gate_nets = sorted({run.gate for run in runs if run.kind in "np" and not run.dummy})
-        y_active = y + CHANNEL_GAP + len(bottom_nets) * TRACK_PITCH
+        y_active = y + CHANNEL_GAP + (len(slots) + len(bottom_nets)) * TRACK_PITCH
         height = max(run.finger_width if run.kind in "np" else TIE for run in runs)
         y_gates = y_active + height + 0.5 + CHANNEL_GAP
         bottom = {net: y_active - CHANNEL_GAP - index * TRACK_PITCH for index, net in enumerate(bottom_nets)}
+        bottom |= {net: y_active - CHANNEL_GAP - (len(bottom_nets) + index) * TRACK_PITCH
+                   for index, slot in enumerate(slots) for net in slot}
         above = {net: y_gates + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
-
-        placed, x, previous = [], 0.0, None
-        for run in runs:
-            shares = (previous is not None and run.kind in "np" and previous.kind == run.kind
-                      and previous.columns[-1] == run.columns[0]
-                      and previous.finger_width == run.finger_width)
-            if previous is not None:
-                x += -0.3 if shares else SEGMENT_GAP
-            placed.append((run, x))
-            x += run.width
-            previous = run
-        shift = anchor - x if side == "west" else anchor
+        if set(gate_nets) & LOCAL_NETS:
+            sys.exit(f"layout_core: local nets {sorted(set(gate_nets) & LOCAL_NETS)} drive gates")
+        for net, (low, high) in spans.items():
+            self.rect(METAL3, low - END, bottom[net] - LINE / 2, high + END, bottom[net] + LINE / 2)
 
         wells = []
         for run, x in placed:
@@ -420,7 +486,8 @@ class Drawing:
                     continue
                 self.rect(METAL1, column - PAD / 2, y_active - 0.55, column + PAD / 2, y_active + 0.09)
                 self.stub(column, y_active - 0.355, bottom[net])
-                self.tracks.append((net, bottom[net], column, side))
+                if net not in LOCAL_NETS:
+                    self.tracks.append((net, bottom[net], column, side))
             if run.kind in "np":
                 via_x, via_y = self.gates(run, x, y_active)
                 if not run.dummy:
@@ -493,10 +560,18 @@ def build(out):
     west, east = floorplan(devices)
     cap_nets = list(dict.fromkeys(["vss"] + [net for cap in capacitors for net in cap[1:3]]))
     others = sorted({net for runs in west + east for run in runs
-                     for net in run.columns + [run.gate] if net} - set(cap_nets))
+                     for net in run.columns + [run.gate] if net} - set(cap_nets) - LOCAL_NETS)
+    others = [net for net in others if net not in SOURCE_NETS]
     nets = others[: len(others) // 2] + cap_nets + others[len(others) // 2:]
+    after = nets.index("trim_a3") + 1
+    nets[after:after] = SOURCE_NETS
+    # npl's pole sets much of the loop's phase, so its spine has a free track on either side
+    at = nets.index("npl")
+    nets[at:at + 1] = [FREE, "npl", FREE]
     spine_west = 2.0
-    spine_east = spine_west + len(nets) * SPINE_PITCH + 1.0
+    centre = spine_west + (len(nets) - 1) * SPINE_PITCH / 2
+    half = max(placement(runs)[1] for runs in west if isinstance(runs, CentredRow)) / 2
+    spine_east = max(spine_west + len(nets) * SPINE_PITCH, centre + half + SEGMENT_GAP) + 1.0
     spine_end = spine_east + (len(nets) - 1) * SPINE_PITCH
 
     drawing = Drawing()
@@ -504,8 +579,11 @@ def build(out):
     for column, anchor, side in ((west, 0.0, "west"), (east, spine_end + 2.0, "east")):
         y = 0.0
         for runs in column:
-            y = drawing.row(runs, y, anchor, side)
+            y = drawing.row(runs, y, centre if isinstance(runs, CentredRow) else anchor, side)
         top = max(top, y)
+    split = {net: count for net, count in drawing.local_rows.items() if count != 1}
+    if split:
+        sys.exit(f"layout_core: local nets in more than one row: {split}")
     spine = drawing.spines(nets, spine_west, spine_east, top)
     y_cap = 2.0
     for name, top_net, bottom_net, width, length in capacitors:

@@ -12,6 +12,8 @@ N0 = 1
 STEP = 3
 UNIT_W, UNIT_L = 0.3, 2.0
 RETURN_W, RETURN_L = 0.5, 2.0
+SOURCE_SWITCH_W = 0.5      # a unit's share, about 3% degeneration at typ
+RETURN_SWITCH_W = 0.25     # a unit's share, so nr's load follows the bit's weight
 END_DIFFUSION, SHARED_DIFFUSION = 0.34, 0.38
 
 # busq_fd
@@ -58,10 +60,13 @@ def netlist(n0):
         bar,
         f"* {'busq_qset.spice':<26}Q-setting pair Mnq1:Mnq2 with A trim",
         bar,
-        f"* A = ({n0} + {STEP}*trim_a)/{MNQ1_UNITS}. Mnq1 is node A's diode. A unit of Mnq2",
-        "* that is switched out is steered to vdd, so node A sees the same gates and",
-        "* drains at every code. Each Mnq2 unit's DC is returned into np by one vbp",
-        "* finger, which carries one Mnq1 unit's current.",
+        f"* A = ({n0} + {STEP}*trim_a)/{MNQ1_UNITS}. Mnq1 is node A's diode. Every Mnq2 unit's",
+        "* drain stays on np and a bit's switch opens its units' sources, so np's",
+        "* load does not change with the code. A bit's wiring then hangs on its own",
+        "* source net ns, which the switch holds at ground. Each Mnq2 unit's DC is",
+        "* returned into np by one vbp finger, which carries one Mnq1 unit's current.",
+        "* The returns of a bit and their switch are drawn together, so their drain",
+        "* net nr is short.",
         "",
         ".subckt busq_qset vdd vss na np vbp trim_a3 trim_a2 trim_a1 trim_a0",
     ]
@@ -76,21 +81,16 @@ def netlist(n0):
     lines.append(mos("mqr", "np", "vbp", "vdd", "vdd", "p", n0 * RETURN_W, RETURN_L, n0))
 
     for bit in range(3, -1, -1):
-        size = STEP * 2 ** bit
-        units, half = int(size), size % 1 == 0.5
-        drain, back, inverted = f"nd{bit}", f"nr{bit}", f"trim_ab{bit}"
-        lines += rule(f"Mnq2 trim_a{bit}, {size:g} units")
-        lines += [mos(f"mq2t{bit}_{i}", drain, "na", "vss", "vss", "n", UNIT_W, UNIT_L)
+        units = STEP * 2 ** bit
+        source, back, inverted = f"ns{bit}", f"nr{bit}", f"trim_ab{bit}"
+        lines += rule(f"Mnq2 trim_a{bit}, {units} units")
+        lines += [mos(f"mq2t{bit}_{i}", "np", "na", source, "vss", "n", UNIT_W, UNIT_L)
                   for i in range(units)]
-        if half:
-            lines.append(mos(f"mq2t{bit}_h", drain, "na", "vss", "vss", "n", UNIT_W, 2 * UNIT_L))
-        switch = max(1, units // 4)
-        lines.append(mos(f"msw{bit}", drain, f"trim_a{bit}", "np", "vss", "n", switch, 0.13, switch))
-        lines.append(mos(f"mst{bit}", drain, inverted, "vdd", "vss", "n", switch, 0.13, switch))
+        lines.append(mos(f"msw{bit}", source, f"trim_a{bit}", "vss", "vss", "n",
+                         units * SOURCE_SWITCH_W, 0.13, 2 ** bit))
         lines.append(mos(f"mqr{bit}", back, "vbp", "vdd", "vdd", "p", units * RETURN_W, RETURN_L, units))
-        if half:
-            lines.append(mos(f"mqr{bit}h", back, "vbp", "vdd", "vdd", "p", RETURN_W, 2 * RETURN_L))
-        lines.append(mos(f"msr{bit}", back, inverted, "np", "vdd", "p", switch, 0.13, switch))
+        lines.append(mos(f"msr{bit}", back, inverted, "np", "vdd", "p",
+                         units * RETURN_SWITCH_W, 0.13, 2 ** bit))
         lines.append(mos(f"mip{bit}", inverted, f"trim_a{bit}", "vdd", "vdd", "p", 0.6, 0.13))
         lines.append(mos(f"min{bit}", inverted, f"trim_a{bit}", "vss", "vss", "n", 0.3, 0.13))
 
