@@ -68,18 +68,20 @@ bit 3 first.
        bench of signoff/busq_fd.toml), which moves the current by 0.03%
    * - in
      - input
-     - signal current, low impedance, DC near one VGS (0.33 to 0.41 V at
-       the trimmed codes). The trim assumes a driver that draws v(in) over
-       20 kOhm, 16.7 to 20.4 uA over the corners
+     - signal current, low impedance, DC near one VGS. The trim assumes a
+       driver that draws v(in) over 20 kOhm (section 8)
    * - out
      - output
-     - signal current, high impedance, drives a busq_input. DC at the
-       trimmed codes -2.4, -0.5 and -1.6 uA at typ, slow_cold and fast_hot,
-       and -7.4 to +12.1 uA over the crossings
+     - signal current, high impedance, drives a busq_input. DC at codes
+       1000, 1000 -1.6, +0.1 and -1.9 uA at typ, slow_cold and fast_hot
+       (startup bench), and +22.1 uA at codes 1111, 1111 at ss, 85 C,
+       1.08 V (headroom bench). The sign-off run does not print the DC at
+       the trimmed codes
    * - trim_a[3:0]
      - input
      - A trim, static CMOS level, A = (1 + 3·code)/64. The reset code 0000 is
-       stable at every corner (Q 2.4 to 3.2)
+       stable at every corner (AC Q 2.5 to 3.4 at f0 code 1000 at typ,
+       slow_cold and fast_hot, codes bench)
    * - trim_f[3:0]
      - input
      - f0 trim, static CMOS level. Each bit scales one side of the bias
@@ -89,23 +91,30 @@ bit 3 first.
 
 The part powers up with both trim registers at 0000. The trim procedure
 picks the f0 code whose AC peak lies nearest 40 MHz at A code 1000, then the
-A code whose AC Q lies nearest 8, then the f0 code again at that A code. It
-then moves the A code by impulse transients until Q lies in 6.8 to 9.2 and
-one code above still decays, and among the codes that fit keeps the one
-nearest Q = 8 in 1/Q (busq/trim.py). The trim must be done with the
-system's own driver on in, because f0 and Q follow the DC that the driver
-draws (section 8). The codes hold at the condition where they were chosen
-only, so the host must trim again when the temperature or the supply moves
-(section 8).
+A code whose AC Q lies nearest 8, then the f0 code again at that A code. At
+-20 C and 1.32 V, A code 1000 does not decay at f0 code 1000 on typical or
+fast parts (its impulse envelope from 300 to 400 ns stays above half its
+first peak, and the ring grows on three of the ten typical samples of the
+sign-off run and on the nominal part and all ten samples of ``signoff sim
+signoff/busq.toml trim --corner fast_hot --at temp=-20``), so a host cannot
+read its peak there.
+The first f0 search there starts from the reset code 0000 instead, which
+decays at every corner. The procedure then moves the A code by impulse
+transients until Q lies in 6.8 to 9.2 and one code above still decays, and
+among the codes that fit keeps the one nearest Q = 8 in 1/Q (busq/trim.py).
+The trim must be done with the system's own driver on in, because f0 and Q
+follow the DC that the driver draws (section 8). The codes hold at the
+condition where they were chosen only, so the host must trim again when the
+temperature or the supply moves (section 8).
 
 3. Characteristics
 ==================
 
-The table below gives the figures of the sign-off run of 2026-12-24
-(``signoff run signoff/busq.toml``, after the drawn junction areas and the
-centred A trim) on the extracted core. The rows marked
-"ten samples" give the range over ten fixed-seed mismatch samples. The column
-"ss, 85 C" is ss at 85 C and 1.08 V with cap wcs.
+The table below gives the figures of the sign-off run of 2026-12-25
+(``signoff run signoff/busq.toml``, with the A trim's units switched at
+their sources) on the extracted core. The rows marked "ten samples" give
+the range over ten fixed-seed mismatch samples. The column "ss, 85 C" is ss
+at 85 C and 1.08 V with cap wcs.
 
 .. list-table::
    :header-rows: 1
@@ -118,67 +127,79 @@ centred A trim) on the extracted core. The rows marked
      - ss, 85 C
    * - Rejection at mid-scale codes (select)
      - at least 18 dB
-     - 25.5 dB
+     - 22.3 dB
      -
      -
      -
    * - Rejection after trim
      - at least 18 dB
-     - 21.5 dB
+     - 21.2 dB
+     - 22.7 dB
+     - 20.6 dB
      - 21.4 dB
-     - 19.6 dB
-     -
    * - f0 after trim
      - 38.8 to 41.2 MHz
-     - 40.32
      - 39.50
-     - 40.70
-     - 39.60
+     - 39.78
+     - 40.05
+     - 40.29
+   * - Q after trim
+     - 6.8 to 9.2
+     - 7.85
+     - 9.07
+     - 7.24
+     - 7.85
    * - Q after trim, ten samples
      - 6.8 to 9.2
-     - 7.45 to 8.64
-     - 7.22 to 8.97
-     - 7.19 to 8.94
-     - 7.30 to 8.78
+     - 7.19 to 8.92
+     - 7.26 to 8.97
+     - 7.74 to 9.03
+     - 7.17 to 9.04
+   * - 1/Q step from the chosen A code to either neighbour, ten samples
+     - at most 0.0384
+     - 0.030 to 0.032
+     - 0.030 to 0.033
+     - 0.029 to 0.030
+     - 0.031 to 0.032
    * - Ringing after 400 ns
      - at most 1%
-     - 0.20%
-     - 0.22%
-     - 0.05%
-     -
+     - 0.18%
+     - 0.42%
+     - 0.10%
+     - 0.18%
    * - Decay one A code above the chosen one, ten samples, worst
      - at most 0.5
-     - 0.056
-     -
-     -
-     - 0.051
+     - 0.046
+     - 0.050
+     - 0.048
+     - 0.052
    * - Codes f, A chosen
-     - 
-     - 0111, 0101
-     - 1000, 1000
-     - 1000, 0100
-     - 1101, 1011
+     -
+     - 0110, 0110
+     - 0111, 1001
+     - 1000, 0101
+     - 1100, 1100
    * - f0 and Q at code 1000, 1000 before trim
      - printed
-     - 41.0 MHz, 19.2
-     - 39.5 MHz, 8.1
-     - 39.6 MHz, 30.8
-     -
+     - 41.5 MHz, 13.3
+     - 41.5 MHz, 7.0
+     - 39.2 MHz, 19.0
+     - 37.0 MHz, 4.5
    * - THD at f0, 10 uA peak output
      - at most -35 dBc
-     - -40.0 dBc
-     - -38.2 dBc
-     - -46.4 dBc
+     - -40.9 dBc
+     - -38.1 dBc
+     - -48.4 dBc
      -
    * - Start-up, output within 1 uA
      - at most 2000 ns
-     - 991 ns
-     - 524 ns
-     - 1258 ns
+     - 723 ns
+     - 469 ns
+     - 862 ns
      -
    * - Power at 1.2 V, including bias
      - at most 1.5 mW
-     - 1.03 mW
+     - 1.01 mW
      -
      -
      -
@@ -187,45 +208,49 @@ centred A trim) on the extracted core. The rows marked
      -
      -
      -
-     - 882 nA (not met)
+     - 927 nA (not met)
    * - Dynamic range from -35 dBc to the noise
      - at least 40 dB (stretch)
-     - 24.4 dB
+     - 25.3 dB
      -
      -
      -
    * - f0 after trim with iref 10% low, high
      - 38.8 to 41.2 MHz
-     - 39.92, 39.95
-     - 40.49, 39.91
-     - 40.37, 40.46
-     - 39.77, 39.92
+     - 39.97, 40.07
+     - 39.34, 39.42
+     - 40.21, 40.53
+     - 39.61, 39.73
    * - Largest f0 step
      - at most 4%
-     - 3.92%
+     - 3.46%
      -
      -
      -
    * - Model peak against the transistors, worst of the 16 f0 codes and the trimmed codes
      - at most 3%
-     - 0.95%
-     - 0.67%
-     - 1.05%
+     - 0.17%
+     - 0.25%
+     - 0.15%
      -
    * - Q0 = 2 pi f0 CA/gm1 at the trimmed codes (model bench)
      - printed
-     - 1.03
-     - 0.98
-     - 1.05
+     - 0.99
+     - 0.96
+     - 1.01
      -
    * - A of the Mnq2 units, and the equivalent A of the loop phase (model bench)
      - printed
-     - 0.25, 0.62
-     - 0.38, 0.50
-     - 0.20, 0.64
+     - 0.29, 0.59
+     - 0.42, 0.48
+     - 0.24, 0.62
      -
 
-The output noise misses its row by a factor of about 4.4. With THD holding
+At tt, -20 C and 1.32 V the same run gives Q 7.39 to 8.73 after trim and
+1/Q steps of 0.028 to 0.032 next to the chosen A codes over ten samples
+(rows q_cold_high and a_step_cold_high).
+
+The output noise misses its row by a factor of about 4.6. With THD holding
 the tap's DC current, the output noise of this single-ended core falls only
 as the square root of the core current, so 200 nA would need about 22 times
 the current at equal density, far above the power row (doc/dynamic_range.rst
@@ -235,10 +260,10 @@ differential variant cancels HD2 and is the remedy.
 Most of the Q of this core comes from loop phase. The model bench writes
 Q = Q0/(1 - A - A_phase), where A is the Mnq2 units' ratio and A_phase the
 equivalent A that the phase of the np and Mpc mirrors adds, net of the node
-losses. The phase supplies 71, 56 and 76% of the enhancement at typ,
+losses. The phase supplies 67, 53 and 72% of the enhancement at typ,
 slow_cold and fast_hot. Because the mirror poles move with the corner, Q at
-code 1000 before trim runs from 8.1 to 30.8, and the formula of the first
-paragraph, with A alone, does not describe the part.
+code 1000 before trim runs from 7.0 to 19.0 over the corners, and the
+formula of the first paragraph, with A alone, does not describe the part.
 
 4. Changes from the published design
 ====================================
@@ -255,7 +280,9 @@ topology and changes the items below.
   are small and unequal (CA 48 fF, C3 0.58 pF, no CB).
 - Switched binary copies of Mnq2 form the 4-bit A trim, and a 4-bit bias
   trim sets f0. Both are static pins. They replace bulk-source Q tuning,
-  which NMOS on a shared p-substrate cannot offer.
+  which NMOS on a shared p-substrate cannot offer. Each trim bit opens its
+  units' sources, so their drains, and the load on the Mnq2 summing node
+  npl, stay the same at every code.
 - The reference is PTAT, which holds the loop gm over temperature.
 
 5. Operating points
@@ -274,32 +301,33 @@ carries whatever DC error is left at node A.
      - Mnq1, 64 units (uA)
      - Output DC (uA)
    * - typ
-     - 50.5
+     - 50.3
      - 50.2
-     - 62.1
-     - -1.72
+     - 61.8
+     - -1.60
    * - slow_cold
-     - 39.6
-     - 37.7
-     - 47.8
-     - -0.54
+     - 42.6
+     - 40.7
+     - 51.2
+     - +0.09
    * - fast_hot
-     - 63.2
-     - 64.0
-     - 77.9
-     - -1.64
+     - 60.3
+     - 61.5
+     - 74.6
+     - -1.90
 
 At ss, 85 C and 1.08 V with both codes at 1111 the headroom bench gives MnB
-86.2 uA, Mn5 80.1 uA and Mnq1 96.2 uA. Its least saturation margin is
--101 mV at Mpcr, which sets the cascode bias and only lowers it there, and
-the cascodes Mcas2 and Mcas keep -23 and +8 mV. The trimmed codes at that
-condition (1101, 1100) stay below the top codes.
+96.7 uA, Mn5 89.9 uA and Mnq1 106.2 uA. Its least saturation margin is
+-129 mV at Mpcr, which sets the cascode bias and only lowers it there, and
+the cascodes Mcas2 and Mcas keep -28 and +4 mV. In the bias block the
+output cascode Mncp and Mnbp sit 61 and 45 mV below saturation there. The
+trimmed codes at that condition (1100, 1100) stay below the top codes.
 
 6. Noise by device
 ==================
 
-The noise bench of the sign-off run (ss, 85 C, 1.08 V, cap wcs, codes 1101,
-1011 after trim) lists the ten largest contributions to the output noise,
+The noise bench of the sign-off run (ss, 85 C, 1.08 V, cap wcs, codes 1100,
+1100 after trim) lists the ten largest contributions to the output noise,
 integrated from 1 to 200 MHz, on the extracted core.
 
 .. list-table::
@@ -310,37 +338,37 @@ integrated from 1 to 200 MHz, on the extracted core.
      - Output noise (nA rms)
    * - Mpc2
      - C (mirror output)
-     - 340
+     - 358
    * - Mpc1
      - C (mirror input)
-     - 332
+     - 349
    * - Mpb
      - B (source)
-     - 320
+     - 336
    * - Mpsd
      - C (sink fold)
-     - 199
+     - 207
    * - MnA2
      - B (from node A)
-     - 193
+     - 202
    * - Mpp2
      - A (np mirror output)
-     - 190
-   * - Mnsc
-     - C (sink)
-     - 190
+     - 202
    * - Mpp1
      - A (np mirror input)
-     - 189
+     - 200
+   * - Mnsc
+     - C (sink)
+     - 200
    * - Mpr
      - npl (return)
-     - 187
+     - 197
    * - MnB3
      - C (copy of MnB)
-     - 182
+     - 191
    * - Total
      -
-     - 882
+     - 927
 
 7. Crossings
 ============
@@ -350,13 +378,17 @@ and the startup bench on the extracted core at the crossings of the
 specification's ranges (ss, 85 C, 1.08 V, cap wcs; ff, -20 C, 1.32 V, cap
 bcs; ff, 85 C, 1.08 V; ss, -20 C, 1.32 V; and each process with the opposite
 cap corner), the trim search with iref at 0.9 and 1.1 of nominal as well
-(doc/records.rst, sections 8 and 13). Every trim search and THD figure meets
-its limits there. Start-up settles at the reset code in 220 to 332 ns and at
-the trimmed codes in 406 to 539 ns at every crossing. The bottom f0 step
-reaches 4.16% of f0 at ss, -20 C, 1.08 V, cap bcs. Mid-scale A codes
-oscillate at ff, -20 C, 1.32 V, cap bcs (AC Q -13.2 at codes 1000, 1000),
+(doc/records.rst, sections 8 and 13). That run was made before the bias
+block was rebuilt and before the A trim's units were switched at their
+sources, and it has not been repeated. Every trim search and THD figure
+met its limits there. Start-up settled at the reset code in 220 to 332 ns
+and at the trimmed codes in 406 to 539 ns at every crossing. The bottom f0
+step reached 4.16% of f0 at ss, -20 C, 1.08 V, cap bcs. Mid-scale A codes
+oscillated at ff, -20 C, 1.32 V, cap bcs (AC Q -13.2 at codes 1000, 1000),
 so a part there must power up at the reset code, and the startup bench at
-mid-scale codes fails there (a listed miss).
+mid-scale codes failed there (a listed miss). On the current design the
+sign-off run holds Q and the A step at tt, -20 C, 1.32 V with ten samples
+(section 3).
 
 8. Trim over temperature, supply and driver
 ===========================================
@@ -365,7 +397,10 @@ The codes are chosen at one condition, and they hold there only.
 ``make held-trim`` trimmed a typical part at 1.2 V and 27 C and held its
 codes (0111, 0101) while the supply or the temperature moved alone, on the
 extracted core (doc/records.rst, section 11). The table below gives the
-held figures, each from the AC peak and the impulse transient.
+held figures, each from the AC peak and the impulse transient. They were
+made before the bias block was rebuilt and before the A trim's units were
+switched at their sources, and ``make held-trim`` has not been run on the
+current design.
 
 .. list-table::
    :header-rows: 1
@@ -395,20 +430,21 @@ held figures, each from the AC peak and the impulse transient.
      - 5.57
      - 0.002
 
-A supply step of 0.12 V already moves f0 out of its window at 1.32 V and Q
-above 9.2, and temperature alone moves f0 by -7.8 to +6.7%. A fast part
-(ff, cap bcs, 1.32 V) trimmed at 27 C to codes 0011, 0010 gives 42.63 MHz
-and Q 11.2 at -20 C. No held condition oscillates, but at ff, -20 C and
-1.32 V every A code from 0101 up oscillates at f0 code 1000, so a warm trim
-that chose such a code would oscillate when cold. The host must therefore
-trim again over temperature and supply, with both codes chosen by the procedure of section 2.
+In that run a supply step of 0.12 V already moved f0 out of its window at
+1.32 V and Q above 9.2, and temperature alone moved f0 by -7.8 to +6.7%. A
+fast part (ff, cap bcs, 1.32 V) trimmed at 27 C to codes 0011, 0010 gave
+42.63 MHz and Q 11.2 at -20 C. The host must therefore trim again over
+temperature and supply, with both codes chosen by the procedure of section
+2. Held codes can oscillate: a slow or fast part trimmed at 85 C and 1.08 V
+oscillates at -20 C and 1.32 V.
 
 The trim also assumes the driver's DC draw from in. The benches drive in
-from 20 kOhm to ground, which draws 16.7 to 20.4 uA over the corners
-(``make source-coupling``, doc/records.rst, section 12). At ss, 85 C,
-1.08 V with cap wcs, an AC-coupled 20 kOhm source trims to the same codes
-(1101, 1011) and gives 40.11 MHz and Q 7.86 against 39.60 MHz and Q 7.44 with
-the DC-coupled source. Trim must therefore be done with the system's own
+from 20 kOhm to ground, which drew 16.7 to 20.4 uA over the corners
+(``make source-coupling``, doc/records.rst, section 12, a run made before
+the bias block was rebuilt and not repeated since). At ss, 85 C,
+1.08 V with cap wcs, an AC-coupled 20 kOhm source trimmed to the same codes
+(1101, 1011) in that run and gave 40.11 MHz and Q 7.86 against 39.60 MHz and
+Q 7.44 with the DC-coupled source. Trim must therefore be done with the system's own
 driver.
 
 9. Model and trim yield
@@ -430,11 +466,11 @@ The row model_f0 compares the model's peak with the whole filter's AC peak
 at all 16 f0 codes at A code 1000 and at the codes that the transistor trim
 search chose. At f0 codes 0000, 1000 and 1111 the model repeats figures
 read at that code, so that part of the comparison is in-sample, and so are
-the trimmed codes at slow_cold and fast_hot, whose f0 code is 1000. The
-worst error lies at f0 code 0111, which the model interpolates. The 1/Q
-errors over A codes 0000 to 1000 are taken at the trimmed f0 code, so they
-too are in-sample at slow_cold and fast_hot. The table below gives the
-model bench's figures of the sign-off run.
+the trimmed codes at fast_hot, whose f0 code is 1000. The worst error lies
+at f0 codes 0110, 0111 and 1011 at typ, slow_cold and fast_hot, which the
+model interpolates. The 1/Q errors over A codes 0000 to 1000 are taken at
+the trimmed f0 code, so they too are in-sample at fast_hot. The table below
+gives the model bench's figures of the sign-off run of 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -444,40 +480,41 @@ model bench's figures of the sign-off run.
      - slow_cold
      - fast_hot
    * - Worst peak error (row model_f0, at most 3%)
-     - 0.95%
-     - 0.67%
-     - 1.05%
+     - 0.17%
+     - 0.25%
+     - 0.15%
    * - Worst 1/Q error over A codes 0000 to 1000
-     - -0.0021
-     - -0.0029
-     - -0.0026
+     - -0.0008
+     - -0.0016
+     - -0.0011
    * - sigma(1/Q) at codes 1000, 1000, ten transistor samples
-     - 0.0128
-     - 0.0169
-     - 0.0097
+     - 0.0171
+     - 0.0223
+     - 0.0131
    * - sigma(1/Q) at codes 1000, 1000, model of the same ten samples
-     - 0.0127
-     - 0.0167
-     - 0.0095
+     - 0.0169
+     - 0.0220
+     - 0.0128
    * - Trim yield over 10,000 parts (``make model-mc``, seed 1)
-     - 99.26%
      - 100%
-     - 99.62%
+     - 100%
+     - 100%
 
 The model bench also prints the model against the transistors at A codes
 1001 to 1111 at the trimmed f0 code and at the trimmed codes with iref 10%
 low (rows model_upper_a_f0, model_upper_a_inv_q, model_iref_low_f0 and
-model_iref_low_inv_q, printed only). At typ the trimmed f0 code 0111 was
-read by no bench, so both comparisons are out of sample there. At slow_cold
-and fast_hot the trimmed f0 code is 1000, where the qset bench read the
-Q-setting pair's columns at every A code, so at A codes 1001 to 1111 only
-the operating point and the other columns are out of sample. iref 10% low
+model_iref_low_inv_q, printed only). At typ and slow_cold the trimmed f0
+codes 0110 and 0111 were read by no bench, so both comparisons are out of
+sample there. At fast_hot the trimmed f0 code is 1000, where the qset bench
+read the Q-setting pair's columns at every A code, so at A codes 1001 to
+1111 only the operating point and the other columns are out of sample. iref
+10% low
 is a bias current that no bench read at any corner. The f0 errors are
 absolute, and the 1/Q errors are the model's less the transistors'. From
 the A code where the pole pair crosses into the right half plane Q is
 negative, and 1/Q runs on through zero. The table below gives the figures
-of the runs ``signoff sim signoff/busq.toml model --corner C --samples 0``
-at typ, slow_cold and fast_hot, from the model against the extracted core.
+of the model bench in the sign-off run of 2026-12-25, from the model
+against the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -487,33 +524,33 @@ at typ, slow_cold and fast_hot, from the model against the extracted core.
      - slow_cold
      - fast_hot
    * - Trimmed codes f, A
-     - 0111, 0101
-     - 1000, 1000
-     - 1000, 0100
+     - 0110, 0110
+     - 0111, 1001
+     - 1000, 0101
    * - Worst peak error, A codes 1001 to 1111 (A code)
-     - 0.86% (1001)
-     - 0.05% (1111)
-     - 0.12% (1111)
+     - 0.27% (1111)
+     - 0.24% (1001)
+     - 0.07% (1111)
    * - Worst 1/Q error, A codes 1001 to 1111 (A code)
-     - +0.0020 (1110)
-     - +0.0014 (1110)
-     - +0.0027 (1001)
+     - +0.0005 (1111)
+     - -0.0010 (1001)
+     - +0.0011 (1010)
    * - Peak, model and transistors, iref 10% low (MHz)
-     - 38.71, 38.47
-     - 37.51, 37.57
-     - 38.89, 39.02
+     - 37.39, 37.47
+     - 37.76, 37.66
+     - 38.16, 38.14
    * - Peak error, iref 10% low
-     - 0.64%
-     - 0.15%
-     - 0.34%
+     - 0.21%
+     - 0.26%
+     - 0.06%
    * - Q, model and transistors, iref 10% low
-     - 8.23, 8.21
-     - 8.26, 8.30
-     - 7.19, 7.14
+     - 8.06, 8.03
+     - 9.33, 9.20
+     - 7.60, 7.58
    * - 1/Q error, iref 10% low
-     - -0.0002
-     - +0.0006
-     - -0.0010
+     - -0.0005
+     - -0.0015
+     - -0.0004
 
 The Monte Carlo draws each part as a Gaussian about the nominal part with
 the covariance of the ten fixed-seed samples' deviations from their mean,
@@ -521,9 +558,9 @@ which has rank nine at most, and runs the trim search's rules on the model.
 Its sigma(1/Q) therefore repeats the samples' by construction. The model of
 the ten samples reads each sample's own set at f0 code 1000, so its spread
 at codes 1000, 1000 is in-sample too, and neither spread is a check of the
-model. The parts the Monte Carlo loses (74 at typ and 38 at fast_hot) find
-no A code inside the Q window, because one A step moves 1/Q by about as
-much as the window is wide.
+model. ``make model-mc`` of 2026-12-25 loses no part at any of the three
+corners, because one A step moves 1/Q by about 0.03, less than the
+window's 0.0384, so some code always lies inside it.
 
 10. Layout
 ==========
@@ -532,7 +569,13 @@ The core is drawn by tools/layout_core.py from the kit's PCells and passes
 KLayout DRC with the kit's deck and netgen LVS (``signoff run
 signoff/busq_core.toml``). Mnq1 and every Mnq2 unit form one common-centroid
 array of 9 x 13 units with a ring of dummies, so every A code keeps its
-centroid, and the mirror pairs that set Q are drawn ABBA ABBA.
+centroid, and the mirror pairs that set Q are drawn ABBA ABBA. The array
+sits under the spines, which halves its tracks. A trim bit's source net
+floats while the bit is off, so its tracks and spine run between rails and
+trim lines, away from npl and node A. Each bit's return fingers sit beside
+their switch, and the return net that joins npl with the bit is 2.6, 4.4,
+8.7 and 17 fF for bits 0 to 3, in the ratio of their weights. npl's spine
+has a free track on either side.
 
 .. image:: figures/busq_core_layout.png
 
@@ -545,14 +588,14 @@ figure and Magic's extraction.
    * - Figure
      - Value
    * - Area
-     - 61,835 um^2 (296.7 x 208.1 um)
+     - 65,802 um^2 (314.1 x 209.2 um)
    * - Drawn MIM capacitance
      - 0.63 pF (CA 48 fF, C3 0.58 pF)
    * - Node totals
-     - 2.23, 0.85 and 1.01 pF on nodes A, B and C at typ (model bench),
+     - 2.06, 0.85 and 1.01 pF on nodes A, B and C at typ (model bench),
        gates, junctions, wiring and the drawn capacitors
    * - Wiring on nodes A, B and C
-     - 412, 133 and 127 fF
+     - 417, 136 and 135 fF
 
 The capacitance ratio 3Q/(Q^2 + 2) of the published design compares equal
 capacitors in a loop whose Q comes from A alone. It does not apply to this
@@ -568,34 +611,32 @@ it against the schematic.
 11. Plots
 =========
 
-The figures below are made by tools/plots.py (``make plots``), which names
-each run and its corner in doc/figures/captions.txt. Every one simulates the
-extracted core. They were drawn before the merged netlist took the drawn
-junction areas and before the A trim was centred in the Q window, so their
-figures differ slightly from the tables above. ``make plots`` was not run
-again.
+The figures below are made by tools/plots.py (``make plots``, run on
+2026-12-25 on the current design), which names each run and its corner in
+doc/figures/captions.txt. Every one simulates the extracted core.
 
 .. image:: figures/ac_a_codes.png
 
-The AC response over the 16 A codes at f0 code 1000 and typ. A codes 1010
-and above oscillate there (dashed), and the trim picks 0101.
+The AC response over the 16 A codes at f0 code 1000 and typ. A codes 1011
+and above oscillate there (dashed), and the trim picks 0110 at f0 code 0110.
 
 .. image:: figures/ac_f_codes.png
 
 The AC response over the 16 f0 codes at A code 1000 and typ. The peak moves
-from 31.9 to 50.6 MHz.
+from 31.8 to 51.8 MHz.
 
 .. image:: figures/impulse.png
 
-The impulse response at typ after trim, at the chosen A code 0101 and one
-code above. Both decay to under 1.5% of the first peak from 300 to 400 ns.
+The impulse response at typ after trim, at the chosen A code 0110 and one
+code above. They decay to 0.9% and 2.7% of the first peak from 300 to
+400 ns.
 
 .. image:: figures/thd_amplitude.png
 
 THD at 40 MHz against the output's peak amplitude at typ after trim. It is
--40.0 dBc at 10 uA.
+-40.9 dBc at 10 uA.
 
 .. image:: figures/noise_density.png
 
 The output noise density at ss, 85 C, 1.08 V after trim, which integrates to
-968 nA from 1 to 200 MHz in the plot's run.
+927 nA from 1 to 200 MHz.

@@ -7,9 +7,11 @@ from the first review of the plan, R11 and R12 from a second reading of
 the plan and the specification, R13 to R17 from a reading of the first
 transistor-level cut, R18 to R25 from a reading of the drawn core, its
 benches and its model, R26 to R30 from a review of the fully
-differential variant busq_fd before its first cut, and R31 to R36 from a
-reading of busq_fd's first cut and of busq's model. Each names the failing case, its severity,
-the fix or the reason for none, and the bench, test or run that covers it.
+differential variant busq_fd before its first cut, R31 to R36 from a
+reading of busq_fd's first cut and of busq's model, and R43 and R44 from
+runs of busq's drawn core at tt, -20 C, 1.32 V and at held codes. Each
+names the failing case, its severity, the fix or the reason for none, and
+the bench, test or run that covers it.
 A covering run that comes with later work is marked as later.
 
 .. list-table::
@@ -152,7 +154,8 @@ A covering run that comes with later work is marked as later.
        oscillator.
      - medium
      - The pin table names A code 0000 as the reset code. Its AC Q is 2.5
-       to 3.5 over the corners and 2.1 to 5.6 over the crossings.
+       to 3.4 at typ, slow_cold and fast_hot (codes bench of the sign-off
+       run).
      - codes bench at every corner (row reset_code_q); the crossings.
    * - R17
      - The bench drove the iref pin from a behavioural source, so the pin's
@@ -377,3 +380,16 @@ A covering run that comes with later work is marked as later.
        table below it.
      - noise bench at ss, 85 C, 1.08 V (noise_role_* figures); reading of
        the cells.
+   * - R43
+     - At tt, -20 C, 1.32 V the drawn core's A step reached 0.048 against
+       the 0.0384 window, and one sample found no A code.
+     - medium
+     - Trim units switched at their sources, returns beside their switch.
+     - rows a_step, a_step_cold_high, q_cold_high.
+   * - R44
+     - The datasheet said no held condition oscillates, yet slow and fast
+       parts trimmed at 85 C, 1.08 V oscillate at -20 C, 1.32 V.
+     - low
+     - Sentence withdrawn. The re-trim statement says held codes can
+       oscillate.
+     - reading of the datasheet.

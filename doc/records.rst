@@ -8,6 +8,9 @@ with junction areas and estimated wire loads) before the core was drawn, and
 section 7 from the drawn core's extraction. None comes from the model. Each
 section names the command that made it. Figures from the sign-off run are
 those of ``signoff run signoff/busq.toml`` on the design of that time.
+Sections 8 and 11 to 13 were made before busq_bias was rebuilt and before
+the A trim's units were switched at their sources, and none of them has
+been run again on the current design.
 
 1. Operating point
 ==================
@@ -498,6 +501,13 @@ part trims to f0 code 0110 at typ and 0111 at fast_hot, one code below the
 transistors' 0111 and 1000, because the model's peak at the codes below
 1000 is 0.7 to 1.1% high.
 
+On the current design, with the A trim's units switched at their sources,
+``make model-mc`` of 2026-12-25 loses no part at typ, slow_cold or fast_hot.
+Q after trim runs from 7.07 to 9.15, 7.05 to 9.20 and 7.14 to 9.13. The two
+most frequent f0 codes are 0110 and 0111 at typ, 0111 and 1000 at slow_cold
+and 1000 and 1001 at fast_hot, and the two most frequent A codes are 0110
+and 0111, 1001 and 1000, and 0101 and 0110.
+
 10. Core bench bias
 ===================
 
@@ -624,11 +634,11 @@ puts Q at 9.68, above 9.2. Temperature alone at 1.2 V spans 36.9 to
 specification over its ranges, so the host must trim again when the
 temperature or the supply moves.
 
-No held condition oscillates. The fast part trimmed at 27 C keeps A code
-0010 and rings with Q 11.2 at -20 C. At that corner A codes 0101 and above
-oscillate at f0 code 1000 (the codes bench at ff, -20 C, 1.32 V, cap bcs in
-section 13 gives AC Q -144.9 at A code 0101), so a warm trim that chose
-A code 0101 or above would oscillate when cold.
+The fast part trimmed at 27 C keeps A code 0010 and rings with Q 11.2 at
+-20 C. At that corner A codes 0101 and above oscillate at f0 code 1000 (the
+codes bench at ff, -20 C, 1.32 V, cap bcs in section 13 gives AC Q -144.9 at
+A code 0101), so a warm trim that chose A code 0101 or above would oscillate
+when cold.
 
 12. Driver DC draw
 ==================

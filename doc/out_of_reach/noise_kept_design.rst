@@ -32,6 +32,7 @@ Output noise, schematic                    839 nA       at most 200 nA
 Output noise, extracted core, first run    968 nA       at most 200 nA
 Output noise, extracted core, drawn AS/AD  882 nA       at most 200 nA
 Output noise, rebuilt bias block           975 nA       at most 200 nA
+Output noise, source-switched A trim       927 nA       at most 200 nA
 THD at 10 uA peak, typ, extracted core     -40.0 dBc    at most -35 dBc
 THD at 10 uA peak, cold crossings          -36.0 dBc    at most -35 dBc
 Power at typ, 1.2 V, extracted core        1.03 mW      at most 1.5 mW
@@ -48,7 +49,9 @@ square root of the core current at constant density, so 200 nA needs about
 noise rises to 968 nA, and 882 nA once the merged extraction took the
 drawn junction areas and the A trim search aimed at the window's middle.
 With the rebuilt bias block, whose f0 trim reaches 5% further at its top,
-the sign-off run gives 975 nA at the same condition. The two inverting PMOS mirrors that the single-ended
-topology needs are the largest sources. The fully differential variant
+the sign-off run gave 975 nA at the same condition, and with the A trim's
+units switched at their sources it gives 927 nA (sign-off run of
+2026-12-25). The two inverting PMOS mirrors that the single-ended topology
+needs are the largest sources. The fully differential variant
 busq_fd removes both mirrors and meets the noise row, so the single-ended
 core keeps this design with the row unmet.

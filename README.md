@@ -33,63 +33,70 @@ loads.
 
 ## 2 Results
 
-The table below gives the figures of the last full sign-off run
-(`signoff run signoff/busq.toml`, 2026-12-24, after the drawn junction areas and the centred A trim). The core is simulated from its
-extraction (the merged netlist of section 6, with every capacitor that Magic
-extracts), and the bias block, the input stage and the testbench load from
-their schematics with junction areas and estimated wire loads. The sign-off
+The table below gives the figures of the sign-off run `signoff run
+signoff/busq.toml` of 2026-12-25, on the design with the A trim's units
+switched at their sources. The core is simulated from its extraction (the
+merged netlist of section 6, with every capacitor that Magic extracts), and
+the bias block, the input stage and the testbench load from their
+schematics with junction areas and estimated wire loads. The sign-off
 labels such a run "schematic", because part of it is. The model's row
-compares the model's peak with the transistors' at every f0 code and at
-the trimmed codes (the datasheet's section 9, "Model and trim yield",
-describes the model). The four rows marked "out of sample" come from the
-model bench alone (`signoff sim signoff/busq.toml model --corner C
---samples 0`) on the same design, not from the sign-off run. The rows marked "ten samples" give the range over ten fixed-seed
-mismatch samples. The others are nominal. The column "ss, 85 C" is the noise
-row's condition (ss, 85 C, 1.08 V, cap wcs). The last column names the bench
-that printed the figure.
+compares the model's peak with the transistors' at every f0 code and at the
+trimmed codes (the datasheet's section 9, "Model and trim yield", describes
+the model), and the rows marked "out of sample" compare it where it read
+nothing. The rows marked "ten samples" give the range over ten fixed-seed
+mismatch samples. The others are nominal. The column "ss, 85 C" is the
+noise row's condition (ss, 85 C, 1.08 V, cap wcs). The last column names
+the bench that printed the figure.
 
 | Figure | Limit | typ | slow_cold | fast_hot | ss, 85 C | Run |
 |--------|-------|-----|-----------|----------|----------|-----|
-| Rejection at mid-scale codes | at least 18 dB | 25.5 dB | | | | select |
-| Rejection after trim | at least 18 dB | 21.5 dB | 21.4 dB | 19.6 dB | | trim |
-| f0 after trim | 38.8 to 41.2 MHz | 40.32 | 39.50 | 40.70 | 39.60 | trim |
-| Q after trim, ten samples | 6.8 to 9.2 | 7.45 to 8.64 | 7.22 to 8.97 | 7.19 to 8.94 | 7.30 to 8.78 | trim |
-| Ringing after 400 ns | at most 1% | 0.20% | 0.22% | 0.05% | | trim |
-| Decay at the chosen A code, ten samples, worst | at most 0.5 | 0.016 | | | | trim |
-| Decay one A code above, ten samples, worst | at most 0.5 | 0.056 | | | 0.051 | trim |
-| Codes f, A chosen | | 0111, 0101 | 1000, 1000 | 1000, 0100 | 1101, 1011 | trim |
-| f0 at code 1000, untrimmed | printed | 41.02 MHz | 39.50 MHz | 39.64 MHz | | trim |
-| Q at code 1000, untrimmed | printed | 19.2 | 8.1 | 30.8 | | trim |
-| THD at 10 uA peak output | at most -35 dBc | -40.0 dBc | -38.2 dBc | -46.4 dBc | | thd |
-| Start-up, output within 1 uA | at most 2000 ns | 991 ns | 524 ns | 1258 ns | | startup |
-| Power at 1.2 V | at most 1.5 mW | 1.03 mW | | | | power |
-| Output noise, 1 to 200 MHz | at most 200 nA | | | | 882 nA, open | noise |
-| Dynamic range (stretch) | at least 40 dB | 24.4 dB | | | | dr |
-| Q at the reset code 0000 (own row) | 1 to 100 | 2.99 | 2.43 | 3.26 | | codes |
+| Rejection at mid-scale codes | at least 18 dB | 22.3 dB | | | | select |
+| Rejection after trim | at least 18 dB | 21.2 dB | 22.7 dB | 20.6 dB | 21.4 dB | trim |
+| f0 after trim | 38.8 to 41.2 MHz | 39.50 | 39.78 | 40.05 | 40.29 | trim |
+| Q after trim | 6.8 to 9.2 | 7.85 | 9.07 | 7.24 | 7.85 | trim |
+| Q after trim, ten samples | 6.8 to 9.2 | 7.19 to 8.92 | 7.26 to 8.97 | 7.74 to 9.03 | 7.17 to 9.04 | trim |
+| 1/Q step from the chosen A code to either neighbour, nominal and ten samples (own row) | at most 0.0384 | 0.030; 0.030 to 0.032 | 0.030; 0.030 to 0.033 | 0.029; 0.029 to 0.030 | 0.031; 0.031 to 0.032 | trim |
+| Ringing after 400 ns | at most 1% | 0.18% | 0.42% | 0.10% | 0.18% | trim |
+| Decay at the chosen A code, ten samples, worst | at most 0.5 | 0.016 | 0.016 | 0.017 | 0.017 | trim |
+| Decay one A code above, ten samples, worst | at most 0.5 | 0.046 | 0.050 | 0.048 | 0.052 | trim |
+| Codes f, A chosen | | 0110, 0110 | 0111, 1001 | 1000, 0101 | 1100, 1100 | trim |
+| f0 at code 1000, untrimmed | printed | 41.50 MHz | 41.55 MHz | 39.22 MHz | 37.00 MHz | trim |
+| Q at code 1000, untrimmed | printed | 13.3 | 7.0 | 19.0 | 4.5 | trim |
+| THD at 10 uA peak output | at most -35 dBc | -40.9 dBc | -38.1 dBc | -48.4 dBc | | thd |
+| Start-up, output within 1 uA | at most 2000 ns | 723 ns | 469 ns | 862 ns | | startup |
+| Power at 1.2 V | at most 1.5 mW | 1.01 mW | | | | power |
+| Output noise, 1 to 200 MHz | at most 200 nA | | | | 927 nA, open | noise |
+| Dynamic range (stretch) | at least 40 dB | 25.3 dB | | | | dr |
+| Q at the reset code 0000 (own row) | 1 to 100 | 3.11 | 2.51 | 3.44 | | codes |
 | Q rises with the A code (own row) | 1 | 1 | | | | codes |
 | f0 rises with the f0 code (own row) | 1 | 1 | | | | codes |
-| Largest f0 step (own row) | at most 4% | 3.92% | | | | codes |
-| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 39.92, 39.95 | 40.49, 39.91 | 40.37, 40.46 | 39.77, 39.92 | trim_iref_low, trim_iref_high |
-| Least saturation margin at codes 1111, 1111 (printed) | | | | | -101 mV (Mpcr, cascode bias) | headroom |
-| Core alone, peak at A code 0011 (own row, busq_core.toml) | 30 to 50 MHz | 42.4 MHz | 42.0 MHz | 40.2 MHz | | core |
-| Model peak against transistors, worst of 16 f0 codes and the trimmed codes | at most 3% | 0.95% | 0.67% | 1.05% | | model |
-| Model 1/Q error over A codes 0000 to 1000, worst (printed) | | -0.0021 | -0.0029 | -0.0026 | | model |
-| Model peak against transistors, A codes 1001 to 1111 at the trimmed f0 code, worst (printed, out of sample) | | 0.86% | 0.05% | 0.12% | | model |
-| Model 1/Q error, A codes 1001 to 1111 at the trimmed f0 code, worst (printed, out of sample) | | +0.0020 | +0.0014 | +0.0027 | | model |
-| Model peak against transistors, trimmed codes, iref 10% low (printed, out of sample) | | 0.64% | 0.15% | 0.34% | | model |
-| Model 1/Q error, trimmed codes, iref 10% low (printed, out of sample) | | -0.0002 | +0.0006 | -0.0010 | | model |
-| Q0 (2 pi f0 CA/gm1) at the trimmed codes (printed) | | 1.03 | 0.98 | 1.05 | | model |
-| A of the Mnq2 units, and the loop phase's equivalent A (printed) | | 0.25, 0.62 | 0.38, 0.50 | 0.20, 0.64 | | model |
-| Loop phase's share of the enhancement (printed) | | 71% | 56% | 76% | | model |
-| sigma(1/Q) at codes 1000, 1000: ten transistor samples, model parts drawn from them (printed, not independent) | | 0.0128, 0.0126 | 0.0169, 0.0166 | 0.0097, 0.0094 | | model |
+| Largest f0 step (own row) | at most 4% | 3.46% | | | | codes |
+| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 39.97, 40.07 | 39.34, 39.42 | 40.21, 40.53 | 39.61, 39.73 | trim_iref_low, trim_iref_high |
+| Least saturation margin at codes 1111, 1111 (printed) | | | | | -129 mV (Mpcr, cascode bias) | headroom |
+| Core alone, peak at A code 0011 (own row, busq_core.toml) | 30 to 50 MHz | 42.9 MHz | 42.6 MHz | 40.6 MHz | | core |
+| Model peak against transistors, worst of 16 f0 codes and the trimmed codes | at most 3% | 0.17% | 0.25% | 0.15% | | model |
+| Model 1/Q error over A codes 0000 to 1000, worst (printed) | | -0.0008 | -0.0016 | -0.0011 | | model |
+| Model peak against transistors, A codes 1001 to 1111 at the trimmed f0 code, worst (printed, out of sample) | | 0.27% | 0.24% | 0.07% | | model |
+| Model 1/Q error, A codes 1001 to 1111 at the trimmed f0 code, worst (printed, out of sample) | | +0.0005 | -0.0010 | +0.0011 | | model |
+| Model peak against transistors, trimmed codes, iref 10% low (printed, out of sample) | | 0.21% | 0.26% | 0.06% | | model |
+| Model 1/Q error, trimmed codes, iref 10% low (printed, out of sample) | | -0.0005 | -0.0015 | -0.0004 | | model |
+| Q0 (2 pi f0 CA/gm1) at the trimmed codes (printed) | | 0.99 | 0.96 | 1.01 | | model |
+| A of the Mnq2 units, and the loop phase's equivalent A (printed) | | 0.29, 0.59 | 0.42, 0.48 | 0.24, 0.62 | | model |
+| Loop phase's share of the enhancement (printed) | | 67% | 53% | 72% | | model |
+| sigma(1/Q) at codes 1000, 1000: ten transistor samples, model parts drawn from them (printed, not independent) | | 0.0171, 0.0170 | 0.0223, 0.0221 | 0.0131, 0.0128 | | model |
+
+At tt, -20 C and 1.32 V, the crossing with the widest A steps before the
+trim units were switched at their sources, the own rows give Q 7.39 to 8.73
+and 1/Q steps of 0.028 to 0.032 over ten samples, and the decay one code
+above is at most 0.042.
 
 Most of this core's Q comes from loop phase rather than from the Mnq2
 units. The model bench writes Q = Q0/(1 - A - A_phase), with Q0 = 2 pi f0
 CA/gm1 near 1, A the Mnq2 units' ratio and A_phase the equivalent that the
 phase of the np and Mpc mirrors (wide PMOS gates at L = 0.5 um) adds, net
-of the node losses. The phase supplies 56 to 76% of the enhancement, and it
-moves with the corner, which is why Q at code 1000 before trim runs from 8
-to 31.
+of the node losses. The phase supplies 53 to 72% of the enhancement, and it
+moves with the corner, which is why Q at code 1000 before trim runs from 7
+to 19.
 
 The model is the extracted core linearised at 40 MHz. It reads the
 conductance and capacitance between the core's signal nodes at f0 codes
@@ -97,28 +104,31 @@ conductance and capacitance between the core's signal nodes at f0 codes
 current, and adds each A code's step from the qset bench at f0 code 1000.
 No peak or Q of the filter enters it, but at f0 codes 0000, 1000 and 1111
 the model's row compares the filter with figures read at that code, as it
-does at the trimmed codes of slow_cold and fast_hot, whose f0 code is 1000. At
-typ the trimmed f0 code 0111 was read by no bench, and the model holds
-there within 0.86% in f0 and 0.002 in 1/Q over A codes 1001 to 1111, and
-within 0.64% and 0.0002 with iref 10% low. At slow_cold and fast_hot the
-qset bench read the Q-setting pair's columns at A codes 1001 to 1111 at f0
-code 1000, so only their operating point and the other columns are out of
+does at the trimmed codes of fast_hot, whose f0 code is 1000. At typ and
+slow_cold the trimmed f0 codes 0110 and 0111 were read by no bench, and the
+model holds there within 0.27% in f0 and 0.0010 in 1/Q over A codes 1001 to
+1111, and within 0.26% and 0.0015 with iref 10% low. At fast_hot the qset
+bench read the Q-setting pair's columns at A codes 1001 to 1111 at f0 code
+1000, so only their operating point and the other columns are out of
 sample there. The model's Monte Carlo draws a Gaussian fitted to the ten
 samples' deviations, so its sigma(1/Q) repeats theirs by construction and
 checks nothing.
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
-prints. The output noise misses its row by a factor of about 4.4. The
+prints. The output noise misses its row by a factor of about 4.6. The
 dynamic range budget (`doc/dynamic_range.rst`) shows why this single-ended
 core cannot reach 200 nA within the power row, after three recorded design
 attempts on the schematic (best 628 nA, in an attempt that misses the THD
 row). The crossings of the specification's ranges (`make crossings`) ran on
-the extracted core and are recorded in `doc/records.rst`. Every trim search
-and THD figure meets its limits there. The startup bench at mid-scale codes
-does not settle at ff, -20 C, 1.32 V, cap bcs, where those codes oscillate,
-and that case stands in the pending list. The datasheet (`doc/datasheet.rst`) gathers the figures,
-the operating points, the noise by device, the crossings, the model's trim
-yield, the layout and the plots.
+the extracted core before the bias block was rebuilt and before the A
+trim's units were switched at their sources, and are recorded in
+`doc/records.rst`. Every trim search and THD figure met its limits there.
+The startup bench at mid-scale codes did not settle at ff, -20 C, 1.32 V,
+cap bcs, where those codes oscillate, and that case stands in the pending
+list. `make crossings` has not been run on the current design. The
+datasheet (`doc/datasheet.rst`) gathers the figures, the operating points,
+the noise by device, the crossings, the model's trim yield, the layout and
+the plots.
 
 ## 3 busq_fd, the fully differential variant
 
@@ -184,7 +194,7 @@ schematic. Each input is driven from its own Norton source of 20 kOhm and
 
 The figures come from the sign-off run `signoff run signoff/busq_fd.toml`
 of 2026-12-24 in CI's clean-clone run, all from the schematic. The output
-noise is 127 nA against busq's 975 nA at the same condition. Grouped by
+noise is 127 nA against busq's 927 nA at the same condition. Grouped by
 device role over both halves it is led by the node B sources Mpb (64 nA),
 the node A sources Mpa (49 nA) and the tap returns Mpt (44 nA). The drains'
 loss still spreads by 0.087 gm1 on node A and 0.068 gm1 on node B over the
@@ -205,7 +215,7 @@ bit 3 first, and code 1000 is the design centre at the typical corner.
 | vss         | ground    | |
 | iref        | input     | 20 uA at 27 C within +-10%, proportional to absolute temperature, sunk from the pin by the host's reference, which sits about 0.35 V above vss at ss, 85 C and 1.08 V |
 | in          | input     | signal current, low impedance, DC near one VGS |
-| out         | output    | signal current, high impedance, DC within 1.8 uA of balance at the three corners and mid-scale codes (startup bench, extracted core), drives a busq_input |
+| out         | output    | signal current, high impedance, DC within 1.9 uA of balance at the three corners and mid-scale codes (startup bench, extracted core), drives a busq_input |
 | trim_a[3:0] | input     | A trim, static CMOS level, A = (1 + 3·code)/64; reset code 0000 is stable at every corner |
 | trim_f[3:0] | input     | f0 trim, static CMOS level; each bit scales one side of the bias chain, trim_f0 by 63/59, trim_f1 by 57/50, trim_f2 by 26/20 and trim_f3 by 44/26, so the steps are near equal over 2.68 times |
 
@@ -226,7 +236,9 @@ topology and changes the items below.
   and its wiring alone, without a drawn CB.
 - Switched binary copies of Mnq2 form the 4-bit A trim, and a 4-bit bias trim
   sets f0. Both are static pins. They replace bulk-source Q tuning, which NMOS
-  on a shared p-substrate cannot offer.
+  on a shared p-substrate cannot offer. Each trim bit opens its units'
+  sources, so their drains, and the load on the Mnq2 summing node npl, stay
+  the same at every code.
 - The reference is PTAT, which holds the loop gm over temperature.
 
 The design failures met on the way, with cause and fix, are in
@@ -243,7 +255,11 @@ is a row of fingers. Metal2 runs only vertically from a column or a gate
 strap to a Metal3 track, Metal3 only horizontally, and Metal4 spines join the
 tracks of a net between the NMOS rows on the left and the PMOS rows on the
 right. Mnq1 and every Mnq2 unit form one common-centroid array of 9 x 13
-units with a ring of dummies, so every A code keeps its centroid. The
+units with a ring of dummies, so every A code keeps its centroid. The array
+sits under the spines, which halves its tracks. A trim bit's source net
+floats while the bit is off, so it runs between rails and trim lines, away
+from npl and node A, and each bit's return fingers sit beside their switch,
+so the return net that joins npl with the bit stays short. The
 mirror pairs that set Q (Mpc1:Mpc2 and Mpp1:Mpp2) are drawn ABBA ABBA, MnB2,
 MnB and Mn5 sit side by side between dummies, the node C sink and its diode
 and the three cascodes are interdigitated, and Mpa's row sits between the
@@ -258,12 +274,12 @@ The figure is made by `make layout-png` from the GDS of the current
 
 | Figure | Value |
 |--------|-------|
-| Area (LVS figure busq_core.area_um2) | 61,835 um^2 (296.7 x 208.1 um) |
+| Area (LVS figure busq_core.area_um2) | 65,802 um^2 (314.1 x 209.2 um) |
 | Drawn MIM capacitance | 0.63 pF (CA 48 fF, C3 0.58 pF) |
-| Node totals of nodes A, B and C at typ (model bench) | 2.23, 0.85 and 1.01 pF |
-| Extracted wiring on nodes A, B and C | 412 fF, 133 fF, 127 fF |
+| Node totals of nodes A, B and C at typ (model bench) | 2.06, 0.85 and 1.01 pF |
+| Extracted wiring on nodes A, B and C | 417 fF, 136 fF, 135 fF |
 | DRC (KLayout, kit deck), LVS (netgen) | zero errors, match |
-| LU.b and wide-metal spacing (`make layout-rules`) | pass, N+ at most 16.0 um from a tie |
+| LU.b and wide-metal spacing (`make layout-rules`) | pass, N+ at most 15.8 um from a tie |
 
 The node totals hold gates, junctions, wiring and the drawn capacitors. The
 capacitance ratio 3Q/(Q^2 + 2) of "A CMOS Current-Mode Band-Pass Filter with
