@@ -85,10 +85,9 @@ the bench that printed the figure.
 | Loop phase's share of the enhancement (printed) | | 67% | 53% | 72% | | model |
 | sigma(1/Q) at codes 1000, 1000: ten transistor samples, model parts drawn from them (printed, not independent) | | 0.0171, 0.0170 | 0.0223, 0.0221 | 0.0131, 0.0128 | | model |
 
-At tt, -20 C and 1.32 V, the crossing with the widest A steps before the
-trim units were switched at their sources, the own rows give Q 7.39 to 8.73
-and 1/Q steps of 0.028 to 0.032 over ten samples, and the decay one code
-above is at most 0.042.
+At tt, -20 C and 1.32 V the own rows give Q 7.39 to 8.73 and 1/Q steps of
+0.028 to 0.032 over ten samples, and the decay one code above is at most
+0.042.
 
 Most of this core's Q comes from loop phase rather than from the Mnq2
 units. The model bench writes Q = Q0/(1 - A - A_phase), with Q0 = 2 pi f0
