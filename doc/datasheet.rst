@@ -388,7 +388,8 @@ oscillated at ff, -20 C, 1.32 V, cap bcs (AC Q -13.2 at codes 1000, 1000),
 so a part there must power up at the reset code, and the startup bench at
 mid-scale codes failed there (a listed miss). On the current design the
 sign-off run holds Q and the A step at tt, -20 C, 1.32 V with ten samples
-(section 3).
+(section 3), and the trim bench alone at the six crossings finds codes with
+Q 7.30 to 8.66 and A steps of 0.029 to 0.031 (doc/records.rst, section 16).
 
 8. Trim over temperature, supply and driver
 ===========================================

@@ -511,7 +511,8 @@ At tt, -20 C and 1.32 V the trim bench on the extracted core chose A code
 0011 with a 1/Q step of 0.048 to code 0100, against the Q window's 0.0384.
 Over ten samples the step next to the chosen code ran from 0.038 to 0.050,
 and sample 3 found no A code inside the window (Q 6.54 at 0011, 9.77 at
-0100). The schematic core gives 0.029 to 0.034 at every code there.
+0100). The schematic core gives 0.030 to 0.034 at every code up to 1010
+there.
 
 Each trim bit was steered at its drains, so its drain net nd and its return
 net nr joined npl while the bit was on and sat on vdd while it was off. Their
@@ -520,8 +521,9 @@ adjacent bits ran side by side (48, 34 and 15 fF between nd3, nd2, nd1 and
 nd0, 31, 26 and 16 fF between the nr nets, 19 fF from nr0 to npl). npl's
 pole sets much of the loop's phase, so its load, and with it Q, moved with
 the bit pattern. With the couplings moved to ground in the netlist the steps
-below code 0111 were 0.035 to 0.042, and with every trim net's capacitance
-removed they were 0.027 to 0.033.
+below code 0111 were 0.034 to 0.044, and with every trim net's capacitance
+removed they were 0.027 to 0.033 up to code 1000 (AC over the A codes at
+f0 code 0100, outside the sign-off).
 
 Every Mnq2 unit's drain now stays on npl and each bit switches its units'
 sources to ground (0.5 um of switch a unit, about 3% degeneration). A bit's
@@ -531,12 +533,13 @@ local net of 2.6 to 17 fF in the ratio of the weights. A first layout left
 the ns spines beside npl's, and an ns net that floats while its bit is off
 still loaded npl through 4 to 22 fF, so the steps alternated between 0.022
 and 0.037. The ns spines and tracks now lie between rails and trim lines.
-The drains' wiring stays on npl at every code, which raised Q at ff, -20 C,
-1.32 V to 7.99 at A code 0000 and left no code below. npl's spine has a free
-track on either side, and the array sits under the spines, which brings that
-Q back to 6.68.
+The drains' wiring stays on npl at every code, which raised the AC Q at ff,
+-20 C, 1.32 V and f0 code 0011 to 7.99 at A code 0000 and left no code
+below. The array now sits under the spines and npl's spine has a free track
+on either side, which brings that Q back to 6.68 (AC over the A codes on the
+merged netlist, outside the sign-off).
 
-The trim bench now gives steps of 0.029 to 0.031 next to the chosen codes at
+The trim bench now gives steps of 0.029 to 0.030 next to the chosen codes at
 the three corners, 0.030 at tt, -20 C, 1.32 V and 0.031 at ss, 85 C, 1.08 V,
 and 0.028 to 0.033 over the ten samples of each (runs of ``signoff sim
 signoff/busq.toml trim`` at those conditions). A switched-out unit drops

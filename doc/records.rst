@@ -1090,3 +1090,60 @@ everywhere. The largest f0 step of the codes bench reaches 4.46 to 4.81% over
 the crossings with the bias block of this run. At ff, -20 C, 1.32 V with iref
 10% high the f0 trim uses its bottom code 0000 and lands at 39.19 MHz, 1.0%
 inside the window.
+
+16. A step at the crossings
+===========================
+
+``python3 tools/crossings.py --benches trim --out build/crossings_astep``
+ran the trim bench alone at the six crossings of sweeps/crossings.toml on
+the current design, with the A trim's units switched at their sources
+(297 s on three workers, beside a clean-clone CI run). The A step is the
+larger change of 1/Q by AC from the chosen A code to either neighbour,
+against the Q window's 0.0384. Every search found codes inside both
+windows. The table below gives its figures, each from the nominal part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Codes f, A
+     - f0 (MHz)
+     - Q
+     - A step
+     - Decay one code above
+   * - ss, 85 C, 1.08 V, cap wcs
+     - 1100, 1100
+     - 40.29
+     - 7.85
+     - 0.031
+     - 0.028
+   * - ff, -20 C, 1.32 V, cap bcs
+     - 0011, 0001
+     - 40.43
+     - 8.32
+     - 0.029
+     - 0.032
+   * - ff, 85 C, 1.08 V, cap bcs
+     - 1010, 1000
+     - 40.29
+     - 8.66
+     - 0.030
+     - 0.040
+   * - ss, -20 C, 1.32 V, cap wcs
+     - 0101, 0110
+     - 39.66
+     - 7.30
+     - 0.031
+     - 0.019
+   * - ss, -20 C, 1.08 V, cap bcs
+     - 0101, 0101
+     - 39.48
+     - 7.74
+     - 0.029
+     - 0.024
+   * - ff, 85 C, 1.32 V, cap wcs
+     - 1010, 1001
+     - 40.14
+     - 8.54
+     - 0.031
+     - 0.040

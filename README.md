@@ -124,7 +124,9 @@ trim's units were switched at their sources, and are recorded in
 `doc/records.rst`. Every trim search and THD figure met its limits there.
 The startup bench at mid-scale codes did not settle at ff, -20 C, 1.32 V,
 cap bcs, where those codes oscillate, and that case stands in the pending
-list. `make crossings` has not been run on the current design. The
+list. `make crossings` has not been run on the current design, but its
+trim bench alone ran at the six crossings, with Q 7.30 to 8.66 and A steps
+of 0.029 to 0.031 (`doc/records.rst`, section 16). The
 datasheet (`doc/datasheet.rst`) gathers the figures, the operating points,
 the noise by device, the crossings, the model's trim yield, the layout and
 the plots.
@@ -305,9 +307,11 @@ Two commands set up a fresh machine and run everything:
 `.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
 `signoff` command, and installs numpy, scipy, pytest, gdstk and klayout from PyPI. A
 CI run on a clean clone, with an empty HOME, runs the sign-off of busq_core,
-busq and busq_fd one after another. The clean-clone run of 2026-12-24 took
-2528 s of wall time (42 minutes) and 272 minutes of user CPU time on 8
-cores, while a crossings sweep shared the machine for its first 16 minutes.
+busq and busq_fd one after another. The clean-clone run of 2026-12-25 took
+2307 s of wall time (38 minutes) and 265 minutes of user CPU time on 8
+cores, while a trim sweep of the crossings shared the machine for 5 minutes.
+busq's sign-off alone took 122 minutes of user time, ten trim searches
+of it at tt, -20 C, 1.32 V.
 That is over the budget of 150 minutes of user time that a two-core machine
 allows, so the budget stands open in `signoff/pending`. The trim search's CPU
 time per run is in the recorded runs, section 14.
