@@ -462,7 +462,7 @@ class Drawing:
         bottom_nets = sorted({net for run in runs for net in run.columns
                               if not run.jumpered(net) and net not in LOCAL_NETS})
         if set(bottom_nets) & set(SOURCE_NETS):
-            bottom_nets.sort(key=lambda net: (net in SOURCE_NETS, net in RAILS or net in SOURCE_NETS, net))
+            bottom_nets.sort(key=lambda net: (2 if net in SOURCE_NETS else 1 if net in RAILS else 0, net))
         gate_nets = sorted({run.gate for run in runs if run.kind in "np" and not run.dummy})
         y_active = y + CHANNEL_GAP + (len(slots) + len(bottom_nets)) * TRACK_PITCH
         height = max(run.finger_width if run.kind in "np" else TIE for run in runs)
@@ -560,8 +560,7 @@ def build(out):
     west, east = floorplan(devices)
     cap_nets = list(dict.fromkeys(["vss"] + [net for cap in capacitors for net in cap[1:3]]))
     others = sorted({net for runs in west + east for run in runs
-                     for net in run.columns + [run.gate] if net} - set(cap_nets) - LOCAL_NETS)
-    others = [net for net in others if net not in SOURCE_NETS]
+                     for net in run.columns + [run.gate] if net} - set(cap_nets) - LOCAL_NETS - set(SOURCE_NETS))
     nets = others[: len(others) // 2] + cap_nets + others[len(others) // 2:]
     after = nets.index("trim_a3") + 1
     nets[after:after] = SOURCE_NETS
