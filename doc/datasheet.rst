@@ -75,13 +75,15 @@ bit 3 first.
      - signal current, high impedance, drives a busq_input. DC at codes
        1000, 1000 -1.6, +0.1 and -1.9 uA at typ, slow_cold and fast_hot
        (startup bench), and +22.1 uA at codes 1111, 1111 at ss, 85 C,
-       1.08 V (headroom bench). The sign-off run does not print the DC at
-       the trimmed codes
+       1.08 V (headroom bench), both of the sign-off run of 2026-12-25 on
+       the extracted core. The sign-off run does not print the DC at the
+       trimmed codes
    * - trim_a[3:0]
      - input
      - A trim, static CMOS level, A = (1 + 3·code)/64. The reset code 0000 is
        stable at every corner (AC Q 2.5 to 3.4 at f0 code 1000 at typ,
-       slow_cold and fast_hot, codes bench)
+       slow_cold and fast_hot, codes bench of the sign-off run of
+       2026-12-25, extracted core)
    * - trim_f[3:0]
      - input
      - f0 trim, static CMOS level. Each bit scales one side of the bias

@@ -155,7 +155,7 @@ A covering run that comes with later work is marked as later.
      - medium
      - The pin table names A code 0000 as the reset code. Its AC Q is 2.5
        to 3.4 at typ, slow_cold and fast_hot (codes bench of the sign-off
-       run).
+       run of 2026-12-25, extracted core).
      - codes bench at every corner (row reset_code_q); the crossings.
    * - R17
      - The bench drove the iref pin from a behavioural source, so the pin's

@@ -502,8 +502,9 @@ transistors' 0111 and 1000, because the model's peak at the codes below
 1000 is 0.7 to 1.1% high.
 
 On the current design, with the A trim's units switched at their sources,
-``make model-mc`` of 2026-12-25 loses no part at typ, slow_cold or fast_hot.
-Q after trim runs from 7.07 to 9.15, 7.05 to 9.20 and 7.14 to 9.13. The two
+the model's trim search in ``make model-mc`` of 2026-12-25 loses no part at
+typ, slow_cold or fast_hot. Q after trim runs from 7.07 to 9.15, 7.05 to
+9.20 and 7.14 to 9.13. The two
 most frequent f0 codes are 0110 and 0111 at typ, 0111 and 1000 at slow_cold
 and 1000 and 1001 at fast_hot, and the two most frequent A codes are 0110
 and 0111, 1001 and 1000, and 0101 and 0110.
@@ -1096,7 +1097,8 @@ inside the window.
 
 ``python3 tools/crossings.py --benches trim --out build/crossings_astep``
 ran the trim bench alone at the six crossings of sweeps/crossings.toml on
-the current design, with the A trim's units switched at their sources
+the extracted core of the current design, with the A trim's units switched
+at their sources
 (297 s on three workers, beside a clean-clone CI run). The A step is the
 larger change of 1/Q by AC from the chosen A code to either neighbour,
 against the Q window's 0.0384. Every search found codes inside both
