@@ -504,10 +504,9 @@ transistors' 0111 and 1000, because the model's peak at the codes below
 On the current design, with the A trim's units switched at their sources,
 the model's trim search in ``make model-mc`` of 2026-12-25 loses no part at
 typ, slow_cold or fast_hot. Q after trim runs from 7.07 to 9.15, 7.05 to
-9.20 and 7.14 to 9.13. The two
-most frequent f0 codes are 0110 and 0111 at typ, 0111 and 1000 at slow_cold
-and 1000 and 1001 at fast_hot, and the two most frequent A codes are 0110
-and 0111, 1001 and 1000, and 0101 and 0110.
+9.20 and 7.14 to 9.13. The two most frequent f0 codes are 0110 and 0111 at
+typ, 0111 and 1000 at slow_cold and 1000 and 1001 at fast_hot, and the two
+most frequent A codes are 0110 and 0111, 1001 and 1000, and 0101 and 0110.
 
 10. Core bench bias
 ===================
