@@ -307,9 +307,10 @@ Two commands set up a fresh machine and run everything:
 `.ci/run` needs the ihp-sg13g2 kit under `$PDK_ROOT`, ngspice and the
 `signoff` command, and installs numpy, scipy, pytest, gdstk and klayout from PyPI. A
 CI run on a clean clone, with an empty HOME, runs the sign-off of busq_core,
-busq and busq_fd one after another. The clean-clone run of 2026-12-25 took
-2307 s of wall time (38 minutes) and 265 minutes of user CPU time on 8
-cores, while a trim sweep of the crossings shared the machine for 5 minutes.
+busq and busq_fd one after another. Two clean-clone runs of 2026-12-25 on
+8 cores took 2307 s of wall time and 265 minutes of user CPU time (commit
+e3bc2e7, a trim sweep of the crossings on the machine for 5 minutes), and
+2717 s and 315 minutes (commit 8c73013, the same benches).
 busq's sign-off alone took 122 minutes of user time, ten trim searches
 of it at tt, -20 C, 1.32 V.
 That is over the budget of 150 minutes of user time that a two-core machine
