@@ -372,6 +372,22 @@ def a_step(qs, code):
     return max(abs(inverse[code] - inverse[c]) for c in neighbours)
 
 
+def a_floor(qs):
+    """1/Q by AC at A code 0000, the most loss that the A trim can leave.
+
+    qs[code] is the AC Q at every A code. A pair that oscillates even there
+    has a negative Q, and the figure is negative with it.
+    """
+    try:
+        first = float(qs[0])
+        inverse = 1 / first
+    except (TypeError, ValueError, ZeroDivisionError, IndexError, KeyError):
+        raise TrimError(f"A floor: no finite non-zero Q at A code 0000: {qs!r}") from None
+    if not math.isfinite(inverse) or inverse == 0:
+        raise TrimError(f"A floor: no finite non-zero Q at A code 0000: {qs!r}")
+    return inverse
+
+
 def _impulse_table(known):
     return ", ".join(f"code {code}: q {known[code]['q']:.3g} decay {known[code]['decay']:.3g}"
                      for code in sorted(known))
@@ -901,6 +917,7 @@ def search(environment, raw=False):
         "decay_chosen": chosen["decay"],
         "decay_above":  above["decay"],
         "a_step":       a_step(qs, code_a),
+        "a_floor":      a_floor(qs),
     })
     note(f"chosen code_f {code_f}, code_a {code_a}")
     return result
@@ -926,7 +943,8 @@ def bench_trim(environment):
 
     return [("f0_mhz", found["f0_mhz"]), ("q", found["q"]), ("ring_pct", found["ring_pct"]),
             ("decay_chosen", found["decay_chosen"]), ("decay_above", found["decay_above"]),
-            ("a_step", found["a_step"]), ("reject_db", reject), ("f0_raw_mhz", found["f0_raw_mhz"]),
+            ("a_step", found["a_step"]), ("a_floor", found["a_floor"]), ("reject_db", reject),
+            ("f0_raw_mhz", found["f0_raw_mhz"]),
             ("q_raw", found["q_raw"]), ("code_f", found["code_f"]), ("code_a", found["code_a"])] \
         + source_figures(found, environment)
 

@@ -385,6 +385,23 @@ def test_a_step_refuses_bad_input(qs, code):
         trim.a_step(qs, code)
 
 
+def test_a_floor_is_the_lowest_codes_inverse_q():
+    qs = [1 / value for value in INVERSE_EVEN]
+    assert trim.a_floor(qs) == pytest.approx(INVERSE_EVEN[0])
+    assert trim.a_floor(qs[::-1]) == pytest.approx(INVERSE_EVEN[-1])
+    assert trim.a_floor([6.25, 8.0]) == pytest.approx(0.16)       # not 0.125 at code 1
+
+
+def test_a_floor_keeps_the_sign_of_an_oscillating_pair():
+    assert trim.a_floor([-20.0, -10.0]) == pytest.approx(-0.05)
+
+
+@pytest.mark.parametrize("qs", [[], [0.0, 8.0], [math.inf, 8.0], [math.nan, 8.0], ["x", 8.0], None])
+def test_a_floor_refuses_bad_input(qs):
+    with pytest.raises(TrimError, match="A floor"):
+        trim.a_floor(qs)
+
+
 # -----------------------------------------------------------------------------
 # Impulse records
 # -----------------------------------------------------------------------------
