@@ -17,7 +17,7 @@ wrdata startup_op.txt i(vout) v(xdut.xcore.na) v(xdut.xcore.nb) v(xdut.xcore.xb.
 * Mn5 against MnB
 let mn5_ua = @n.xdut.xcore.xb.xmn5.nsg13_lv_nmos[ids]*1e6
 let mnb_ua = @n.xdut.xcore.xb.xmnb.nsg13_lv_nmos[ids]*1e6
-let mnq1_ua = 64*@n.xdut.xcore.xq.xmq1_0.nsg13_lv_nmos[ids]*1e6
+let mnq1_ua = 67*@n.xdut.xcore.xq.xmq1_0.nsg13_lv_nmos[ids]*1e6
 let out_dc_ua = i(vout)*1e6
 print mn5_ua mnb_ua mnq1_ua out_dc_ua
 destroy all

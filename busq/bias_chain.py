@@ -39,7 +39,7 @@ def drain(key, label, path, kind):
 
 
 # fingers of the core sources, as drawn in their cells
-SOURCE_FINGERS  = {"se": 32, "fd": 100}
+SOURCE_FINGERS  = {"se": 35, "fd": 100}
 SOURCES         = {"se": "xdut.xcore.xa.xmpa", "fd": "xdut.xcore.xa.xmpap"}
 MNQ1_UNITS      = {"se": "xdut.xcore.xq.xmq1_0", "fd": "xdut.xcore.xq.xmq1p_0"}
 

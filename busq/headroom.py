@@ -29,7 +29,7 @@ OFF_CURRENT   = 10e-9             # A, below this a device is off
 MNB           = f"{DUT}.xcore.xb.xmnb"
 MN5           = f"{DUT}.xcore.xb.xmn5"
 MNQ1_UNIT     = f"{DUT}.xcore.xq.xmq1_0"
-MNQ1_UNITS    = 64
+MNQ1_UNITS    = 67
 
 
 @dataclass(frozen=True)

@@ -21,9 +21,9 @@ from busq.trim import (CODES, DECAY_LIMIT, F0_TARGET, F0_WINDOW, MID_CODE, Q_TAR
 # Design
 # -----------------------------------------------------------------------------
 
-K_TAP          = 3.5                  # output tap over Mnq1
+K_TAP          = 224 / 67             # output tap over Mnq1
 COPY           = 0.25                 # input copy
-MNQ1_UNITS     = 64
+MNQ1_UNITS     = 67
 A_GROUPS       = (1, 3, 6, 12, 24)    # Mnq2 units: fixed, trim_a0 to trim_a3
 MID_A_UNITS    = 1 + 3 * MID_CODE
 F_BITS         = ((59, 4),             # trim_f0: output fingers on vbp's NMOS copy, added
@@ -533,7 +533,7 @@ CURRENT_SCALE = np.array([bias_current(code) / bias_current(MID_CODE) for code i
 @dataclass(frozen=True)
 class Anchor:
     code_f:      int
-    gm1:         float               # S, Mnq1's 64 units
+    gm1:         float               # S, Mnq1's 67 units
     conductance: np.ndarray          # S, [row, column], A code 0000
     capacitance: np.ndarray          # F
     load:        tuple               # (G, C) of the load stage at out

@@ -21,8 +21,8 @@ XCA   na  vss cap_cmim w=5.6u l=5.6u                                            
 * ------------------------------------------------------------------------------
 * Taps
 * ------------------------------------------------------------------------------
-Xmna2 nb  na  vss vss sg13_lv_nmos w=19.2u l=2u ng=64  as=3.738p ad=3.648p ps=44.72u pd=43.52u $ gmA into node B, equal to Mnq1
-Xmnt  out na  vss vss sg13_lv_nmos w=67.2u l=2u ng=224 as=12.86p ad=12.77p ps=153.5u pd=152.3u           $ 3.5 x Mnq1 for THD at 10 uA peak, cold crossings too
-Xmpa  na  vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u                $ most of Mnq1's DC, off the np mirror
+Xmna2 nb  na  vss vss sg13_lv_nmos w=19.2u l=2u ng=64  as=3.738p ad=3.648p ps=44.72u pd=43.52u $ gmA into node B, 64 of Mnq1's 67 units
+Xmnt  out na  vss vss sg13_lv_nmos w=67.2u l=2u ng=224 as=12.86p ad=12.77p ps=153.5u pd=152.3u           $ 3.5 x MnA2 for THD at 10 uA peak, cold crossings too
+Xmpa  na  vbp vdd vdd sg13_lv_pmos w=17.5u l=2u ng=35 as=3.4p ad=3.4p ps=31.6u pd=31.6u                   $ 35 of Mnq1's 67 units' DC, off the np mirror
 Xmpt  out vbp vdd vdd sg13_lv_pmos w=112u l=2u ng=224 as=21.43p ad=21.28p ps=198.7u pd=197.1u   $ one vbp finger per tap unit
 .ends busq_intg_a

@@ -8,8 +8,9 @@ the plan and the specification, R13 to R17 from a reading of the first
 transistor-level cut, R18 to R25 from a reading of the drawn core, its
 benches and its model, R26 to R30 from a review of the fully
 differential variant busq_fd before its first cut, R31 to R36 from a
-reading of busq_fd's first cut and of busq's model, and R43 and R44 from
-runs of busq's drawn core at tt, -20 C, 1.32 V and at held codes. Each
+reading of busq_fd's first cut and of busq's model, and R43 to R45 from
+runs of busq's drawn core at tt, -20 C, 1.32 V, at held codes and at ff,
+-20 C, 1.32 V. Each
 names the failing case, its severity, the fix or the reason for none, and
 the bench, test or run that covers it.
 A covering run that comes with later work is marked as later.
@@ -27,7 +28,7 @@ A covering run that comes with later work is marked as later.
      - THD at 10 uA peak has no margin with a 70 uA output tap, and the
        lowest f0 code at a fast, cold crossing leaves about 39 uA.
      - high
-     - The output tap is 3.5 x Mnq1 (197 uA at typ and code 1000), and
+     - The output tap is 3.5 x MnA2 (197 uA at typ and code 1000), and
        the reference is PTAT. The tap was raised from 3 x Mnq1 when the
        cold crossings gave -34 dBc.
      - thd bench at every corner (rows thd, thd_typ); ``make tap-sweep`` at
@@ -393,3 +394,9 @@ A covering run that comes with later work is marked as later.
      - Sentence withdrawn. The re-trim statement says held codes can
        oscillate.
      - reading of the datasheet.
+   * - R45
+     - At ff, -20 C, 1.32 V the mean 1/Q at A code 0000 lay only 1.85
+       sigma above 1/9.2, so fast parts could find no A code.
+     - low
+     - Three more Mnq1 units, a fixed loss at node A.
+     - rows q_fast_cold, a_room, a_room_fast_cold.

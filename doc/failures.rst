@@ -546,3 +546,33 @@ signoff/busq.toml trim`` at those conditions). A switched-out unit drops
 about 4 fF of gate capacitance from node A, so f0 falls 0.77% an A code at
 typ against 0.65% before. The noise at ss, 85 C, 1.08 V is 927 nA, and the
 core grew to 65,802 um^2.
+
+33. The A trim's lowest code above the Q window for fast, cold parts
+===================================================================
+
+At ff, -20 C and 1.32 V with cap bcs the nominal part trimmed to A code
+0001, one code above the bottom of the A trim. Over ten samples of the
+trim bench there (``signoff sim signoff/busq.toml trim --corner fast_hot
+--at temp=-20 --at vdd=1.32 --samples 10``) 1/Q at A code 0000 and the
+trimmed f0 code ran from 0.115 to 0.186, with a mean only 1.85 of its
+standard deviations (0.023) above 1/9.2, so a part a little faster than
+these found no code inside the Q window. Source-switched trim units had
+narrowed the trim: their drains' wiring stays on npl, and every code's Q
+rose. ss, 85 C, 1.08 V trimmed to A code 1100, and there 1/Q at code 1110,
+the highest code that the search can choose, lay seven standard deviations
+(0.011) below 1/6.8, so the trim's range sat too high rather than being too
+narrow.
+
+Mnq1 now has 67 units, three more than MnA2, which it matched before. The
+three sit beside the centre of the common-centroid array in the dummies
+that mirrored bit 0's units, and Mpa has 35 vbp fingers in place of 32, so
+each unit keeps its current. Their gm is a fixed loss at node A that moves
+every code's Q down by about one A step. At ff, -20 C, 1.32 V the part now
+trims to A code 0010, and 1/Q at A code 0000 runs from 0.155 to 0.203 over
+the ten samples (mean 0.179, sigma 0.014), five standard deviations above
+1/9.2. At ss, 85 C, 1.08 V the part trims to A code 1101, and 1/Q at code
+1110 has a mean of 0.104 over the samples, 4.8 standard deviations (0.009)
+below 1/6.8. A first try added four Mnq1 units in two of the array's spare
+pairs, with 36 Mpa fingers. It left 3.7 standard deviations at each end on
+the same samples, so the three units beside the centre were kept, and the
+spare pairs stay dummies.

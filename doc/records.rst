@@ -10,7 +10,8 @@ section names the command that made it. Figures from the sign-off run are
 those of ``signoff run signoff/busq.toml`` on the design of that time.
 Sections 8 and 11 to 13 were made before busq_bias was rebuilt and before
 the A trim's units were switched at their sources, and none of them has
-been run again on the current design.
+been run again on the current design. Section 16 comes from the current
+design, with Mnq1 of 67 units.
 
 1. Operating point
 ==================
@@ -501,12 +502,13 @@ part trims to f0 code 0110 at typ and 0111 at fast_hot, one code below the
 transistors' 0111 and 1000, because the model's peak at the codes below
 1000 is 0.7 to 1.1% high.
 
-On the current design, with the A trim's units switched at their sources,
-the model's trim search in ``make model-mc`` of 2026-12-25 loses no part at
-typ, slow_cold or fast_hot. Q after trim runs from 7.07 to 9.15, 7.05 to
-9.20 and 7.14 to 9.13. The two most frequent f0 codes are 0110 and 0111 at
-typ, 0111 and 1000 at slow_cold and 1000 and 1001 at fast_hot, and the two
-most frequent A codes are 0110 and 0111, 1001 and 1000, and 0101 and 0110.
+On the current design, with Mnq1 of 67 units and the A trim's units
+switched at their sources, the model's trim search in ``make model-mc`` of
+2026-12-25 loses no part at typ, slow_cold or fast_hot. Q after trim runs
+from 7.13 to 9.14, 7.09 to 9.20 and 7.13 to 9.11. The two most frequent f0
+codes are 0111 and 0110 at typ, 0111 and 1000 at slow_cold and 1000 and
+1001 at fast_hot, and the two most frequent A codes are 0111 and 1000, 1010
+and 1001, and 0111 and 0110.
 
 10. Core bench bias
 ===================
@@ -1096,12 +1098,13 @@ inside the window.
 
 ``python3 tools/crossings.py --benches trim --out build/crossings_astep``
 ran the trim bench alone at the six crossings of sweeps/crossings.toml on
-the extracted core of the current design, with the A trim's units switched
-at their sources
-(297 s on three workers, beside a clean-clone CI run). The A step is the
-larger change of 1/Q by AC from the chosen A code to either neighbour,
-against the Q window's 0.0384. Every search found codes inside both
-windows. The table below gives its figures, each from the nominal part.
+the extracted core of the current design, with Mnq1 of 67 units and the A
+trim's units switched at their sources (231 s on three workers, beside the
+plots' runs). The A step is the larger change of 1/Q by AC from the chosen
+A code to either neighbour, against the Q window's 0.0384, and the last
+column gives 1/Q by AC at A code 0000 and the chosen f0 code, against
+1/9.2 = 0.1087. Every search found codes inside both windows. The table
+below gives its figures, each from the nominal part.
 
 .. list-table::
    :header-rows: 1
@@ -1112,39 +1115,46 @@ windows. The table below gives its figures, each from the nominal part.
      - Q
      - A step
      - Decay one code above
+     - 1/Q at A code 0000
    * - ss, 85 C, 1.08 V, cap wcs
-     - 1100, 1100
-     - 40.29
-     - 7.85
+     - 1100, 1101
+     - 39.89
+     - 7.55
      - 0.031
-     - 0.028
+     - 0.023
+     - 0.559
    * - ff, -20 C, 1.32 V, cap bcs
-     - 0011, 0001
-     - 40.43
-     - 8.32
-     - 0.029
-     - 0.032
+     - 0011, 0010
+     - 39.98
+     - 8.29
+     - 0.028
+     - 0.031
+     - 0.179
    * - ff, 85 C, 1.08 V, cap bcs
-     - 1010, 1000
-     - 40.29
-     - 8.66
-     - 0.030
-     - 0.040
-   * - ss, -20 C, 1.32 V, cap wcs
-     - 0101, 0110
-     - 39.66
-     - 7.30
-     - 0.031
-     - 0.019
-   * - ss, -20 C, 1.08 V, cap bcs
-     - 0101, 0101
-     - 39.48
-     - 7.74
-     - 0.029
-     - 0.024
-   * - ff, 85 C, 1.32 V, cap wcs
      - 1010, 1001
-     - 40.14
-     - 8.54
+     - 39.90
+     - 8.37
+     - 0.029
+     - 0.034
+     - 0.392
+   * - ss, -20 C, 1.32 V, cap wcs
+     - 0110, 1000
+     - 40.30
+     - 9.01
      - 0.031
-     - 0.040
+     - 0.050
+     - 0.362
+   * - ss, -20 C, 1.08 V, cap bcs
+     - 0110, 0110
+     - 40.37
+     - 7.48
+     - 0.029
+     - 0.020
+     - 0.312
+   * - ff, 85 C, 1.32 V, cap wcs
+     - 1010, 1010
+     - 39.75
+     - 8.30
+     - 0.030
+     - 0.035
+     - 0.441

@@ -50,13 +50,13 @@ def ideal(q0=1.0, a=0.0, f0=F0, **changes):
 # A Q-enhanced biquad on nodes in, na, nb and out. Every gm follows the f0
 # code as 1 + x/2 with x the log of the design current, which the anchors'
 # quadratic carries exactly, so f0 is 40 MHz (1 + x/2) and
-# Q = Q0 / (1 - A(code)) with Q0 = 8 (1 - 25/64), Q = 8 at A code 1000.
+# Q = Q0 / (1 - A(code)) with Q0 = 8 (1 - 25/67), Q = 8 at A code 1000.
 
 NODES    = ("in", "na", "nb", "out")
 G_IN     = 1e-3
 C_SMALL  = 1e-15
 G_LOAD   = 1e-3
-Q0       = 8 * (1 - 25 / 64)
+Q0       = 8 * (1 - model.a_of_code(model.MID_CODE))
 CA       = Q0 * GM_A / W0
 CB       = GM_A / (Q0 * W0)
 
@@ -315,9 +315,9 @@ def test_bias_current_by_code():
 
 
 def test_a_by_code():
-    assert model.a_of_code(0) == pytest.approx(1 / 64)
-    assert model.a_of_code(8) == pytest.approx(25 / 64)
-    assert model.a_of_code(15) == pytest.approx(46 / 64)
+    assert model.a_of_code(0) == pytest.approx(1 / 67)
+    assert model.a_of_code(8) == pytest.approx(25 / 67)
+    assert model.a_of_code(15) == pytest.approx(46 / 67)
 
 
 # -----------------------------------------------------------------------------
@@ -367,7 +367,7 @@ def test_a_step_follows_gm1_with_the_f0_code():
     corner = biquad_corner()
     table = model.tables(corner)
     step = table.conductance[0, 12] - table.conductance[0, 0]
-    assert step[1, 1] == pytest.approx(-GM_A * scale_of(0) * 36 / 64, rel=1e-3)
+    assert step[1, 1] == pytest.approx(-GM_A * scale_of(0) * 36 / 67, rel=1e-3)
     assert np.count_nonzero(np.abs(step) > 1e-12) == 1
 
 

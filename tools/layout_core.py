@@ -276,13 +276,16 @@ def qset_array(devices):
     grid[centre] = "fixed"
     for row, column in ((0, 1), (-1, -1), (1, 0)):
         grid[(centre[0] + row, centre[1] + column)] = "ns0"
-    for row, column in ((0, -1), (1, 1), (-1, 0)):
-        grid[(centre[0] + row, centre[1] + column)] = "dummy"
+    # Mnq1's three units beyond MnA2's 64 mirror ns0 through the centre
+    beside = ((0, -1), (1, 1), (-1, 0))
+    for row, column in beside:
+        grid[(centre[0] + row, centre[1] + column)] = "na"
     pairs = sorted(((row, column) for row in range(rows) for column in range(columns)
                     if (row, column) not in grid and (row, column) < (rows - 1 - row, columns - 1 - column)),
                    key=lambda cell: (abs(cell[0] - centre[0]) + abs(cell[1] - centre[1]), cell))
     wanted = []
-    for net, units in (("ns1", 6), ("ns2", 12), ("ns3", 24), ("na", 64)):
+    mnq1 = sum(1 for name in devices if name.startswith("mq1_"))
+    for net, units in (("ns1", 6), ("ns2", 12), ("ns3", 24), ("na", mnq1 - len(beside))):
         wanted += [net] * (units // 2)
     wanted += ["dummy"] * (len(pairs) - len(wanted))
     spread = sorted(range(len(pairs)), key=lambda index: (index * 7919) % len(pairs))

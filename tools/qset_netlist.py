@@ -7,7 +7,8 @@
 import argparse
 from pathlib import Path
 
-MNQ1_UNITS = 64
+MNQ1_UNITS = 67           # 64 match MnA2; 3 more are a fixed loss at node A, which
+                          # centres the corners' A codes in the trim's range
 N0 = 1
 STEP = 3
 UNIT_W, UNIT_L = 0.3, 2.0
@@ -60,13 +61,17 @@ def netlist(n0):
         bar,
         f"* {'busq_qset.spice':<26}Q-setting pair Mnq1:Mnq2 with A trim",
         bar,
-        f"* A = ({n0} + {STEP}*trim_a)/{MNQ1_UNITS}. Mnq1 is node A's diode. Every Mnq2 unit's",
-        "* drain stays on np and a bit's switch opens its units' sources, so np's",
-        "* load does not change with the code. A bit's wiring then hangs on its own",
-        "* source net ns, which the switch holds at ground. Each Mnq2 unit's DC is",
-        "* returned into np by one vbp finger, which carries one Mnq1 unit's current.",
-        "* The returns of a bit and their switch are drawn together, so their drain",
-        "* net nr is short.",
+        f"* A = ({n0} + {STEP}*trim_a)/{MNQ1_UNITS}. Mnq1 is node A's diode, with 3 units more than",
+        "* MnA2's 64: their loss lowers every code's Q by about one A step, which",
+        "* leaves over three standard deviations of the samples' 1/Q below the",
+        "* code of the part with the least loss (ff, -20 C, 1.32 V) and above that",
+        "* of the part with the most (ss, 85 C, 1.08 V).",
+        "* Every Mnq2 unit's drain stays on np and a bit's switch opens its units'",
+        "* sources, so np's load does not change with the code. A bit's wiring then",
+        "* hangs on its own source net ns, which the switch holds at ground. Each",
+        "* Mnq2 unit's DC is returned into np by one vbp finger, which carries one",
+        "* Mnq1 unit's current. The returns of a bit and their switch are drawn",
+        "* together, so their drain net nr is short.",
         "",
         ".subckt busq_qset vdd vss na np vbp trim_a3 trim_a2 trim_a1 trim_a0",
     ]

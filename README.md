@@ -34,87 +34,90 @@ loads.
 ## 2 Results
 
 The table below gives the figures of the sign-off run `signoff run
-signoff/busq.toml` of 2026-12-25, on the design with the A trim's units
-switched at their sources. The core is simulated from its extraction (the
-merged netlist of section 6, with every capacitor that Magic extracts), and
-the bias block, the input stage and the testbench load from their
-schematics with junction areas and estimated wire loads. The sign-off
-labels such a run "schematic", because part of it is. The model's row
-compares the model's peak with the transistors' at every f0 code and at the
-trimmed codes (the datasheet's section 9, "Model and trim yield", describes
-the model), and the rows marked "out of sample" compare it where it read
-nothing. The rows marked "ten samples" give the range over ten fixed-seed
-mismatch samples. The others are nominal. The column "ss, 85 C" is the
-noise row's condition (ss, 85 C, 1.08 V, cap wcs). The last column names
-the bench that printed the figure.
+signoff/busq.toml` of 2026-12-25, on the design with Mnq1 of 67 units (three
+more than MnA2) and the A trim's units switched at their sources. The core
+is simulated from its extraction (the merged netlist of section 6, with
+every capacitor that Magic extracts), and the bias block, the input stage
+and the testbench load from their schematics with junction areas and
+estimated wire loads. The sign-off labels such a run "schematic", because
+part of it is. The model's row compares the model's peak with the
+transistors' at every f0 code and at the trimmed codes (the datasheet's
+section 9, "Model and trim yield", describes the model), and the rows marked
+"out of sample" compare it where it read nothing. The rows marked "ten
+samples" give the range over ten fixed-seed mismatch samples. The others are
+nominal. The column "ss, 85 C" is the noise row's condition (ss, 85 C,
+1.08 V, cap wcs). The last column names the bench that printed the figure.
 
 | Figure | Limit | typ | slow_cold | fast_hot | ss, 85 C | Run |
 |--------|-------|-----|-----------|----------|----------|-----|
-| Rejection at mid-scale codes | at least 18 dB | 22.3 dB | | | | select |
-| Rejection after trim | at least 18 dB | 21.2 dB | 22.7 dB | 20.6 dB | 21.4 dB | trim |
-| f0 after trim | 38.8 to 41.2 MHz | 39.50 | 39.78 | 40.05 | 40.29 | trim |
-| Q after trim | 6.8 to 9.2 | 7.85 | 9.07 | 7.24 | 7.85 | trim |
-| Q after trim, ten samples | 6.8 to 9.2 | 7.19 to 8.92 | 7.26 to 8.97 | 7.74 to 9.03 | 7.17 to 9.04 | trim |
-| 1/Q step from the chosen A code to either neighbour, nominal and ten samples (own row) | at most 0.0384 | 0.030; 0.030 to 0.032 | 0.030; 0.030 to 0.033 | 0.029; 0.029 to 0.030 | 0.031; 0.031 to 0.032 | trim |
-| Ringing after 400 ns | at most 1% | 0.18% | 0.42% | 0.10% | 0.18% | trim |
-| Decay at the chosen A code, ten samples, worst | at most 0.5 | 0.016 | 0.016 | 0.017 | 0.017 | trim |
-| Decay one A code above, ten samples, worst | at most 0.5 | 0.046 | 0.050 | 0.048 | 0.052 | trim |
-| Codes f, A chosen | | 0110, 0110 | 0111, 1001 | 1000, 0101 | 1100, 1100 | trim |
-| f0 at code 1000, untrimmed | printed | 41.50 MHz | 41.55 MHz | 39.22 MHz | 37.00 MHz | trim |
-| Q at code 1000, untrimmed | printed | 13.3 | 7.0 | 19.0 | 4.5 | trim |
-| THD at 10 uA peak output | at most -35 dBc | -40.9 dBc | -38.1 dBc | -48.4 dBc | | thd |
-| Start-up, output within 1 uA | at most 2000 ns | 723 ns | 469 ns | 862 ns | | startup |
+| Rejection at mid-scale codes | at least 18 dB | 20.9 dB | | | | select |
+| Rejection after trim | at least 18 dB | 21.0 dB | 21.9 dB | 21.6 dB | 20.9 dB | trim |
+| f0 after trim | 38.8 to 41.2 MHz | 40.37 | 39.36 | 40.56 | 39.89 | trim |
+| Q after trim | 6.8 to 9.2 | 7.57 | 8.78 | 8.58 | 7.55 | trim |
+| Q after trim, ten samples | 6.8 to 9.2 | 7.26 to 9.10 | 7.45 to 8.70 | 7.49 to 8.76 | 7.22 to 9.00 | trim |
+| 1/Q step from the chosen A code to either neighbour, nominal and ten samples (own row) | at most 0.0384 | 0.030; 0.030 to 0.031 | 0.030; 0.029 to 0.031 | 0.029; 0.029 to 0.030 | 0.031; 0.029 to 0.031 | trim |
+| 1/Q at A code 0000 and the trimmed f0 code, ten samples, mean less three standard deviations (own row) | at least 0.1087 | | | 0.287 | | trim |
+| Ringing after 400 ns | at most 1% | 0.14% | 0.35% | 0.25% | 0.14% | trim |
+| Decay at the chosen A code, ten samples, worst | at most 0.5 | 0.017 | 0.014 | 0.014 | 0.017 | trim |
+| Decay one A code above, ten samples, worst | at most 0.5 | 0.051 | 0.044 | 0.043 | 0.050 | trim |
+| Codes f, A chosen | | 0111, 0111 | 0111, 1010 | 1001, 0111 | 1100, 1101 | trim |
+| f0 at code 1000, untrimmed | printed | 41.37 MHz | 41.43 MHz | 39.10 MHz | 36.90 MHz | trim |
+| Q at code 1000, untrimmed | printed | 9.4 | 5.7 | 11.9 | 3.9 | trim |
+| THD at 10 uA peak output | at most -35 dBc | -40.6 dBc | -38.0 dBc | -47.7 dBc | | thd |
+| Start-up, output within 1 uA | at most 2000 ns | 550 ns | 408 ns | 605 ns | | startup |
 | Power at 1.2 V | at most 1.5 mW | 1.01 mW | | | | power |
-| Output noise, 1 to 200 MHz | at most 200 nA | | | | 927 nA, open | noise |
-| Dynamic range (stretch) | at least 40 dB | 25.3 dB | | | | dr |
-| Q at the reset code 0000 (own row) | 1 to 100 | 3.11 | 2.51 | 3.44 | | codes |
+| Output noise, 1 to 200 MHz | at most 200 nA | | | | 905 nA, open | noise |
+| Dynamic range (stretch) | at least 40 dB | 25.0 dB | | | | dr |
+| Q at the reset code 0000 (own row) | 1 to 100 | 2.83 | 2.31 | 3.10 | | codes |
 | Q rises with the A code (own row) | 1 | 1 | | | | codes |
 | f0 rises with the f0 code (own row) | 1 | 1 | | | | codes |
 | Largest f0 step (own row) | at most 4% | 3.46% | | | | codes |
-| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 39.97, 40.07 | 39.34, 39.42 | 40.21, 40.53 | 39.61, 39.73 | trim_iref_low, trim_iref_high |
+| f0 after trim, iref 10% low and high (own rows) | 38.8 to 41.2 MHz | 39.55, 39.64 | 39.95, 39.99 | 39.81, 39.85 | 40.26, 40.41 | trim_iref_low, trim_iref_high |
 | Least saturation margin at codes 1111, 1111 (printed) | | | | | -129 mV (Mpcr, cascode bias) | headroom |
-| Core alone, peak at A code 0011 (own row, busq_core.toml) | 30 to 50 MHz | 42.9 MHz | 42.6 MHz | 40.6 MHz | | core |
-| Model peak against transistors, worst of 16 f0 codes and the trimmed codes | at most 3% | 0.17% | 0.25% | 0.15% | | model |
-| Model 1/Q error over A codes 0000 to 1000, worst (printed) | | -0.0008 | -0.0016 | -0.0011 | | model |
-| Model peak against transistors, A codes 1001 to 1111 at the trimmed f0 code, worst (printed, out of sample) | | 0.27% | 0.24% | 0.07% | | model |
-| Model 1/Q error, A codes 1001 to 1111 at the trimmed f0 code, worst (printed, out of sample) | | +0.0005 | -0.0010 | +0.0011 | | model |
-| Model peak against transistors, trimmed codes, iref 10% low (printed, out of sample) | | 0.21% | 0.26% | 0.06% | | model |
-| Model 1/Q error, trimmed codes, iref 10% low (printed, out of sample) | | -0.0005 | -0.0015 | -0.0004 | | model |
-| Q0 (2 pi f0 CA/gm1) at the trimmed codes (printed) | | 0.99 | 0.96 | 1.01 | | model |
-| A of the Mnq2 units, and the loop phase's equivalent A (printed) | | 0.29, 0.59 | 0.42, 0.48 | 0.24, 0.62 | | model |
-| Loop phase's share of the enhancement (printed) | | 67% | 53% | 72% | | model |
-| sigma(1/Q) at codes 1000, 1000: ten transistor samples, model parts drawn from them (printed, not independent) | | 0.0171, 0.0170 | 0.0223, 0.0221 | 0.0131, 0.0128 | | model |
+| Core alone, peak at A code 0011 (own row, busq_core.toml) | 30 to 50 MHz | 42.8 MHz | 42.4 MHz | 40.5 MHz | | core |
+| Model peak against transistors, worst of 16 f0 codes and the trimmed codes | at most 3% | 0.16% | 0.26% | 0.16% | | model |
+| Model 1/Q error over A codes 0000 to 1000, worst (printed) | | -0.0009 | -0.0015 | -0.0010 | | model |
+| Model peak against transistors, A codes 1001 to 1111 at the trimmed f0 code, worst (printed, out of sample) | | 0.21% | 0.25% | 0.07% | | model |
+| Model 1/Q error, A codes 1001 to 1111 at the trimmed f0 code, worst (printed, out of sample) | | +0.0009 | +0.0017 | +0.0012 | | model |
+| Model peak against transistors, trimmed codes, iref 10% low (printed, out of sample) | | 0.16% | 0.27% | 0.09% | | model |
+| Model 1/Q error, trimmed codes, iref 10% low (printed, out of sample) | | -0.0004 | -0.0016 | +0.0002 | | model |
+| Q0 (2 pi f0 CA/gm1) at the trimmed codes (printed) | | 0.95 | 0.91 | 0.96 | | model |
+| A of the Mnq2 units, and the loop phase's equivalent A (printed) | | 0.32, 0.56 | 0.44, 0.45 | 0.32, 0.57 | | model |
+| Loop phase's share of the enhancement (printed) | | 64% | 50% | 64% | | model |
+| sigma(1/Q) at codes 1000, 1000: ten transistor samples, model parts drawn from them (printed, not independent) | | 0.0180, 0.0177 | 0.0219, 0.0215 | 0.0147, 0.0143 | | model |
 
-At tt, -20 C and 1.32 V the own rows give Q 7.39 to 8.73 and 1/Q steps of
-0.028 to 0.032 over ten samples, and the decay one code above is at most
-0.042.
+At tt, -20 C and 1.32 V the own rows give Q 7.16 to 8.69 and 1/Q steps of
+0.029 to 0.030 over ten samples, and the decay one code above is at most
+0.038. At ff, -20 C and 1.32 V, the condition with the least loss, they give
+Q 7.42 to 8.97 over ten samples, and 1/Q at A code 0000 and the trimmed f0
+code runs from 0.155 to 0.203 (mean less three standard deviations 0.137,
+against at least 1/9.2 = 0.1087; 0.287 at fast_hot), so the bottom of the A
+trim lies below every sample's code. Mnq1 has three units more than MnA2
+for this: their loss lowers every code's Q by about one A step.
 
 Most of this core's Q comes from loop phase rather than from the Mnq2
 units. The model bench writes Q = Q0/(1 - A - A_phase), with Q0 = 2 pi f0
 CA/gm1 near 1, A the Mnq2 units' ratio and A_phase the equivalent that the
 phase of the np and Mpc mirrors (wide PMOS gates at L = 0.5 um) adds, net
-of the node losses. The phase supplies 53 to 72% of the enhancement, and it
-moves with the corner, which is why Q at code 1000 before trim runs from 7
-to 19.
+of the node losses. The phase supplies 50 to 64% of the enhancement, and it
+moves with the corner, which is why Q at code 1000 before trim runs from 5.7
+to 11.9.
 
 The model is the extracted core linearised at 40 MHz. It reads the
 conductance and capacitance between the core's signal nodes at f0 codes
 0000, 1000 and 1111 with A code 0000, interpolates them in the bias
 current, and adds each A code's step from the qset bench at f0 code 1000.
 No peak or Q of the filter enters it, but at f0 codes 0000, 1000 and 1111
-the model's row compares the filter with figures read at that code, as it
-does at the trimmed codes of fast_hot, whose f0 code is 1000. At typ and
-slow_cold the trimmed f0 codes 0110 and 0111 were read by no bench, and the
-model holds there within 0.27% in f0 and 0.0010 in 1/Q over A codes 1001 to
-1111, and within 0.26% and 0.0015 with iref 10% low. At fast_hot the qset
-bench read the Q-setting pair's columns at A codes 1001 to 1111 at f0 code
-1000, so only their operating point and the other columns are out of
-sample there. The model's Monte Carlo draws a Gaussian fitted to the ten
+the model's row compares the filter with figures read at that code. The
+trimmed f0 codes, 0111 at typ and slow_cold and 1001 at fast_hot, were read
+by no bench, and the model holds there within 0.25% in f0 and 0.0017 in 1/Q
+over A codes 1001 to 1111, and within 0.27% and 0.0016 with iref 10% low.
+The model's Monte Carlo draws a Gaussian fitted to the ten
 samples' deviations, so its sigma(1/Q) repeats theirs by construction and
 checks nothing.
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
-prints. The output noise misses its row by a factor of about 4.6. The
+prints. The output noise misses its row by a factor of about 4.5. The
 dynamic range budget (`doc/dynamic_range.rst`) shows why this single-ended
 core cannot reach 200 nA within the power row, after three recorded design
 attempts on the schematic (best 628 nA, in an attempt that misses the THD
@@ -125,8 +128,9 @@ trim's units were switched at their sources, and are recorded in
 The startup bench at mid-scale codes did not settle at ff, -20 C, 1.32 V,
 cap bcs, where those codes oscillate, and that case stands in the pending
 list. `make crossings` has not been run on the current design, but its
-trim bench alone ran at the six crossings, with Q 7.30 to 8.66 and A steps
-of 0.029 to 0.031 (`doc/records.rst`, section 16). The
+trim bench alone ran at the six crossings, with Q 7.48 to 9.01, A steps of
+0.028 to 0.031 and 1/Q at A code 0000 of 0.179 to 0.559 (`doc/records.rst`,
+section 16). The
 datasheet (`doc/datasheet.rst`) gathers the figures, the operating points,
 the noise by device, the crossings, the model's trim yield, the layout and
 the plots.
@@ -195,7 +199,7 @@ schematic. Each input is driven from its own Norton source of 20 kOhm and
 
 The figures come from the sign-off run `signoff run signoff/busq_fd.toml`
 of 2026-12-24 in CI's clean-clone run, all from the schematic. The output
-noise is 127 nA against busq's 927 nA at the same condition. Grouped by
+noise is 127 nA against busq's 905 nA at the same condition. Grouped by
 device role over both halves it is led by the node B sources Mpb (64 nA),
 the node A sources Mpa (49 nA) and the tap returns Mpt (44 nA). The drains'
 loss still spreads by 0.087 gm1 on node A and 0.068 gm1 on node B over the
@@ -217,7 +221,7 @@ bit 3 first, and code 1000 is the design centre at the typical corner.
 | iref        | input     | 20 uA at 27 C within +-10%, proportional to absolute temperature, sunk from the pin by the host's reference, which sits about 0.35 V above vss at ss, 85 C and 1.08 V |
 | in          | input     | signal current, low impedance, DC near one VGS |
 | out         | output    | signal current, high impedance, DC within 1.9 uA of balance at the three corners and mid-scale codes (startup bench, extracted core), drives a busq_input |
-| trim_a[3:0] | input     | A trim, static CMOS level, A = (1 + 3·code)/64; reset code 0000 is stable at every corner |
+| trim_a[3:0] | input     | A trim, static CMOS level, A = (1 + 3·code)/67; reset code 0000 is stable at every corner |
 | trim_f[3:0] | input     | f0 trim, static CMOS level; each bit scales one side of the bias chain, trim_f0 by 63/59, trim_f1 by 57/50, trim_f2 by 26/20 and trim_f3 by 44/26, so the steps are near equal over 2.68 times |
 
 ## 5 Changes from the published design
@@ -256,7 +260,8 @@ is a row of fingers. Metal2 runs only vertically from a column or a gate
 strap to a Metal3 track, Metal3 only horizontally, and Metal4 spines join the
 tracks of a net between the NMOS rows on the left and the PMOS rows on the
 right. Mnq1 and every Mnq2 unit form one common-centroid array of 9 x 13
-units with a ring of dummies, so every A code keeps its centroid. The array
+units with a ring of dummies, so every A code keeps its centroid. Mnq1's
+three units beyond MnA2's 64 sit beside the centre, opposite bit 0's. The array
 sits under the spines, which halves its tracks. A trim bit's source net
 floats while the bit is off, so it runs between rails and trim lines, away
 from npl and node A, and each bit's return fingers sit beside their switch,
@@ -277,8 +282,8 @@ The figure is made by `make layout-png` from the GDS of the current
 |--------|-------|
 | Area (LVS figure busq_core.area_um2) | 65,802 um^2 (314.1 x 209.2 um) |
 | Drawn MIM capacitance | 0.63 pF (CA 48 fF, C3 0.58 pF) |
-| Node totals of nodes A, B and C at typ (model bench) | 2.06, 0.85 and 1.01 pF |
-| Extracted wiring on nodes A, B and C | 417 fF, 136 fF, 135 fF |
+| Node totals of nodes A, B and C at typ (model bench) | 2.07, 0.85 and 1.01 pF |
+| Extracted wiring on nodes A, B and C | 421 fF, 136 fF, 135 fF |
 | DRC (KLayout, kit deck), LVS (netgen) | zero errors, match |
 | LU.b and wide-metal spacing (`make layout-rules`) | pass, N+ at most 15.8 um from a tie |
 
@@ -312,7 +317,8 @@ busq and busq_fd one after another. Two clean-clone runs of 2026-12-25 on
 e3bc2e7, a trim sweep of the crossings on the machine for 5 minutes), and
 2717 s and 315 minutes (commit 8c73013, the same benches).
 busq's sign-off alone took 122 minutes of user time, ten trim searches
-of it at tt, -20 C, 1.32 V.
+of it at tt, -20 C, 1.32 V, and its rows at ff, -20 C, 1.32 V have added ten
+more since.
 That is over the budget of 150 minutes of user time that a two-core machine
 allows, so the budget stands open in `signoff/pending`. The trim search's CPU
 time per run is in the recorded runs, section 14.
