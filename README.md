@@ -318,7 +318,11 @@ e3bc2e7, a trim sweep of the crossings on the machine for 5 minutes), and
 2717 s and 315 minutes (commit 8c73013, the same benches).
 busq's sign-off alone took 122 minutes of user time, ten trim searches
 of it at tt, -20 C, 1.32 V, and its rows at ff, -20 C, 1.32 V have added ten
-more since.
+more since. A clean-clone run of commit 6077053, with those rows, took 3881 s
+and 458 minutes on the same machine, where busq_fd's trim searches ran up to
+5 minutes of wall time each and six of them passed their time-out of 5
+minutes; busq_fd's search benches now have time-outs of 10 minutes (15 for
+the held bench).
 That is over the budget of 150 minutes of user time that a two-core machine
 allows, so the budget stands open in `signoff/pending`. The trim search's CPU
 time per run is in the recorded runs, section 14.
