@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from busq import trim
+from busq.model import MNQ1_UNITS
 from busq.trim import TrimError
 
 
@@ -29,7 +30,6 @@ OFF_CURRENT   = 10e-9             # A, below this a device is off
 MNB           = f"{DUT}.xcore.xb.xmnb"
 MN5           = f"{DUT}.xcore.xb.xmn5"
 MNQ1_UNIT     = f"{DUT}.xcore.xq.xmq1_0"
-MNQ1_UNITS    = 67
 
 
 @dataclass(frozen=True)

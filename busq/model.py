@@ -21,9 +21,9 @@ from busq.trim import (CODES, DECAY_LIMIT, F0_TARGET, F0_WINDOW, MID_CODE, Q_TAR
 # Design
 # -----------------------------------------------------------------------------
 
-K_TAP          = 224 / 67             # output tap over Mnq1
-COPY           = 0.25                 # input copy
 MNQ1_UNITS     = 67
+K_TAP          = 224 / MNQ1_UNITS     # output tap (Mnt's 224 units) over Mnq1
+COPY           = 0.25                 # input copy
 A_GROUPS       = (1, 3, 6, 12, 24)    # Mnq2 units: fixed, trim_a0 to trim_a3
 MID_A_UNITS    = 1 + 3 * MID_CODE
 F_BITS         = ((59, 4),             # trim_f0: output fingers on vbp's NMOS copy, added

@@ -14,7 +14,7 @@ REPO  = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(REPO))
 
-from busq import bias_chain, measure  # noqa: E402
+from busq import bias_chain, headroom, measure, model  # noqa: E402
 
 
 ROWS  = bias_chain.items("fd")
@@ -49,6 +49,15 @@ def fingers_of(cell, instance):
     found = re.search(rf"^{instance}\s.*\bng=(\d+)", text, re.M | re.I)
     assert found, f"{instance} not in {cell}"
     return int(found[1])
+
+
+def test_mnq1_units_follow_the_cells():
+    qset = (REPO / "cells" / "busq_qset.spice").read_text()
+    units = len(re.findall(r"^Xmq1_\d+\s", qset, re.M))
+    assert units == model.MNQ1_UNITS == headroom.MNQ1_UNITS
+    assert model.K_TAP == pytest.approx(fingers_of("busq_intg_a.spice", "Xmnt") / units)
+    startup = (REPO / "benches" / "startup.sp").read_text()
+    assert re.search(r"^let mnq1_ua = (\d+)\*@n\.xdut\.xcore\.xq\.xmq1_0\.", startup, re.M)[1] == str(units)
 
 
 def test_source_fingers_follow_the_cells():
