@@ -322,7 +322,8 @@ more since. A clean-clone run of commit 6077053, with those rows, took 3881 s
 and 458 minutes on the same machine, where busq_fd's trim searches ran up to
 5 minutes of wall time each and six of them passed their time-out of 5
 minutes; busq_fd's search benches now have time-outs of 10 minutes (15 for
-the held bench).
+the held bench). The clean-clone run of commit e60a378, with those
+time-outs, passed in 3589 s of wall time and 433 minutes of user time.
 That is over the budget of 150 minutes of user time that a two-core machine
 allows, so the budget stands open in `signoff/pending`. The trim search's CPU
 time per run is in the recorded runs, section 14.
